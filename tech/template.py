@@ -48,12 +48,20 @@ NWELL_EXT = 0.19                 # n-well extends past the top and side edges
 IMPLANT_SPLIT_Y = 1.60           # nsdm below, psdm above (logic cells)
 # Implants are drawn edge to edge of the cell (x 0..W, y 0..H) so that any two
 # abutting cells, and MX-flipped rows, merge without notches or overlaps.
-TAP_PSDM_Y1 = 1.60               # tap_1: psdm below, nsdm above (taps reversed)
+TAP_PSDM_Y1 = 1.18               # tap_1: psdm below, nsdm above. Offset from IMPLANT_SPLIT_Y by
+                                 # >= 0.38 (nsdm.1/psdm.1) so a tap beside a logic cell shares an
+                                 # implant edge segment instead of touching corner to corner.
+TAP_HALF_WIDTH = 0.085           # tap diffusion 0.17 wide, centred on the site (0.155 off each edge)
+PTAP_Y0, PTAP_Y1 = 0.25, 0.85    # p+ tap band (VGND side)
+NTAP_Y0, NTAP_Y1 = 2.35, 3.00    # n+ tap band inside the n-well (VPWR side)
 
 # ---- device regions -------------------------------------------------------
 NDIFF_Y0, NDIFF_Y1 = 0.33, 1.20  # nfet diffusion band (max single-finger W 0.87)
 PDIFF_Y0, PDIFF_Y1 = 1.85, 3.00  # pfet diffusion band (max single-finger W 1.15)
 GATE_Y = 1.565                   # poly-contact centre line (mid channel)
+OUT_BAR_Y0, OUT_BAR_Y1 = 1.48, 1.75  # li1 output bar in the mid channel (covers track y 1.665)
+NSRC_LICON_TOP = 1.15            # source licon strips stop here so source li1 clears the mid channel
+PSRC_LICON_BOT = 2.00
 CELL_EDGE_DIFF = 0.135           # diff/tap keep-out from the cell's left/right edge (half of 0.27)
 CELL_EDGE_POLY = 0.105           # half of poly spacing 0.21
 CELL_EDGE_LI1 = 0.085            # half of li1 spacing 0.17

@@ -1,0 +1,1 @@
+"""alder_sc: SKY130 dual-supply standard-cell library flow."""
