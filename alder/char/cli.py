@@ -1,0 +1,49 @@
+"""python -m alder.char --cells inv_1 ... --corners ci|full|<name>[,<name>] [--netlist-dir DIR] [-j N] [--out lib/]"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from .engine import Settings, characterize
+from .liberty import write
+from .sim import SimError
+from .spec import CELLS_DIR, SpecError, load_cell
+from tech.corners import select
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m alder.char", description=__doc__)
+    ap.add_argument("--cells", nargs="+", default=["all"],
+                    help="cell names without prefix (inv_1 ...) or 'all' (every cells/*/cell.toml)")
+    ap.add_argument("--corners", default="ci", help="ci | full | comma-separated corner names")
+    ap.add_argument("--netlist-dir", type=Path, default=None,
+                    help="directory with extracted alder_sc__<cell>.spice (default: schematic CDL)")
+    ap.add_argument("-j", "--jobs", type=int, default=0, help="parallel ngspice processes (default: all cores)")
+    ap.add_argument("--out", type=Path, default=Path("lib"), help="output directory for .lib files")
+    ap.add_argument("--grid", type=int, default=7, help="points per table axis (7; e.g. 3 for quick tests)")
+    ap.add_argument("--no-cache", action="store_true")
+    a = ap.parse_args(argv)
+    names = a.cells
+    if names == ["all"]:
+        names = sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.toml"))
+    try:
+        cells = [load_cell(n, a.netlist_dir) for n in names]
+        corners = select(a.corners)
+    except (SpecError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    st = Settings(grid=a.grid, jobs=a.jobs or (os.cpu_count() or 1), cache=not a.no_cache)
+    t0 = time.time()
+    try:
+        res = characterize(cells, corners, st)
+    except SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    for k in corners:
+        p = write(a.out / f"{k.name}.lib", k, res[k.name])
+        print(f"wrote {p}")
+    print(f"done in {time.time() - t0:.0f}s")
+    return 0

@@ -1,0 +1,311 @@
+"""Characterization engine: arcs -> points -> parallel ngspice jobs -> tables."""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import statistics
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ENGINE_VERSION
+from .sim import Point, SimError, run, supply_voltages, pin_swing, SLEW_LO, SLEW_HI
+from .spec import BoolFunc, CellSpec, ROOT
+from tech.corners import Corner, model_lib
+
+# Input transition index (ns, 20-80): the kit's geometric 7-point axis.
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+MIN_LOAD = 0.0005            # pF
+LOAD_PER_UM = 0.1657         # pF of max load per um of (weaker-side) output width
+BUILD = ROOT / "build" / "char"
+
+
+@dataclass
+class Settings:
+    grid: int = 7                          # 7 (full) or fewer (tests): subset of the axes
+    slews: list[float] = field(default_factory=lambda: list(SLEWS))
+    loads: dict[str, list[float]] | None = None   # per-output override (validation)
+    jobs: int = 0                          # 0 = all cores
+    cache: bool = True
+    seq: dict = field(default_factory=dict)  # options of the sequential engine
+
+    def axis(self, full: list[float]) -> list[float]:
+        n = len(full)
+        if self.grid >= n:
+            return list(full)
+        idx = sorted({round(k * (n - 1) / (self.grid - 1)) for k in range(self.grid)})
+        return [full[i] for i in idx]
+
+    def key(self) -> dict:
+        return {"grid": self.grid, "slews": self.slews, "loads": self.loads, "seq": self.seq}
+
+
+def load_axis(cell: CellSpec, out: str, st: Settings) -> list[float]:
+    if st.loads and out in st.loads:
+        return st.axis(st.loads[out])
+    mx = round(LOAD_PER_UM * cell.drive_width(out), 4)
+    r = (mx / MIN_LOAD) ** (1 / 6)
+    return st.axis([round(MIN_LOAD * r ** k, 7) for k in range(7)])
+
+
+# --------------------------------------------------------------------------
+# Arcs
+# --------------------------------------------------------------------------
+@dataclass
+class CombArc:
+    pin: str
+    out: str
+    sense: str                  # positive_unate | negative_unate
+    side: dict                  # values of the other inputs
+    when: str | None            # when condition (only for binate pins)
+
+    @property
+    def name(self) -> str:
+        w = f" when {self.when}" if self.when else ""
+        return f"{self.pin}->{self.out} ({self.sense}{w})"
+
+
+def _cond(side: dict) -> str:
+    return "&".join(f"{k}" if v else f"!{k}" for k, v in side.items())
+
+
+def comb_arcs(cell: CellSpec) -> list[CombArc]:
+    arcs = []
+    ins = [p.name for p in cell.inputs]
+    for o in cell.outputs:
+        if not o.function or o.function.strip() in ("0", "1"):
+            continue
+        f = BoolFunc(o.function)
+        for pin in f.vars():
+            if pin not in ins:
+                continue              # e.g. internal state IQ (sequential)
+            others = [n for n in f.vars() if n != pin and n in ins]
+            found: dict[str, list[dict]] = {}
+            for bits in range(2 ** len(others)):
+                side = {n: (bits >> k) & 1 for k, n in enumerate(others)}
+                f0, f1 = f({**side, pin: 0}), f({**side, pin: 1})
+                if f0 != f1:
+                    found.setdefault("positive_unate" if f1 else "negative_unate", []).append(side)
+            binate = len(found) > 1
+            for sense, sides in found.items():
+                side = sides[0]
+                arcs.append(CombArc(pin, o.name, sense, side, _cond(side) if binate and side else None))
+    return arcs
+
+
+# --------------------------------------------------------------------------
+# Jobs, cache, parallel runs
+# --------------------------------------------------------------------------
+@dataclass
+class Job:
+    cell: CellSpec
+    corner: Corner
+    points: list[Point]
+    tag: str
+
+    def key(self, st: Settings) -> str:
+        h = hashlib.sha256()
+        h.update(ENGINE_VERSION.encode())
+        h.update(Path(self.cell.netlist).read_bytes() if self.cell.netlist.stat().st_size < 2_000_000
+                 else self.cell.netlist_text.encode())
+        h.update(repr((self.cell.subckt, self.cell.ports, self.corner, model_lib())).encode())
+        h.update(json.dumps([p.__dict__ for p in self.points], sort_keys=True, default=str).encode())
+        h.update(json.dumps(st.key(), sort_keys=True).encode())
+        return h.hexdigest()[:24]
+
+
+def _check(cell: CellSpec, corner: Corner, p: Point, r: dict | None) -> str | None:
+    """None if the point's results are complete and settled, else a reason."""
+    if r is None:
+        return "no results (ngspice aborted before this point)"
+    if p.kind == "leak":
+        miss = [k for k, v in r.items() if v is None]
+        return f"missing {miss}" if miss or not r else None
+    if p.kind == "comb":
+        need = ["dl1", "sl1", "dl2", "sl2", "qi1", "qi2", "vf1", "vf2"]
+        miss = [k for k in need if r.get(k) is None]
+        if miss:
+            return f"measurement(s) {', '.join(miss)} failed (output did not switch?)"
+        vo = pin_swing(cell, corner, p.out)
+        hi1 = p.out_first == "rise"
+        for e, want_hi in ((1, hi1), (2, not hi1)):
+            v = r[f"vf{e}"]
+            if abs(v - (vo if want_hi else 0.0)) > 0.02 * vo:
+                return f"output not settled at end of edge {e} window (v={v:.3f} V)"
+        if r["sl1"] <= 0 or r["sl2"] <= 0:
+            return "non-positive transition"
+        return None
+    if p.kind == "seq":
+        from .seq import check_seq
+        return check_seq(cell, corner, p, r)
+    return None
+
+
+def _run_job(job: Job, st: Settings) -> dict:
+    key = job.key(st)
+    cache = BUILD / "cache" / f"{key}.json"
+    if st.cache and cache.exists():
+        return json.loads(cache.read_text())
+    rundir = BUILD / "run" / job.corner.name / f"{job.cell.name}_{job.tag}"
+    res = run(job.cell, job.corner, job.points, rundir)
+    if job.points and job.points[0].kind == "seq":
+        from .seq import postprocess
+        res = postprocess(job.cell, job.corner, job.points, res, rundir)
+    bad = [p for p in job.points if _check(job.cell, job.corner, p, res.get(p.pid))]
+    if bad:                                    # one retry with a 4x longer window
+        for p in bad:
+            p.settle *= 4
+        res2 = run(job.cell, job.corner, bad, rundir.with_name(rundir.name + "_retry"))
+        for p in bad:
+            res[p.pid] = res2.get(p.pid)
+            why = _check(job.cell, job.corner, p, res[p.pid])
+            if why:
+                raise SimError(f"simulation failed: cell {job.cell.name}, corner {job.corner.name}, "
+                               f"arc {p.arc or p.kind}, point slew={p.slew:g} ns load={p.load:g} pF "
+                               f"{p.side or ''}: {why}; see {rundir}_retry/ngspice.log")
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_suffix(".tmp")
+    tmp.write_text(json.dumps(res))
+    os.replace(tmp, cache)
+    return res
+
+
+def run_jobs(jobs: list[Job], st: Settings, log=print) -> list[dict]:
+    n = st.jobs or os.cpu_count() or 1
+    out: list[dict | None] = [None] * len(jobs)
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=n) as ex:   # each job is its own ngspice process
+        futs = {ex.submit(_run_job, j, st): i for i, j in enumerate(jobs)}
+        for k, f in enumerate(as_completed(futs)):
+            i = futs[f]
+            out[i] = f.result()
+            log(f"  [{k + 1}/{len(jobs)}] {jobs[i].cell.name} @ {jobs[i].corner.name} "
+                f"{jobs[i].tag} ({len(jobs[i].points)} pts) {time.time() - t0:.0f}s")
+    return out  # type: ignore[return-value]
+
+
+# --------------------------------------------------------------------------
+# Characterization of one cell at one corner -> result dict for liberty.py
+# --------------------------------------------------------------------------
+def plan(cell: CellSpec, corner: Corner, st: Settings) -> tuple[list[Point], dict]:
+    """All points for a cell, plus the plan data needed to assemble tables."""
+    pts: list[Point] = []
+    for k, state in enumerate(cell.states()):
+        pts.append(Point("leak", f"L{k}", arc="leakage", side=state))
+    arcs = comb_arcs(cell) if cell.kind != "seq" else []
+    info = {"arcs": arcs, "slews": st.axis(st.slews), "loads": {}}
+    for a_i, a in enumerate(arcs):
+        loads = load_axis(cell, a.out, st)
+        info["loads"][a.out] = loads
+        for i, s in enumerate(info["slews"]):
+            for j, c in enumerate(loads):
+                pts.append(Point("comb", f"A{a_i}_{i}_{j}", arc=a.name, pin=a.pin, out=a.out,
+                                 side=dict(a.side),
+                                 out_first="rise" if a.sense == "positive_unate" else "fall",
+                                 slew=s, load=c))
+    if cell.kind == "seq" and cell.seq is not None:
+        from .seq import seq_plan
+        sp, sinfo = seq_plan(cell, corner, st)
+        pts += sp
+        info["seq"] = sinfo
+    return pts, info
+
+
+def make_jobs(cell: CellSpec, corner: Corner, pts: list[Point], nchunks: int) -> list[Job]:
+    if not pts:
+        return []
+    seq = [p for p in pts if p.kind == "seq"]
+    rest = [p for p in pts if p.kind != "seq"]
+    jobs = []
+    if rest:
+        size = max(8, math.ceil(len(rest) / max(1, nchunks)))
+        jobs += [Job(cell, corner, rest[i:i + size], f"c{i // size}") for i in range(0, len(rest), size)]
+    # sequential points carry their own bisection: one job per point group
+    groups: dict[str, list[Point]] = {}
+    for p in seq:
+        groups.setdefault(p.extra.get("group", p.pid), []).append(p)
+    jobs += [Job(cell, corner, g, f"s{k}") for k, g in enumerate(groups.values())]
+    return jobs
+
+
+def assemble(cell: CellSpec, corner: Corner, pts: list[Point], info: dict, res: dict) -> dict:
+    sv = supply_voltages(cell, corner)
+    out: dict = {"cell": cell, "corner": corner, "leakage": [], "timing": [], "power": [],
+                 "cap": {}, "slews": info["slews"], "loads": info["loads"]}
+    # leakage (nW): power delivered by all supplies
+    for p in pts:
+        if p.kind == "leak":
+            r = res[p.pid]
+            pw = -sum(sv[s] * r[f"i_{s}"] for s in sv) * 1e9
+            out["leakage"].append((dict(p.side), max(pw, 0.0)))
+    if out["leakage"]:
+        out["cell_leakage"] = sum(v for _, v in out["leakage"]) / len(out["leakage"])
+    else:
+        out["cell_leakage"] = 0.0
+    caps: dict[str, dict[str, list[float]]] = {}
+    for a_i, a in enumerate(info["arcs"]):
+        slews, loads = info["slews"], info["loads"][a.out]
+        vo = pin_swing(cell, corner, a.out)
+        vin = pin_swing(cell, corner, a.pin)
+        T = {k: [[0.0] * len(loads) for _ in slews] for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        P = {k: [[0.0] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                r = res[f"A{a_i}_{i}_{j}"]
+                tr, th, t2, tstop = r["window"]
+                win = {1: t2 - 20e-12, 2: tstop - t2}
+                e_of = {}
+                for e in (1, 2):
+                    en = 0.0
+                    for sname in ("VPWR", "VDDL"):
+                        if sname in sv and r.get(f"q{sname}{e}") is not None:
+                            en += -sv[sname] * (r[f"q{sname}{e}"] - r[f"i{sname}{e}"] * win[e])
+                    e_of[e] = en
+                # edge 1 = input rise, edge 2 = input fall
+                rise_e = 1 if a.sense == "positive_unate" else 2
+                fall_e = 3 - rise_e
+                T["cell_rise"][i][j] = r[f"dl{rise_e}"] * 1e9
+                T["cell_fall"][i][j] = r[f"dl{fall_e}"] * 1e9
+                T["rise_transition"][i][j] = r[f"sl{rise_e}"] * 1e9
+                T["fall_transition"][i][j] = r[f"sl{fall_e}"] * 1e9
+                # internal energy (pJ): supply energy minus the energy delivered to the load
+                # (C V^2 on the rising output edge); the tool adds 1/2 C V^2 per toggle.
+                P["rise_power"][i][j] = (e_of[rise_e] - c * 1e-12 * vo * vo) * 1e12
+                P["fall_power"][i][j] = e_of[fall_e] * 1e12
+                if j == 0 and s <= 0.3:
+                    cc = caps.setdefault(a.pin, {"rise": [], "fall": []})
+                    cc["rise"].append(-r["qi1"] / vin * 1e12)
+                    cc["fall"].append(r["qi2"] / vin * 1e12)
+        out["timing"].append({"arc": a, "tables": T, "power": P})
+    for pin, cc in caps.items():
+        out["cap"][pin] = {k: statistics.median(v) for k, v in cc.items()}
+    if "seq" in info:
+        from .seq import assemble_seq
+        assemble_seq(cell, corner, pts, info["seq"], res, out)
+    return out
+
+
+def characterize(cells: list[CellSpec], corners: list[Corner], st: Settings, log=print) -> dict:
+    """{corner.name: [cell result, ...]} for all cells x corners (one parallel batch)."""
+    n = st.jobs or os.cpu_count() or 1
+    pairs = [(c, k) for k in corners for c in cells]
+    nchunks = max(1, math.ceil(2 * n / max(1, len(pairs))))
+    plans, jobs, owner = [], [], []
+    for c, k in pairs:
+        pts, info = plan(c, k, st)
+        js = make_jobs(c, k, pts, nchunks)
+        plans.append((c, k, pts, info, len(jobs), len(js)))
+        jobs += js
+    log(f"characterizing {len(cells)} cell(s) x {len(corners)} corner(s): {len(jobs)} ngspice jobs, -j {n}")
+    results = run_jobs(jobs, st, log)
+    out: dict[str, list] = {k.name: [] for k in corners}
+    for c, k, pts, info, j0, nj in plans:
+        res: dict = {}
+        for r in results[j0:j0 + nj]:
+            res.update(r)
+        out[k.name].append(assemble(c, k, pts, info, res))
+    return out

@@ -1,0 +1,255 @@
+"""Liberty writer (NLDM, pg_pin aware, dual supply ready)."""
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+from tech.corners import Corner
+
+HEADER_COMMENT = """/*
+ * {name}: alder_sc standard cells characterized with ngspice (alder.char)
+ * Corner: process {proc} (model section {section}), {temp:g} C, VPWR {vddh:.2f} V, VDDL {vddl:.2f} V
+ * Thresholds: delay 50% in -> 50% out (of each pin's own supply swing);
+ *             slew (index and transition tables) 20% - 80%.
+ * Units: time ns, capacitance pF, voltage V, current mA, leakage nW, energy pJ.
+ * internal_power: supply energy per event minus C*V^2 on rising outputs.
+ * Generated file: do not edit.
+ */
+"""
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.6g}" if abs(v) >= 1e-6 or v == 0 else f"{v:.3e}"
+
+
+def _list(vals) -> str:
+    return ", ".join(_fmt(v) for v in vals)
+
+
+class W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.ind = 0
+
+    def __call__(self, s: str = ""):
+        self.lines.append("  " * self.ind + s if s else "")
+
+    def open(self, s: str):
+        self(s + " {")
+        self.ind += 1
+
+    def close(self):
+        self.ind -= 1
+        self("}")
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def _table(w: W, name: str, tmpl: str, i1, i2, vals):
+    w.open(f'{name} ("{tmpl}")')
+    w(f'index_1 ("{_list(i1)}");')
+    if i2 is not None:
+        w(f'index_2 ("{_list(i2)}");')
+        rows = [f'"{_list(r)}"' for r in vals]
+        w("values ( \\")
+        for k, r in enumerate(rows):
+            w("  " + r + (", \\" if k < len(rows) - 1 else " \\"))
+        w(");")
+    else:
+        w(f'values ("{_list(vals)}");')
+    w.close()
+
+
+def _templates(results: list[dict]) -> dict[tuple, str]:
+    """(n_slew, n_load) -> template name."""
+    t = {}
+    for r in results:
+        for tm in r["timing"]:
+            ns, nl = len(r["slews"]), len(r["loads"][tm["arc"].out])
+            t[(ns, nl)] = f"del_{ns}x{nl}"
+        for s in r.get("seq_tables", []):
+            t[s["shape"]] = s["template"]
+    return t
+
+
+def library(corner: Corner, results: list[dict]) -> str:
+    w = W()
+    w.lines.append(HEADER_COMMENT.format(name=corner.name, proc=corner.proc, section=corner.section,
+                                         temp=corner.temp, vddh=corner.vddh, vddl=corner.vddl).rstrip())
+    w.open(f'library ("{corner.name}")')
+    w('technology ("cmos");')
+    w('delay_model : "table_lookup";')
+    w('time_unit : "1ns";')
+    w('voltage_unit : "1V";')
+    w('current_unit : "1mA";')
+    w('pulling_resistance_unit : "1kohm";')
+    w('leakage_power_unit : "1nW";')
+    w('capacitive_load_unit (1, "pf");')
+    w("nom_process : 1;")
+    w(f"nom_temperature : {corner.temp:g};")
+    w(f"nom_voltage : {corner.vddh:g};")
+    for p in ("input_threshold_pct", "output_threshold_pct"):
+        for d in ("rise", "fall"):
+            w(f"{p}_{d} : 50;")
+    for d in ("rise", "fall"):
+        w(f"slew_lower_threshold_pct_{d} : 20;")
+        w(f"slew_upper_threshold_pct_{d} : 80;")
+    w("slew_derate_from_library : 1;")
+    w("default_cell_leakage_power : 0;")
+    w("default_fanout_load : 1;")
+    w("default_inout_pin_cap : 0;")
+    w("default_input_pin_cap : 0;")
+    w("default_output_pin_cap : 0;")
+    w("default_max_transition : 1.5;")
+    w('default_leakage_power_density : 0;')
+    w(f'voltage_map ("VPWR", {corner.vddh:g});')
+    w(f'voltage_map ("VPB", {corner.vddh:g});')
+    w(f'voltage_map ("VDDL", {corner.vddl:g});')
+    w('voltage_map ("VGND", 0);')
+    w('voltage_map ("VNB", 0);')
+    w(f'operating_conditions ("{corner.opcond}")' + " {")
+    w.ind += 1
+    w("process : 1;")
+    w(f"temperature : {corner.temp:g};")
+    w(f"voltage : {corner.vddh:g};")
+    w('tree_type : "balanced_tree";')
+    w.close()
+    w(f'default_operating_conditions : "{corner.opcond}";')
+    for (ns, nl), name in sorted(_templates(results).items(), key=lambda x: x[1]):
+        if name.startswith("del_"):
+            for kind, v1, v2 in (("lu_table_template", "input_net_transition", "total_output_net_capacitance"),
+                                 ("power_lut_template", "input_transition_time", "total_output_net_capacitance")):
+                tname = name if kind == "lu_table_template" else "pwr" + name[3:]
+                w.open(f'{kind} ("{tname}")')
+                w(f"variable_1 : {v1};")
+                w(f"variable_2 : {v2};")
+                w(f'index_1 ("{_list(range(1, ns + 1))}");')
+                w(f'index_2 ("{_list(range(1, nl + 1))}");')
+                w.close()
+        else:
+            from .seq import write_template
+            write_template(w, name, ns, nl)
+    for r in results:
+        _cell(w, r)
+    w.close()
+    return w.text()
+
+
+def _pg_pins(w: W, cell):
+    pg = {"VPWR": ("primary_power", "VPB"), "VDDL": ("primary_power", None),
+          "VGND": ("primary_ground", "VNB"), "VPB": ("nwell", None), "VNB": ("pwell", None)}
+    for s in cell.supplies:
+        typ, bias = pg[s]
+        w.open(f'pg_pin ("{s}")')
+        w(f'pg_type : "{typ}";')
+        w(f'voltage_name : "{s}";')
+        if typ in ("nwell", "pwell"):
+            w('physical_connection : "device_layer";')
+        if bias and bias in cell.supplies:
+            w(f'related_bias_pin : "{bias}";')
+        if s == "VDDL" and cell.level_shifter_type:
+            w('std_cell_main_rail : "false";')
+        w.close()
+
+
+def _cell(w: W, r: dict):
+    cell, corner = r["cell"], r["corner"]
+    w.open(f'cell ("{cell.name}")')
+    w(f"area : {cell.area:g};")
+    if cell.footprint:
+        w(f'cell_footprint : "{cell.footprint}";')
+    if cell.dont_touch:
+        w("dont_touch : true;")
+    if cell.dont_use:
+        w("dont_use : true;")
+    w(f"cell_leakage_power : {_fmt(r['cell_leakage'])};")
+    if len(r["leakage"]) > 1:
+        for state, val in r["leakage"]:
+            w.open("leakage_power ()")
+            w(f"value : {_fmt(val)};")
+            w(f'when : "{"&".join(k if v else "!" + k for k, v in state.items())}";')
+            w.close()
+    if cell.dual_supply and cell.level_shifter_type:
+        w("is_level_shifter : true;")
+        w(f'level_shifter_type : "{cell.level_shifter_type}";')
+        lo = min(corner.vddl, corner.vddh)
+        w(f"input_voltage_range ({_fmt(lo * 0.9)}, {_fmt(corner.vddh * 1.1)});")
+        w(f"output_voltage_range ({_fmt(corner.vddh * 0.9)}, {_fmt(corner.vddh * 1.1)});")
+    _pg_pins(w, cell)
+    if cell.seq is not None and "ff" in r:
+        from .seq import write_ff
+        write_ff(w, r)
+    pwr_down = "!VPWR + VGND" + (" + !VDDL" if cell.dual_supply else "")
+    for p in cell.pins:
+        w.open(f'pin ("{p.name}")')
+        w(f'direction : "{p.direction}";')
+        w(f'related_power_pin : "{p.related_power}";')
+        w(f'related_ground_pin : "{p.related_ground}";')
+        if p.direction == "input":
+            cap = r["cap"].get(p.name) or r.get("seq_cap", {}).get(p.name)
+            if cap:
+                w(f"capacitance : {_fmt((cap['rise'] + cap['fall']) / 2)};")
+                w(f"rise_capacitance : {_fmt(cap['rise'])};")
+                w(f"fall_capacitance : {_fmt(cap['fall'])};")
+            w("max_transition : 1.5;")
+            if p.clock:
+                w("clock : true;")
+            if cell.dual_supply and cell.level_shifter_type and p.related_power == "VDDL":
+                w(f'input_signal_level : "{p.related_power}";')
+            if p.level_shifter_data and cell.dual_supply:
+                w("level_shifter_data_pin : true;")
+            if p.signal_type:
+                w(f'signal_type : "{p.signal_type}";')
+            if cell.seq is not None:
+                from .seq import write_pin_constraints
+                write_pin_constraints(w, r, p.name)
+        else:
+            if p.function is not None:
+                w(f'function : "{p.function}";')
+            w(f'power_down_function : "{pwr_down}";')
+            tms = [t for t in r["timing"] if t["arc"].out == p.name]
+            if tms:
+                loads = r["loads"][p.name]
+                w(f"max_capacitance : {_fmt(loads[-1])};")
+                mt = max(max(max(row) for row in t["tables"][k]) for t in tms
+                         for k in ("rise_transition", "fall_transition"))
+                w(f"max_transition : {_fmt(max(mt, 1.5))};")
+            for t in tms:
+                a = t["arc"]
+                ns, nl = len(r["slews"]), len(loads)
+                w.open("internal_power ()")
+                w(f'related_pin : "{a.pin}";')
+                if a.when:
+                    w(f'when : "{a.when}";')
+                for k in ("rise_power", "fall_power"):
+                    _table(w, k, f"pwr_{ns}x{nl}", r["slews"], loads, t["power"][k])
+                w.close()
+                w.open("timing ()")
+                w(f'related_pin : "{a.pin}";')
+                w(f'timing_sense : "{a.sense}";')
+                w('timing_type : "combinational";')
+                if a.when:
+                    w(f'when : "{a.when}";')
+                    w(f'sdf_cond : "{a.when}";')
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    _table(w, k, f"del_{ns}x{nl}", r["slews"], loads, t["tables"][k])
+                w.close()
+            if cell.seq is not None:
+                from .seq import write_out_timing
+                write_out_timing(w, r, p.name)
+        w.close()
+    w.close()
+
+
+def write(path: Path, corner: Corner, results: list[dict]) -> Path:
+    """Write the library atomically (temp file in the same directory, then rename)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
+    with os.fdopen(fd, "w") as f:
+        f.write(library(corner, results))
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+    return path

@@ -1,0 +1,344 @@
+"""Cell specifications for characterization: pins, function, supplies, netlist.
+
+A CellSpec is generic: it can be built from cells/<name>/cell.toml plus the
+schematic CDL, from an extracted netlist (--netlist-dir), or by hand for a kit
+cell (validation).  Supplies: VPWR/VGND/VPB/VNB always, VDDL when the netlist
+has such a port (dual-supply level converters).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS_DIR = ROOT / "cells"
+PREFIX = "alder_sc__"
+SITE_W, ROW_H = 0.48, 3.33          # tech/template.py SITE_WIDTH, ROW_HEIGHT
+
+
+class SpecError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Boolean functions (Liberty syntax subset: ! ' & * space | + ^ ( ) 0 1)
+# --------------------------------------------------------------------------
+_TOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
+
+
+def _tokens(expr: str) -> list[str]:
+    pos, out = 0, []
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _TOK.match(expr, pos)
+        if not m:
+            raise SpecError(f"cannot parse function {expr!r} at {pos}")
+        out.append(m.group(1))
+        pos = m.end()
+    return out
+
+
+class BoolFunc:
+    """Parsed Liberty boolean function, evaluable on a dict of pin values."""
+
+    def __init__(self, expr: str):
+        self.expr = expr
+        self._t = _tokens(expr)
+        self._i = 0
+        self.tree = self._or()
+        if self._i != len(self._t):
+            raise SpecError(f"trailing tokens in function {expr!r}")
+
+    def _peek(self):
+        return self._t[self._i] if self._i < len(self._t) else None
+
+    def _eat(self):
+        t = self._t[self._i]
+        self._i += 1
+        return t
+
+    def _or(self):
+        n = self._xor()
+        while self._peek() in ("|", "+"):
+            self._eat()
+            n = ("|", n, self._xor())
+        return n
+
+    def _xor(self):
+        n = self._and()
+        while self._peek() == "^":
+            self._eat()
+            n = ("^", n, self._and())
+        return n
+
+    def _and(self):
+        n = self._unary()
+        while True:
+            p = self._peek()
+            if p in ("&", "*"):
+                self._eat()
+                n = ("&", n, self._unary())
+            elif p is not None and (p in ("!", "(", "0", "1") or re.match(r"[A-Za-z_]", p)):
+                n = ("&", n, self._unary())      # juxtaposition = AND
+            else:
+                return n
+
+    def _unary(self):
+        if self._peek() == "!":
+            self._eat()
+            return ("!", self._unary())
+        t = self._eat()
+        if t == "(":
+            n = self._or()
+            if self._eat() != ")":
+                raise SpecError(f"unbalanced parentheses in {self.expr!r}")
+        elif t in ("0", "1"):
+            n = ("c", int(t))
+        else:
+            n = ("v", t)
+        while self._peek() == "'":
+            self._eat()
+            n = ("!", n)
+        return n
+
+    def vars(self) -> list[str]:
+        out: list[str] = []
+
+        def walk(n):
+            if n[0] == "v":
+                if n[1] not in out:
+                    out.append(n[1])
+            elif n[0] != "c":
+                for c in n[1:]:
+                    walk(c)
+        walk(self.tree)
+        return out
+
+    def __call__(self, env: dict[str, int]) -> int:
+        def ev(n):
+            op = n[0]
+            if op == "c":
+                return n[1]
+            if op == "v":
+                return int(env[n[1]])
+            if op == "!":
+                return 1 - ev(n[1])
+            a, b = ev(n[1]), ev(n[2])
+            return a & b if op == "&" else a | b if op == "|" else a ^ b
+        return ev(self.tree)
+
+
+# --------------------------------------------------------------------------
+# Netlist helpers
+# --------------------------------------------------------------------------
+_UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(s: str) -> float:
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", s.strip().lower())
+    if not m:
+        raise ValueError(s)
+    return float(m.group(1)) * _UNIT.get(m.group(2) or "", 1.0)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str          # "n" or "p"
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float           # um (model units)
+    l: float
+    model: str
+
+
+def read_subckt(path: Path, subckt: str) -> tuple[list[str], list[Device], str]:
+    """Ports, MOS devices and the raw text of `subckt` in a SPICE/CDL file."""
+    text = Path(path).read_text()
+    lines, cur = [], None
+    for raw in text.splitlines():             # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, devs, body, inside = None, [], [], False
+    for ln in lines:
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt" and len(f) > 1 and f[1] == subckt:
+            ports = [p for p in f[2:] if "=" not in p]
+            inside = True
+            body.append(ln)
+            continue
+        if inside:
+            body.append(ln)
+            if f[0].lower() == ".ends":
+                break
+            if f[0][0] in "xXmM" and len(f) >= 6:
+                model = f[5]
+                kind = "n" if "nfet" in model else "p" if "pfet" in model else None
+                if kind is None:
+                    continue
+                params = dict(p.split("=", 1) for p in f[6:] if "=" in p)
+                mult = 1.0
+                for key in ("mult", "m"):
+                    if key in params:
+                        mult *= spice_number(params[key])
+                w = spice_number(params.get("w", "0")) * mult
+                l = spice_number(params.get("l", "0"))
+                devs.append(Device(f[0], kind, f[1], f[2], f[3], f[4], w, l, model))
+    if ports is None:
+        raise SpecError(f"subckt {subckt} not found in {path}")
+    return ports, devs, "\n".join(body) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Specs
+# --------------------------------------------------------------------------
+@dataclass
+class PinSpec:
+    name: str
+    direction: str                  # input | output
+    function: str | None = None
+    related_power: str = "VPWR"
+    related_ground: str = "VGND"
+    clock: bool = False
+    level_shifter_data: bool = False
+    signal_type: str | None = None  # test_scan_in / test_scan_enable / ...
+
+
+@dataclass
+class SeqSpec:
+    """Flip-flop description (ff group)."""
+    clock: str                      # e.g. CLK (rising edge)
+    next_state: str                 # e.g. D, or (D&!SCE)|(SCD&SCE)
+    iq: str = "IQ"
+    iqn: str = "IQ_N"
+    data_pins: tuple[str, ...] = ("D",)
+    scan_in: str | None = None
+    scan_enable: str | None = None
+
+
+@dataclass
+class CellSpec:
+    name: str                       # Liberty cell name
+    subckt: str
+    netlist: Path
+    kind: str                       # comb | tie | welltap | spacer | levelshifter | seq
+    area: float
+    pins: list[PinSpec] = field(default_factory=list)
+    ports: list[str] = field(default_factory=list)
+    devices: list[Device] = field(default_factory=list)
+    seq: SeqSpec | None = None
+    level_shifter_type: str | None = None   # LH / HL / HL_LH
+    footprint: str | None = None
+    dont_touch: bool = False
+    dont_use: bool = False
+    netlist_text: str = ""
+
+    # -- derived -----------------------------------------------------------
+    @property
+    def supplies(self) -> list[str]:
+        return [p for p in ("VPWR", "VDDL", "VGND", "VPB", "VNB") if p in self.ports]
+
+    @property
+    def dual_supply(self) -> bool:
+        return "VDDL" in self.ports
+
+    @property
+    def inputs(self) -> list[PinSpec]:
+        return [p for p in self.pins if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list[PinSpec]:
+        return [p for p in self.pins if p.direction == "output"]
+
+    def pin(self, name: str) -> PinSpec:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(name)
+
+    def gate_width(self, net: str) -> float:
+        """Total gate width*length area proxy: sum of W of gates on `net` (um)."""
+        return sum(d.w for d in self.devices if d.g == net)
+
+    def gate_area(self, net: str) -> float:
+        return sum(d.w * d.l for d in self.devices if d.g == net)
+
+    def drive_width(self, net: str) -> float:
+        """pfet width driving `net` (um), the weaker side: sets the load grid."""
+        wp = sum(d.w for d in self.devices if d.kind == "p" and net in (d.d, d.s))
+        wn = sum(d.w for d in self.devices if d.kind == "n" and net in (d.d, d.s))
+        return max(min(wp, 1.5 * wn), 0.2)
+
+    def states(self) -> list[dict[str, int]]:
+        names = [p.name for p in self.inputs]
+        return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def _pin_from_toml(d: dict, dual: bool) -> PinSpec:
+    rp = d.get("related_power_pin", d.get("supply", "VPWR"))
+    return PinSpec(name=d["name"], direction=d["direction"], function=d.get("function"),
+                   related_power=rp, related_ground=d.get("related_ground_pin", "VGND"),
+                   clock=bool(d.get("clock", False)),
+                   level_shifter_data=bool(d.get("level_shifter_data_pin", dual and rp == "VDDL")),
+                   signal_type=d.get("signal_type"))
+
+
+def load_cell(name: str, netlist_dir: Path | None = None) -> CellSpec:
+    """CellSpec for alder_sc cell `name` (e.g. inv_1).
+
+    Netlist: netlist_dir/alder_sc__<name>.spice when netlist_dir is given
+    (extracted, same port names), else cells/<name>/alder_sc__<name>.cdl.
+    """
+    folder = CELLS_DIR / name
+    toml_path = folder / "cell.toml"
+    if not toml_path.exists():
+        raise SpecError(f"no cell description {toml_path}")
+    d = tomllib.loads(toml_path.read_text())
+    full = PREFIX + name
+    if netlist_dir is not None:
+        netlist = Path(netlist_dir) / f"{full}.spice"
+    else:
+        netlist = folder / f"{full}.cdl"
+    if not netlist.exists():
+        raise SpecError(f"netlist {netlist} missing for cell {name}")
+    ports, devs, text = read_subckt(netlist, full)
+    dual = "VDDL" in ports
+    pins = [_pin_from_toml(p, dual) for p in d.get("pins", [])]
+    kind = d.get("kind", "comb")
+    seq = None
+    if "ff" in d:
+        ff = d["ff"]
+        seq = SeqSpec(clock=ff["clocked_on"], next_state=ff["next_state"],
+                      data_pins=tuple(ff.get("data_pins", ["D"])),
+                      scan_in=ff.get("scan_in"), scan_enable=ff.get("scan_enable"))
+    ls = d.get("level_shifter_type") or ("LH" if dual else None)
+    area = round(d.get("sites", 1) * SITE_W * ROW_H, 4)
+    spec = CellSpec(name=full, subckt=full, netlist=netlist, kind=kind, area=area, pins=pins,
+                    ports=ports, devices=devs, seq=seq, level_shifter_type=ls,
+                    footprint=d.get("footprint"), netlist_text=text,
+                    dont_touch=kind in ("welltap", "spacer"),
+                    dont_use=kind in ("welltap", "spacer"))
+    for p in spec.pins:
+        if p.name not in ports:
+            raise SpecError(f"{full}: pin {p.name} not a port of {netlist}")
+    return spec
+
+
+def kit_cell(name: str, pins: list[PinSpec], kind: str = "comb", seq: SeqSpec | None = None,
+             area: float = 0.0) -> CellSpec:
+    """CellSpec for a sky130_fd_sc_hd kit cell (validation reference only)."""
+    import os
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    netlist = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    ports, devs, text = read_subckt(netlist, name)
+    return CellSpec(name=name, subckt=name, netlist=netlist, kind=kind, area=area, pins=pins,
+                    ports=ports, devices=devs, seq=seq, netlist_text=text)
