@@ -1,0 +1,59 @@
+# alder_sc - SKY130 dual-supply standard-cell library.
+# The flow: layout -> drc -> lvs -> pex -> char -> lib -> views -> block.
+# `make` builds the library (default corner set); `make test` runs the tests.
+# Both create the project venv (.venv, pinned requirements.txt) on their own.
+
+SHELL  := /bin/bash
+PY     := .venv/bin/python
+VENV   := .venv/.installed
+JOBS   ?= $(shell nproc)
+export PYTHONHASHSEED := 0
+export TMPDIR ?= /tmp
+
+.PHONY: all setup gds drc lvs lef views reports abut-all lib corners smoke test bench clean
+
+all: gds drc lvs lef views reports
+
+setup: $(VENV)
+
+$(VENV): requirements.txt
+	python3.11 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# layout: run every cell's generator (Magic Tcl or lclayout), post-process to the template
+gds: $(VENV)
+	$(PY) -m alder.gds
+
+# sign-off DRC: Magic drc(full) in tap context, KLayout sky130A_mr, abutment array
+drc: gds
+	$(PY) -m alder.drc -j $(JOBS)
+
+# LVS: Magic extraction vs CDL with netgen
+lvs: gds
+	$(PY) -m alder.lvs -j $(JOBS)
+
+# every ordered pair of cells abutted between taps, both tools
+abut-all: gds
+	$(PY) -m alder.drc --abut-all -j $(JOBS)
+
+lef: lvs
+	$(PY) -m alder.lef
+
+views: $(VENV)
+	$(PY) -m alder.views
+
+reports: $(VENV)
+	$(PY) -m alder.reports
+
+smoke: lef
+	$(PY) -m alder.smoke
+
+test: $(VENV)
+	$(PY) -m pytest -q tests
+
+bench: $(VENV)
+	$(PY) bench/flow_bench.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# alder_sc__buf_4
+
+Buffer, drive 4.
+
+- Size: 3.84 x 3.33 um (8 sites of 0.48 um), area 12.7872 um^2
+- Layout generator: magic (source: cells/buf_4/)
+- Supplies: VPWR, VGND, VPB, VNB
+
+| pin | direction | function |
+|---|---|---|
+| A | input | - |
+| X | output | A |
+
+## Devices
+
+| device | d g s b | model | w (um) | l (um) |
+|---|---|---|---|---|
+| XMN00 | XB A VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP00 | XB A VPWR VPB | sky130_fd_pr__pfet_01v8 | 1.0 | 0.15 |
+| XMN10 | X XB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP10 | X XB VPWR VPB | sky130_fd_pr__pfet_01v8 | 1.0 | 0.15 |
+| XMN11 | X XB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP11 | X XB VPWR VPB | sky130_fd_pr__pfet_01v8 | 1.0 | 0.15 |
+| XMN12 | X XB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP12 | X XB VPWR VPB | sky130_fd_pr__pfet_01v8 | 1.0 | 0.15 |
+| XMN13 | X XB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP13 | X XB VPWR VPB | sky130_fd_pr__pfet_01v8 | 1.0 | 0.15 |
+
+## Sign-off
+
+- Magic drc(full) between two tap_1 cells: 0 errors
+- KLayout sky130A_mr (feol, beol, offgrid), lone cell: 0 items
+- LVS (Magic extraction vs CDL, netgen): match
+
+## Timing and power
+
+Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).

@@ -1,0 +1,17 @@
+# alder_sc__fill_4
+
+Filler, 4 sites.
+
+- Size: 1.92 x 3.33 um (4 sites of 0.48 um), area 6.3936 um^2
+- Layout generator: magic (source: cells/fill_4/)
+- Supplies: VPWR, VGND, VPB, VNB
+
+## Sign-off
+
+- Magic drc(full) between two tap_1 cells: 0 errors
+- KLayout sky130A_mr (feol, beol, offgrid), lone cell: 0 items
+- LVS (Magic extraction vs CDL, netgen): match
+
+## Timing and power
+
+Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
