@@ -47,6 +47,16 @@ NWELL_ENC_PDIFF = 0.18           # difftap.8
 POLY_WIDTH = 0.15                # poly.1a
 POLY_SPACE = 0.21                # poly.2
 POLY_DIFF_SPACE = 0.075          # poly.4
+# lclayout widens diff-licon-to-poly conflicts to (poly-diff spacing + licon
+# enclosure) and tests them with a square window, so a contact 0.145 below the
+# top of a diffusion "collides" with the gate's own routing terminal 0.13 above
+# it and the negotiation never converges. The router is therefore given 0.05;
+# on the template grid no routed poly lands 0.05..0.075 from diffusion, and the
+# real 0.075 is checked by Magic DRC on the result.
+POLY_DIFF_SPACE_ROUTER = 0.05
+# With 0.05 a poly row on the rail track (y = 0.185 / 3.145) would become a
+# routable island outside the diffusion; keep routed poly out of it.
+POLY_ROW_EDGE_KEEPOUT = 0.12
 POLY_ENDCAP = 0.13               # poly.8 (gate extension past diff)
 LICON = 0.17                     # licon.1
 LICON_SPACE = 0.17               # licon.2
@@ -158,8 +168,9 @@ min_spacing = {
     (l_nwell, l_nwell): nm(1.27),
     (l_nwell, l_pwell): 0,
     (l_poly, l_poly): nm(POLY_SPACE),
-    (l_poly, l_ndiffusion): nm(POLY_DIFF_SPACE),
-    (l_poly, l_pdiffusion): nm(POLY_DIFF_SPACE),
+    (l_poly, l_border_vertical): nm(POLY_ROW_EDGE_KEEPOUT),
+    (l_poly, l_ndiffusion): nm(POLY_DIFF_SPACE_ROUTER),
+    (l_poly, l_pdiffusion): nm(POLY_DIFF_SPACE_ROUTER),
     (l_poly, l_ndiff_contact): nm(LICON_POLY_SPACE),
     (l_poly, l_pdiff_contact): nm(LICON_POLY_SPACE),
     (l_poly_contact, l_ndiffusion): nm(POLY_LICON_DIFF_SPACE),
