@@ -1,0 +1,57 @@
+# alder_sc smoke block: floorplan, taps, PDN, place, fill, route with OpenROAD.
+# Run through `python -m alder.smoke`, which writes build/smoke/config.tcl from
+# tech/template.py (tracks, tap distance, fillers, paths) and passes its path in
+# ALDER_SMOKE_CONFIG. Outputs land in $::S(out).
+source $::env(ALDER_SMOKE_CONFIG)
+set out $::S(out)
+
+read_lef $::S(tech_lef)
+read_lef $::S(cell_lef)
+read_verilog $::S(verilog)
+link_design $::S(top)
+
+# ---- floorplan: rows on our site, tracks from the template -----------------
+initialize_floorplan -site $::S(site) -utilization 60 -aspect_ratio 1 -core_space 5
+alder_make_tracks
+
+# ---- well taps (checkerboard, every 2*distance in a row) --------------------
+tapcell -distance $::S(tap_distance) -tapcell_master $::S(tapcell)
+
+# ---- power: global connections and met1 follow-pin rails ------------------
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name core -voltage_domains CORE
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+pdngen
+
+# ---- I/O and placement ------------------------------------------------------
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density 0.8
+detailed_placement
+check_placement -verbose
+filler_placement $::S(fillers)
+check_placement -verbose
+write_def $out/placed.def
+
+# ---- routing: met1..met4 for signals, li1 only inside the cells -------------
+set_routing_layers -signal met1-met4
+global_route -guide_file $out/route.guide -congestion_iterations 50 -verbose
+detailed_route -output_drc $out/drc.rpt \
+  -droute_end_iter 64 -drc_report_iter_step 1 -verbose 1
+
+write_db $out/smoke.odb
+write_def $out/smoke.def
+
+# ---- instance list for the checks (name master x y orient, microns) --------
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set fh [open $out/instances.tsv w]
+foreach inst [[ord::get_db_block] getInsts] {
+  lassign [$inst getLocation] x y
+  puts $fh [join [list [$inst getName] [[$inst getMaster] getName] \
+    [expr {double($x) / $dbu}] [expr {double($y) / $dbu}] [$inst getOrient]] "\t"]
+}
+close $fh
