@@ -15,11 +15,12 @@ from . import cells as C
 from .gds import GDS_DIR, T
 
 
-def _load(lib: gdstk.Library, names: list[str], cache: dict) -> None:
+def _load(lib: gdstk.Library, names: list[str], cache: dict, gds_dir: Path = GDS_DIR) -> None:
     for n in names:
         if n in cache:
             continue
-        src = gdstk.read_gds(str(GDS_DIR / f"{C.PREFIX}{n}.gds"))
+        own = gds_dir / f"{C.PREFIX}{n}.gds"
+        src = gdstk.read_gds(str(own if own.is_file() else GDS_DIR / f"{C.PREFIX}{n}.gds"))
         for c in src.cells:
             if c.name not in {x.name for x in lib.cells}:
                 lib.add(c)
@@ -31,9 +32,9 @@ def _width(name: str) -> float:
 
 
 def row(lib: gdstk.Library, top: gdstk.Cell, names: list[str], y: float, flip_x: bool,
-        mirror_y: bool, cache: dict) -> float:
+        mirror_y: bool, cache: dict, gds_dir: Path = GDS_DIR) -> float:
     """Place names left to right at row origin y; MX flips about the row's own axis."""
-    _load(lib, names, cache)
+    _load(lib, names, cache, gds_dir)
     x = 0.0
     H = T.ROW_HEIGHT
     for n in names:
@@ -52,12 +53,14 @@ def row(lib: gdstk.Library, top: gdstk.Cell, names: list[str], y: float, flip_x:
     return x
 
 
-def write(top_name: str, rows: list[tuple[list[str], float, bool, bool]], dest: Path) -> Path:
+def write(top_name: str, rows: list[tuple[list[str], float, bool, bool]], dest: Path,
+          gds_dir: Path = GDS_DIR) -> Path:
+    """Write a placement; cells are taken from gds_dir first, then build/gds."""
     lib = gdstk.Library(name=T.LIB_NAME, unit=1e-6, precision=1e-9)
     top = gdstk.Cell(top_name)
     cache: dict = {}
     for names, y, fx, my in rows:
-        row(lib, top, names, y, fx, my, cache)
+        row(lib, top, names, y, fx, my, cache, gds_dir)
     lib.add(top)
     dest.parent.mkdir(parents=True, exist_ok=True)
     tmp = dest.with_name(dest.name + ".tmp")
@@ -66,9 +69,9 @@ def write(top_name: str, rows: list[tuple[list[str], float, bool, bool]], dest: 
     return dest
 
 
-def context(name: str, dest_dir: Path) -> Path:
+def context(name: str, dest_dir: Path, gds_dir: Path = GDS_DIR) -> Path:
     return write(f"ctx_{name}", [(["tap_1", name, "tap_1"], 0.0, False, False)],
-                 dest_dir / f"ctx_{name}.gds")
+                 dest_dir / f"ctx_{name}.gds", gds_dir)
 
 
 def abutment(names: list[str], dest_dir: Path) -> Path:

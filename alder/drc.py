@@ -23,12 +23,13 @@ def magic_drc(gds: Path, top: str, work: Path) -> tuple[int, dict[str, int]]:
     work.mkdir(parents=True, exist_ok=True)
     script = work / f"{top}.magic_drc.tcl"
     script.write_text(f"""
-gds flatglob *
 gds read {gds}
 load {top}
 select top cell
 flatten {top}_flat
 load {top}_flat
+select top cell
+expand
 drc style drc(full)
 drc on
 drc check

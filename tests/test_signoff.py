@@ -1,0 +1,117 @@
+"""Sign-off of the support cells, and proof that the checks can fail."""
+from __future__ import annotations
+
+import gdstk
+import pytest
+
+from alder import arrays, cells, drc, lvs
+from alder.gds import GDS_DIR, T
+
+SUPPORT = ["inv_1", "inv_2", "inv_4", "buf_2", "buf_4", "conb_1", "tap_1", "fill_1", "fill_2", "fill_4"]
+
+
+def test_all_support_cells_present():
+    assert set(SUPPORT) <= set(cells.cell_names())
+
+
+@pytest.mark.parametrize("name", SUPPORT)
+def test_magic_drc_in_tap_context_is_zero(drc_results, name):
+    r = drc_results[name]
+    assert r["magic"] == 0, r["magic_rules"]
+
+
+@pytest.mark.parametrize("name", SUPPORT)
+def test_klayout_drc_lone_cell_is_zero(drc_results, name):
+    r = drc_results[name]
+    assert r["klayout"] == 0, r["klayout_rules"]
+
+
+@pytest.mark.parametrize("name", SUPPORT)
+def test_lvs_matches(lvs_results, name):
+    assert lvs_results[name]["match"], lvs_results[name]["report"]
+
+
+def test_abutment_array_clean(built, tmp_path):
+    names = [n for n in cells.cell_names() if n != "tap_1"]
+    g = arrays.abutment(names, tmp_path)
+    m, mr = drc.magic_drc(g, "abut_all", tmp_path)
+    k, kr = drc.klayout_drc(g, "abut_all", tmp_path)
+    assert (m, k) == (0, 0), (mr, kr)
+
+
+# ---- the pipeline must be able to fail -------------------------------------
+
+def _broken(tmp_path, name, edit):
+    """Copy a cell's GDS into tmp_path after applying edit(top_cell)."""
+    full = cells.PREFIX + name
+    lib = gdstk.read_gds(str(GDS_DIR / f"{full}.gds"))
+    top = next(c for c in lib.cells if c.name == full)
+    edit(top)
+    dest = tmp_path / f"{full}.gds"
+    lib.write_gds(str(dest))
+    return dest
+
+
+def _rect(top, key, x0, y0, x1, y1):
+    l, d = T.GDS[key]
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
+
+
+def test_short_is_caught_by_lvs(built, tmp_path):
+    # li1 bridge from the A pad to the Y output bar of inv_1
+    g = _broken(tmp_path, "inv_1", lambda t: _rect(t, "li1", 0.45, 1.50, 0.85, 1.70))
+    cell = cells.load_cell("inv_1")
+    lay = lvs.extract(g, cell.full, tmp_path / "x")
+    r = lvs.compare(lay, cell.cdl, cell.full, tmp_path / "x")
+    assert not r["match"]
+
+
+def test_notched_li1_is_caught_by_both_drc_tools(built, tmp_path):
+    def notch(top):
+        l, d = T.GDS["li1"]
+        polys = top.get_polygons(layer=l, datatype=d)
+        top.filter([(l, d)], True)
+        cut = gdstk.rectangle((0.815, 1.25), (0.915, 1.30))   # 0.1 deep into the 0.17 Y column (plain li1)
+        for p in gdstk.boolean(polys, cut, "not", layer=l, datatype=d):
+            top.add(p)
+    g = _broken(tmp_path, "inv_1", notch)
+    k, kr = drc.klayout_drc(g, cells.PREFIX + "inv_1", tmp_path)
+    assert k > 0 and any(r.startswith("li.") for r in kr), kr
+    ctx = arrays.context("inv_1", tmp_path, gds_dir=tmp_path)
+    m, mr = drc.magic_drc(ctx, "ctx_inv_1", tmp_path)
+    assert m > 0, mr
+
+
+def test_missing_implant_is_caught(built, tmp_path):
+    def drop(top):
+        top.filter([T.GDS["nsdm"]], True)
+    g = _broken(tmp_path, "inv_1", drop)
+    # Without nsdm, Magic reads the n diffusion as p diffusion: its DRC reports
+    # p-diff outside the n-well and LVS loses the nfet. (KLayout's sky130A_mr
+    # has no rule that requires an implant over diff, so it stays silent.)
+    ctx = arrays.context("inv_1", tmp_path, gds_dir=tmp_path)
+    m, mr = drc.magic_drc(ctx, "ctx_inv_1", tmp_path)
+    assert m > 0 and any("diff/tap.8" in r for r in mr), mr
+    cell = cells.load_cell("inv_1")
+    lay = lvs.extract(g, cell.full, tmp_path / "x")
+    assert not lvs.compare(lay, cell.cdl, cell.full, tmp_path / "x")["match"]
+
+
+def test_magic_counts_tap_faults_of_a_lone_cell(built, tmp_path):
+    # The counting itself must work: a lone inverter (no tap) has well/tap faults.
+    m, mr = drc.magic_drc(GDS_DIR / "alder_sc__inv_1.gds", "alder_sc__inv_1", tmp_path)
+    assert m > 0 and any("nwell.4" in r for r in mr), mr
+
+
+def test_missing_tap_contact_is_caught_by_lvs(built, tmp_path):
+    # a tap without its n+ contact no longer ties VPWR to the n-well
+    def drop(top):
+        l, d = T.GDS["licon1"]
+        keep = [p for p in top.get_polygons(layer=l, datatype=d) if p.bounding_box()[0][1] < 1.6]
+        top.filter([(l, d)], True)
+        for p in keep:
+            top.add(p)
+    g = _broken(tmp_path, "tap_1", drop)
+    cell = cells.load_cell("tap_1")
+    lay = lvs.extract(g, cell.full, tmp_path / "x")
+    assert not lvs.compare_physical(cell, lay)["match"]
