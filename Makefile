@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gds drc lvs lef views reports abut-all lib corners smoke test bench clean
+.PHONY: all setup gds drc lvs lef views reports abut-all lib corners smoke test bench clean lclayout
 
 all: gds drc lvs lef views reports
 
@@ -57,3 +57,13 @@ bench: $(VENV)
 
 clean:
 	rm -rf build
+
+# lclayout attempts (first-choice generator; own venv with klayout<0.30)
+.venv-lclayout/.installed: tech/lclayout/requirements.txt
+	python3.11 -m venv .venv-lclayout
+	.venv-lclayout/bin/pip install -q --disable-pip-version-check -r tech/lclayout/requirements.txt
+	touch $@
+
+LCLAYOUT_CELLS := $(notdir $(patsubst %/lclayout/,%,$(dir $(wildcard cells/*/lclayout/*))))
+lclayout: .venv-lclayout/.installed
+	for c in $(sort $(LCLAYOUT_CELLS)); do .venv-lclayout/bin/python -m alder.lclayout_gen $$c || true; done

@@ -1,0 +1,12 @@
+## Why every support cell is built by the Magic Tcl path
+
+lclayout (LibreCell 0.0.18) was tried first on every support cell with transistors
+(`make lclayout`, technology file `tech/lclayout/sky130_alder_tech.py`, inputs in
+`cells/<cell>/lclayout/`). It placed and routed inv_1/2/4 and buf_2/4 (its own LVS
+passed) but none of them closed DRC, and conb_1 did not route; the measured results,
+rule by rule, are in `reports/lclayout_attempts.md`. The blocking causes are in the tool
+(symmetric-only enclosures, a minimum-area solver that returns UNSAT, diffusion drawn to
+0.095 um from the cell edge so abutment fails), not in a missing rule value, so the cells
+ship from their Magic Tcl sources (`cells/<cell>/alder_sc__<cell>.tcl`, procedures in
+`tech/magic/alder.tcl`). tap_1 and fill_* contain no transistors and are Magic Tcl by design.
+The lclayout inputs stay committed so a better router can retry them.
