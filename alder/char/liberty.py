@@ -68,9 +68,9 @@ def _templates(results: list[dict]) -> dict[tuple, str]:
     for r in results:
         for tm in r["timing"]:
             ns, nl = len(r["slews"]), len(r["loads"][tm["arc"].out])
-            t[(ns, nl)] = f"del_{ns}x{nl}"
+            t[f"del_{ns}x{nl}"] = (ns, nl)
         for s in r.get("seq_tables", []):
-            t[s["shape"]] = s["template"]
+            t[s["template"]] = s["shape"]
     return t
 
 
@@ -117,7 +117,7 @@ def library(corner: Corner, results: list[dict]) -> str:
     w('tree_type : "balanced_tree";')
     w.close()
     w(f'default_operating_conditions : "{corner.opcond}";')
-    for (ns, nl), name in sorted(_templates(results).items(), key=lambda x: x[1]):
+    for name, (ns, nl) in sorted(_templates(results).items()):
         if name.startswith("del_"):
             for kind, v1, v2 in (("lu_table_template", "input_net_transition", "total_output_net_capacitance"),
                                  ("power_lut_template", "input_transition_time", "total_output_net_capacitance")):

@@ -81,7 +81,7 @@ def deck(cell: CellSpec, corner: Corner, points: list[Point]) -> str:
     for s, v in sv.items():
         L.append(f"VS_{s} {s} 0 {_f(v)}")
     for p in cell.inputs:
-        L.append(f"VIN_{p.name} {p.name} 0 pulse(0 0 0 1p 1p 1 2)")
+        L.append(f"VIN_{p.name} {p.name} 0 " + ("pwl(0 0 1 0)" if cell.seq else "pulse(0 0 0 1p 1p 1 2)"))
     for p in cell.outputs:
         L.append(f"CL_{p.name} {p.name} 0 1f")
     L.append(f"XDUT {' '.join(cell.ports)} {cell.subckt}")
@@ -94,6 +94,8 @@ def deck(cell: CellSpec, corner: Corner, points: list[Point]) -> str:
 
 def _dc(cell, corner, pin, val) -> str:
     v = pin_swing(cell, corner, pin) * val
+    if cell.seq:
+        return f"alter @VIN_{pin}[pwl] = [ 0 {_f(v)} 1 {_f(v)} ]"
     return f"alter @VIN_{pin}[pulse] = [ {_f(v)} {_f(v)} 0 1p 1p 1 2 ]"
 
 

@@ -1,0 +1,165 @@
+"""alder.char: characterization engine and Liberty output (reduced 3x3 grid, ~1 min on 2 cores)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tech import corners  # noqa: E402
+
+CELLS = ["inv_1", "buf_2", "conb_1", "tap_1", "fill_1"]
+CORNER = "alder_sc__tt_027C_1v80_lv1v20"
+COX_FF_PER_UM2 = 8.0          # ~sky130 thin-oxide gate capacitance (fF/um^2)
+
+need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+
+
+@pytest.fixture(scope="module")
+def libfile(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lib")
+    r = subprocess.run([sys.executable, "-m", "alder.char", "--cells", *CELLS, "--corners", CORNER,
+                        "--grid", "3", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    p = out / f"{CORNER}.lib"
+    assert p.exists()
+    return p
+
+
+@pytest.fixture(scope="module")
+def lib(libfile):
+    from liberty.parser import parse_liberty
+    return parse_liberty(libfile.read_text())
+
+
+def _cell(lib, name):
+    for c in lib.get_groups("cell"):
+        if c.args[0] == "alder_sc__" + name:
+            return c
+    raise KeyError(name)
+
+
+def _pin(cell, name):
+    for p in cell.get_groups("pin"):
+        if p.args[0] == name:
+            return p
+    raise KeyError(name)
+
+
+def _table(pin, related, kind):
+    for t in pin.get_groups("timing"):
+        if str(t["related_pin"]).strip('"') == related:
+            for g in t.groups:
+                if g.group_name == kind:
+                    return g.get_array("values")
+    raise KeyError(kind)
+
+
+# ---- corners ----------------------------------------------------------------
+def test_corner_sets():
+    assert len(corners.CI) == 4 and len(corners.FULL) == 16
+    names = {c.name for c in corners.FULL}
+    assert "alder_sc__tt_027C_1v80_lv1v20" in names
+    assert "alder_sc__ss_n40C_1v62_lv0v81" in names
+    assert "alder_sc__ff_125C_1v98_lv1v32" in names
+    for c in corners.FULL:
+        assert corners.parse(c.name) == c
+    assert corners.MODEL_SECTION["sf"] == "fs" and corners.MODEL_SECTION["fs"] == "sf"
+    assert os.path.exists(corners.spinit())
+
+
+# ---- Liberty readers ----------------------------------------------------------
+@need_ngspice
+def test_liberty_parser(lib):
+    names = {str(c.args[0]) for c in lib.get_groups("cell")}
+    assert names == {"alder_sc__" + c for c in CELLS}
+    assert not any("sky130_fd_sc" in n for n in names)
+    for c in lib.get_groups("cell"):
+        pg = {p.args[0] for p in c.get_groups("pg_pin")}
+        assert pg == {"VPWR", "VGND", "VPB", "VNB"}
+        for p in c.get_groups("pin"):
+            assert str(p["related_power_pin"]).strip('"') == "VPWR"
+            assert str(p["related_ground_pin"]).strip('"') == "VGND"
+
+
+@need_ngspice
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA missing")
+def test_opensta_reads(libfile, tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {libfile}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert not re.search(r"(?i)warning|error", out), out
+
+
+@need_ngspice
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
+def test_yosys_reads(libfile):
+    r = subprocess.run(["yosys", "-p", f"read_liberty -lib {libfile}"], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert not re.search(r"(?i)warning|error", out.replace("0 warnings", "")), out
+
+
+# ---- real figures -------------------------------------------------------------
+@need_ngspice
+def test_inv1_delay_monotonic_and_sane(lib):
+    y = _pin(_cell(lib, "inv_1"), "Y")
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        t = _table(y, "A", kind)
+        assert t.shape == (3, 3)
+        for row in t:
+            assert all(b > a for a, b in zip(row, row[1:])), (kind, row)   # increasing in load
+        assert (t > -0.2).all() and (t < 5.0).all(), kind
+    # fast slew, small load: a few ps to tens of ps
+    assert 0.002 < _table(y, "A", "cell_fall")[0][0] < 0.05
+    assert 0.002 < _table(y, "A", "cell_rise")[0][0] < 0.05
+
+
+@need_ngspice
+def test_pin_cap_from_device_sizes(lib):
+    from alder.char.spec import load_cell
+    for name in ("inv_1", "buf_2"):
+        spec = load_cell(name)
+        cg = spec.gate_area("A") * COX_FF_PER_UM2 * 1e-3      # pF
+        a = _pin(_cell(lib, name), "A")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            c = float(a[k])
+            assert 0.6 * cg < c < 2.5 * cg, (name, k, c, cg)
+    # buf_2 input stage is smaller than inv_1
+    assert float(_pin(_cell(lib, "buf_2"), "A")["capacitance"]) < float(_pin(_cell(lib, "inv_1"), "A")["capacitance"])
+
+
+@need_ngspice
+def test_leakage_and_tie(lib):
+    inv = _cell(lib, "inv_1")
+    lk = inv.get_groups("leakage_power")
+    assert {str(g["when"]).strip('"') for g in lk} == {"A", "!A"}
+    assert 0 < float(inv["cell_leakage_power"]) < 50           # nW
+    conb = _cell(lib, "conb_1")
+    assert str(_pin(conb, "HI")["function"]).strip('"') == "1"
+    assert str(_pin(conb, "LO")["function"]).strip('"') == "0"
+    assert not _pin(conb, "HI").get_groups("timing")
+    tap = _cell(lib, "tap_1")
+    assert not tap.get_groups("pin") and float(tap["area"]) > 0
+
+
+def test_arcs_from_function():
+    from alder.char.engine import comb_arcs
+    from alder.char.spec import BoolFunc, CellSpec, PinSpec
+    f = BoolFunc("!(A&B) | C'")
+    assert f({"A": 1, "B": 1, "C": 1}) == 0 and f({"A": 1, "B": 1, "C": 0}) == 1
+    cell = CellSpec("x", "x", Path("/dev/null"), "comb", 1.0,
+                    pins=[PinSpec("A", "input"), PinSpec("B", "input"), PinSpec("X", "output", "A^B")])
+    arcs = comb_arcs(cell)
+    assert {(a.pin, a.sense) for a in arcs} == {("A", "positive_unate"), ("A", "negative_unate"),
+                                                 ("B", "positive_unate"), ("B", "negative_unate")}
+    assert all(a.when for a in arcs)
