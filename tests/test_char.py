@@ -78,7 +78,7 @@ def test_corner_sets():
 # ---- Liberty readers ----------------------------------------------------------
 @need_ngspice
 def test_liberty_parser(lib):
-    names = {str(c.args[0]) for c in lib.get_groups("cell")}
+    names = {str(c.args[0]).strip('"') for c in lib.get_groups("cell")}
     assert names == {"alder_sc__" + c for c in CELLS}
     assert not any("sky130_fd_sc" in n for n in names)
     for c in lib.get_groups("cell"):
@@ -163,3 +163,41 @@ def test_arcs_from_function():
     assert {(a.pin, a.sense) for a in arcs} == {("A", "positive_unate"), ("A", "negative_unate"),
                                                  ("B", "positive_unate"), ("B", "negative_unate")}
     assert all(a.when for a in arcs)
+
+
+@need_ngspice
+def test_dual_supply_structures(tmp_path):
+    """A synthetic VDDL-input buffer exercises the two-supply data path and writer."""
+    from alder.char.engine import Settings, characterize
+    from alder.char.liberty import write
+    from alder.char.spec import CellSpec, PinSpec, read_subckt
+    from liberty.parser import parse_liberty
+    net = tmp_path / "alder_sc__lstest_1.spice"
+    net.write_text(""".SUBCKT alder_sc__lstest_1 A VDDL VGND VNB VPB VPWR X
+XMN0 AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0 AB A VDDL VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN1 X AB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 X AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS
+""")
+    ports, devs, text = read_subckt(net, "alder_sc__lstest_1")
+    cell = CellSpec("alder_sc__lstest_1", "alder_sc__lstest_1", net, "levelshifter", 4.0,
+                    pins=[PinSpec("A", "input", related_power="VDDL", level_shifter_data=True),
+                          PinSpec("X", "output", "A")],
+                    ports=ports, devices=devs, level_shifter_type="LH", netlist_text=text)
+    k = corners.parse(CORNER)
+    res = characterize([cell], [k], Settings(grid=2), log=lambda *a: None)
+    p = write(tmp_path / "ls.lib", k, res[k.name])
+    txt = p.read_text()
+    for s in ('voltage_map ("VDDL", 1.2)', "is_level_shifter : true", 'level_shifter_type : "LH"',
+              'input_signal_level : "VDDL"', "level_shifter_data_pin : true", "input_voltage_range",
+              "output_voltage_range", 'pg_pin ("VDDL")', "power_down_function"):
+        assert s in txt, s
+    c = parse_liberty(txt).get_groups("cell")[0]
+    a = [q for q in c.get_groups("pin") if q.args[0] == "A"][0]
+    assert str(a["related_power_pin"]).strip('"') == "VDDL"
+    if shutil.which("sta"):
+        tcl = tmp_path / "r.tcl"
+        tcl.write_text(f"read_liberty {p}\n")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+        assert r.returncode == 0 and not re.search(r"(?i)warning|error", r.stdout + r.stderr), r.stdout + r.stderr
