@@ -67,3 +67,4 @@ clean:
 LCLAYOUT_CELLS := $(notdir $(patsubst %/lclayout/,%,$(dir $(wildcard cells/*/lclayout/*))))
 lclayout: .venv-lclayout/.installed
 	for c in $(sort $(LCLAYOUT_CELLS)); do .venv-lclayout/bin/python -m alder.lclayout_gen $$c || true; done
+	$(PY) -m alder.reports --collect-lclayout
