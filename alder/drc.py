@@ -120,6 +120,9 @@ def main(argv: list[str] | None = None) -> int:
             print(f"abut {r['pair']:24s} magic {r['magic']} klayout {r['klayout']} {r['magic_rules']} {r['klayout_rules']}")
         print(f"abut-all: {len(res)} ordered pairs, {len(bad)} with errors")
         write_atomic(DRC_DIR / "abut_all.json", json.dumps(res, indent=1))
+        summary = {"pairs": len(res), "cells": names,
+                   "with_errors": {r["pair"]: {"magic": r["magic"], "klayout": r["klayout"]} for r in bad}}
+        write_atomic(C.ROOT / "reports" / "abut_all.json", json.dumps(summary, indent=1) + "\n")
         return 1 if bad else 0
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(check_cell, names))
