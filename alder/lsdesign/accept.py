@@ -1,0 +1,185 @@
+"""Acceptance measurements of the level converters (schematic level) -> reports.
+
+    python -m alder.lsdesign.accept            # all 16 corners + tt tables + kit cell (~10 min)
+    python -m alder.lsdesign.accept --quick    # tt and ss corners only
+
+1. full swing (DC in every input state and after each transition, 1 % of VDDH)
+   for every cell at every corner of tech/corners.py FULL (both VDDL points);
+2. static current per input state per corner (DUT VDDH + VDDL pins), compared
+   with the leakage of a same-size inverter (standard Vt, nfet W = the cell's total
+   nfet W, pfet W = total pfet W, at VDDH; its worse state); reverse current into
+   VDDL (STR5/STR6 clamp) and the change of the feeding inverter's VDDL current;
+3. paper Tables I, II, III, V at tt 27 C, VDDL 1.2 and 0.9 V;
+4. kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 in the same bench (reference).
+Raw results: build/lsdesign/accept.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import bench, topo
+from .bench import BUILD, ROOT, Bench
+from .finalize import CELLS
+from tech.corners import Corner, FULL, model_lib, spinit
+
+KIT = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+HOLD = 4e-9
+ACT = 0.1
+
+
+def cell_text(cell: str) -> tuple[str, list[str]]:
+    full = f"alder_sc__{cell}"
+    txt = (ROOT / "cells" / cell / f"{full}.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT {full} (.*)$", txt, re.M)
+    ports = m.group(1).split()
+    return txt, [p for p in ports if p not in ("VGND", "VNB", "VPB", "VPWR", "VDDL", "X")]
+
+
+def kit_text() -> tuple[str, list[str]]:
+    import os
+    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    txt = p.read_text()
+    m = re.search(rf"^\.subckt {KIT} .*?^\.ends", txt, re.M | re.S)
+    body = m.group(0)
+    # kit netlist: node a_424_82# joins only nfet sources and floats (see
+    # /work/shared/reference/kit_level_shifter_notes.md); the kit CDL has VGND there.
+    body = body.replace("a_424_82#", "VGND")
+    ports = body.splitlines()[0].split()[2:]
+    return body + "\n", ports
+
+
+def cell_benches(cell: str, vl: float) -> list[Bench]:
+    txt, ins = cell_text(cell)
+    full = f"alder_sc__{cell}"
+    nl = bench.N_LOAD * topo.LOAD_MULT.get(cell, 1)
+    out = []
+    if len(ins) == 1:
+        drives = [{ins[0]: "sw"}]
+    else:
+        drives = [{ins[0]: "sw", ins[1]: 0}, {ins[0]: "sw", ins[1]: 1},
+                  {ins[0]: 0, ins[1]: "sw"}, {ins[0]: 1, ins[1]: "sw"}]
+    for i, d in enumerate(drives):
+        out.append(Bench(f"{cell}|{vl}|{i}", full, txt, ins, vl, d, n_load=nl))
+    return out
+
+
+def kit_benches(vl: float) -> list[Bench]:
+    txt, ports = kit_text()
+    order = [{"LOWLVPWR": "VDDL"}.get(p, p) for p in ports]
+    return [Bench(f"kit|{vl}|0", KIT, txt, ["A"], vl, {"A": "sw"}, port_order=order)]
+
+
+def ref_inv_leak(corner: Corner, sizes: dict) -> dict:
+    """Leakage (A, drawn from VDDH) of same-size standard-Vt inverters, both input states."""
+    L = ["* same-size inverter leakage", corner.model_line(), f".temp {corner.temp:g}",
+         ".options gmin=1e-15 abstol=1e-15"]
+    names = list(sizes)
+    for i, n in enumerate(names):
+        wn, wp = sizes[n]
+        for s, vin in (("0", 0.0), ("1", corner.vddh)):
+            L += [f"VDD{i}_{s} vdd{i}_{s} 0 {corner.vddh}", f"VI{i}_{s} in{i}_{s} 0 {vin}",
+                  f"XN{i}_{s} o{i}_{s} in{i}_{s} 0 0 sky130_fd_pr__nfet_01v8 w={wn:.3f} l=0.15",
+                  f"XP{i}_{s} o{i}_{s} in{i}_{s} vdd{i}_{s} vdd{i}_{s} sky130_fd_pr__pfet_01v8 w={wp:.3f} l=0.15"]
+    L += [".control", "op"]
+    for i in range(len(names)):
+        for s in "01":
+            L.append(f'echo "@L {i} {s} $&i(VDD{i}_{s})"')
+    L += ["quit", ".endc", ".end"]
+    rd = BUILD / "accept" / f"invleak_{corner.proc}_{corner.temp:g}_{corner.vddh}"
+    raw = bench.run_deck_raw("\n".join(L) + "\n", rd)
+    out = {}
+    for ln in raw:
+        if ln.startswith("@L "):
+            f = ln.split()
+            out.setdefault(names[int(f[1])], {})[f[2]] = -float(f[3])
+    return out
+
+
+def cell_sizes(cell: str) -> tuple[float, float]:
+    txt, _ = cell_text(cell)
+    wn = wp = 0.0
+    for ln in txt.splitlines():
+        f = ln.split()
+        if ln.startswith("XM") and len(f) >= 7:
+            w = float(f[6].split("=")[1])
+            if "nfet" in f[5]:
+                wn += w
+            else:
+                wp += w
+    return wn, wp
+
+
+def run_group(args) -> dict:
+    corner, vls, cells = args
+    bs = []
+    for vl in vls:
+        for c in cells:
+            bs += cell_benches(c, vl)
+        bs += kit_benches(vl)
+    res = bench.simulate(corner, vls, bs, HOLD, BUILD / "accept" / f"{corner.proc}_{corner.temp:g}")
+    leak = ref_inv_leak(corner, {c: cell_sizes(c) for c in cells} | {"inv_2": (1.3, 2.0)})
+    return {"group": [corner.proc, corner.temp, corner.vddh, vls], "res": res, "leak": leak}
+
+
+def groups(corners):
+    g = {}
+    for c in corners:
+        g.setdefault((c.proc, c.temp, c.vddh), []).append(c.vddl)
+    return [(Corner(p, t, vh, max(v)), sorted(v, reverse=True)) for (p, t, vh), v in g.items()]
+
+
+# ---------------------------------------------------------------- E-D curves
+SCALES = (0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75)
+CURVE_CELLS = {"DCVS": "lsdcvs_1", "PG": "lspg_1", "STR1": "lsstr1_1", "STR5": "lsstr5_1",
+               "STR6": "lsstr6_1"}
+
+
+def scaled(t: topo.Topo, x: dict, s: float) -> dict:
+    y = dict(x)
+    for p in t.params:
+        if p.startswith("w"):
+            y[p] = max(topo.WMIN, x[p] * s)
+    return y
+
+
+def ed_curves() -> dict:
+    from .finalize import load
+    from .opt import inv_ref_bench
+    tt = Corner("tt", 27, 1.8, 1.2)
+    bs = []
+    for lab, cell in CURVE_CELLS.items():
+        t = topo.all_topos()[cell]
+        x = load(cell)["pick"]["picked"]
+        for s in SCALES:
+            for vl in (1.2, 0.9):
+                bs.append(bench.dut_bench(t, scaled(t, x, s), f"{lab}|{s}|{vl}", vl, "A"))
+    bs += [inv_ref_bench(f"ref|{vl}", vl) for vl in (1.2, 0.9)]
+    res = bench.simulate(tt, [1.2, 0.9], bs, 2e-9, BUILD / "accept" / "edcurves")
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--quick", action="store_true")
+    ap.add_argument("-j", type=int, default=4)
+    a = ap.parse_args(argv)
+    corners = [c for c in FULL if c.proc in ("tt", "ss")] if a.quick else FULL
+    gs = [(c, v, CELLS) for c, v in groups(corners)]
+    out = {"groups": []}
+    with ProcessPoolExecutor(min(4, a.j)) as ex:
+        fut_ed = ex.submit(ed_curves)
+        for r in ex.map(run_group, gs):
+            out["groups"].append(r)
+            print("group done", r["group"], flush=True)
+        out["ed"] = fut_ed.result()
+    (BUILD / "accept.json").write_text(json.dumps(out, indent=1, default=str))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
