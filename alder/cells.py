@@ -57,6 +57,13 @@ class Cell:
         return [p for p in self.pins if p.direction == "output"]
 
     @property
+    def has_layout(self) -> bool:
+        """A layout source exists for the selected generator."""
+        if self.generator == "magic":
+            return self.magic_tcl.is_file()
+        return (self.folder / "lclayout").is_dir()
+
+    @property
     def physical_only(self) -> bool:
         return self.kind in ("welltap", "spacer")
 
@@ -98,5 +105,15 @@ def all_cells() -> list[Cell]:
     return [load_cell(n) for n in names]
 
 
+def layout_cells() -> list[Cell]:
+    """Cells with a layout source: the ones the layout/sign-off/view flow builds."""
+    return [c for c in all_cells() if c.has_layout]
+
+
+def pending_cells() -> list[Cell]:
+    """Cells described (netlist, cell.toml) but without a layout source yet."""
+    return [c for c in all_cells() if not c.has_layout]
+
+
 def cell_names() -> list[str]:
-    return [c.name for c in all_cells()]
+    return [c.name for c in layout_cells()]

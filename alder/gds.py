@@ -119,14 +119,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="*", help="cell names (default: all)")
     a = ap.parse_args(argv)
     write_template_tcl()
-    cl = [C.load_cell(n) for n in a.cells] if a.cells else C.all_cells()
+    cl = [C.load_cell(n) for n in a.cells] if a.cells else C.layout_cells()
     import json
     rows = []
     for cell in cl:
         r = build_cell(cell)
         rows.append(r)
         print(f"gds  {cell.full:24s} {r['generator']:8s} {r['seconds']:6.2f} s")
-    merge_library(C.all_cells() if not a.cells else cl)
+    merge_library(C.layout_cells() if not a.cells else cl)
     times = C.BUILD / "gds" / "generation.json"
     old = json.loads(times.read_text()) if times.is_file() else {}
     old.update({r["cell"]: r for r in rows})

@@ -157,13 +157,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=LEF_OUT)
     a = ap.parse_args(argv)
     try:
-        text = library_lef(C.all_cells())
+        text = library_lef(C.layout_cells())
     except C.CellError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     write_atomic(a.out, text)
     print(f"lef  {a.out.relative_to(C.ROOT) if a.out.is_relative_to(C.ROOT) else a.out}: "
-          f"{len(C.all_cells())} macros")
+          f"{len(C.layout_cells())} macros")
     return 0
 
 

@@ -52,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("-j", type=int, default=4)
     a = ap.parse_args(argv)
-    cl = [C.load_cell(n) for n in a.cells] if a.cells else [c for c in C.all_cells() if not c.physical_only]
+    cl = [C.load_cell(n) for n in a.cells] if a.cells else [c for c in C.layout_cells() if not c.physical_only]
     with ThreadPoolExecutor(a.j) as ex:
         for p in ex.map(extract_rc, cl):
             print(f"pex  {p.relative_to(C.ROOT)}")

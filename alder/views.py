@@ -123,7 +123,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Write CDL, Verilog and datasheet views.")
     ap.parse_args(argv)
     try:
-        cl = C.all_cells()
+        cl = C.layout_cells()
         write_atomic(CDL_OUT, library_cdl(cl))
         write_atomic(V_OUT, library_verilog(cl))
         for c in cl:

@@ -23,7 +23,7 @@ def timed(fn, *a):
 def main() -> int:
     gds.write_template_tcl()
     rows = []
-    for c in cells.all_cells():
+    for c in cells.layout_cells():
         _, tg = timed(gds.build_cell, c)
         work = drc.DRC_DIR / "bench" / c.name
         ctx = arrays.context(c.name, work)

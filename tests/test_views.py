@@ -16,12 +16,12 @@ TECH_LEF = SKY130A / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 @pytest.fixture(scope="session")
 def fresh_lef(lvs_results):
     """LEF regenerated from this session's GDS and extraction."""
-    return lef.library_lef(cells.all_cells())
+    return lef.library_lef(cells.layout_cells())
 
 
 def test_committed_views_are_current(fresh_lef):
     assert fresh_lef == lef.LEF_OUT.read_text(), "lef/alder_sc.lef is stale: run make"
-    cl = cells.all_cells()
+    cl = cells.layout_cells()
     assert views.library_cdl(cl) == views.CDL_OUT.read_text(), "cdl stale: run make"
     assert views.library_verilog(cl) == views.V_OUT.read_text(), "verilog stale: run make"
 
@@ -34,7 +34,7 @@ def test_openroad_reads_lef_without_warnings(tmp_path):
                          text=True, timeout=120).stdout
     ours = out.split(str(lef.LEF_OUT))[-1]
     assert "WARNING" not in ours and "ERROR" not in ours, ours
-    assert f"MASTERS {len(cells.all_cells())}" in out
+    assert f"MASTERS {len(cells.layout_cells())}" in out
 
 
 def _macros(text):
@@ -43,7 +43,7 @@ def _macros(text):
 
 def test_macro_sizes_and_classes():
     m = _macros(lef.LEF_OUT.read_text())
-    assert set(m) == {c.full for c in cells.all_cells()}
+    assert set(m) == {c.full for c in cells.layout_cells()}
     for name, body in m.items():
         w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
         assert h == T.ROW_HEIGHT
@@ -89,7 +89,7 @@ def access_points(body, pin, width):
     return pts
 
 
-@pytest.mark.parametrize("name", [c.name for c in cells.all_cells() if c.pins])
+@pytest.mark.parametrize("name", [c.name for c in cells.layout_cells() if c.pins])
 def test_every_signal_pin_has_an_access_point(name):
     c = cells.load_cell(name)
     body = _macros(lef.LEF_OUT.read_text())[c.full]
