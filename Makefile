@@ -10,9 +10,9 @@ JOBS   ?= $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gds drc lvs lef views reports abut-all lib corners smoke test bench clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex lib corners smoke test bench clean lclayout
 
-all: gds drc lvs lef views reports
+all: gds drc lvs lef lib views reports
 
 setup: $(VENV)
 
@@ -45,6 +45,19 @@ views: $(VENV)
 
 reports: $(VENV)
 	$(PY) -m alder.reports
+
+# parasitic extraction (R and C) of every laid-out cell, for characterization
+pex: gds
+	$(PY) -m alder.pex -j $(JOBS)
+
+CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only))" 2>/dev/null)
+
+# Liberty from our own ngspice runs on the extracted netlists: CI corner set / all corners
+lib: pex
+	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+
+corners: pex
+	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 
 smoke: lef
 	$(PY) -m alder.smoke

@@ -67,10 +67,14 @@ CELL_EDGE_POLY = 0.105           # half of poly spacing 0.21
 CELL_EDGE_LI1 = 0.085            # half of li1 spacing 0.17
 CELL_EDGE_MET1 = 0.07            # half of met1 spacing 0.14
 CELL_EDGE_PCON = 0.25            # poly licon keep-out: npc (licon + 0.1) stays 0.135 off the edge
-GATE_PITCH = 0.48                # contact column to contact column
+GATE_PITCH = 0.43                # contact column to contact column: licon 0.17 + 2 x 0.055 + poly 0.15
+FIRST_COLUMN_X = 0.32            # first contact column: its poly contact's npc stays 0.135 off the edge
+DIFF_ENC_LICON_SIDE = 0.04       # diff enclosure of licon across the gate direction (x)
+DIFF_BREAK = 0.52                # contact column to contact column across a diffusion break
+                                 # (2 x (0.085 + 0.04) + diff spacing 0.27)
 POLY_L = 0.15                    # drawn gate length (standard Vt)
 POLY_L_LVT = 0.35                # drawn gate length of *_lvt devices
-DIFF_ENC_LICON_END = 0.06        # diff enclosure of licon, end direction
+DIFF_ENC_LICON_END = 0.06        # diff enclosure of licon along the gate (y), one pair of sides 0.06
 LI1_ENC_LICON_END = 0.08         # li1 enclosure of licon in one direction
 
 # ---- VDDL pin (level-converting cells only) -------------------------------

@@ -107,7 +107,7 @@ proc alder::inv_stage {c0 nf wn wp} {
     set H $::T(ROW_HEIGHT); set p $::T(GATE_PITCH); set m [expr {$::T(MCON)/2.0}]
     set ny0 $::T(NDIFF_Y0); set ny1 [expr {$ny0 + $wn}]
     set py1 $::T(PDIFF_Y1); set py0 [expr {$py1 - $wp}]
-    set ed 0.145
+    set ed [expr {$m + $::T(DIFF_ENC_LICON_SIDE)}]
     set xl [expr {$c0 - $ed}]; set xr [expr {$c0 + $nf*$p + $ed}]
     rect ndiff $xl $ny0 $xr $ny1
     rect pdiff $xl $py0 $xr $py1
@@ -120,8 +120,9 @@ proc alder::inv_stage {c0 nf wn wp} {
     rect poly [expr {$c0-$m-0.08}] [expr {$gy-$m-0.05}] [expr {$c0+($nf-1)*$p+$p/2.0+0.075}] [expr {$gy+$m+0.05}]
     pcon $c0 $gy
     # contact strips: keep source li1 clear of the mid channel
-    set ns0 [expr {$ny0+0.04}]; set ns1 [expr {$ny1-0.04}]
-    set ps0 [expr {$py0+0.04}]; set ps1 [expr {$py1-0.04}]
+    set e $::T(DIFF_ENC_LICON_END)
+    set ns0 [expr {$ny0+$e}]; set ns1 [expr {$ny1-$e}]
+    set ps0 [expr {$py0+$e}]; set ps1 [expr {$py1-$e}]
     set ns1s [expr {min($ns1, $::T(NSRC_LICON_TOP))}]
     set ps0s [expr {max($ps0, $::T(PSRC_LICON_BOT))}]
     set drains {}

@@ -2,7 +2,7 @@
 
 Buffer, drive 4.
 
-- Size: 3.84 x 3.33 um (8 sites of 0.48 um), area 12.7872 um^2
+- Size: 3.36 x 3.33 um (7 sites of 0.48 um), area 11.1888 um^2
 - Layout generator: magic (source: cells/buf_4/)
 - Supplies: VPWR, VGND, VPB, VNB
 

@@ -2,7 +2,7 @@
 
 Inverter, drive 2.
 
-- Size: 1.92 x 3.33 um (4 sites of 0.48 um), area 6.3936 um^2
+- Size: 1.44 x 3.33 um (3 sites of 0.48 um), area 4.7952 um^2
 - Layout generator: magic (source: cells/inv_2/)
 - Supplies: VPWR, VGND, VPB, VNB
 

@@ -2,7 +2,7 @@
 
 Inverter, drive 4.
 
-- Size: 2.88 x 3.33 um (6 sites of 0.48 um), area 9.5904 um^2
+- Size: 2.40 x 3.33 um (5 sites of 0.48 um), area 7.9920 um^2
 - Layout generator: magic (source: cells/inv_4/)
 - Supplies: VPWR, VGND, VPB, VNB
 

@@ -30,6 +30,9 @@ technology file and the smoke-block scripts import the module. This page explain
   poly contacts >= 0.25 (so npc stays clear across an abutment).
 
 ## Device bands (logic cells)
+- Contact columns 0.43 apart (licon 0.17 + 2 x 0.055 + gate 0.15), the first at x = 0.32 so its poly
+  contact's npc stays clear of the neighbour's; diff encloses licon by 0.04 across and 0.06 along the
+  gate; a diffusion break puts contact columns 0.52 apart.
 - nfet diffusion y 0.33..1.20 (one finger up to 0.87 um), pfet 1.85..3.00 (up to 1.15 um).
 - Mid channel 1.20..1.85: gate poly bar with the poly contact at y = 1.565 on a *source* column
   (which never enters the mid channel), output bar in li1 at y 1.48..1.75 joining the drains.
