@@ -109,6 +109,9 @@ class Job:
     def key(self, st: Settings) -> str:
         h = hashlib.sha256()
         h.update(ENGINE_VERSION.encode())
+        for src in sorted(Path(__file__).parent.glob("*.py")):   # engine code changes invalidate
+            if src.name not in ("cli.py", "liberty.py", "__main__.py"):
+                h.update(src.read_bytes())
         h.update(Path(self.cell.netlist).read_bytes() if self.cell.netlist.stat().st_size < 2_000_000
                  else self.cell.netlist_text.encode())
         h.update(repr((self.cell.subckt, self.cell.ports, self.corner, model_lib())).encode())

@@ -109,13 +109,13 @@ def seq_control(cell: CellSpec, corner, pt: Point, sv: dict) -> list[str]:
     vq = pin_swing(cell, corner, pt.out)
     trc = pt.slew * 1e-9 / SLEW_SPAN
     trd = pt.extra["dslew"] * 1e-9 / SLEW_SPAN
-    settle = _settle_time(cell, corner, pt) + 1e-9
-    P = max(4e-9, 2 * (2 * settle + trc + trd + 0.5e-9))
+    settle = 0.5 * _settle_time(cell, corner, pt) + 0.5e-9
+    P = max(4e-9, 2 * (settle + trc + trd) + 1e-9)
     t0 = 0.1e-9
     tc = t0 + P
     tc50 = tc + trc / 2
     tend = tc + 0.95 * P
-    tmax = min(max(min(trc, trd) / 10, 0.5e-12), 10e-12)
+    tmax = min(max(min(trc, trd) / 4, 2e-12), 20e-12)
     what = pt.extra["what"]
     C = ["setplot const"]
     for pin, val in pt.side.items():
@@ -393,7 +393,7 @@ def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, 
             L.append(f"| {what} {d} | {fmt(kv)} | {fmt(ov)} |")
     km = kit_tables(cg, "CLK", "CLK", "min_pulse_width")
     for d, n in (("rise_constraint", "mpw_high"), ("fall_constraint", "mpw_low")):
-        L.append(f"| min_pulse_width {n} | {' '.join(f'{v:.3f}' for v in km[d][2])} | "
+        L.append(f"| min_pulse_width {n} | {' '.join(f'{v:.3f}' for v in (km[d][2][0] if isinstance(km[d][2][0], list) else km[d][2]))} | "
                  f"{' '.join(f'{v:.3f}' for v in r['ff']['mpw'][n])} |")
     L += ["", "Pin capacitance (pF):", "", "| pin | kit rise/fall | ours rise/fall |", "|---|---|---|"]
     for pin in ("CLK", "D"):
