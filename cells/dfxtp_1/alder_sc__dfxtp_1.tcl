@@ -30,8 +30,6 @@ set g4 3.825; set c4 4.040; set g5 4.375; set c5 4.615; set g6 4.855; set g7 5.3
 set c7 5.550; set g8 5.765; set c8 5.980; set q0 6.500; set gq 6.715; set q1 6.930
 set e 0.125
 
-proc ngate {x y1} { alder::gate $x $::gn0 $y1 }
-proc pgate {x y0} { alder::gate $x $y0 $::gp1 }
 
 # ---- clock chain ----
 alder::rect ndiff [expr {$a0-$e}] $ny0 [expr {$a2+$e}] $ny1
@@ -78,13 +76,13 @@ foreach x [list $c3 $c7] {
 foreach x [list $c0 $c1 $c4 $c5 $c8] { seq::m1v $x 0.54 2.79 }
 
 # ---- master split pair g1/g2 (cross-coupled cn poly) ----
-ngate $g1 $yJ1
+alder::gate $g1 $gn0 $yJ1
 alder::rect poly [expr {$g1-0.075}] $yJ0 [expr {$g2+0.075}] $yJ1
-pgate $g2 $yJ0
+alder::gate $g2 $yJ0 $gp1
 seq::pcon_v $g2 $yU
-ngate $g2 [expr {$yP+0.1}]
+alder::gate $g2 $gn0 [expr {$yP+0.1}]
 seq::pcon_h $g2 $yP
-pgate $g1 [expr {$yU-0.1}]
+alder::gate $g1 [expr {$yU-0.1}] $gp1
 seq::pcon_h $g1 $yU
 # cp: vertical at g1 from its p-gate contact down to the lane
 alder::rect li1 [expr {$g1-$m}] [expr {$yP-$m}] [expr {$g1+$m}] $yU
@@ -109,13 +107,13 @@ seq::m1h $yM $c5 $c7 [list $c7]
 seq::m1h $yMB $g7 $c8 [list $g7]
 
 # ---- slave split pair g5/g6 (mirror of the master) ----
-ngate $g6 $yJ1
+alder::gate $g6 $gn0 $yJ1
 alder::rect poly [expr {$g5-0.075}] $yJ0 [expr {$g6+0.075}] $yJ1
-pgate $g5 $yJ0
+alder::gate $g5 $yJ0 $gp1
 seq::pcon_v $g5 $yU
-ngate $g5 [expr {$yP+0.1}]
+alder::gate $g5 $gn0 [expr {$yP+0.1}]
 seq::pcon_h $g5 $yP
-pgate $g6 [expr {$yU-0.1}]
+alder::gate $g6 [expr {$yU-0.1}] $gp1
 seq::pcon_h $g6 $yU
 alder::rect li1 [expr {$g6-$m}] [expr {$yP-$m}] [expr {$g6+$m}] $yU
 alder::rect li1 [expr {$g5-$m}] $yU [expr {$g5+$m}] $yN
