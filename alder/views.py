@@ -63,6 +63,10 @@ def verilog_module(cell: C.Cell) -> str:
           "  supply1 " + ", ".join(s for s in pwr if s in ("VPWR", "VPB", "VDDL")) + ";",
           "  supply0 " + ", ".join(s for s in pwr if s in ("VGND", "VNB")) + ";",
           "  wire pwrgood = 1'b1;", "`endif"]
+    if cell.kind == "seq":
+        L += seq_body(cell)
+        L += ["endmodule", "`endcelldefine", ""]
+        return "\n".join(L)
     for p in cell.outputs:
         L.append(f"  assign {p.name} = pwrgood ? ({vexpr(p.function)}) : 1'bx;")
     arcs = [(i.name, o.name) for o in cell.outputs for i in cell.inputs]
@@ -73,6 +77,50 @@ def verilog_module(cell: C.Cell) -> str:
         L.append("  endspecify")
     L += ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)
+
+
+def _ff(cell: C.Cell) -> dict:
+    import tomllib
+    d = tomllib.loads((cell.folder / "cell.toml").read_text())
+    if "ff" not in d:
+        raise C.CellError(f"{cell.folder / 'cell.toml'}: sequential cell without an [ff] table")
+    return d["ff"]
+
+
+def seq_body(cell: C.Cell) -> list[str]:
+    """Positive-edge flip-flop model: state IQ, notifier for timing checks,
+    $setuphold on every data pin (conditioned on the mux selects, as the kit's
+    models do) and $width on the clock."""
+    ff = _ff(cell)
+    clk = ff["clocked_on"]
+    pins = {p.name for p in cell.inputs}
+    L = ["  reg IQ, notifier;",
+         f"  wire next = {vexpr(ff['next_state'])};",
+         f"  always @(posedge {clk}) IQ <= next;",
+         "  always @(notifier) IQ <= 1'bx;"]
+    for o in cell.outputs:
+        L.append(f"  assign {o.name} = pwrgood ? {'~IQ' if o.function.startswith('!') else 'IQ'} : 1'bx;")
+    conds = {}
+    if "SCE" in pins:
+        L.append("  wire cond_func = !SCE" + (" && DE" if "DE" in pins else "") + ";")
+        L.append("  wire cond_scan = SCE;")
+        L.append("  wire cond_de = !SCE;")
+        conds = {"D": "cond_func", "SCD": "cond_scan", "DE": "cond_de", "SCE": ""}
+    elif "DE" in pins:
+        L.append("  wire cond_func = DE;")
+        conds = {"D": "cond_func", "DE": ""}
+    L.append("  specify")
+    for o in cell.outputs:
+        L.append(f"    (posedge {clk} => ({o.name} +: next)) = (0.0, 0.0);")
+    for p in sorted(pins - {clk}):
+        c = conds.get(p, "")
+        ref = f"posedge {clk}" + (f" &&& {c}" if c else "")
+        for e in ("posedge", "negedge"):
+            L.append(f"    $setuphold({ref}, {e} {p}, 0.0, 0.0, notifier);")
+    L.append(f"    $width(posedge {clk}, 0.0, 0, notifier);")
+    L.append(f"    $width(negedge {clk}, 0.0, 0, notifier);")
+    L.append("  endspecify")
+    return L
 
 
 def library_verilog(cell_list: list[C.Cell]) -> str:

@@ -59,7 +59,9 @@ def _rect(top, key, x0, y0, x1, y1):
 
 def test_short_is_caught_by_lvs(built, tmp_path):
     # li1 bridge from the A pad to the Y output bar of inv_1
-    g = _broken(tmp_path, "inv_1", lambda t: _rect(t, "li1", 0.45, 1.50, 0.85, 1.70))
+    x0 = T.FIRST_COLUMN_X                    # A pad ends at x0 + 0.085
+    x1 = T.FIRST_COLUMN_X + T.GATE_PITCH     # Y bar starts at x1 - 0.085
+    g = _broken(tmp_path, "inv_1", lambda t: _rect(t, "li1", x0, 1.50, x1, 1.70))
     cell = cells.load_cell("inv_1")
     lay = lvs.extract(g, cell.full, tmp_path / "x")
     r = lvs.compare(lay, cell.cdl, cell.full, tmp_path / "x")
@@ -71,7 +73,8 @@ def test_notched_li1_is_caught_by_both_drc_tools(built, tmp_path):
         l, d = T.GDS["li1"]
         polys = top.get_polygons(layer=l, datatype=d)
         top.filter([(l, d)], True)
-        cut = gdstk.rectangle((0.815, 1.25), (0.915, 1.30))   # 0.1 deep into the 0.17 Y column (plain li1)
+        xd = T.FIRST_COLUMN_X + T.GATE_PITCH - 0.085   # left edge of the Y (drain) li1 column
+        cut = gdstk.rectangle((xd, 1.25), (xd + 0.1, 1.30))  # 0.1 deep into the 0.17 column (plain li1)
         for p in gdstk.boolean(polys, cut, "not", layer=l, datatype=d):
             top.add(p)
     g = _broken(tmp_path, "inv_1", notch)

@@ -164,3 +164,21 @@ def test_template_values_on_grid():
     for k, v in vars(T).items():
         if k.isupper() and isinstance(v, float) and k not in ("GRID",):
             assert abs(v / T.GRID - round(v / T.GRID)) < 1e-6, k
+
+
+SIM_FF = r"""
+`timescale 1ns/1ps
+module tb;
+  reg clk, d; wire q;
+  alder_sc__dfxtp_1 ff(.CLK(clk), .D(d), .Q(q));
+  initial begin
+    clk = 0; d = 1; #5 clk = 1; #1 $display("R %b", q);
+    d = 0; #4 $display("R %b", q); clk = 0; #5 clk = 1; #1 $display("R %b", q);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_verilog_flop_captures_on_rising_clock(tmp_path):
+    assert _sim(tmp_path, SIM_FF) == ["1", "1", "0"]

@@ -76,6 +76,40 @@ endmodule
 `endcelldefine
 
 `celldefine
+module alder_sc__dfxtp_1 (
+    Q, CLK, D
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input  CLK;
+  input  D;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  reg IQ, notifier;
+  wire next = D;
+  always @(posedge CLK) IQ <= next;
+  always @(notifier) IQ <= 1'bx;
+  assign Q = pwrgood ? IQ : 1'bx;
+  specify
+    (posedge CLK => (Q +: next)) = (0.0, 0.0);
+    $setuphold(posedge CLK, posedge D, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0, 0.0, notifier);
+    $width(posedge CLK, 0.0, 0, notifier);
+    $width(negedge CLK, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module alder_sc__fill_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
