@@ -126,7 +126,7 @@ def main(argv: list[str] | None = None) -> int:
         r = build_cell(cell)
         rows.append(r)
         print(f"gds  {cell.full:24s} {r['generator']:8s} {r['seconds']:6.2f} s")
-    merge_library(C.layout_cells() if not a.cells else cl)
+    merge_library([c for c in C.layout_cells() if (GDS_DIR / f"{c.full}.gds").is_file()])
     times = C.BUILD / "gds" / "generation.json"
     old = json.loads(times.read_text()) if times.is_file() else {}
     old.update({r["cell"]: r for r in rows})
