@@ -66,7 +66,7 @@ def make_spec(name: str, netlist: Path, subckt: str) -> CellSpec:
         pins.append(PinSpec(p, d, function="IQ" if p == "Q" else None,
                             related_power="VDDL" if (lc and p == "D") else "VPWR",
                             clock=p == "CLK", level_shifter_data=lc and p == "D"))
-    b = base(name) if not name.startswith("lcref") else "lsdfxtp"
+    b = base(name) if not name.startswith("lcref") else ("lssdfxtp" if "SCD" in ports else "lsdfxtp")
     seq = SeqSpec(clock="CLK", next_state=NEXT_STATE[b],
                   scan_in="SCD" if "SCD" in ports else None,
                   scan_enable="SCE" if "SCE" in ports else None)
@@ -104,8 +104,11 @@ def dcvs_ref_spec(ref: str = "dfxtp_1", conv: str = "plain") -> CellSpec:
         n = nl.Net()
         dnode = nl.lc_front(n, nl.PLAIN_DCVS if conv == "plain" else nl.LC)
         body = "".join(f"{d[0]} {d[2]} {d[3]} {d[4]} {d[5]} {d[6]} w={d[7]:g} l={d[8]:g}\n" for d in n.devs)
-    p.write_text(hdr + f".SUBCKT {name} CLK D VGND VNB VPB VPWR VDDL Q\n" + body +
-                 f"XF CLK {dnode} VGND VNB VPB VPWR Q sky130_fd_sc_hd__{ref}\n.ENDS\n")
+    kp = read_subckt(KIT_SPICE, f"sky130_fd_sc_hd__{ref}")[0]
+    ins = [q for q in kp if q not in ("VGND", "VNB", "VPB", "VPWR", "Q")]
+    conn = " ".join(dnode if q == "D" else q for q in kp)
+    p.write_text(hdr + f".SUBCKT {name} {' '.join(ins)} VGND VNB VPB VPWR VDDL Q\n" + body +
+                 f"XF {conn} sky130_fd_sc_hd__{ref}\n.ENDS\n")
     s = make_spec(name, p, name)
     kit = read_subckt(KIT_SPICE, f"sky130_fd_sc_hd__{ref}")[1]
     s.devices = s.devices + kit

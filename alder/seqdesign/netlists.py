@@ -233,12 +233,12 @@ NEXT = {
 
 def site_estimate(cell: str) -> int:
     """Rough width in sites before layout: one poly column per nfet/pfet pair,
-    one extra column per split-gate pair (transmission gates, DCVS cross pair),
-    one for the outer diffusion breaks."""
+    one extra column per transmission gate (split n/p gates), two for the DCVS
+    cross-coupled pair of the LC flops, one for diffusion breaks."""
     net = build(cell)
     ndev = len(net.devs)
     split = sum(1 for d in net.devs if d[1] == "n" and d[3] in ("cn", "cp", "SCE", "sen", "DE", "den")
-                and d[2] != "VGND" and d[4] != "VGND")
+                and d[2] != "VGND" and d[4] != "VGND" and not d[4].startswith("cin_"))
     lcx = 2 if cell.startswith("ls") else 0
     return int(-(-(ndev / 2 + split + lcx + 1) // 1))
 
