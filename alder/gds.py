@@ -66,6 +66,17 @@ def implant_rects(cell: C.Cell, width: float) -> list[tuple[str, tuple[float, fl
     return [("nsdm", (0, 0, width, T.IMPLANT_SPLIT_Y)), ("psdm", (0, T.IMPLANT_SPLIT_Y, width, H))]
 
 
+def check_fits(cell: C.Cell, top: gdstk.Cell, width: float, raw: Path) -> None:
+    """The drawn geometry (except n-well and rails' met1, which overhang by design)
+    must lie inside the cell boundary that cell.toml's `sites` declares."""
+    skip = {T.GDS["nwell"], T.GDS["met1"], T.GDS["li1"], T.GDS["nsdm"], T.GDS["psdm"],
+            T.GDS["prBoundary"], T.GDS["nwell.pin"], T.GDS["nwell.label"]}
+    xs = [x for p in top.polygons if (p.layer, p.datatype) not in skip for x, _ in p.points]
+    if xs and (min(xs) < -1e-6 or max(xs) > width + 1e-6):
+        raise C.CellError(f"{cell.folder / 'cell.toml'}: sites = {cell.sites} ({width} um) but {raw.name} "
+                          f"draws from x = {min(xs):.3f} to {max(xs):.3f} um")
+
+
 def postprocess(cell: C.Cell, raw: Path, dest: Path) -> Path:
     """Replace generated implants with the template's and add the cell boundary."""
     lib = gdstk.read_gds(str(raw))
@@ -74,6 +85,7 @@ def postprocess(cell: C.Cell, raw: Path, dest: Path) -> Path:
         raise C.CellError(f"{raw}: no top cell named {cell.full}")
     top = tops[0]
     width = round(cell.sites * T.SITE_WIDTH, 3)
+    check_fits(cell, top, width, raw)
     drop = {T.GDS["nsdm"], T.GDS["psdm"], T.GDS["prBoundary"]}
     top.filter([drop_l for drop_l in drop], True)
     for name, (x0, y0, x1, y1) in implant_rects(cell, width):
