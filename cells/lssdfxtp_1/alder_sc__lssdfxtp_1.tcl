@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
 source [file join [file dirname [info script]] lsff.tcl]
 
-set SITES 29
+set SITES 28
 set W [alder::begin alder_sc__lssdfxtp_1 $SITES]
 alder::rails
 set H $::T(ROW_HEIGHT)
@@ -56,7 +56,7 @@ lsff::m1v $mi 0.54 2.79
 lsff::m1v $d 0.54 2.79
 # MI: c0 strap -> met1 y 2.79 -> MI' strap
 alder::rect metal1 $c0 2.675 $mi 2.905
-# SCE: gS pad (pin on the crossing x 7.44 / y 1.665), met1 y 1.30 to the g_b n pad
+# SCE: gS pad (pin on the crossing x 7.44 / y 1.665), met1 y 1.25 to the g_b n pad
 set xS [expr {$gS+0.08}]
 lsff::pcon_v $xS 1.30
 alder::rect li1 [expr {$xS-$m}] 1.30 [expr {$xS+$m}] 1.75
@@ -65,10 +65,10 @@ lsff::gate $gb 0.20 1.55
 alder::rect poly [expr {$gb-0.075}] 1.40 [expr {$ga+0.075}] 1.55
 lsff::gate $ga 1.40 3.13
 lsff::pcon_v $gb 1.30
-lsff::m1h 1.30 $xS [expr {$gb-0.2}] [list $xS]
-lsff::cut $gb 1.30
-alder::rect metal1 [expr {$gb-0.3}] 1.185 [expr {$gb+0.115}] 1.415
-alder::rect metal1 [expr {$gb-0.115}] 1.155 [expr {$gb+0.115}] 1.445
+lsff::m1h 1.25 $xS [expr {$gb-0.2}] [list $xS]
+lsff::cut $gb 1.25
+alder::rect metal1 [expr {$gb-0.3}] 1.135 [expr {$gb+0.115}] 1.365
+alder::rect metal1 [expr {$gb-0.115}] 1.105 [expr {$gb+0.115}] 1.395
 # sen: e column -> met1 y 2.0 -> g_b p pad -> li1 over MI' -> g_a n pad
 lsff::gate $gb 1.90 3.13
 lsff::pcon_v $gb 2.0
@@ -87,7 +87,7 @@ alder::rect li1 [expr {$xq-$m}] 1.58 $s 1.75
 alder::pin SCD li1 [expr {$xq-$m}] 1.58 [expr {$s+$m}] 1.75 signal input
 
 set yA 1.48; set yB 1.82
-set gX [expr {$d+0.26}]; set r1 [expr {$gX+0.26}]; set GD [expr {$r1+0.26}]
+set gX [expr {$d+0.26}]; set r1 [expr {$gX+0.26}]; set GD [expr {$r1+0.24}]
 set C1 [expr {$GD+0.215}]; set GY [expr {$C1+0.215}]; set C2 [expr {$GY+0.215}]
 set C3 [expr {$C2+0.52}]; set GX2 [expr {$C3+0.215}]; set C4 [expr {$GX2+0.215}]
 set GDB [expr {$C4+0.215}]; set C5 [expr {$GDB+0.215}]
@@ -145,7 +145,7 @@ lsff::lih $yA $gX $xg2
 lsff::liv $C1 1.0 $yA
 lsff::m1v $C2 $yA 2.62
 # Y: row B from GY to C4; C3 (p) down, C4 (n) by met1
-lsff::pcon_h [expr {$GY+0.04}] $yB
+lsff::pcon_h [expr {$GY+0.05}] $yB
 lsff::lih $yB $GY $C4
 lsff::liv $C3 $yB 2.7
 lsff::m1v $C4 1.05 $yB
@@ -155,7 +155,7 @@ lsff::pcon_h $xdb $yA
 lsff::lih $yA $xdb $C5
 lsff::lih 1.53 $C5 $C6
 # D: GD pad (row B, shifted left), met1 down to y 0.555, along to the DB inverter gate
-set xd [expr {$GD-0.03}]
+set xd [expr {$GD-0.02}]
 lsff::pcon_h $xd $yB
 set xg [expr {$gDB-0.05}]
 lsff::pcon_v $xg 1.11
