@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
 source [file join [file dirname [info script]] sdff_body.tcl]
 
-set cols [sdff::body alder_sc__sdfxtp_1 21 1]
+set cols [sdff::body alder_sc__sdfxtp_1 20 1]
 set q1 [lindex $cols 1]
 # Q column widened to hold the nearest x track
 set t [expr {0.24 + round(($q1-0.24)/0.48)*0.48}]

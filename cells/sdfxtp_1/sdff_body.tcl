@@ -27,7 +27,7 @@ proc sdff::body {name sites nq} {
     set e 0.125
 
     # ================= scan mux =================
-    set m0 0.32; set gA 0.58; set m1 0.795; set gB 1.01; set m2 1.68
+    set m0 0.32; set gA 0.58; set m1 0.795; set gB 1.01; set m2 1.585
     alder::rect ndiff [expr {$m0-$e}] $ny0 [expr {$m2+$e}] $ny1
     alder::rect pdiff [expr {$m0-$e}] $py0 [expr {$m2+$e}] $py1
     foreach x [list $m0 $m1 $m2] {
@@ -39,12 +39,13 @@ proc sdff::body {name sites nq} {
     alder::pin D li1 0.155 0.31 0.325 3.02 signal input
     # MI: met1 strap
     seq::m1v $m1 0.54 2.79
-    # SCD: li1 column on the x = 1.68 track
+    # SCD: li1 column, widened over its upper part onto the x = 1.68 track
     alder::rect li1 [expr {$m2-$m}] 0.31 [expr {$m2+$m}] 3.02
-    alder::pin SCD li1 [expr {$m2-$m}] 0.31 [expr {$m2+$m}] 3.02 signal input
+    alder::rect li1 [expr {$m2-$m}] 2.00 1.765 3.02
+    alder::pin SCD li1 [expr {$m2-$m}] 2.00 1.765 3.02 signal input
     # gates
     set ySn 1.025; set ySp 2.035; set yJ0 1.40; set yJ1 1.55
-    set xp 2.02; set yp 1.475
+    set xp 1.925; set yp 1.475
     alder::gate $gA $gn0 $yJ1
     alder::gate $gA [expr {$ySp-0.165}] $gp1
     seq::pcon_v $gA $ySp
@@ -61,7 +62,7 @@ proc sdff::body {name sites nq} {
     alder::pin SCE li1 [expr {$gB-$m}] 1.21 1.285 1.38 signal input
 
     # ================= SCE inverter =================
-    set i0 2.20; set gi 2.44; set i1 2.655
+    set i0 2.105; set gi 2.345; set i1 2.56
     alder::rect ndiff [expr {$i0-$e}] $ny0 [expr {$i1+$e}] $ny1
     alder::rect pdiff [expr {$i0-$e}] $py0 [expr {$i1+$e}] $py1
     foreach x [list $i0 $i1] {
@@ -84,7 +85,7 @@ proc sdff::body {name sites nq} {
     alder::rect li1 [expr {$i1-$m}] 1.58 [expr {$i1+$m}] [expr {$yMI+$m}]
 
     # ================= clock chain (dfxtp_1 + dx) =================
-    set a0 3.175
+    set a0 3.08
     set dx [expr {$a0 - 0.32}]
     set yP 1.025; set yN 2.28; set yU 1.925; set yJ0 1.40; set yJ1 1.55
     set yMB 1.38; set yM 1.88
@@ -105,10 +106,10 @@ proc sdff::body {name sites nq} {
     seq::m1v $a0 0.54 $yN
     alder::rect li1 [expr {$a2-$m}] 0.5 [expr {$a2+$m}] $yP
     seq::m1v $a2 $yP 2.79
-    # CLK gate contact + pin pad reaching the track crossing (3.60, 1.295)
+    # CLK gate contact + pin pad reaching left over the cn strap to the crossing (2.64, 1.295)
     seq::pcon_h $ga 1.30
-    alder::rect li1 [expr {$ga-0.085}] 1.21 3.69 1.385
-    alder::pin CLK li1 [expr {$ga-0.085}] 1.21 3.69 1.385 signal input
+    alder::rect li1 2.555 1.21 [expr {$ga+0.165}] 1.385
+    alder::pin CLK li1 2.555 1.21 [expr {$ga+0.165}] 1.385 signal input
     # cn gate contact (horizontal pad, clear of the MI lane) up to the cn lane
     seq::pcon_h $gb 2.03
     alder::rect li1 [expr {$gb-0.165}] 2.03 [expr {$gb+0.165}] $yN

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
 source [file join [file dirname [info script]] ../sdfxtp_1/sdff_body.tcl]
 
-set cols [sdff::body alder_sc__sdfxtp_2 22 2]
+set cols [sdff::body alder_sc__sdfxtp_2 21 2]
 set q1 [lindex $cols 1]
 # Q column (middle) widened to hold the nearest x track
 set t [expr {0.24 + round(($q1-0.24)/0.48)*0.48}]
