@@ -1,9 +1,13 @@
-# alder_sc__lssdfxtp_1 - Magic Tcl layout source: level-converting D flip-flop (32 devices).
-# Netlist: cells/lsdfxtp_1/alder_sc__lssdfxtp_1.cdl. Left to right:
+# alder_sc__lssdfxtp_1 - Magic Tcl layout source: level-converting scan D flip-flop (38 devices).
+# Netlist: cells/lssdfxtp_1/alder_sc__lssdfxtp_1.cdl. Left to right:
 #   clock chain (as dfxtp) | output inverter + latch core of dfxtp, mirrored (SB ... master
-#   input DH on the right) | DH inverter (shares the DH column) | DCVS half X | DCVS half Y |
-#   DB inverter (VDDL lvt pfet) | VDDL met2 strip at x = W - 0.24.
+#   input MI on the right) | sen inverter | scan mux [SCD -g_b- MI' -g_a- DH] | DH inverter
+#   (shares the DH column) | DCVS half X | DCVS half Y | DB inverter (VDDL lvt pfet) |
+#   VDDL met2 strip at x = W - 0.24.
 # Clock lanes in li1 (cp y 1.025, cn y 2.28) run from the clock chain to the master pair.
+# Scan mux: g_b n (SCE) + poly jog + g_a p (SCE) are one poly; g_b p (sen) and g_a n (sen)
+# are joined in li1 over the MI' strap; SCE / sen reach g_b on met1 at y 1.25 / 2.0; MI' joins
+# the core's MI column by met1 at y 2.79.
 # Front end (no lanes): li1 row A (y 1.48) carries X (gX ... GX2) and DB (GDB ... DB column),
 # li1 row B (y 1.82) carries Y (GY ... C4); met1 y 0.555 carries D from GD to the DB inverter;
 # met1 y 2.75 carries VDDL from the DB inverter source to a via1 on the strip.
