@@ -120,8 +120,22 @@ def macro(cell: C.Cell) -> list[str]:
     rails = {"VPWR": (0, H - hm, W, H + hm), "VGND": (0, -hm, W, hm),
              "VPB": (-T.NWELL_EXT, T.NWELL_Y0, W + T.NWELL_EXT, H + T.NWELL_EXT),
              "VNB": (0, 0, W, T.NWELL_Y0)}
+    m2 = _merged(top, "met2")
+    m2_labels = _labels(top, "met2.label") | _labels(top, "met2.pin")
+    m2_used: set[int] = set()
     for name in sorted(cell.supplies):
         use, layer = POWER[name]
+        if name == "VDDL":
+            pts = m2_labels.get("VDDL", [])
+            shapes = [i for i, p in enumerate(m2) if any(p.contain(pt) for pt in pts)]
+            if not shapes:
+                raise C.CellError(f"{gds}: no met2 shape labelled VDDL")
+            m2_used.update(shapes)
+            L += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+            for i in shapes:
+                L += _shape(m2[i], "met2", "      ")
+            L += ["    END", f"  END {name}"]
+            continue
         x0, y0, x1, y1 = rails[name]
         L += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
               f"      LAYER {layer} ;", f"        RECT {_f(x0)} {_f(y0)} {_f(x1)} {_f(y1)} ;",
@@ -135,6 +149,9 @@ def macro(cell: C.Cell) -> list[str]:
         if abs(by1 - by0 - T.RAIL_MET1_WIDTH) < 1e-6 and abs(bx1 - bx0 - W) < 1e-6:
             continue
         obs += _shape(p, "met1", "    ")
+    for i, p in enumerate(m2):
+        if i not in m2_used:
+            obs += _shape(p, "met2", "    ")
     if obs:
         L += ["  OBS"] + obs + ["  END"]
     L.append(f"END {cell.full}")
