@@ -162,9 +162,58 @@ def datasheet(cell: C.Cell) -> str:
               f"- LVS (Magic extraction vs CDL, netgen): {'match' if lvs['match'] else 'MISMATCH'}", ""]
     else:
         L += ["- not run in this build", ""]
-    L += ["## Timing and power", "",
-          "Characterized figures are in lib/alder_sc__<corner>.lib (see reports/)." , ""]
+    L += ["## Timing and power", ""] + timing_summary(cell) + [""]
     return "\n".join(L)
+
+
+DS_CORNERS = ("alder_sc__tt_027C_1v80_lv1v20", "alder_sc__ss_125C_1v62_lv1v08")
+
+
+def _lib_cell(corner: str, full: str):
+    from liberty.parser import parse_liberty
+    f = C.ROOT / "lib" / f"{corner}.lib"
+    if not f.is_file():
+        return None
+    cache = _lib_cell.__dict__.setdefault("cache", {})
+    if corner not in cache:
+        cache[corner] = {str(c.args[0]).strip('"'): c for c in parse_liberty(f.read_text()).get_groups("cell")}
+    return cache[corner].get(full)
+
+
+def timing_summary(cell: C.Cell) -> list[str]:
+    """Figures read back from the committed Liberty (middle point of each table)."""
+    rows = []
+    for corner in DS_CORNERS:
+        lc = _lib_cell(corner, cell.full)
+        if lc is None:
+            continue
+        leak = lc.get("cell_leakage_power")
+        for p in lc.get_groups("pin"):
+            pname = str(p.args[0]).strip('"')
+            cap = p.get("capacitance")
+            for t in p.get_groups("timing"):
+                rel = str(t["related_pin"]).strip('"')
+                vals = {}
+                for k in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
+                    g = t.get_groups(k)
+                    if g:
+                        a = g[0].get_array("values")
+                        vals[k] = a[len(a) // 2][len(a[0]) // 2] if a.ndim == 2 else a[len(a) // 2]
+                ttype = str(t.get("timing_type", "combinational")).strip('"')
+                if vals:
+                    rows.append(f"| {corner.removeprefix('alder_sc__')} | {rel} -> {pname} | {ttype} | "
+                                + " | ".join(f"{vals[k] * 1000:.1f}" if k in vals else "-"
+                                             for k in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"))
+                                + f" | {float(leak):.4g} |" if leak is not None else " | - |")
+            if cap is not None and p.get("direction") and "input" in str(p.get("direction")):
+                rows.append(f"| {corner.removeprefix('alder_sc__')} | {pname} | capacitance | "
+                            f"{float(cap) * 1000:.3f} fF | | | | |")
+    if not rows:
+        return ["Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell)."]
+    return ["Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in "
+            "lib/alder_sc__<corner>.lib.", "",
+            "| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |",
+            "|---|---|---|---|---|---|---|---|"] + rows
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,0 +1,81 @@
+"""The committed Liberty files (lib/alder_sc__<corner>.lib, from `make lib`)."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from alder import cells
+from alder.gds import T
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tech import corners  # noqa: E402
+
+CI_FILES = [ROOT / "lib" / f"{c.name}.lib" for c in corners.CI]
+
+
+@pytest.fixture(scope="module", params=CI_FILES, ids=lambda p: p.stem)
+def libfile(request):
+    assert request.param.is_file(), f"{request.param} missing: run make lib"
+    return request.param
+
+
+def _cells(path):
+    return {str(c.args[0]).strip('"'): c for c in parse_liberty(path.read_text()).get_groups("cell")}
+
+
+def test_every_characterizable_cell_is_in_every_ci_corner(libfile):
+    have = set(_cells(libfile))
+    want = {c.full for c in cells.layout_cells() if not c.physical_only}
+    assert want <= have, want - have
+    assert not any("sky130_fd_sc" in n for n in have)
+
+
+def test_area_matches_layout(libfile):
+    for name, c in _cells(libfile).items():
+        cell = cells.load_cell(name.removeprefix(cells.PREFIX))
+        assert abs(float(c["area"]) - cell.sites * T.SITE_WIDTH * T.ROW_HEIGHT) < 1e-3, name
+
+
+def test_opensta_reads_without_warnings(libfile, tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {libfile}\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and not re.search(r"(?i)warning|error", out), out
+
+
+def test_yosys_reads_without_warnings(libfile):
+    r = subprocess.run(["yosys", "-p", f"read_liberty -lib {libfile}"], capture_output=True, text=True)
+    out = (r.stdout + r.stderr).replace("0 warnings", "")
+    assert r.returncode == 0 and not re.search(r"(?i)warning|error", out), out
+
+
+def _mid(cell, pin, table):
+    p = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == pin)
+    t = p.get_groups("timing")[0]
+    a = t.get_groups(table)[0].get_array("values")
+    return float(a[len(a) // 2][len(a[0]) // 2])
+
+
+def test_slow_corner_is_slower_and_drive_strengths_order():
+    tt = _cells(ROOT / "lib" / "alder_sc__tt_027C_1v80_lv1v20.lib")
+    ss = _cells(ROOT / "lib" / "alder_sc__ss_125C_1v62_lv1v08.lib")
+    for n in ("alder_sc__inv_1", "alder_sc__buf_2"):
+        out = "Y" if "inv" in n else "X"
+        for tab in ("cell_rise", "cell_fall"):
+            assert _mid(ss[n], out, tab) > 1.15 * _mid(tt[n], out, tab), (n, tab)
+    # same absolute load point: a bigger inverter is faster
+    def at(cell, load_index=0):
+        p = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "Y")
+        t = p.get_groups("timing")[0].get_groups("cell_fall")[0]
+        idx = [float(x) for x in str(t["index_2"]).strip('"').split(",")]
+        return t.get_array("values")[3], idx
+    v1, i1 = at(tt["alder_sc__inv_1"]); v4, i4 = at(tt["alder_sc__inv_4"])
+    import numpy as np
+    assert np.interp(0.02, i4, v4) < np.interp(0.02, i1, v1)

@@ -30,4 +30,4 @@ Buffer, drive 2.
 
 ## Timing and power
 
-Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

@@ -34,4 +34,4 @@ Buffer, drive 4.
 
 ## Timing and power
 
-Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

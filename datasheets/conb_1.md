@@ -26,4 +26,4 @@ Constant tie cell: HI and LO outputs.
 
 ## Timing and power
 
-Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

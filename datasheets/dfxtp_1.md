@@ -47,4 +47,4 @@ Positive-edge D flip-flop, drive 1.
 
 ## Timing and power
 
-Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

@@ -14,4 +14,4 @@ Well and substrate tap (VPWR to n-well, VGND to p-substrate).
 
 ## Timing and power
 
-Characterized figures are in lib/alder_sc__<corner>.lib (see reports/).
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

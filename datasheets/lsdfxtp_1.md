@@ -1,0 +1,60 @@
+# alder_sc__lsdfxtp_1
+
+Level-converting positive-edge D flip-flop: D at VDDL swing, Q at VPWR, drive 1.
+
+- Size: 11.04 x 3.33 um (23 sites of 0.48 um), area 36.7632 um^2
+- Layout generator: magic (source: cells/lsdfxtp_1/)
+- Supplies: VPWR, VGND, VPB, VNB, VDDL
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | - |
+| D | input | - |
+| Q | output | IQ |
+
+## Devices
+
+| device | d g s b | model | w (um) | l (um) |
+|---|---|---|---|---|
+| XMN0 | cn CLK VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP0 | cn CLK VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN1 | cp cn VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP1 | cp cn VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN2 | DB D VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP2 | DB D VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 1.15 | 0.35 |
+| XMN3 | X D VGND VNB | sky130_fd_pr__nfet_01v8 | 0.87 | 0.15 |
+| XMN4 | Y DB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.87 | 0.15 |
+| XMP3 | xu D VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMP4 | X Y xu VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMP5 | yu DB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP6 | Y X yu VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN5 | DH X VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP7 | DH X VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN6 | DH cn M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP8 | DH cp M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN7 | MB M VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP9 | MB M VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.8 | 0.15 |
+| XMP10 | cip_M MB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP11 | M cn cip_M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN8 | M cp cin_M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN9 | cin_M MB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN10 | MB cp S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP12 | MB cn S VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN11 | SB S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP13 | SB S VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP14 | cip_S SB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP15 | S cp cip_S VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN12 | S cn cin_S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN13 | cin_S SB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN14 | Q S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP16 | Q S VPWR VPB | sky130_fd_pr__pfet_01v8 | 1 | 0.15 |
+
+## Sign-off
+
+- Magic drc(full) between two tap_1 cells: 0 errors
+- KLayout sky130A_mr (feol, beol, offgrid), lone cell: 0 items
+- LVS (Magic extraction vs CDL, netgen): match
+
+## Timing and power
+
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

@@ -1,0 +1,68 @@
+# alder_sc__lssdfxtp_1
+
+Level-converting scan D flip-flop: D at VDDL swing, SCD/SCE/CLK/Q at VPWR, drive 1.
+
+- Size: 13.44 x 3.33 um (28 sites of 0.48 um), area 44.7552 um^2
+- Layout generator: magic (source: cells/lssdfxtp_1/)
+- Supplies: VPWR, VGND, VPB, VNB, VDDL
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | - |
+| D | input | - |
+| SCD | input | - |
+| SCE | input | - |
+| Q | output | IQ |
+
+## Devices
+
+| device | d g s b | model | w (um) | l (um) |
+|---|---|---|---|---|
+| XMN0 | cn CLK VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP0 | cn CLK VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN1 | cp cn VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP1 | cp cn VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN2 | DB D VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP2 | DB D VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 1.15 | 0.35 |
+| XMN3 | X D VGND VNB | sky130_fd_pr__nfet_01v8 | 0.87 | 0.15 |
+| XMN4 | Y DB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.87 | 0.15 |
+| XMP3 | xu D VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMP4 | X Y xu VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMP5 | yu DB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP6 | Y X yu VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN5 | DH X VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP7 | DH X VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN6 | sen SCE VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP8 | sen SCE VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN7 | DH sen MI VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP9 | DH SCE MI VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN8 | SCD SCE MI VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP10 | SCD sen MI VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN9 | MI cn M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP11 | MI cp M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN10 | MB M VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP12 | MB M VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.8 | 0.15 |
+| XMP13 | cip_M MB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP14 | M cn cip_M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN11 | M cp cin_M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN12 | cin_M MB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN13 | MB cp S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP15 | MB cn S VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN14 | SB S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP16 | SB S VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP17 | cip_S SB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP18 | S cp cip_S VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN15 | S cn cin_S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN16 | cin_S SB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN17 | Q S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP19 | Q S VPWR VPB | sky130_fd_pr__pfet_01v8 | 1 | 0.15 |
+
+## Sign-off
+
+- Magic drc(full) between two tap_1 cells: 0 errors
+- KLayout sky130A_mr (feol, beol, offgrid), lone cell: 0 items
+- LVS (Magic extraction vs CDL, netgen): match
+
+## Timing and power
+
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).

@@ -1,0 +1,58 @@
+# alder_sc__sdfxtp_1
+
+Scan positive-edge D flip-flop (SCE=1 selects SCD), drive 1.
+
+- Size: 9.60 x 3.33 um (20 sites of 0.48 um), area 31.9680 um^2
+- Layout generator: magic (source: cells/sdfxtp_1/)
+- Supplies: VPWR, VGND, VPB, VNB
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | - |
+| D | input | - |
+| SCD | input | - |
+| SCE | input | - |
+| Q | output | IQ |
+
+## Devices
+
+| device | d g s b | model | w (um) | l (um) |
+|---|---|---|---|---|
+| XMN0 | cn CLK VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP0 | cn CLK VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN1 | cp cn VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP1 | cp cn VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN2 | sen SCE VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP2 | sen SCE VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN3 | D sen MI VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP3 | D SCE MI VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN4 | SCD SCE MI VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP4 | SCD sen MI VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN5 | MI cn M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP5 | MI cp M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN6 | MB M VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP6 | MB M VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.8 | 0.15 |
+| XMP7 | cip_M MB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP8 | M cn cip_M VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN7 | M cp cin_M VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN8 | cin_M MB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN9 | MB cp S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP9 | MB cn S VPB | sky130_fd_pr__pfet_01v8 | 0.64 | 0.15 |
+| XMN10 | SB S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP10 | SB S VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP11 | cip_S SB VPWR VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMP12 | S cp cip_S VPB | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| XMN11 | S cn cin_S VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN12 | cin_S SB VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMN13 | Q S VGND VNB | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 |
+| XMP13 | Q S VPWR VPB | sky130_fd_pr__pfet_01v8 | 1 | 0.15 |
+
+## Sign-off
+
+- Magic drc(full) between two tap_1 cells: 0 errors
+- KLayout sky130A_mr (feol, beol, offgrid), lone cell: 0 items
+- LVS (Magic extraction vs CDL, netgen): match
+
+## Timing and power
+
+Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
