@@ -7,10 +7,11 @@
 #   clock:  cn -[CLK]- rail -[cn]- cp                                  (as dfxtp_1)
 #   core:   MI -[g1]- M ... SB                                         (as dfxtp_1, D -> MI)
 #   output: NQ fingers of the S inverter
-# Routing of the mux: D and SCD are li1 columns (pins); MI is a met1 strap whose met1
+# Routing of the mux: D and SCD are li1 columns (pins, D on track x 0.24, SCD widened onto
+# track x 1.68 above y 2.0); MI is a met1 strap whose met1
 # horizontal at y 1.90 runs right over the mux and the SCE inverter, drops to li1 on the
-# SCE-inverter rail column and crosses the clock chain as a li1 lane at y 1.665 into the
-# core's first column. SCE: pcon on gA's p part + li1 to the pcon on gB's n part, which
+# SCE-inverter rail column and crosses the clock chain as a li1 lane at y 1.665, stepping
+# down to y 1.45 before the core's first column (mcon on its strap). SCE: pcon on gA's p part + li1 to the pcon on gB's n part, which
 # carries a poly bar (y 0.86..1.01) under SCD to the inverter gate. sen: the poly jog
 # (y 1.40..1.55) from gA's n part to gB's p part runs on under SCD to a pcon tied by li1
 # to the inverter's output column.
