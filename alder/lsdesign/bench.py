@@ -58,6 +58,7 @@ class Bench:
     n_load: int = N_LOAD
     extra_ports: str = ""          # kit cells: port line in their order
     port_order: list[str] | None = None
+    expect_switch: bool = True     # False: a side input holds the output (NAND/NOR controlling value)
 
 
 def dut_bench(t: Topo, x: dict, key: str, vddl: float, sw: str | None,
@@ -226,8 +227,6 @@ def metrics(r: dict, b: Bench, vh: float, hold: float) -> dict:
             sw_ok = False
             continue
         margins.append(min(v, vh - v))
-    for key in ("vmin1", "vmax1", "vmin2", "vmax2"):
-        pass
     # transient: after each transition the output must settle within 1 % of a rail
     tr_ok = True
     for e in (1, 2):
@@ -242,12 +241,20 @@ def metrics(r: dict, b: Bench, vh: float, hold: float) -> dict:
         else:
             tr_ok = False
             margins.append(min(max(hi, 0), max(vh - lo, 0)))
-    # both transient end states must differ (the output really switched)
+    # both transient end states must differ (the output really switched) -- or, when a side
+    # input holds the output, be the same rail
     if r.get("vf1") is not None and r.get("vf2") is not None:
-        if abs(r["vf1"] - r["vf2"]) < 0.9 * vh:
+        if b.expect_switch and abs(r["vf1"] - r["vf2"]) < 0.9 * vh:
+            tr_ok = False
+        if not b.expect_switch and abs(r["vf1"] - r["vf2"]) > tol:
             tr_ok = False
     else:
         tr_ok = False
+    # ... and each must be the DC state of that input level (an output that lags a whole
+    # phase, e.g. behind a feeder too slow for the window, flips in step but is wrong)
+    for vf, st in (("vf1", "hi"), ("vf2", "lo")):
+        if r.get(vf) is None or r.get(f"x_{st}") is None or abs(r[vf] - r[f"x_{st}"]) > 0.1 * vh:
+            tr_ok = False
     m["swing_margin"] = min(margins) if margins else None          # V from the nearer rail (worst)
     m["full_swing"] = bool(sw_ok and tr_ok and margins and max(margins) <= tol)
     d1, d2 = r.get("d1"), r.get("d2")

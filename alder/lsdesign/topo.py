@@ -25,6 +25,10 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+# sky130_fd_pr__pfet_01v8_hvt, W 0.42: the ss section gives ~3 uA (L 0.45) / 18-140 nA (L 0.5)
+# drain current at Vgs = 0 (measured, ngspice op, -40 and 27 C; L 0.35 and >= 0.6 leak < 1 fA):
+# a model-bin artifact that made the earlier DCVS sizing (keeper L 0.5) fail at ss.  Avoided.
+HVT_L_BAD = (0.40, 0.55)
 NMAX, PMAX, WMIN = 0.87, 1.15, 0.42      # tech/template.py device bands; model wmin 0.42
 L_STD, L_LVT, L_HVT_MIN = 0.15, 0.35, 0.15
 
@@ -97,6 +101,8 @@ def resolve(t: Topo, x: dict, dev: Dev) -> tuple[str, float, float, int]:
         l = L_LVT if fl in ("nl", "pl") else L_STD
     if fl in ("nl", "pl"):
         l = max(l, L_LVT)
+    if fl == "ph" and HVT_L_BAD[0] <= l <= HVT_L_BAD[1]:
+        raise ValueError(f"{dev.name}: pfet_01v8_hvt L = {l} um is in the model bin that leaks at ss")
     if dev.cap:
         return fl, w, l, 1
     nf, wf = fingers(w, dev.kind)
@@ -145,7 +151,7 @@ def _dcvs(name, out_scale=1.0, logic=None):
     devs = []
     ins = ["A"] if logic is None else ["A", "B"]
     for i in ins:
-        devs += [Dev(f"NI{i}", f"{i}B", i, "VGND", "n", "wni", "n", role=f"VDDL input inverter nfet ({i})"),
+        devs += [Dev(f"NI{i}", f"{i}B", i, "VGND", "n", "wni", "f_ni", role=f"VDDL input inverter nfet ({i})"),
                  Dev(f"PI{i}", f"{i}B", i, "VDDL", "p", "wpi", "f_pi",
                      role=f"VDDL input inverter pfet ({i}), source VDDL, body VPB")]
     if logic is None:
@@ -172,7 +178,7 @@ def _dcvs(name, out_scale=1.0, logic=None):
     devs += [Dev("NO", "X", onode, "VGND", "n", "wno", "n", role="VDDH output inverter nfet"),
              Dev("PO", "X", onode, "VPWR", "p", "wpo", "p", role="VDDH output inverter pfet")]
     x0 = {"wni": 0.42, "wpi": 1.0, "wn3": 1.8, "wn5": 1.8, "wp4": 0.42, "wp6": 0.42,
-          "lp4": 0.5, "lp6": 0.5, "f_pi": "pl",
+          "lp4": 0.5, "lp6": 0.5, "f_pi": "pl", "f_ni": "n",
           "wno": 0.65 * out_scale, "wpo": 1.0 * out_scale, "f_n3": "n", "f_n5": "n"}
     nc = {} if logic is None else ({"A": 1, "B": 1} if logic == "nand" else {"A": 0, "B": 0})
     return Topo(name, ins, func, devs, x0, noncontrolling=nc, inverting=logic is not None,
@@ -183,8 +189,10 @@ def _pg_core(boost: bool, split: bool, out_scale=1.0):
     gate = "G" if boost else "VDDL"
     devs = [Dev("N1", "C", gate, "A", "n", "wn1", "f_n1", role=f"pass gate A->C, gate {gate}"),
             Dev("N2", "X", "C", "VGND", "n", "wn2", "f_n2", role="VDDH output inverter nfet"),
-            Dev("P3", "X", "C", "VPWR", "p", "wp3", "f_p3", role="VDDH output inverter pfet")]
-    x0 = {"wn1": 1.0, "wn2": 1.74 * out_scale, "wp3": 0.42 * out_scale, "f_n1": "nl", "f_n2": "nl", "f_p3": "ph"}
+            Dev("P3", "X", "C", "VPWR", "p", "wp3", "f_p3", l="lp3",
+                role="VDDH output inverter pfet (weak: hvt, long channel allowed)")]
+    x0 = {"wn1": 1.0, "wn2": 1.74 * out_scale, "wp3": 0.42 * out_scale, "f_n1": "nl", "f_n2": "nl", "f_p3": "ph",
+          "lp3": 0.15}
     if split:
         devs += [Dev("P5", "K", "VGND", "VPWR", "p", "wp5", "ph", l="lp5",
                      role="split keeper, upper device: always on (gate VGND), long channel"),
@@ -196,13 +204,13 @@ def _pg_core(boost: bool, split: bool, out_scale=1.0):
                      role="weak feedback keeper gated by X")]
         x0.update({"wp4": 0.42, "lp4": 1.0})
     if boost:
-        devs += [Dev("N5B", "G", "VPWR", "VPWR", "n", "wn5b", "f_n5b",
+        devs += [Dev("N5B", "G", "VPWR", "VPWR", "n", "wn5b", "f_n5b", l="ln5b",
                      role="V(G) pull-up from VDDH (diode-connected nfet)"),
                  Dev("N6B", "G", "G", "VDDL", "n", "wn6b", "f_n1",
                      role="V(G) clamp to VDDL + Vth(N1), same Vt as N1"),
                  Dev("CB", "VGND", "G", "VGND", "n", "0.84", "n", l="1.0", cap=True,
                      role="C_buf on G")]
-        x0.update({"wn5b": 0.42, "wn6b": 0.42, "f_n5b": "n"})
+        x0.update({"wn5b": 0.42, "wn6b": 0.42, "f_n5b": "n", "ln5b": 0.15})
     return devs, x0
 
 
