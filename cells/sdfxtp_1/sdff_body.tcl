@@ -15,11 +15,35 @@
 # carries a poly bar (y 0.86..1.01) under SCD to the inverter gate. sen: the poly jog
 # (y 1.40..1.55) from gA's n part to gB's p part runs on under SCD to a pcon tied by li1
 # to the inverter's output column.
-namespace eval sdff {}
+namespace eval sdff { variable DX 0 }
+
+# alder::rect / alder::pin as in alder.tcl, plus the x offset ::sdff::DX (0 except while
+# sdff::draw places the body to the right of another front end, as in sedfxtp_1).
+proc alder::rect {layer x0 y0 x1 y1} {
+    set d $::sdff::DX
+    box [um [expr {$x0+$d}]] [um $y0] [um [expr {$x1+$d}]] [um $y1]
+    paint $layer
+}
+proc alder::pin {name layer x0 y0 x1 y1 use class} {
+    set d $::sdff::DX
+    box [um [expr {$x0+$d}]] [um $y0] [um [expr {$x1+$d}]] [um $y1]
+    label $name c $layer
+    port make
+    port use $use
+    port class $class
+}
 
 proc sdff::body {name sites nq} {
     alder::begin $name $sites
     alder::rails
+    return [sdff::draw 0 D $nq]
+}
+
+# Draw the body shifted right by OFFS (a multiple of the 0.48 site so the pins stay on their
+# tracks). DPIN: pin name of the mux's left column (D), or "" when it is an internal node.
+# Returns the output columns' x (cell coordinates).
+proc sdff::draw {offs dpin nq} {
+    set ::sdff::DX $offs
     set H $::T(ROW_HEIGHT)
     set m 0.085
     set ny0 0.33; set ny1 0.75
@@ -37,7 +61,7 @@ proc sdff::body {name sites nq} {
     }
     # D: li1 column with a bar on the x = 0.24 track
     alder::rect li1 0.155 0.31 0.325 3.02
-    alder::pin D li1 0.155 0.31 0.325 3.02 signal input
+    if {$dpin ne ""} { alder::pin $dpin li1 0.155 0.31 0.325 3.02 signal input }
     # MI: met1 strap
     seq::m1v $m1 0.54 2.79
     # SCD: li1 column, widened over its upper part onto the x = 1.68 track
@@ -181,7 +205,11 @@ proc sdff::body {name sites nq} {
     seq::cut $c0 1.45
 
     # ================= output: NQ fingers =================
-    return [sdff::output $c8 $g8 $nq]
+    set cols [sdff::output $c8 $g8 $nq]
+    set ::sdff::DX 0
+    set out {}
+    foreach x $cols { lappend out [expr {$x + $offs}] }
+    return $out
 }
 
 # Output inverter of NQ fingers after the core's last column C8; its gates hang on the
