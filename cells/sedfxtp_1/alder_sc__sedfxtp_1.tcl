@@ -2,7 +2,7 @@
 # Netlist: cells/sedfxtp_1/alder_sc__sedfxtp_1.cdl. Left to right:
 #   DE inverter:  rail -[DE]- den
 #   enable mux:   SB' -[gA: n den / p DE]- E -[gB: n DE / p den]- D    (split gates, DE jog)
-#   then the sdfxtp body (cells/sdfxtp_1/sdff_body.tcl) six sites to the right, its mux
+#   then the sdfxtp body (cells/sdfxtp_1/sdff_body.tcl) five sites to the right, its mux
 #   input column being E: scan mux, SCE inverter, clock chain, dfxtp_1 core, output.
 # DE is one poly from the inverter gate through the jog (pin pcon at the left edge); den
 # joins gA's n part (li1 at y 1.025 from the inverter column) and gB's p part (li1 vertical
@@ -12,8 +12,8 @@
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
 source [file join [file dirname [info script]] ../sdfxtp_1/sdff_body.tcl]
 
-set SITES 26
-set OFFS 2.88
+set SITES 25
+set OFFS 2.40
 alder::begin alder_sc__sedfxtp_1 $SITES
 alder::rails
 set H $::T(ROW_HEIGHT)
@@ -37,15 +37,18 @@ alder::rect li1 0.155 1.40 [expr {$r+$m}] 1.75
 alder::pin DE li1 0.155 1.40 [expr {$r+$m}] 1.75 signal input
 
 # ---- enable mux ----
-set e0 1.27; set gA 1.485; set e1 1.70; set gB 1.915; set e2 2.64
+set e0 1.27; set gA 1.485; set e1 1.70; set gB 1.915; set e2 2.20
 alder::rect ndiff [expr {$e0-$e}] $ny0 [expr {$e2+$e}] $ny1
 alder::rect pdiff [expr {$e0-$e}] $py0 [expr {$e2+$e}] $py1
 foreach x [list $e0 $e1 $e2] { seq::col ndc $x $ny0 $ny1; seq::col pdc $x $py0 $py1 }
 seq::m1v $e0 0.54 2.79
 seq::m1v $e1 0.54 2.79
-# D: li1 column on the x = 2.64 track
-alder::rect li1 [expr {$e2-$m}] 0.31 [expr {$e2+$m}] 3.02
-alder::pin D li1 [expr {$e2-$m}] 0.31 [expr {$e2+$m}] 3.02 signal input
+# D: contacts joined by a li1 bar offset right (clear of gB's den vertical); the contact
+# pads reach the x = 2.16 track at y 0.555 and 2.775
+alder::rect li1 [expr {$e2-0.005}] 0.31 [expr {$e2+0.165}] 3.02
+alder::rect li1 2.075 0.31 [expr {$e2+$m}] 0.77
+alder::rect li1 2.075 2.56 [expr {$e2+$m}] 3.02
+alder::pin D li1 [expr {$e2-0.005}] 0.31 [expr {$e2+0.165}] 3.02 signal input
 set yn 1.025; set yq 2.035; set yJ0 1.40; set yJ1 1.55
 # gA: n part den (pcon), p part DE (jog); gB: n part DE (jog), p part den (pcon)
 alder::gate $gA $gn0 [expr {$yn+0.165}]
