@@ -24,11 +24,12 @@ from pathlib import Path
 
 from . import bench, topo
 from .bench import BUILD, ROOT, Bench
-from .finalize import CELLS
+from .finalize import shipped
+from .explore import hold_for
 from tech.corners import Corner, FULL, model_lib, spinit
 
 KIT = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
-HOLD = 4e-9
+HOLD = 6e-9          # default window; ss -40 C uses 40 ns (explore.hold_for)
 ACT = 0.1
 
 
@@ -63,8 +64,11 @@ def cell_benches(cell: str, vl: float) -> list[Bench]:
     else:
         drives = [{ins[0]: "sw", ins[1]: 0}, {ins[0]: "sw", ins[1]: 1},
                   {ins[0]: 0, ins[1]: "sw"}, {ins[0]: 1, ins[1]: "sw"}]
+    toml = (ROOT / "cells" / cell / "cell.toml").read_text()
+    nc = 1 if "&" in toml.split('function = "')[-1].split('"')[0] else 0     # NAND: 1, NOR: 0
     for i, d in enumerate(drives):
-        out.append(Bench(f"{cell}|{vl}|{i}", full, txt, ins, vl, d, n_load=nl))
+        sw = len(ins) == 1 or all(v == "sw" or v == nc for v in d.values())
+        out.append(Bench(f"{cell}|{vl}|{i}", full, txt, ins, vl, d, n_load=nl, expect_switch=sw))
     return out
 
 
@@ -121,9 +125,10 @@ def run_group(args) -> dict:
         for c in cells:
             bs += cell_benches(c, vl)
         bs += kit_benches(vl)
-    res = bench.simulate(corner, vls, bs, HOLD, BUILD / "accept" / f"{corner.proc}_{corner.temp:g}")
+    hold = hold_for(corner)
+    res = bench.simulate(corner, vls, bs, hold, BUILD / "accept" / f"{corner.proc}_{corner.temp:g}")
     leak = ref_inv_leak(corner, {c: cell_sizes(c) for c in cells} | {"inv_2": (1.3, 2.0)})
-    return {"group": [corner.proc, corner.temp, corner.vddh, vls], "res": res, "leak": leak}
+    return {"group": [corner.proc, corner.temp, corner.vddh, vls], "hold": hold, "res": res, "leak": leak}
 
 
 def groups(corners):
@@ -135,8 +140,7 @@ def groups(corners):
 
 # ---------------------------------------------------------------- E-D curves
 SCALES = (0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75)
-CURVE_CELLS = {"DCVS": "lsdcvs_1", "PG": "lspg_1", "STR1": "lsstr1_1", "STR5": "lsstr5_1",
-               "STR6": "lsstr6_1"}
+CURVE_CELLS = {"DCVS": "lsdcvs_1"}
 
 
 def scaled(t: topo.Topo, x: dict, s: float) -> dict:
@@ -154,6 +158,8 @@ def ed_curves() -> dict:
     bs = []
     for lab, cell in CURVE_CELLS.items():
         t = topo.all_topos()[cell]
+        if cell not in shipped():
+            continue
         x = load(cell)["pick"]["picked"]
         for s in SCALES:
             for vl in (1.2, 0.9):
@@ -169,7 +175,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=4)
     a = ap.parse_args(argv)
     corners = [c for c in FULL if c.proc in ("tt", "ss")] if a.quick else FULL
-    gs = [(c, v, CELLS) for c, v in groups(corners)]
+    gs = [(c, v, shipped()) for c, v in groups(corners)]
     out = {"groups": []}
     with ProcessPoolExecutor(min(4, a.j)) as ex:
         fut_ed = ex.submit(ed_curves)

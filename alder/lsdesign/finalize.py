@@ -17,8 +17,16 @@ import sys
 from . import topo
 from .bench import ROOT, BUILD
 
-CELLS = ["lsdcvs_1", "lsdcvs_2", "lspg_1", "lsstr1_1", "lsstr5_1", "lsstr6_1", "lsstr6_2",
+ALL = ["lsdcvs_1", "lsdcvs_2", "lspg_1", "lsstr1_1", "lsstr5_1", "lsstr6_1", "lsstr6_2",
          "lsnand2_1", "lsnor2_1"]
+
+
+def shipped() -> list[str]:
+    """Cells committed under cells/ (only designs holding full swing at all 16 corners)."""
+    return [c for c in ALL if (ROOT / "cells" / c / f"alder_sc__{c}.cdl").exists()]
+
+
+CELLS = shipped()
 VARIANTS = {"lsnand2_1": ["lsnand2_1@dcvs", "lsnand2_1@str1"],
             "lsnor2_1": ["lsnor2_1@dcvs", "lsnor2_1@str1"]}
 DESCR = {
@@ -41,18 +49,21 @@ def load(name: str) -> dict:
 def picked_summary(o: dict) -> dict:
     pk = o["pick"]
     cand = next(c for c in pk["candidates"] if c["x"] == pk["picked"])
-    tt = {k: v for k, v in cand["corners"].items() if "_tt_027C_" in k}
-    dl = [d for c in tt.values() for d in c["delay"]]
-    mean = sum(dl) / len(dl) if dl and all(d is not None for d in dl) else None
-    return {"all_ok": pk["picked_all_ok"], "tt_mean_delay": mean, "x": pk["picked"]}
+    return {"all_ok": pk["picked_all_ok"], "tt_mean_delay": cand["summary"]["tt_mean_delay"],
+            "fails": cand["summary"]["fails"], "x": pk["picked"]}
 
 
 def choose(cell: str) -> tuple[str, dict]:
     vs = VARIANTS.get(cell)
     if not vs:
         return cell, {}
-    s = {v: picked_summary(load(v)) for v in vs}
-    order = sorted(vs, key=lambda v: (not s[v]["all_ok"], s[v]["tt_mean_delay"] or 1e9))
+    s = {}
+    for v in vs:
+        try:
+            s[v] = picked_summary(load(v))
+        except FileNotFoundError:
+            pass
+    order = sorted(s, key=lambda v: (not s[v]["all_ok"], s[v]["tt_mean_delay"] or 1e9))
     return order[0], {"variants": s, "chosen": order[0]}
 
 
@@ -85,7 +96,7 @@ def write_cell(cell: str, variant: str, x: dict) -> None:
     wn, wp, area = topo.total_width(t, x)
     head = [f"* {full}: schematic netlist and sizing (source of truth for LVS and simulation).",
             f"* {DESCR[cell]}.",
-            f"* Topology: {t.desc}. Sized by alder/lsdesign/opt.py (ngspice, SKY130 Fig. 1 bench),",
+            f"* Topology: {t.desc}. Sized by alder/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),",
             "* corner-picked for full swing at all 16 corners of tech/corners.py FULL.",
             "* w and l in um. Bodies: nfet on VNB, every pfet on VPB (= VDDH), also VDDL-sourced ones.",
             f"* Total nfet W {wn:.2f} um, pfet W {wp:.2f} um, gate area {area:.3f} um^2."]
@@ -103,14 +114,29 @@ def write_cell(cell: str, variant: str, x: dict) -> None:
     (d / "cell.toml").write_text(toml)
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    import argparse
+    import shutil
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
     choices = {}
-    for cell in CELLS:
-        variant, info = choose(cell)
+    for cell in a.cells or ALL:
+        try:
+            variant, info = choose(cell)
+            o = load(variant)
+        except FileNotFoundError:
+            print(cell, "not sized")
+            continue
         if info:
             choices[cell] = info
-        x = load(variant)["pick"]["picked"]
-        write_cell(cell, variant, x)
+        if not o["pick"]["picked_all_ok"]:
+            # a design that does not hold full swing at every corner is not shipped
+            if (ROOT / "cells" / cell).exists():
+                shutil.rmtree(ROOT / "cells" / cell)
+            print(cell, "<-", variant, "NOT shipped (fails at some corner)")
+            continue
+        write_cell(cell, variant, o["pick"]["picked"])
         print(cell, "<-", variant)
     (BUILD / "choice.json").write_text(json.dumps(choices, indent=1))
     return 0
