@@ -74,9 +74,23 @@ def context(name: str, dest_dir: Path, gds_dir: Path = GDS_DIR) -> Path:
                  dest_dir / f"ctx_{name}.gds", gds_dir)
 
 
+def with_taps(names: list[str]) -> list[str]:
+    """tap_1 at both ends and wherever the run since the last tap would pass
+    2 x TAP_DISTANCE (the placer's rule), so LU.2/LU.3 hold along the row."""
+    row, run = ["tap_1"], 0.0
+    for n in names:
+        w = _width(n)
+        if run + w > 2 * T.TAP_DISTANCE:
+            row.append("tap_1")
+            run = 0.0
+        row.append(n)
+        run += w
+    return row + ["tap_1"]
+
+
 def abutment(names: list[str], dest_dir: Path) -> Path:
     H = T.ROW_HEIGHT
-    body = ["tap_1"] + names + ["tap_1"]
+    body = with_taps(names)
     return write("abut_all", [(body, 0.0, False, False),
                               (body, H, True, False),
                               (list(reversed(body)), 2 * H, False, True)],
