@@ -440,6 +440,52 @@ endmodule
 `endcelldefine
 
 `celldefine
+module alder_sc__sedfxtp_1 (
+    Q, CLK, D, DE, SCD, SCE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Q;
+  input  CLK;
+  input  D;
+  input  DE;
+  input  SCD;
+  input  SCE;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  reg IQ, notifier;
+  wire next = (((D&DE)|(IQ&~DE))&~SCE)|(SCD&SCE);
+  always @(posedge CLK) IQ <= next;
+  always @(notifier) IQ <= 1'bx;
+  assign Q = pwrgood ? IQ : 1'bx;
+  wire cond_func = !SCE && DE;
+  wire cond_scan = SCE;
+  wire cond_de = !SCE;
+  specify
+    (posedge CLK => (Q +: next)) = (0.0, 0.0);
+    $setuphold(posedge CLK &&& cond_func, posedge D, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK &&& cond_func, negedge D, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK &&& cond_de, posedge DE, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK &&& cond_de, negedge DE, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK &&& cond_scan, posedge SCD, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK &&& cond_scan, negedge SCD, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK, posedge SCE, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK, negedge SCE, 0.0, 0.0, notifier);
+    $width(posedge CLK, 0.0, 0, notifier);
+    $width(negedge CLK, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module alder_sc__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
