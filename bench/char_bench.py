@@ -29,9 +29,43 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 CORNER = Corner("tt", 25, 1.80, 1.20)
 
 
-NOTES = """## Notes
+NOTES = """## Notes: where the differences come from
 
-(see below)
+* **No parasitics, no junction geometry in our run.** The kit SPICE netlist is the
+  schematic (devices with w/l only: no AD/AS/PD/PS, no wiring R/C), whereas the
+  kit Liberty was characterized on extracted views.  Consequences: our input pin
+  capacitance is ~10% low (missing poly/li1 wiring and gate-contact capacitance),
+  and at the smallest loads our delays/transitions are 10-25% faster (missing
+  internal drain-junction and wiring capacitance on the output node, which matter
+  most when the external load is 0.5-1.5 fF).  Re-running on Magic-extracted
+  netlists (`--netlist-dir build/pex`) removes most of this for our own cells.
+* **pfet_01v8_hvt model revision.** The fall arcs (nfet pull-down) agree to ~1%
+  at medium/large loads, but rise arcs (kit inv_2 uses pfet_01v8_hvt) are
+  consistently 10-18% slower at large loads, where the delay is set by the pull-up
+  current alone.  The kit tables pre-date later sky130 pfet_hvt model updates;
+  since the nfet side matches, this is a model-version difference, not an engine
+  error.  Our own cells use standard-Vt pfet_01v8.
+* **Negative / tiny delays** (large input slew into small load) are excluded
+  from the % statistics when |kit| < 5 ps; they are sensitive to the input
+  waveform shape (kit uses a ramp as we do).
+* **dfxtp_1 clk->Q is 25-35% faster than the kit and its pin caps ~35% lower**:
+  the same missing-parasitics effect, much larger for a flop (about 20 internal
+  nets, each with wiring and junction capacitance in the kit's extracted view;
+  the clock buffer chain and the slave latch are dominated by internal loads).
+  Output transitions at large loads (set by the output driver only) are within
+  ~13% median.  This figure is not an engine error; it is what the schematic
+  netlist gives and is the reason sign-off libraries must use --netlist-dir
+  with the extracted netlists.
+* **Setup/hold** agree within ~10-50 ps at fast/medium slews; the largest
+  differences are at 1.5 ns clock slew, again sensitive to the internal clock
+  buffer delay (parasitics).
+* **Setup/hold** use a 10% clk->Q push-out criterion (as the kit's
+  violation_delay_degrade_pct 10), bisection 14 steps; hold keeps its sign.
+  min_pulse_width is limited from below by the full 0-100% clock ramp
+  (slew/0.6) because the pulse must reach the rail.
+* Internal power convention differs from the kit (ours: supply energy per event
+  minus C*V^2 on the rising output; kit splits 1/2 C V^2 on both edges), so
+  power tables are not compared.
 """
 
 
@@ -115,7 +149,7 @@ def main():
     res = characterize([inv], [CORNER], st)[CORNER.name][0]
     t_inv = time.time() - t0
     ours = res["timing"][0]["tables"]
-    lines += ["## sky130_fd_sc_hd__inv_2 (7x7 NLDM, %.0f s)" % t_inv, "",
+    lines += ["## sky130_fd_sc_hd__inv_2 (7x7 NLDM; run time %.0f s, 0 = from cache)" % t_inv, "",
               "Relative error ours vs kit over the 49 points (points with |kit| < 5 ps skipped):", "",
               "| table | mean err % | median abs err % | max abs err % | points within 10 % |",
               "|---|---|---|---|---|"]

@@ -99,6 +99,12 @@ def comb_arcs(cell: CellSpec) -> list[CombArc]:
 # --------------------------------------------------------------------------
 # Jobs, cache, parallel runs
 # --------------------------------------------------------------------------
+def _deck_source() -> str:
+    import inspect
+    from . import seq, sim
+    return inspect.getsource(sim) + inspect.getsource(seq.seq_control)
+
+
 @dataclass
 class Job:
     cell: CellSpec
@@ -109,9 +115,7 @@ class Job:
     def key(self, st: Settings) -> str:
         h = hashlib.sha256()
         h.update(ENGINE_VERSION.encode())
-        for src in sorted(Path(__file__).parent.glob("*.py")):   # engine code changes invalidate
-            if src.name not in ("cli.py", "liberty.py", "__main__.py"):
-                h.update(src.read_bytes())
+        h.update(_deck_source().encode())      # deck-generation code changes invalidate
         h.update(Path(self.cell.netlist).read_bytes() if self.cell.netlist.stat().st_size < 2_000_000
                  else self.cell.netlist_text.encode())
         h.update(repr((self.cell.subckt, self.cell.ports, self.corner, model_lib())).encode())

@@ -280,9 +280,10 @@ def assemble_seq(cell, corner, pts, info, res, out):
             for dv in (1, 0):
                 tab = [[res[f"{what}_{pin}_{dv}_{i}_{k}"]["res"] * 1e9 for k in range(len(cs))]
                        for i in range(len(cs))]
-                if what == "hold":
-                    pass                      # hold = minimal passing x (sign kept)
-                cons.setdefault(pin, {}).setdefault(what, {})["rise" if dv else "fall"] = tab
+                # the constrained edge: setup -> the data edge before the clock (dv);
+                # hold -> the data edge after the clock, i.e. back to !dv
+                edge = dv if what == "setup" else 1 - dv
+                cons.setdefault(pin, {}).setdefault(what, {})["rise" if edge else "fall"] = tab
     out["ff"]["cons"] = cons
     out["ff"]["mpw"] = {w: [res[f"{w}_{i}"]["res"] * 1e9 for i in range(len(cs))]
                         for w in ("mpw_high", "mpw_low")}
