@@ -69,7 +69,7 @@ def _grid(base: dict, axes: dict) -> list[dict]:
 
 _DCVS = {"wni": 0.42, "wpi": 0.6, "wn3": 1.0, "wn5": 3.0, "wp4": 0.42, "wp6": 0.42, "lp4": 0.4,
          "lp6": 0.4, "f_pi": "pl", "f_ni": "n", "wno": 0.85, "wpo": 1.0, "f_n3": "nl", "f_n5": "nl"}
-_PG = {"wn1": 1.0, "wn2": 2.0, "wp3": 0.42, "f_n1": "nl", "f_n2": "nl", "f_p3": "ph", "lp3": 0.5,
+_PG = {"wn1": 1.0, "wn2": 2.0, "wp3": 0.42, "f_n1": "nl", "f_n2": "nl", "f_p3": "ph", "lp3": 0.6,
        "wp4": 0.42, "lp4": 1.0}
 _SPLIT = {"wp5": 0.42, "lp5": 1.0, "wp4": 0.42, "lp4": 0.15}
 _BOOST = {"wn5b": 0.42, "wn6b": 0.42, "f_n5b": "nl", "ln5b": 0.35}
@@ -80,16 +80,18 @@ GRIDS = {
     "lsdcvs_2": lambda: _grid({**_DCVS, "wno": 1.7, "wpo": 2.0},
                               {"wpi": (0.7,), "wn3": (0.9, 1.05), "wn5": (2.4, 3.4),
                                ("lp4", "lp6"): (0.35, 0.6), "wno": (1.3, 1.7)}),
-    "lspg_1": lambda: _grid(_PG, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0, 3.5), "lp3": (0.5, 1.5)}),
+    "lspg_1": lambda: _grid(_PG, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0, 3.5), "lp3": (0.6, 1.5)}),
     "lsstr1_1": lambda: _grid({**_PG, **_SPLIT}, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0, 3.5),
-                                                  "lp3": (0.5, 1.5)}),
-    "lsstr5_1": lambda: _grid({**_PG, **_BOOST}, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0), "lp3": (0.5, 1.5),
+                                                  "lp3": (0.6, 1.5)}),
+    "lsstr5_1": lambda: _grid({**_PG, **_BOOST}, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0), "lp3": (0.6, 1.5),
                                                   ("f_n5b", "ln5b"): (("nl", 0.35), ("nl", 2.0), ("n", 0.15))}),
     "lsstr6_1": lambda: _grid({**_PG, **_SPLIT, **_BOOST}, {"wn1": (0.6, 1.2), "wn2": (1.0, 2.0),
-                                                            "lp3": (0.5, 1.5),
+                                                            "lp3": (0.6, 1.5),
                                                             ("f_n5b", "ln5b"): (("nl", 0.35), ("nl", 2.0), ("n", 0.15))}),
-    "lsnand2_1@dcvs": lambda: _grid(_DCVS, {"wpi": (0.7,), "wn3": (1.2, 1.7), "wn5": (1.8, 2.6),
-                                            ("lp4", "lp6"): (0.35, 0.6)}),
+    # first grid (wpi 0.7, wn3 1.2/1.7, wn5 1.8/2.6, L 0.35/0.6): 0/8 passed (C_in 1.03-1.33 x inv_2,
+    # sf 27 C / 0.9 lost with wn3 1.2) -> smaller input-inverter pfet, longer keepers
+    "lsnand2_1@dcvs": lambda: _grid(_DCVS, {"wpi": (0.42, 0.5), "wn3": (1.1, 1.25), "wn5": (1.8,),
+                                            ("lp4", "lp6"): (0.6, 0.8, 1.0)}),
     "lsnor2_1@dcvs": lambda: _grid(_DCVS, {"wpi": (0.7,), "wn3": (0.9, 1.2), "wn5": (3.0, 4.5),
                                            ("lp4", "lp6"): (0.35, 0.6)}),
 }

@@ -10,7 +10,7 @@ import sys
 from . import topo
 from .accept import CURVE_CELLS, SCALES, ACT, HOLD, cell_sizes
 from .bench import BUILD, ROOT, WIRE_C, WIRE_R
-from .finalize import CELLS, load
+from .finalize import ALL, load, shipped
 
 P = 1e12
 F = 1e15
@@ -46,6 +46,7 @@ def main() -> int:
     acc = json.loads((BUILD / "accept.json").read_text())
     choice = json.loads((BUILD / "choice.json").read_text()) if (BUILD / "choice.json").exists() else {}
     groups = acc["groups"]
+    CELLS = shipped()
     tt = next(g for g in groups if g["group"][0] == "tt" and g["group"][1] == 27)
     vh_tt = tt["group"][2]
 
@@ -70,11 +71,20 @@ def main() -> int:
          "(static part removed); includes the feeding inverter and the charging of the load (~(4 x 4.5 fF + 6 fF) x VDDH^2 / 2 "
          "= 39 fJ per transition at 1.8 V, the same for every cell), unlike the paper which excluded the load. "
          "ED^2 uses E(2 ns) and the worst-edge delay.",
-         "- Sizing: coordinate descent in log(width) (and keeper L) plus the lvt/hvt choice of the delay-critical "
-         "devices, objective = worst-edge delay averaged over VDDL 1.2 and 0.9 V at tt 27 C, penalties for input "
-         "cap above the inv_2 limit and for losing full swing. Every evaluated point is kept; the 6 fastest "
-         "are re-simulated at all 16 corners of `tech/corners.py` FULL and the fastest one holding full swing "
-         "everywhere is committed (if none does, the fastest is committed and the failure is listed).",
+         "- Sizing: `python -m alder.lsdesign.explore` (a coarse grid per topology, 8-36 points, screened at "
+         "tt 27 C VDDL 1.2/0.9, tt -40 C/0.9, sf 27 C/0.9 and ss -40 C/0.81 in one ngspice process per corner; "
+         "a point passes if it holds full swing at all of them and its C_in <= inv_2's at tt; the 3 fastest "
+         "(mean worst-edge tt delay over VDDL 1.2/0.9) are simulated at all 16 corners of `tech/corners.py` FULL "
+         "and the first holding full swing everywhere is committed; a topology with none is NOT committed). "
+         "The earlier coordinate descent (`opt.py`, 40+ min) is kept but no longer used.",
+         "- Observation window: each input level is held 6 ns (40 ns at ss -40 C, where the std-Vt VDDL feeding "
+         "inverter alone needs 27.7 ns to pull its output up at 0.81 V). Full swing = DC output within 1 % of "
+         "VDDH of the right rail in both input states, and after each edge the output settles within 1 % of the "
+         "rail that is the DC state of the new input level.",
+         "- Model caveat found here: `sky130_fd_pr__pfet_01v8_hvt` W 0.42 with L 0.45 (0.5) conducts 2.9 uA "
+         "(18-140 nA) at Vgs = 0 in the ss section (-40 and 27 C) while L 0.35 and >= 0.6 leak < 1 fA: a "
+         "model-bin artifact. The earlier DCVS sizing used L 0.5 keepers (one cause of its ss -40 C failure; at tt -40 C and sf 27 C / 0.9 V its std-Vt pull-down N3 was too weak). "
+         "hvt L in 0.40-0.55 um is now rejected by `topo.resolve`.",
          "- Device widths are split into fingers of <= 0.87 um (n) / <= 1.15 um (p), each >= 0.42 um "
          "(the lvt/hvt models' wmin is also 0.42 um). lvt devices use L = 0.35 um; hvt L >= 0.15 um (model lmin).", ""]
     S += ["## Circuits", ""]
@@ -105,7 +115,7 @@ def main() -> int:
             ks = [k for k in res if k.startswith(f"{c}|{vl}|")]
             for k in ks[:2] if len(ks) > 1 else ks:
                 m = res[k]
-                e2, e20, pav = energies(m, vh_tt, vl, HOLD)
+                e2, e20, pav = energies(m, vh_tt, vl, tt.get("hold", HOLD))
                 xs = [m.get("vf1"), m.get("vf2")]
                 # edge 1: IN rises -> switching pin falls
                 d1, d2 = m.get("d1"), m.get("d2")
@@ -193,6 +203,8 @@ def main() -> int:
         proc, temp, vh, vls = g["group"]
         for vl in vls:
             for c in ("lspg_1", "lsstr5_1", "lsstr6_1", "lsstr6_2"):
+                if f"{c}|{vl}|0" not in g["res"]:
+                    continue
                 m = g["res"][f"{c}|{vl}|0"]
                 R.append(f"| {proc} {temp:g}C | {vl} | {c} | {m['iddl_lo'] * 1e9:.3f} / {m['iddl_hi'] * 1e9:.3f} | "
                          f"{m['ifeed_lo'] * 1e9:.3f} / {m['ifeed_hi'] * 1e9:.3f} |")
@@ -221,7 +233,7 @@ def main() -> int:
           "same del. = energy saving at the reference's min delay (linear interpolation on the curves; — = outside the curve).", "",
           "| VDDL | circuit | vs DCVS SPD+ | same en. | same del. | vs PG SPD+ | same en. | same del. |", "|---|---|---|---|---|---|---|---|"]
     for vl in (1.2, 0.9):
-        for lab in ("STR5", "STR6"):
+        for lab in [x for x in ("STR5", "STR6") if x in CURVE_CELLS]:
             row = [str(vl), lab]
             for ref in ("DCVS", "PG"):
                 row += table1(curves[(vl, lab)], curves[(vl, ref)])
@@ -274,14 +286,77 @@ def main() -> int:
         proc, temp, vh, vls = g["group"]
         for vl in vls:
             m = g["res"][f"kit|{vl}|0"]
-            e2, _, _ = energies(m, vh, vl, HOLD)
+            e2, _, _ = energies(m, vh, vl, g.get("hold", HOLD))
             d1, d2 = m.get("d1"), m.get("d2")
             rise, fall = (d2, d1)          # buffer: IN rise -> A falls -> X falls
             R.append(f"| {proc} {temp:g}C {vh} | {vl} | {fmt(rise)} / {fmt(fall)} | {fmt(m['cin'], F, 2)} | "
                      f"{m['full_swing']} | {fmt(e2, F, 1)} | {fmt(g['res'][f'lsdcvs_1|{vl}|0']['delay'])} | "
-                     f"{fmt(g['res'][f'lsstr6_1|{vl}|0']['delay'])} |")
+                     f"{fmt(g['res'].get(f'lsstr6_1|{vl}|0', {}).get('delay'))} |")
+    R += explored_section(CELLS)
     (ROOT / "reports" / "level_converters.md").write_text("\n".join(R) + "\n")
     return 0
+
+
+EXPLORED = ["lsdcvs_1", "lsdcvs_2", "lspg_1", "lsstr1_1", "lsstr5_1", "lsstr6_1", "lsnand2_1@dcvs",
+            "lsnor2_1@dcvs"]
+_SHORT = {"alder_sc__tt_027C_1v80_lv1v20": "tt27/1.2", "alder_sc__tt_027C_1v80_lv0v90": "tt27/0.9",
+          "alder_sc__tt_n40C_1v80_lv0v90": "tt-40/0.9", "alder_sc__sf_027C_1v80_lv0v90": "sf27/0.9",
+          "alder_sc__ss_n40C_1v62_lv0v81": "ss-40/0.81"}
+
+
+def _short(cn):
+    return _SHORT.get(cn, cn.replace("alder_sc__", ""))
+
+
+def explored_section(cells) -> list[str]:
+    """Every grid point of alder/lsdesign/explore.py: screen results (shipped or not)."""
+    R = ["", "## 5. Sizing grids, including the designs that are NOT shipped", "",
+         "`python -m alder.lsdesign.explore` screens a coarse grid per topology at tt 27 C (VDDL 1.2 / 0.9), "
+         "tt -40 C / 0.9, sf 27 C / 0.9 and ss -40 C / 0.81 (window 40 ns at ss -40 C, 6 ns elsewhere), then "
+         "runs the best 3 (or, if none passes, the 3 failing fewest corners) at all 16 corners. "
+         "Delays in ps (worst edge over the switching inputs); `—` = the output did not reach the other rail "
+         "in the window; X(lo)/X(hi) = DC output (V) with the input low/high; I = DC current VDDH + |VDDL| (nA) "
+         "for input low / high.", ""]
+    for name in EXPLORED:
+        try:
+            o = load(name)
+        except FileNotFoundError:
+            R += [f"### {name}: not run", ""]
+            continue
+        if "screen" not in o:
+            R += [f"### {name}: not run with explore.py", ""]
+            continue
+        cell = name.split("@")[0]
+        status = "shipped" if cell in cells and o["pick"]["picked_all_ok"] else "**NOT shipped**"
+        fx = o["pick"]["candidates"]
+        R += [f"### {name} ({status})", ""]
+        R.append(f"16-corner check of the best {len(fx)} screen points: " + "; ".join(
+            f"point {i}: " + ("all 16 corners full swing" if p["summary"]["all_ok"] else
+                              "fails at " + ", ".join(_short(c) for c in p["summary"]["fails"]))
+            for i, p in enumerate(fx)))
+        R.append("")
+        scr = o["screen"]
+        cns = list(scr[0]["corners"])
+        keys = [k for k in scr[0]["x"] if not k.startswith("f_") or name.startswith("lsstr")]
+        var = [k for k in keys if len({str(p["x"][k]) for p in scr}) > 1]
+        R.append("| " + " | ".join(var) + " | C_in/limit | " + " | ".join(
+            f"{_short(c)} delay, X(lo)/X(hi), I lo/hi" for c in cns) + " |")
+        R.append("|" + "---|" * (len(var) + 1 + len(cns)))
+        for p in scr:
+            row = [str(p["x"][k]) for k in var]
+            row.append(f"{p['summary']['cin_ratio']:.2f}")
+            for c in cns:
+                ms = list(p["corners"][c].values())
+                d = [m["delay"] for m in ms]
+                ok = all(m["full_swing"] for m in ms)
+                dd = "—" if any(x is None for x in d) else f"{max(d) * 1e12:.0f}"
+                m = ms[0]
+                il = (abs(m["iddh_lo"] or 0) + abs(m["iddl_lo"] or 0)) * 1e9
+                ih = (abs(m["iddh_hi"] or 0) + abs(m["iddl_hi"] or 0)) * 1e9
+                row.append(f"{dd}{'' if ok else ' FAIL'}, {m['x_lo']:.2f}/{m['x_hi']:.2f}, {il:.1f}/{ih:.1f}")
+            R.append("| " + " | ".join(row) + " |")
+        R.append("")
+    return R
 
 
 def accept_cref(acc, vl):
