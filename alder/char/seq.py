@@ -47,10 +47,13 @@ def data_arcs(cell: CellSpec):
         others = [n for n in ins if n != pin]
         for bits in range(2 ** len(others)):
             side = {n: (bits >> k) & 1 for k, n in enumerate(others)}
-            f0, f1 = f({**side, pin: 0}), f({**side, pin: 1})
-            if f0 != f1:
-                arcs.append((pin, side, f1))
-                break
+            # the internal state (e.g. IQ in an enable flop) must not matter
+            vals = {(f({**side, s.iq: q, pin: 0}), f({**side, s.iq: q, pin: 1})) for q in (0, 1)}
+            if len(vals) == 1:
+                f0, f1 = vals.pop()
+                if f0 != f1:
+                    arcs.append((pin, side, f1))
+                    break
     return arcs
 
 
