@@ -82,7 +82,7 @@ proc dcvs::body {nf wn wp W} {
     # A pin: the N3 gate contact pad widened to the crossing (track, 1.295)
     set tA [alder::track_right [expr {$xA3+0.01}]]
     alder::rect li1 [expr {$xA3-0.085}] 1.01 [expr {$tA+0.085}] 1.38
-    alder::pin A li1 [expr {$xA3-0.085}] 1.01 [expr {$tA+0.085}] 1.38 signal input
+    alder::pin A li1 [expr {$tA-0.085}] 1.15 [expr {$tA+0.085}] 1.38 signal input
     con ndc $cP 0.43 0.76
     liv $cP 0.35 1.76
     con ndc $cG2 0.43 0.76

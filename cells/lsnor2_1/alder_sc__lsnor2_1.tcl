@@ -37,7 +37,7 @@ lsg::cut 0.865 1.06
 alder::rect poly 1.04 1.735 1.31 2.14
 alder::rect pc 1.09 1.815 1.26 1.985
 alder::rect li1 1.09 1.735 1.285 2.12
-alder::pin B li1 1.09 1.735 1.285 2.12 signal input
+alder::pin B li1 1.09 1.91 1.285 2.12 signal input
 lsg::cut 1.175 1.82
 
 # ---- N3A / N3B (lvt, W 0.45) ----
