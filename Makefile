@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gds drc lvs lef views reports abut-all pex lib corners smoke test bench clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-seq corners smoke test bench clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -50,11 +50,17 @@ reports: $(VENV)
 pex: gds
 	$(PY) -m alder.pex -j $(JOBS)
 
-CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only))" 2>/dev/null)
+# Flip-flops are left out of the Liberty until the sequential engine is fast enough
+# (one flop x one corner takes ~20 min on 8 cores); `make lib-seq` runs them.
+CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only and c.kind != 'seq'))" 2>/dev/null)
+SEQ_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if c.kind == 'seq'))" 2>/dev/null)
 
 # Liberty from our own ngspice runs on the extracted netlists: CI corner set / all corners
 lib: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+
+lib-seq: pex
+	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 
 corners: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
@@ -62,7 +68,7 @@ corners: pex
 smoke: lef
 	$(PY) -m alder.smoke
 
-test: $(VENV)
+test: $(VENV) lib
 	$(PY) -m pytest -q tests
 
 bench: $(VENV)

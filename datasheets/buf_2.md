@@ -30,4 +30,11 @@ Buffer, drive 2.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+
+| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80_lv1v20 | A | capacitance | 1.805 fF | | | | |
+| tt_027C_1v80_lv1v20 | A -> X | combinational | 119.0 | 141.1 | - | - | 0.6894 |
+| ss_125C_1v62_lv1v08 | A | capacitance | 1.781 fF | | | | |
+| ss_125C_1v62_lv1v08 | A -> X | combinational | 162.8 | 175.4 | - | - | 11.03 |

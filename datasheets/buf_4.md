@@ -34,4 +34,11 @@ Buffer, drive 4.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+
+| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80_lv1v20 | A | capacitance | 2.383 fF | | | | |
+| tt_027C_1v80_lv1v20 | A -> X | combinational | 119.6 | 148.6 | - | - | 1.432 |
+| ss_125C_1v62_lv1v08 | A | capacitance | 2.359 fF | | | | |
+| ss_125C_1v62_lv1v08 | A -> X | combinational | 155.5 | 181.2 | - | - | 21.9 |

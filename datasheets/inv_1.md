@@ -26,4 +26,11 @@ Inverter, drive 1.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+
+| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80_lv1v20 | A | capacitance | 2.621 fF | | | | |
+| tt_027C_1v80_lv1v20 | A -> Y | combinational | 86.0 | 61.9 | - | - | 0.2864 |
+| ss_125C_1v62_lv1v08 | A | capacitance | 2.522 fF | | | | |
+| ss_125C_1v62_lv1v08 | A -> Y | combinational | 95.6 | 85.2 | - | - | 4.39 |

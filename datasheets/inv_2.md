@@ -28,4 +28,11 @@ Inverter, drive 2.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+
+| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80_lv1v20 | A | capacitance | 5.105 fF | | | | |
+| tt_027C_1v80_lv1v20 | A -> Y | combinational | 65.1 | 46.1 | - | - | 0.5728 |
+| ss_125C_1v62_lv1v08 | A | capacitance | 4.948 fF | | | | |
+| ss_125C_1v62_lv1v08 | A -> Y | combinational | 71.9 | 66.1 | - | - | 8.757 |

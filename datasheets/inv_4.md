@@ -32,4 +32,11 @@ Inverter, drive 4.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+
+| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80_lv1v20 | A | capacitance | 9.896 fF | | | | |
+| tt_027C_1v80_lv1v20 | A -> Y | combinational | 55.6 | 39.4 | - | - | 1.146 |
+| ss_125C_1v62_lv1v08 | A | capacitance | 9.589 fF | | | | |
+| ss_125C_1v62_lv1v08 | A -> Y | combinational | 60.6 | 57.6 | - | - | 17.51 |
