@@ -1,7 +1,7 @@
 """Smoke block: the alder_sc cells placed and routed by OpenROAD (alder/smoke.py, flow/smoke/).
 
-Runs the full flow once (a few seconds) into build/smoke and checks the parsed
-numbers, not just the exit code."""
+Runs the full flow once per variant (a few seconds each) into build/smoke and
+build/smoke_allcells and checks the parsed numbers, not just the exit code."""
 from __future__ import annotations
 
 import json
@@ -104,3 +104,69 @@ def test_parsers_can_fail(tmp_path):
     assert smoke.unrouted_nets("\nNETS 2 ;\n - n1 ( u1 Y ) ( u2 A ) + USE SIGNAL ;\n"
                                " - n2 ( u1 Y ) ( u3 A ) + USE SIGNAL\n + ROUTED met1 ( 0 0 ) ( 10 * ) ;\n"
                                "END NETS\n") == ["n1"]
+
+
+# ------------------------------------------------------------ allcells --
+@pytest.fixture(scope="module")
+def allcells_result() -> dict:
+    r = smoke.run(variant="allcells")
+    on_disk = json.loads((smoke.ALLCELLS_OUT_DIR / "result.json").read_text())
+    assert json.dumps(r, sort_keys=True) == json.dumps(on_disk, sort_keys=True)   # NaN-safe
+    return r
+
+
+def test_allcells_netlist_in_sync_with_generator():
+    assert smoke.ALLCELLS_VERILOG.read_text() == smoke.verilog(smoke.allcells_netlist(), smoke.ALLCELLS_TOP)
+
+
+def test_allcells_netlist_covers_every_signal_cell():
+    """Every layout cell but taps/fillers, >= 2 times; every net driven once and loaded."""
+    from alder.cells import layout_cells
+    n = smoke.allcells_netlist()
+    want = {T.CELL_PREFIX + c.name for c in layout_cells() if not c.physical_only}
+    counts = defaultdict(int)
+    for _, master, _ in n.insts:
+        counts[master] += 1
+    assert set(counts) == want
+    assert min(counts.values()) >= 2
+    cells = {T.CELL_PREFIX + c.name: c for c in layout_cells()}
+    drivers, loads = defaultdict(int), defaultdict(int)
+    for _, master, pins in n.insts:
+        c = cells[master]
+        assert set(pins) == {p.name for p in c.pins}, master
+        for p in c.pins:
+            (drivers if p.direction == "output" else loads)[pins[p.name]] += 1
+        if c.kind == "seq":
+            assert pins["CLK"] == "clk"
+    for net in n.inputs:
+        drivers[net] += 1
+    for net in n.outputs:
+        loads[net] += 1
+    assert all(v == 1 for v in drivers.values()), {k: v for k, v in drivers.items() if v != 1}
+    assert set(loads) <= set(drivers) and set(drivers) <= set(loads)
+
+
+def test_allcells_flow_clean(allcells_result):
+    from alder.cells import layout_cells
+    r = allcells_result
+    want = {T.CELL_PREFIX + c.name for c in layout_cells() if not c.physical_only}
+    assert set(r["masters"]) == want, want - set(r["masters"])
+    assert min(r["masters"].values()) >= 2
+    assert r["no_access_pins"] == []
+    assert r["pin_access_errors"] == 0
+    assert r["pins_without_access"] == 0
+    assert r["returncode"] == 0
+    assert r["violations"] == 0
+    assert r["unrouted_nets"] == 0
+    assert r["dr_violations_per_iter"] and r["dr_violations_per_iter"][-1] == 0
+
+
+def test_allcells_vddl_connected_not_routed(allcells_result):
+    """VDDL: every level-converter VDDL pin on one special power net, left unwired,
+    and never handed to the signal router."""
+    from alder.cells import layout_cells
+    n_ls = smoke.ALLCELLS_REPS * sum("VDDL" in c.supplies for c in layout_cells())
+    st = allcells_result["vddl"]["stages"]["connected"]
+    assert st["special"] == 1 and st["sigtype"] == "POWER"
+    assert st["iterms"] == n_ls > 0
+    assert allcells_result["vddl"]["in_signal_nets"] is False
