@@ -210,7 +210,7 @@ def timing_summary(cell: C.Cell) -> list[str]:
                             f"{float(cap) * 1000:.3f} fF | | | | |")
     if not rows:
         return ["Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell)."]
-    return ["Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in "
+    return ["Middle point of each NLDM table (ps); leakage in nW. Full tables in "
             "lib/alder_sc__<corner>.lib.", "",
             "| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |",
             "|---|---|---|---|---|---|---|---|"] + rows

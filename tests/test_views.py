@@ -69,7 +69,49 @@ def _inside(pt, poly):
     return c
 
 
+def _obs_met1(body):
+    """met1 OBS shapes of a macro as gdstk polygons."""
+    import gdstk
+    m = re.search(r"  OBS\n(.*?)  END\n", body, re.S)
+    out = []
+    if not m:
+        return out
+    layer = None
+    for line in m.group(1).splitlines():
+        t = line.split()
+        if t[:1] == ["LAYER"]:
+            layer = t[1]
+        elif layer == "met1" and t[:1] == ["RECT"]:
+            x0, y0, x1, y1 = map(float, t[1:5])
+            out.append(gdstk.rectangle((x0, y0), (x1, y1)))
+        elif layer == "met1" and t[:1] == ["POLYGON"]:
+            v = list(map(float, t[1:-1]))
+            out.append(gdstk.Polygon(list(zip(v[::2], v[1::2]))))
+    return out
+
+
+def landing_clear(x, y, obs) -> bool:
+    """A met1 landing pad on an mcon at (x, y) (0.03/0.06 enclosure, either
+    orientation) keeps met1 spacing 0.14 from every OBS met1 shape."""
+    import gdstk
+    if not obs:
+        return True
+    for ex, ey in ((0.115, 0.145), (0.145, 0.115)):
+        pad = gdstk.rectangle((x - ex, y - ey), (x + ex, y + ey))
+        grown = gdstk.offset(pad, 0.14 - 1e-4, join="miter")
+        if not gdstk.boolean(grown, obs, "and"):
+            return True
+    return False
+
+
 def access_points(body, pin, width):
+    """Track crossings where a whole mcon lands inside the pin's li1 shapes and
+    its met1 landing pad clears the cell's other met1 (OBS)."""
+    obs = _obs_met1(body)
+    return [p for p in _li_points(body, pin, width) if landing_clear(*p, obs)]
+
+
+def _li_points(body, pin, width):
     """Track crossings where a whole mcon lands inside the pin's li1 shapes."""
     rects, polys = _pin_rects(body, pin)
     h = T.MCON / 2
@@ -100,6 +142,10 @@ def test_every_signal_pin_has_an_access_point(name):
 def test_access_check_can_fail():
     body = "PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0.30 1.40 0.47 1.75 ;\n    END\n  END A\n"
     assert access_points(body, "A", 1.44) == []   # 0.17 wide but off the x = 0.24 track
+    on = "PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0.155 1.58 0.325 1.75 ;\n    END\n  END A\n"
+    assert access_points(on, "A", 1.44) == [(0.24, 1.665)]
+    blocked = on + "  OBS\n    LAYER met1 ;\n      RECT 0.0 1.40 1.0 1.50 ;\n  END\n"
+    assert access_points(blocked, "A", 1.44) == []  # met1 pad would sit 0.06 from OBS met1
 
 
 SIM = r"""

@@ -277,6 +277,56 @@ endmodule
 `endcelldefine
 
 `celldefine
+module alder_sc__lsdcvs_1 (
+    X, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB, VDDL
+`endif
+);
+  output X;
+  input  A;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB, VDDL;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB, VDDL;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  assign X = pwrgood ? (A) : 1'bx;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module alder_sc__lsdcvs_2 (
+    X, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB, VDDL
+`endif
+);
+  output X;
+  input  A;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB, VDDL;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB, VDDL;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  assign X = pwrgood ? (A) : 1'bx;
+  specify
+    (A => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module alder_sc__lsdfxtp_1 (
     Q, CLK, D
 `ifdef USE_POWER_PINS
@@ -306,6 +356,60 @@ module alder_sc__lsdfxtp_1 (
     $setuphold(posedge CLK, negedge D, 0.0, 0.0, notifier);
     $width(posedge CLK, 0.0, 0, notifier);
     $width(negedge CLK, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module alder_sc__lsnand2_1 (
+    X, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB, VDDL
+`endif
+);
+  output X;
+  input  A;
+  input  B;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB, VDDL;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB, VDDL;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  assign X = pwrgood ? (~(A&B)) : 1'bx;
+  specify
+    (A => X) = (0.0, 0.0);
+    (B => X) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module alder_sc__lsnor2_1 (
+    X, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB, VDDL
+`endif
+);
+  output X;
+  input  A;
+  input  B;
+`ifdef USE_POWER_PINS
+  inout  VPWR, VGND, VPB, VNB, VDDL;
+  // power-aware: outputs go X unless VPWR/VPB are 1 and VGND/VNB are 0
+  wire pwrgood = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);
+`else
+  supply1 VPWR, VPB, VDDL;
+  supply0 VGND, VNB;
+  wire pwrgood = 1'b1;
+`endif
+  assign X = pwrgood ? (~(A|B)) : 1'bx;
+  specify
+    (A => X) = (0.0, 0.0);
+    (B => X) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine

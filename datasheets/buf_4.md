@@ -34,7 +34,7 @@ Buffer, drive 4.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in the library's power unit. Full tables in lib/alder_sc__<corner>.lib.
+Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
 
 | corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
 |---|---|---|---|---|---|---|---|
