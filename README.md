@@ -1,9 +1,12 @@
 # alder_sc — a SKY130 standard-cell library for dual-supply designs
 
 Level converters (VDDL -> VDDH) and scan flip-flops on their own 3.33 um row, beside the kit's
-sky130_fd_sc_hd. This checkout has the foundation: the template (docs/template.md), the Magic Tcl
-generator (lclayout attempted first, see reports/generators.md), the sign-off pipeline and the
-ten support cells (inv_1/2/4, buf_2/4, conb_1, tap_1, fill_1/2/4).
+sky130_fd_sc_hd. This checkout has the template (docs/template.md), the Magic Tcl generator
+(lclayout attempted first, see reports/generators.md), the sign-off pipeline, the characterizer
+(alder/char, Liberty per corner from extracted netlists), the ten support cells, the seven
+flip-flops and the DCVS-based level converters that hold full swing at every corner. What is laid
+out, signed off and characterized is listed in reports/signoff.md; cells described but not yet laid
+out are listed there too.
 
 ## Two commands (fresh machine: they create .venv with pinned packages themselves)
 
@@ -13,9 +16,11 @@ ten support cells (inv_1/2/4, buf_2/4, conb_1, tap_1, fill_1/2/4).
 Needs Magic, netgen, KLayout, OpenROAD, Icarus, ngspice on PATH and `PDK_ROOT` with sky130A.
 
 ## Other targets
-`make gds | drc | lvs | lef | views | reports | abut-all | smoke | lclayout | bench | clean`
-(`abut-all`: every ordered pair of cells abutted between taps; `lclayout`: re-run the lclayout
-attempts in their own venv).
+`make gds | drc | lvs | pex | lib | lib-seq | corners | lef | views | reports | abut-all | smoke |
+lclayout | bench | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C 1.62 V,
+each at VDDL 2/3 and 1/2 of VDDH); `corners`: all sixteen corners; `lib-seq`: adds the flip-flops
+(slow); `abut-all`: every ordered pair of cells abutted between taps; `lclayout`: re-run the
+lclayout attempts in their own venv.
 
 ## Layout of the tree
 - `tech/template.py` — every rule value of the template; `tech/magic/alder.tcl` — Magic procedures;
