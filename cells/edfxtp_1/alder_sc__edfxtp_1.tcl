@@ -44,7 +44,9 @@ set ga [expr {$mi+0.215}]; set d [expr {$ga+0.215}]
 alder::rect ndiff [expr {$ee-$e}] 0.33 [expr {$r0+$e}] 0.75
 alder::rect pdiff [expr {$ee-$e}] 2.58 [expr {$r0+$e}] 3.00
 lsff::gate $gS 0.20 3.13
-foreach x [list $ee $r0 $s $mi $d] { lsff::con ndc $x 0.39 0.69 }
+foreach x [list $ee $s $mi $d] { lsff::con ndc $x 0.39 0.69 }
+# r0: one licon only, so its li1 stops at 0.64 and clears the DE access pad at y 0.925
+lsff::con ndc $r0 0.39 0.56
 foreach x [list $ee $r0 $s $mi $d] { lsff::con pdc $x 2.64 2.94 }
 alder::rect li1 [expr {$r0-$m}] 0 [expr {$r0+$m}] 0.5
 alder::rect li1 [expr {$r0-$m}] 2.8 [expr {$r0+$m}] $H
@@ -54,19 +56,19 @@ lsff::m1v $mi 0.54 2.79
 lsff::m1v $d 0.54 2.79
 # MI: c0 strap -> met1 y 2.79 -> MI' strap
 alder::rect metal1 $c0 2.675 $mi 2.905
-# SCE: gS pad (pin on the crossing x 7.44 / y 1.665), met1 y 1.25 to the g_b n pad
+# DE: gS pad + li1 to the track x 7.68 (access crossings (7.68, 0.925) and (7.68, 1.295),
+# clear of all met1); gS reaches the g_b n part by a poly bar at y 1.20..1.35 under the s
+# column (no met1 on this net, so the LEF OBS leaves the access points free)
 set xS [expr {$gS+0.08}]
+set xA [alder::track_right $xS]
 lsff::pcon_v $xS 1.30
-alder::rect li1 [expr {$xS-$m}] 1.30 [expr {$xS+$m}] 1.75
-alder::pin DE li1 [expr {$xS-$m}] 1.135 [expr {$xS+$m}] 1.75 signal input
+alder::rect li1 [expr {$xS-$m}] 1.21 [expr {$xA+$m}] 1.38
+alder::rect li1 [expr {$xA-$m}] 0.84 [expr {$xA+$m}] 1.38
+alder::pin DE li1 [expr {$xA-$m}] 0.84 [expr {$xA+$m}] 1.38 signal input
+alder::rect poly [expr {$gS-0.075}] 1.20 [expr {$gb+0.075}] 1.35
 lsff::gate $gb 0.20 1.55
 alder::rect poly [expr {$gb-0.075}] 1.40 [expr {$ga+0.075}] 1.55
 lsff::gate $ga 1.40 3.13
-lsff::pcon_v $gb 1.30
-lsff::m1h 1.25 $xS [expr {$gb-0.2}] [list $xS]
-lsff::cut $gb 1.25
-alder::rect metal1 [expr {$gb-0.3}] 1.135 [expr {$gb+0.115}] 1.365
-alder::rect metal1 [expr {$gb-0.115}] 1.105 [expr {$gb+0.115}] 1.395
 # sen: e column -> met1 y 2.0 -> g_b p pad -> li1 over MI' -> g_a n pad
 lsff::gate $gb 1.90 3.13
 lsff::pcon_v $gb 2.0
