@@ -54,6 +54,31 @@ def _labels(cell: gdstk.Cell, key: str) -> dict[str, list[tuple[float, float]]]:
     return out
 
 
+def _connectivity(top: gdstk.Cell, li: list, m1: list) -> dict:
+    """Net id of every merged li1 and met1 polygon, joined through mcons."""
+    parent: dict = {}
+
+    def find(a):
+        while parent.setdefault(a, a) != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for i in range(len(li)):
+        find(("li1", i))
+    for i in range(len(m1)):
+        find(("met1", i))
+    l, d = T.GDS["mcon"]
+    for cut in top.get_polygons(layer=l, datatype=d):
+        (x0, y0), (x1, y1) = cut.bounding_box()
+        c = ((x0 + x1) / 2, (y0 + y1) / 2)
+        a = [("li1", i) for i, p in enumerate(li) if p.contain(c)]
+        b = [("met1", i) for i, p in enumerate(m1) if p.contain(c)]
+        for x in a + b:
+            parent[find(x)] = find((a + b)[0])
+    return {k: find(k) for k in list(parent)}
+
+
 def gate_area(cell: C.Cell, pin: str) -> float:
     """Sum of w*l of devices whose gate is PIN, from the CDL (um^2)."""
     total = 0.0
@@ -96,15 +121,22 @@ def macro(cell: C.Cell) -> list[str]:
          f"  SIZE {_f(W)} BY {_f(H)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]
     li = _merged(top, "li1")
     labels = _labels(top, "li1.label") | _labels(top, "li1.pin")
-    used = set()
+    m1 = _merged(top, "met1")
+    net_of = _connectivity(top, li, m1)
+    used: set[int] = set()
+    m1_used: set[int] = set()
     for pin in cell.pins:
         pts = labels.get(pin.name)
         if not pts:
             raise C.CellError(f"{gds}: no li1 label for pin {pin.name}")
-        shapes = [i for i, p in enumerate(li) if any(p.contain(pt) for pt in pts)]
-        if not shapes:
+        seed = [i for i, p in enumerate(li) if any(p.contain(pt) for pt in pts)]
+        if not seed:
             raise C.CellError(f"{gds}: label {pin.name} is not on li1")
+        net = net_of[("li1", seed[0])]
+        shapes = [i for i in range(len(li)) if net_of[("li1", i)] == net]
+        m1_shapes = [i for i in range(len(m1)) if net_of[("met1", i)] == net]
         used.update(shapes)
+        m1_used.update(m1_shapes)
         L += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction.upper()} ;", "    USE SIGNAL ;"]
         if pin.direction == "input":
             L.append(f"    ANTENNAGATEAREA {gate_area(cell, pin.name):.4f} ;")
@@ -115,6 +147,8 @@ def macro(cell: C.Cell) -> list[str]:
         L.append("    PORT")
         for i in shapes:
             L += _shape(li[i], "li1", "      ")
+        for i in m1_shapes:
+            L += _shape(m1[i], "met1", "      ")
         L += ["    END", f"  END {pin.name}"]
     hm = T.RAIL_MET1_WIDTH / 2
     rails = {"VPWR": (0, H - hm, W, H + hm), "VGND": (0, -hm, W, hm),
@@ -144,7 +178,9 @@ def macro(cell: C.Cell) -> list[str]:
     for i, p in enumerate(li):      # li1 rails stay in OBS, as the kit's LEF has them
         if i not in used:
             obs += _shape(p, "li1", "    ")
-    for p in _merged(top, "met1"):
+    for i, p in enumerate(m1):
+        if i in m1_used:
+            continue
         (bx0, by0), (bx1, by1) = p.bounding_box()
         if abs(by1 - by0 - T.RAIL_MET1_WIDTH) < 1e-6 and abs(bx1 - bx0 - W) < 1e-6:
             continue

@@ -53,10 +53,18 @@ def test_macro_sizes_and_classes():
     assert "CLASS CORE SPACER" in m["alder_sc__fill_1"]
 
 
-def _pin_rects(body, pin):
+def _pin_rects(body, pin, layer="li1"):
+    """RECTs and POLYGONs of one pin on one layer."""
     blk = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", body, re.S).group(1)
-    rects = [tuple(map(float, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", blk)]
-    polys = [list(map(float, p.split())) for p in re.findall(r"POLYGON ([^;]+);", blk)]
+    rects, polys, cur = [], [], None
+    for line in blk.splitlines():
+        t = line.split()
+        if t[:1] == ["LAYER"]:
+            cur = t[1]
+        elif cur == layer and t[:1] == ["RECT"]:
+            rects.append(tuple(map(float, t[1:5])))
+        elif cur == layer and t[:1] == ["POLYGON"]:
+            polys.append(list(map(float, t[1:-1])))
     return rects, polys
 
 
