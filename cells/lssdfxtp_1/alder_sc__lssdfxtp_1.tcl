@@ -87,10 +87,13 @@ lsff::pcon_h $ga 1.025
 lsff::lih 2.0 $gb $mi
 lsff::liv $mi 0.94 2.0
 lsff::lih 1.025 $mi $ga
-# SCD pin: pad from the s column to the crossing (track left of s, y 1.665)
+# SCD pin: pad from the s column to the track left of s
 set xq [expr {[alder::track_right $s] - 0.48}]
-alder::rect li1 [expr {$xq-$m}] 1.58 $s 1.75
-alder::pin SCD li1 [expr {$xq-$m}] 1.58 [expr {$s+$m}] 1.75 signal input
+# The crossing (xq, 1.665) alone has no access (its pad comes within 0.105 of the sen met1
+# at y 1.885), so the pad runs down to y 0.84 over the s column, adding the crossings
+# (xq, 0.925) and (xq, 1.295), clear of all met1 (DE/SCE li1 at x <= 7.525 is 0.31 away)
+alder::rect li1 [expr {$xq-$m}] 0.84 [expr {$s+$m}] 1.75
+alder::pin SCD li1 [expr {$xq-$m}] 0.84 [expr {$s+$m}] 1.75 signal input
 
 set yA 1.48; set yB 1.82
 set gX [expr {$d+0.26}]; set r1 [expr {$gX+0.26}]; set GD [expr {$r1+0.24}]
