@@ -73,6 +73,7 @@ test: $(VENV) lib
 
 bench: $(VENV)
 	$(PY) bench/flow_bench.py
+	$(PY) bench/kit_compare.py
 
 clean:
 	rm -rf build

@@ -38,10 +38,34 @@ def main() -> int:
     tot = [sum(r[i] for r in rows) for i in (2, 3, 4, 5)]
     print(f"{'total':10s} {'':8s} {tot[0]:7.2f} {tot[1]:8.2f} {tot[2]:9.2f} {tot[3]:7.2f}  "
           f"all {sum(tot):.1f} s, {len(rows)} cells")
-    char = Path(__file__).with_name("char_bench.py")
-    if char.is_file():
-        print("\ncharacterization: see `python bench/char_bench.py`")
+    if "--no-char" not in sys.argv:
+        char_times()
     return 0
+
+
+def char_times() -> None:
+    """Characterization wall time per cell per CI corner (no cache, all cores)."""
+    import os
+    from alder import pex
+    from alder.char.engine import Settings, characterize
+    from alder.char.spec import load_cell
+    from tech.corners import CI
+    cl = [c for c in cells.layout_cells() if not c.physical_only and c.kind != "seq"]
+    for c in cl:
+        pex.extract_rc(c)
+    jobs = os.cpu_count() or 2
+    print(f"\ncharacterization wall time (s), extracted netlists, no cache, -j {jobs}")
+    print(f"{'cell':12s} " + " ".join(f"{k.name.removeprefix('alder_sc__'):>22s}" for k in CI))
+    total = 0.0
+    for c in cl:
+        row = []
+        for k in CI:
+            spec = load_cell(c.name, pex.PEX_DIR)
+            _, t = timed(characterize, [spec], [k], Settings(jobs=jobs, cache=False), lambda *_: None)
+            row.append(t)
+            total += t
+        print(f"{c.name:12s} " + " ".join(f"{t:22.1f}" for t in row))
+    print(f"total for the CI set ({len(cl)} cells x {len(CI)} corners): {total:.0f} s")
 
 
 if __name__ == "__main__":
