@@ -181,39 +181,55 @@ def _lib_cell(corner: str, full: str):
 
 
 def timing_summary(cell: C.Cell) -> list[str]:
-    """Figures read back from the committed Liberty (middle point of each table)."""
-    rows = []
+    """Figures read back from the committed Liberty: delay and transition at three
+    loads (middle input slew), constraints, input caps, leakage per state."""
+    out: list[str] = []
     for corner in DS_CORNERS:
         lc = _lib_cell(corner, cell.full)
         if lc is None:
             continue
-        leak = lc.get("cell_leakage_power")
+        short = corner.removeprefix("alder_sc__")
+        out += [f"### {short}", ""]
+        caps = []
+        rows = []
         for p in lc.get_groups("pin"):
             pname = str(p.args[0]).strip('"')
-            cap = p.get("capacitance")
+            if "input" in str(p.get("direction", "")) and p.get("capacitance") is not None:
+                caps.append(f"{pname} {float(p['capacitance']) * 1000:.2f} fF")
             for t in p.get_groups("timing"):
                 rel = str(t["related_pin"]).strip('"')
-                vals = {}
-                for k in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
-                    g = t.get_groups(k)
-                    if g:
-                        a = g[0].get_array("values")
-                        vals[k] = a[len(a) // 2][len(a[0]) // 2] if a.ndim == 2 else a[len(a) // 2]
                 ttype = str(t.get("timing_type", "combinational")).strip('"')
-                if vals:
-                    rows.append(f"| {corner.removeprefix('alder_sc__')} | {rel} -> {pname} | {ttype} | "
-                                + " | ".join(f"{vals[k] * 1000:.1f}" if k in vals else "-"
-                                             for k in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"))
-                                + f" | {float(leak):.4g} |" if leak is not None else " | - |")
-            if cap is not None and p.get("direction") and "input" in str(p.get("direction")):
-                rows.append(f"| {corner.removeprefix('alder_sc__')} | {pname} | capacitance | "
-                            f"{float(cap) * 1000:.3f} fF | | | | |")
-    if not rows:
+                g = t.get_groups("cell_rise")
+                if g:
+                    sl = g[0].get_array("index_1")[0]
+                    ld = g[0].get_array("index_2")[0]
+                    i = len(sl) // 2
+                    tabs = {k: t.get_groups(k)[0].get_array("values") for k in
+                            ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if t.get_groups(k)}
+                    for j in sorted({0, len(ld) // 2, len(ld) - 1}):
+                        rows.append(f"| {rel} -> {pname} | {ttype} | {sl[i]:.3f} | {ld[j] * 1000:.2f} | "
+                                    + " | ".join(f"{tabs[k][i][j] * 1000:.1f}" if k in tabs else "-" for k in
+                                                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+                                    + " |")
+                for k in ("rise_constraint", "fall_constraint"):
+                    cg = t.get_groups(k)
+                    if cg:
+                        a = cg[0].get_array("values")
+                        v = a[len(a) // 2][len(a[0]) // 2] if a.ndim == 2 else a[len(a) // 2]
+                        rows.append(f"| {rel} -> {pname} | {ttype} {k} | mid | - | {v * 1000:.1f} | | | |")
+        if caps:
+            out += ["Input capacitance: " + ", ".join(caps) + ".", ""]
+        if rows:
+            out += ["| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | "
+                    "fall tr. (ps) |", "|---|---|---|---|---|---|---|---|"] + rows + [""]
+        leak = [(str(g.get("when", "")).strip('"'), float(g["value"])) for g in lc.get_groups("leakage_power")]
+        if lc.get("cell_leakage_power") is not None:
+            out.append(f"Leakage (nW): cell {float(lc['cell_leakage_power']):.4g}"
+                       + ("; " + ", ".join(f"{w or 'all'}: {v:.4g}" for w, v in leak) if leak else "") + ".")
+            out.append("")
+    if not out:
         return ["Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell)."]
-    return ["Middle point of each NLDM table (ps); leakage in nW. Full tables in "
-            "lib/alder_sc__<corner>.lib.", "",
-            "| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |",
-            "|---|---|---|---|---|---|---|---|"] + rows
+    return ["From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.", ""] + out
 
 
 def main(argv: list[str] | None = None) -> int:

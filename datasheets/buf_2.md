@@ -30,11 +30,29 @@ Buffer, drive 2.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 1.80 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 1.805 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> X | combinational | 119.0 | 141.1 | - | - | 0.6894 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 1.781 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> X | combinational | 162.8 | 175.4 | - | - | 11.03 |
+| A -> X | combinational | 0.122 | 0.50 | 103.9 | 127.6 | 27.1 | 22.3 |
+| A -> X | combinational | 0.122 | 4.07 | 119.0 | 141.1 | 38.3 | 30.9 |
+| A -> X | combinational | 0.122 | 33.10 | 210.6 | 206.9 | 164.6 | 96.2 |
+
+Leakage (nW): cell 0.6894; !A: 1.145, A: 0.2335.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 1.78 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 143.1 | 156.9 | 35.3 | 31.4 |
+| A -> X | combinational | 0.122 | 4.07 | 162.8 | 175.4 | 50.5 | 43.8 |
+| A -> X | combinational | 0.122 | 33.10 | 274.5 | 269.1 | 199.9 | 141.3 |
+
+Leakage (nW): cell 11.03; !A: 17.49, A: 4.581.
+

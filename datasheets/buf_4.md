@@ -34,11 +34,29 @@ Buffer, drive 4.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 2.38 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 2.383 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> X | combinational | 119.6 | 148.6 | - | - | 1.432 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 2.359 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> X | combinational | 155.5 | 181.2 | - | - | 21.9 |
+| A -> X | combinational | 0.122 | 0.50 | 109.8 | 139.7 | 26.1 | 25.5 |
+| A -> X | combinational | 0.122 | 4.07 | 119.6 | 148.6 | 31.2 | 29.6 |
+| A -> X | combinational | 0.122 | 33.10 | 171.0 | 191.6 | 95.2 | 65.4 |
+
+Leakage (nW): cell 1.432; !A: 2.291, A: 0.5736.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 2.36 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 143.9 | 169.6 | 34.9 | 34.2 |
+| A -> X | combinational | 0.122 | 4.07 | 155.5 | 181.2 | 41.6 | 39.4 |
+| A -> X | combinational | 0.122 | 33.10 | 220.1 | 240.9 | 117.4 | 92.3 |
+
+Leakage (nW): cell 21.9; !A: 34.98, A: 8.83.
+

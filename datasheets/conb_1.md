@@ -26,4 +26,13 @@ Constant tie cell: HI and LO outputs.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
+
+### tt_027C_1v80_lv1v20
+
+Leakage (nW): cell 7.26e-08.
+
+### ss_125C_1v62_lv1v08
+
+Leakage (nW): cell 6.253e-08.
+

@@ -26,11 +26,29 @@ Inverter, drive 1.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 2.62 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 2.621 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> Y | combinational | 86.0 | 61.9 | - | - | 0.2864 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 2.522 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> Y | combinational | 95.6 | 85.2 | - | - | 4.39 |
+| A -> Y | combinational | 0.122 | 0.50 | 52.5 | 36.1 | 47.9 | 33.5 |
+| A -> Y | combinational | 0.122 | 4.07 | 86.0 | 61.9 | 69.7 | 48.1 |
+| A -> Y | combinational | 0.122 | 33.10 | 261.5 | 171.6 | 311.9 | 162.8 |
+
+Leakage (nW): cell 0.2864; !A: 0.0002398, A: 0.5726.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 2.52 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 0.122 | 0.50 | 58.2 | 55.2 | 53.4 | 37.8 |
+| A -> Y | combinational | 0.122 | 4.07 | 95.6 | 85.2 | 78.5 | 55.5 |
+| A -> Y | combinational | 0.122 | 33.10 | 304.6 | 240.0 | 376.1 | 247.3 |
+
+Leakage (nW): cell 4.39; !A: 0.02891, A: 8.752.
+

@@ -28,11 +28,29 @@ Inverter, drive 2.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 5.10 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 5.105 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> Y | combinational | 65.1 | 46.1 | - | - | 0.5728 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 4.948 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> Y | combinational | 71.9 | 66.1 | - | - | 8.757 |
+| A -> Y | combinational | 0.122 | 0.50 | 42.6 | 28.2 | 41.0 | 29.0 |
+| A -> Y | combinational | 0.122 | 4.07 | 65.1 | 46.1 | 54.5 | 36.9 |
+| A -> Y | combinational | 0.122 | 33.10 | 161.3 | 113.2 | 164.5 | 90.9 |
+
+Leakage (nW): cell 0.5728; !A: 0.0004773, A: 1.145.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 4.95 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 0.122 | 0.50 | 47.0 | 45.5 | 45.2 | 33.9 |
+| A -> Y | combinational | 0.122 | 4.07 | 71.9 | 66.1 | 61.2 | 42.9 |
+| A -> Y | combinational | 0.122 | 33.10 | 183.6 | 151.3 | 196.5 | 129.6 |
+
+Leakage (nW): cell 8.757; !A: 0.03914, A: 17.47.
+

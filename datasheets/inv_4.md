@@ -32,11 +32,29 @@ Inverter, drive 4.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 9.90 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 9.896 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> Y | combinational | 55.6 | 39.4 | - | - | 1.146 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 9.589 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> Y | combinational | 60.6 | 57.6 | - | - | 17.51 |
+| A -> Y | combinational | 0.122 | 0.50 | 42.0 | 28.6 | 40.3 | 28.4 |
+| A -> Y | combinational | 0.122 | 4.07 | 55.6 | 39.4 | 45.8 | 30.6 |
+| A -> Y | combinational | 0.122 | 33.10 | 114.4 | 83.9 | 98.1 | 61.5 |
+
+Leakage (nW): cell 1.146; !A: 0.0009466, A: 2.29.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 9.59 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 0.122 | 0.50 | 45.8 | 45.2 | 43.5 | 32.3 |
+| A -> Y | combinational | 0.122 | 4.07 | 60.6 | 57.6 | 52.5 | 35.5 |
+| A -> Y | combinational | 0.122 | 33.10 | 126.7 | 109.8 | 114.3 | 77.2 |
+
+Leakage (nW): cell 17.51; !A: 0.07829, A: 34.95.
+

@@ -16,7 +16,7 @@ Level converter VDDL->VDDH, DCVS (Fig. 2a), X = A, drive 2.
 | device | d g s b | model | w (um) | l (um) |
 |---|---|---|---|---|
 | XMNIA | AB A VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.7 | 0.35 |
+| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.7 | 0.6 |
 | XMN3_0 | P A VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.45 | 0.35 |
 | XMN3_1 | P A VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.45 | 0.35 |
 | XMN5_0 | Q AB VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.8 | 0.35 |
@@ -37,11 +37,29 @@ Level converter VDDL->VDDH, DCVS (Fig. 2a), X = A, drive 2.
 
 ## Timing and power
 
-Middle point of each NLDM table (ps); leakage in nW. Full tables in lib/alder_sc__<corner>.lib.
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
-| corner | arc | type | rise | fall | rise constr. | fall constr. | leakage |
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 5.24 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80_lv1v20 | A | capacitance | 5.245 fF | | | | |
-| tt_027C_1v80_lv1v20 | A -> X | combinational | 193.4 | 946.1 | - | - | 0.6101 |
-| ss_125C_1v62_lv1v08 | A | capacitance | 5.164 fF | | | | |
-| ss_125C_1v62_lv1v08 | A -> X | combinational | 287.8 | 1422.7 | - | - | 9.543 |
+| A -> X | combinational | 0.122 | 0.50 | 171.7 | 914.2 | 37.1 | 78.7 |
+| A -> X | combinational | 0.122 | 4.07 | 193.4 | 946.1 | 52.8 | 96.6 |
+| A -> X | combinational | 0.122 | 33.10 | 302.9 | 1080.1 | 184.4 | 184.0 |
+
+Leakage (nW): cell 0.6101; !A: 1.148, A: 0.07259.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 5.16 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 255.4 | 1377.3 | 58.0 | 110.2 |
+| A -> X | combinational | 0.122 | 4.07 | 287.8 | 1422.7 | 80.8 | 138.1 |
+| A -> X | combinational | 0.122 | 33.10 | 435.6 | 1616.6 | 237.3 | 269.6 |
+
+Leakage (nW): cell 9.543; !A: 17.55, A: 1.533.
+

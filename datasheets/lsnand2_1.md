@@ -17,9 +17,9 @@ Level-converting NAND2 (Fig. 8c/9), inputs at VDDL, X = !(A&B) at VDDH.
 | device | d g s b | model | w (um) | l (um) |
 |---|---|---|---|---|
 | XMNIA | AB A VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 |
+| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.5 |
 | XMNIB | BB B VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMPIB | BB B VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 |
+| XMPIB | BB B VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.5 |
 | XMN3A_0 | P A S1 VNB | sky130_fd_pr__nfet_01v8_lvt | 0.62 | 0.35 |
 | XMN3A_1 | P A S1 VNB | sky130_fd_pr__nfet_01v8_lvt | 0.62 | 0.35 |
 | XMN3B_0 | S1 B VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.62 | 0.35 |
