@@ -29,6 +29,7 @@ from .explore import hold_for
 from tech.corners import Corner, FULL, model_lib, spinit
 
 KIT = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+I_FLOOR = 1e-12     # A: below this a DC current is simulation noise (bench abstol 1e-14, gmin 1e-15)
 HOLD = 6e-9          # default window; ss -40 C uses 40 ns (explore.hold_for)
 ACT = 0.1
 
@@ -87,8 +88,15 @@ def ref_inv_leak(corner: Corner, sizes: dict) -> dict:
         wn, wp = sizes[n]
         for s, vin in (("0", 0.0), ("1", corner.vddh)):
             L += [f"VDD{i}_{s} vdd{i}_{s} 0 {corner.vddh}", f"VI{i}_{s} in{i}_{s} 0 {vin}",
-                  f"XN{i}_{s} o{i}_{s} in{i}_{s} 0 0 sky130_fd_pr__nfet_01v8 w={wn:.3f} l=0.15",
-                  f"XP{i}_{s} o{i}_{s} in{i}_{s} vdd{i}_{s} vdd{i}_{s} sky130_fd_pr__pfet_01v8 w={wp:.3f} l=0.15"]
+                  ]
+            # built like a cell: fingers of <= 0.87 (n) / 1.15 (p) um (a single 5 um device
+            # sits in another model W bin and leaks less per um)
+            nn, wfn = topo.fingers(wn, "n")
+            npf, wfp = topo.fingers(wp, "p")
+            L += [f"XN{i}_{s}_{j} o{i}_{s} in{i}_{s} 0 0 sky130_fd_pr__nfet_01v8 w={wfn:.2f} l=0.15"
+                  for j in range(nn)]
+            L += [f"XP{i}_{s}_{j} o{i}_{s} in{i}_{s} vdd{i}_{s} vdd{i}_{s} sky130_fd_pr__pfet_01v8 w={wfp:.2f} "
+                  f"l=0.15" for j in range(npf)]
     L += [".control", "op"]
     for i in range(len(names)):
         for s in "01":

@@ -182,15 +182,41 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("topos", nargs="*")
     ap.add_argument("--list", action="store_true")
+    ap.add_argument("--lpi", type=float, help="refine_lpi on the given topologies")
     a = ap.parse_args(argv)
     if a.list:
         for n, g in GRIDS.items():
             print(n, len(g()))
         return 0
     for n in a.topos or list(GRIDS):
-        run(n)
+        if a.lpi:
+            refine_lpi(n, a.lpi)
+        else:
+            run(n)
     return 0
 
+
+
+def refine_lpi(name: str, lpi: float = 0.6, log=print) -> dict:
+    """Second step for the DCVS family: the lvt VDDL input pfet at L 0.35 leaks 12-40 nA from
+    VDDL at sf 27 C / 1.2 V (fast P) when A = VDDL (measured by accept.py: above the same-size
+    inverter's 4.4-5.1 nA).  Re-check the picked point with that pfet at L = lpi at all 16 corners;
+    if it holds full swing and the input-cap limit, it becomes the pick (the L 0.35 point is kept
+    in the json as "pick_l035")."""
+    p = OUT / f"{name.replace('@', '_')}.json"
+    o = json.loads(p.read_text())
+    x = dict(o["pick"]["picked"], lpi=lpi)
+    full = evaluate(name, [x], [(c, v) for c, v in _groups(FULL)], "lpi")
+    q = full[0]
+    q["summary"] = summarize(q)
+    q["all_ok"] = q["summary"]["all_ok"] and q["summary"]["cin_ok"]
+    log(f"[{name}] lpi {lpi}: all corners {q['summary']['all_ok']}, C_in/limit {q['summary']['cin_ratio']:.2f}, "
+        f"tt mean delay {q['summary']['tt_mean_delay']}")
+    if q["all_ok"]:
+        o["pick_l035"] = o["pick"]
+        o["pick"] = {"picked": x, "picked_all_ok": True, "candidates": [q]}
+        p.write_text(json.dumps(o, indent=1, default=str))
+    return q
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -106,17 +106,20 @@ def write_cell(cell: str, variant: str, x: dict) -> None:
         f'related_ground_pin = "VGND"\nlevel_shifter_data_pin = true\n' for p in t.inputs)
     pins += (f'\n[[pins]]\nname = "X"\ndirection = "output"\nfunction = "{t.function}"\n'
              f'related_power_pin = "VPWR"\nrelated_ground_pin = "VGND"\n')
+    sites = f"{sites_estimate(t, x)}   # estimate from the schematic; layout may revise it"
+    old = d / "cell.toml"
+    if old.exists() and "sites = " in old.read_text():      # keep a layout-revised site count
+        sites = old.read_text().split("sites = ")[1].splitlines()[0]
     toml = (f'# {full}: cell description (pins, function, generator).\n'
             f'name = "{cell}"\ndescription = "{DESCR[cell]}"\nkind = "levelshifter"\n'
             f'level_shifter_type = "LH"\ngenerator = "magic"\n'
-            f'sites = {sites_estimate(t, x)}   # estimate from the schematic; layout may revise it\n'
+            f'sites = {sites}\n'
             f'supplies = ["VPWR", "VGND", "VPB", "VNB", "VDDL"]\n' + pins)
     (d / "cell.toml").write_text(toml)
 
 
 def main(argv=None) -> int:
     import argparse
-    import shutil
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
@@ -131,9 +134,8 @@ def main(argv=None) -> int:
         if info:
             choices[cell] = info
         if not o["pick"]["picked_all_ok"]:
-            # a design that does not hold full swing at every corner is not shipped
-            if (ROOT / "cells" / cell).exists():
-                shutil.rmtree(ROOT / "cells" / cell)
+            # a design that does not hold full swing at every corner is not shipped (an existing
+            # cells/<cell> is left alone: remove it by hand)
             print(cell, "<-", variant, "NOT shipped (fails at some corner)")
             continue
         write_cell(cell, variant, o["pick"]["picked"])

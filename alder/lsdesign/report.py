@@ -8,7 +8,7 @@ import json
 import sys
 
 from . import topo
-from .accept import CURVE_CELLS, SCALES, ACT, HOLD, cell_sizes
+from .accept import CURVE_CELLS, SCALES, ACT, HOLD, I_FLOOR, cell_sizes
 from .bench import BUILD, ROOT, WIRE_C, WIRE_R
 from .finalize import ALL, load, shipped
 
@@ -85,6 +85,15 @@ def main() -> int:
          "(18-140 nA) at Vgs = 0 in the ss section (-40 and 27 C) while L 0.35 and >= 0.6 leak < 1 fA: a "
          "model-bin artifact. The earlier DCVS sizing used L 0.5 keepers (one cause of its ss -40 C failure; at tt -40 C and sf 27 C / 0.9 V its std-Vt pull-down N3 was too weak). "
          "hvt L in 0.40-0.55 um is now rejected by `topo.resolve`.",
+         "- Static-current step (`explore.py --lpi 0.6`): with the lvt VDDL input-inverter pfet at L 0.35 the "
+         "first accepted designs drew 12.1 nA (lsdcvs_1/2), 19.5-40.7 nA (lsnand2_1) and 13.8-25.9 nA "
+         "(lsnor2_1) from VDDL at sf 27 C / 1.2 V with A = VDDL (fast-P subthreshold leakage of that pfet; "
+         "limit = same-size inverter 4.4-6.1 nA), and 4.9-11.4 nA (NAND), 7.0 nA (NOR) at 0.9 V. "
+         "Lengthening that pfet to L 0.6 cut it to ~0.1-0.2 nA (lsdcvs_1: 12.11 -> 0.14 nA) at the cost of "
+         "delay (lsdcvs_1 tt mean worst-edge delay over VDDL 1.2/0.9: 0.93 -> 1.38 ns) and input cap "
+         "(0.86 -> 0.98 x inv_2). Committed: L 0.6 in lsdcvs_1/lsdcvs_2; L 0.5 in lsnand2_1/lsnor2_1 "
+         "(with L 0.6 both lost full swing at some corner of the 16-corner re-check; L 0.5 passed: "
+         "C_in 0.99 / 0.93 x inv_2).",
          "- Device widths are split into fingers of <= 0.87 um (n) / <= 1.15 um (p), each >= 0.42 um "
          "(the lvt/hvt models' wmin is also 0.42 um). lvt devices use L = 0.35 um; hvt L >= 0.15 um (model lmin).", ""]
     S += ["## Circuits", ""]
@@ -126,8 +135,9 @@ def main() -> int:
                 S.append(f"| {lab} | {vl} | {fmt(rise)} / {fmt(fall)} | {fmt(e2, F, 1)} | {fmt(e20, F, 1)} | "
                          f"{'—' if ed2 is None else f'{ed2:.2f}'} | {fmt(m['cin'], F, 2)} | "
                          f"{fmt(accept_cref(acc, vl), F, 2)} | {fmt(pav, 1e9, 2)} |")
-    S += ["", "(NAND/NOR rows: (0) = A switching with B at its non-controlling value, (1) = A switching "
-          "with B controlling (output static), listed for completeness.)", ""]
+    S += ["", "(NAND/NOR rows: bench index (0) = A switching with B = 0, (1) = A switching with B = 1; "
+          "B = 0 holds a NAND's output (no delay, only the input's energy), B = 1 holds a NOR's. "
+          "The B-switching benches (2, 3) are in the 16-corner check.)", ""]
     S += ["## Device sizes (committed CDL)", ""]
     for c in CELLS:
         S += [f"### {c}", "", "```"]
@@ -185,7 +195,7 @@ def main() -> int:
                         continue
                     for st in ("lo", "hi"):
                         i = abs(m[f"iddh_{st}"]) + abs(m[f"iddl_{st}"])
-                        ok = i <= ref
+                        ok = i <= max(ref, I_FLOOR)
                         if not ok:
                             sbad.append(f"{c} {proc} {temp:g}C VDDL {vl} state {st}: {i * 1e9:.2f} nA > {ref * 1e9:.2f} nA")
                         if k.endswith("|0") or k.endswith("|1"):
@@ -268,7 +278,7 @@ def main() -> int:
     for c in CELLS:
         txt = (ROOT / "cells" / c / f"alder_sc__{c}.cdl").read_text()
         area = sum(float(f[6][2:]) * float(f[7][2:]) for f in (ln.split() for ln in txt.splitlines())
-                   if ln.startswith(("XM", "XC")))
+                   if f and f[0].startswith(("XM", "XC")))
         wn, wp = cell_sizes(c)
         sites = (ROOT / "cells" / c / "cell.toml").read_text().split("sites = ")[1].split()[0]
         R.append(f"| {c} | {wn:.2f} | {wp:.2f} | {area:.3f} | {sites} |")
@@ -316,7 +326,25 @@ def explored_section(cells) -> list[str]:
          "runs the best 3 (or, if none passes, the 3 failing fewest corners) at all 16 corners. "
          "Delays in ps (worst edge over the switching inputs); `—` = the output did not reach the other rail "
          "in the window; X(lo)/X(hi) = DC output (V) with the input low/high; I = DC current VDDH + |VDDL| (nA) "
-         "for input low / high.", ""]
+         "for input low / high.", "",
+         "**PG-family findings (none shipped).** All four use lvt N1 (pass gate, L 0.35) and lvt N2, a weak hvt "
+         "output pfet P3 (W 0.42, L 0.6 or 1.5) and an hvt keeper; STR5/STR6 add the diode pull-up N5B "
+         "(lvt L 0.35 / lvt L 2.0 / std L 0.15), the clamp N6B (lvt, as N1) and C_buf (nfet gate 0.84 x 1.0 um). "
+         "(1) Input cap: the feeding inverter charges node C through N1 and, on its falling edge, fights the keeper "
+         "through N1, so the charge drawn through the input pin per edge is 3.6-6.1 x that of inv_2 at tt "
+         "- every point of every PG-family grid is far outside the input-cap limit. "
+         "(2) Speed/full swing: at tt 27 C / 1.2 V PG and STR1 switch in 2.8-5.5 ns (one STR1 point full swing, "
+         "3.2 ns), STR5/STR6 in 1.76-2.0 ns with P3 L 0.6 (full swing for several points; 4.3-4.8 ns with L 1.5); at VDDL 0.9 V none settles to the "
+         "rail in 6 ns at tt 27 C (STR5/STR6 cross 50 % after 2.0-4.2 ns but fail the full-swing check), and at sf 27 C / 0.9 V and "
+         "tt -40 C / 0.9 V most points never switch. (3) At ss -40 C / 0.81 V the lvt-M5 STR5/STR6 points "
+         "(and PG with W(N1) 1.2) settle in the WRONG DC state with the input high (X = 0 V instead of VDDH: N1 "
+         "cannot pull C down against the keeper) and draw 2.1-3.3 uA static. (4) Reverse current: STR5/STR6 "
+         "with an lvt M5 draw 2.0-4.2 nA (tt 27 C, VDDL 0.9, input low) vs 0.3-0.6 nA with a std-Vt M5, i.e. "
+         "the V(G) divider M5/M6 conducts into VDDL; with a std-Vt M5, V(G) stays below VDDL + Vth(N1) and the "
+         "circuit degenerates to PG (tt -40 C / 0.9 V: no switching). The 16-corner check of the best three "
+         "points of each failed at 8 (STR5, STR6) to 14 (PG) of the 16 corners (lists below). "
+         "lsstr6_2 was therefore not sized, and no STR1-based NAND2 was sized (its STR1 core fails at 12 corners).",
+         ""]
     for name in EXPLORED:
         try:
             o = load(name)

@@ -94,7 +94,7 @@ def fingers(w: float, kind: str) -> tuple[int, float]:
 def resolve(t: Topo, x: dict, dev: Dev) -> tuple[str, float, float, int]:
     fl = x[dev.flavor] if dev.flavor in x else dev.flavor
     w = float(x[dev.w]) if dev.w in x else float(dev.w)
-    if dev.l is not None:
+    if dev.l is not None and (dev.l in x or not dev.l[0].isalpha()):
         l = float(x[dev.l]) if dev.l in x else float(dev.l)
         l = round(round(l / 0.01) * 0.01, 2)
     else:
@@ -152,7 +152,7 @@ def _dcvs(name, out_scale=1.0, logic=None):
     ins = ["A"] if logic is None else ["A", "B"]
     for i in ins:
         devs += [Dev(f"NI{i}", f"{i}B", i, "VGND", "n", "wni", "f_ni", role=f"VDDL input inverter nfet ({i})"),
-                 Dev(f"PI{i}", f"{i}B", i, "VDDL", "p", "wpi", "f_pi",
+                 Dev(f"PI{i}", f"{i}B", i, "VDDL", "p", "wpi", "f_pi", l="lpi",
                      role=f"VDDL input inverter pfet ({i}), source VDDL, body VPB")]
     if logic is None:
         devs += [Dev("N3", "P", "A", "VGND", "n", "wn3", "f_n3", role="pull-down of P, gate A (VDDL)"),

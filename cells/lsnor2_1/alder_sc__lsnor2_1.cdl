@@ -3,16 +3,16 @@
 * Topology: DCVS level-converting NOR2. Sized by alder/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),
 * corner-picked for full swing at all 16 corners of tech/corners.py FULL.
 * w and l in um. Bodies: nfet on VNB, every pfet on VPB (= VDDH), also VDDL-sourced ones.
-* Total nfet W 9.49 um, pfet W 3.24 um, gate area 4.127 um^2.
+* Total nfet W 9.49 um, pfet W 3.24 um, gate area 4.338 um^2.
 .SUBCKT alder_sc__lsnor2_1 A B VGND VNB VPB VPWR VDDL X
 * NIA: VDDL input inverter nfet (A); standard Vt
 XMNIA AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * PIA: VDDL input inverter pfet (A), source VDDL, body VPB; LOW Vt (delay-critical)
-XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35
+XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5
 * NIB: VDDL input inverter nfet (B); standard Vt
 XMNIB BB B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * PIB: VDDL input inverter pfet (B), source VDDL, body VPB; LOW Vt (delay-critical)
-XMPIB BB B VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35
+XMPIB BB B VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5
 * N3A: P pull-down, gate A; LOW Vt (delay-critical); 2 fingers of 0.45
 XMN3A_0 P A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.35
 XMN3A_1 P A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.35
