@@ -338,10 +338,13 @@ def explored_section(cells) -> list[str]:
          "rail in 6 ns at tt 27 C (STR5/STR6 cross 50 % after 2.0-4.2 ns but fail the full-swing check), and at sf 27 C / 0.9 V and "
          "tt -40 C / 0.9 V most points never switch. (3) At ss -40 C / 0.81 V the lvt-M5 STR5/STR6 points "
          "(and PG with W(N1) 1.2) settle in the WRONG DC state with the input high (X = 0 V instead of VDDH: N1 "
-         "cannot pull C down against the keeper) and draw 2.1-3.3 uA static. (4) Reverse current: STR5/STR6 "
-         "with an lvt M5 draw 2.0-4.2 nA (tt 27 C, VDDL 0.9, input low) vs 0.3-0.6 nA with a std-Vt M5, i.e. "
-         "the V(G) divider M5/M6 conducts into VDDL; with a std-Vt M5, V(G) stays below VDDL + Vth(N1) and the "
-         "circuit degenerates to PG (tt -40 C / 0.9 V: no switching). The 16-corner check of the best three "
+         "cannot pull C down against the keeper) and draw 2.1-3.3 uA static. (4) Reverse current into VDDL "
+         "(tt 27 C, VDDL 0.9 V): with an lvt M5 (L 0.35) STR5/STR6 push 0.95 nA into the cell's VDDL pin "
+         "through the clamp N6B in both input states, plus 1.15 (W(N1) 0.6) / 2.3 nA (W(N1) 1.2) into the "
+         "feeding inverter's VDDL through the pass gate when A = VDDL (V(G) > VDDL + Vth(N1)); all of it is "
+         "drawn from VDDH (2.1-3.2 nA, vs 0.001 nA for PG). lvt M5 L 2.0: 0.63 + 0.77-1.53 nA; std-Vt M5: "
+         "0.13 + 0.16-0.33 nA, but then V(G) stays below VDDL + Vth(N1) and the circuit degenerates to PG "
+         "(tt -40 C / 0.9 V: no switching). The 16-corner check of the best three "
          "points of each failed at 8 (STR5, STR6) to 14 (PG) of the 16 corners (lists below). "
          "lsstr6_2 was therefore not sized, and no STR1-based NAND2 was sized (its STR1 core fails at 12 corners).",
          ""]

@@ -281,7 +281,7 @@ Simulated from the kit SPICE netlist (`libs.ref/sky130_fd_sc_hd/spice/sky130_fd_
 
 `python -m alder.lsdesign.explore` screens a coarse grid per topology at tt 27 C (VDDL 1.2 / 0.9), tt -40 C / 0.9, sf 27 C / 0.9 and ss -40 C / 0.81 (window 40 ns at ss -40 C, 6 ns elsewhere), then runs the best 3 (or, if none passes, the 3 failing fewest corners) at all 16 corners. Delays in ps (worst edge over the switching inputs); `—` = the output did not reach the other rail in the window; X(lo)/X(hi) = DC output (V) with the input low/high; I = DC current VDDH + |VDDL| (nA) for input low / high.
 
-**PG-family findings (none shipped).** All four use lvt N1 (pass gate, L 0.35) and lvt N2, a weak hvt output pfet P3 (W 0.42, L 0.6 or 1.5) and an hvt keeper; STR5/STR6 add the diode pull-up N5B (lvt L 0.35 / lvt L 2.0 / std L 0.15), the clamp N6B (lvt, as N1) and C_buf (nfet gate 0.84 x 1.0 um). (1) Input cap: the feeding inverter charges node C through N1 and, on its falling edge, fights the keeper through N1, so the charge drawn through the input pin per edge is 3.6-6.1 x that of inv_2 at tt - every point of every PG-family grid is far outside the input-cap limit. (2) Speed/full swing: at tt 27 C / 1.2 V PG and STR1 switch in 2.8-5.5 ns (one STR1 point full swing, 3.2 ns), STR5/STR6 in 1.76-2.0 ns with P3 L 0.6 (full swing for several points; 4.3-4.8 ns with L 1.5); at VDDL 0.9 V none settles to the rail in 6 ns at tt 27 C (STR5/STR6 cross 50 % after 2.0-4.2 ns but fail the full-swing check), and at sf 27 C / 0.9 V and tt -40 C / 0.9 V most points never switch. (3) At ss -40 C / 0.81 V the lvt-M5 STR5/STR6 points (and PG with W(N1) 1.2) settle in the WRONG DC state with the input high (X = 0 V instead of VDDH: N1 cannot pull C down against the keeper) and draw 2.1-3.3 uA static. (4) Reverse current: STR5/STR6 with an lvt M5 draw 2.0-4.2 nA (tt 27 C, VDDL 0.9, input low) vs 0.3-0.6 nA with a std-Vt M5, i.e. the V(G) divider M5/M6 conducts into VDDL; with a std-Vt M5, V(G) stays below VDDL + Vth(N1) and the circuit degenerates to PG (tt -40 C / 0.9 V: no switching). The 16-corner check of the best three points of each failed at 8 (STR5, STR6) to 14 (PG) of the 16 corners (lists below). lsstr6_2 was therefore not sized, and no STR1-based NAND2 was sized (its STR1 core fails at 12 corners).
+**PG-family findings (none shipped).** All four use lvt N1 (pass gate, L 0.35) and lvt N2, a weak hvt output pfet P3 (W 0.42, L 0.6 or 1.5) and an hvt keeper; STR5/STR6 add the diode pull-up N5B (lvt L 0.35 / lvt L 2.0 / std L 0.15), the clamp N6B (lvt, as N1) and C_buf (nfet gate 0.84 x 1.0 um). (1) Input cap: the feeding inverter charges node C through N1 and, on its falling edge, fights the keeper through N1, so the charge drawn through the input pin per edge is 3.6-6.1 x that of inv_2 at tt - every point of every PG-family grid is far outside the input-cap limit. (2) Speed/full swing: at tt 27 C / 1.2 V PG and STR1 switch in 2.8-5.5 ns (one STR1 point full swing, 3.2 ns), STR5/STR6 in 1.76-2.0 ns with P3 L 0.6 (full swing for several points; 4.3-4.8 ns with L 1.5); at VDDL 0.9 V none settles to the rail in 6 ns at tt 27 C (STR5/STR6 cross 50 % after 2.0-4.2 ns but fail the full-swing check), and at sf 27 C / 0.9 V and tt -40 C / 0.9 V most points never switch. (3) At ss -40 C / 0.81 V the lvt-M5 STR5/STR6 points (and PG with W(N1) 1.2) settle in the WRONG DC state with the input high (X = 0 V instead of VDDH: N1 cannot pull C down against the keeper) and draw 2.1-3.3 uA static. (4) Reverse current into VDDL (tt 27 C, VDDL 0.9 V): with an lvt M5 (L 0.35) STR5/STR6 push 0.95 nA into the cell's VDDL pin through the clamp N6B in both input states, plus 1.15 (W(N1) 0.6) / 2.3 nA (W(N1) 1.2) into the feeding inverter's VDDL through the pass gate when A = VDDL (V(G) > VDDL + Vth(N1)); all of it is drawn from VDDH (2.1-3.2 nA, vs 0.001 nA for PG). lvt M5 L 2.0: 0.63 + 0.77-1.53 nA; std-Vt M5: 0.13 + 0.16-0.33 nA, but then V(G) stays below VDDL + Vth(N1) and the circuit degenerates to PG (tt -40 C / 0.9 V: no switching). The 16-corner check of the best three points of each failed at 8 (STR5, STR6) to 14 (PG) of the 16 corners (lists below). lsstr6_2 was therefore not sized, and no STR1-based NAND2 was sized (its STR1 core fails at 12 corners).
 
 ### lsdcvs_1 (shipped)
 
