@@ -157,6 +157,18 @@ def _control(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
     raise SimError(f"unknown point kind {pt.kind}")
 
 
+def ngspice_env() -> dict:
+    """Environment for one ngspice process.  ngspice is built with OpenMP
+    (BSIM4 device evaluation); with several ngspice processes side by side the
+    spinning OpenMP threads oversubscribe the cores and the device load time
+    grows ~30x (measured on dfxtp_1: 23-43 s -> 0.8 s per 15 transients).  The
+    parallelism is across processes (-j), so each process runs one thread."""
+    env = dict(os.environ)
+    env.setdefault("OMP_NUM_THREADS", "1")
+    env.setdefault("OMP_WAIT_POLICY", "passive")
+    return env
+
+
 def run(cell: CellSpec, corner: Corner, points: list[Point], rundir: Path) -> dict[str, dict]:
     """Run one ngspice process for `points`; returns {pid: {name: value}}."""
     rundir.mkdir(parents=True, exist_ok=True)
@@ -164,7 +176,7 @@ def run(cell: CellSpec, corner: Corner, points: list[Point], rundir: Path) -> di
     (rundir / "deck.sp").write_text(deck(cell, corner, points))
     with open(rundir / "ngspice.log", "w") as log:
         rc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=rundir, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+                            stderr=subprocess.STDOUT, env=ngspice_env()).returncode
     res: dict[str, dict] = {}
     for ln in (rundir / "ngspice.log").read_text(errors="replace").splitlines():
         if ln.startswith("@R "):
