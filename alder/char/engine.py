@@ -234,7 +234,20 @@ def make_jobs(cell: CellSpec, corner: Corner, pts: list[Point], nchunks: int) ->
     groups: dict[str, list[Point]] = {}
     for p in seq:
         groups.setdefault(p.extra.get("group", p.pid), []).append(p)
-    jobs += [Job(cell, corner, g, f"s{k}") for k, g in enumerate(groups.values())]
+    # Each ngspice process pays the model load (~10-20 s for the sky130 lib),
+    # which dominates a group's simulation time, so the groups are packed into
+    # about nchunks/2 jobs of similar cost (longest first, least loaded bin).
+    def cost(g: list[Point]) -> int:
+        from .seq import NBISECT
+        return sum(2 if p.extra.get("what") == "clkq" else NBISECT + 1 for p in g)
+    nb = max(1, min(len(groups), nchunks // 2))
+    bins: list[list[Point]] = [[] for _ in range(nb)]
+    load = [0] * nb
+    for g in sorted(groups.values(), key=cost, reverse=True):
+        k = load.index(min(load))
+        bins[k] += g
+        load[k] += cost(g)
+    jobs += [Job(cell, corner, b, f"s{k}") for k, b in enumerate(bins) if b]
     return jobs
 
 
