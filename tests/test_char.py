@@ -201,3 +201,34 @@ XMP1 X AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
         tcl.write_text(f"read_liberty {p}\n")
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
         assert r.returncode == 0 and not re.search(r"(?i)warning|error", r.stdout + r.stderr), r.stdout + r.stderr
+
+
+def test_scan_test_cell_and_seq_arcs():
+    """Scan flops get a test_cell (functional next_state, scan signal_types);
+    every next_state input is constrained (DE: see test_enable_pin_constrained)."""
+    from alder.char.liberty import W
+    from alder.char.seq import _functional_next_state, data_arcs, write_test_cell
+    from alder.char.spec import load_cell
+    want = {"sdfxtp_1": ("D", {"D", "SCD", "SCE"}),
+            "sedfxtp_1": ("(D&DE)|(IQ&!DE)", {"D", "SCD", "SCE"}),
+            "dfxtp_1": (None, {"D"})}
+    for name, (fn, pins) in want.items():
+        cell = load_cell(name)
+        assert {a[0] for a in data_arcs(cell)} == pins, name
+        if fn is None:
+            continue
+        assert _functional_next_state(cell.seq) == fn
+        w = W()
+        write_test_cell(w, {"cell": cell})
+        t = w.text()
+        for s in ("test_cell ()", f'next_state : "{fn}";', 'signal_type : "test_scan_in";',
+                  'signal_type : "test_scan_enable";', 'signal_type : "test_scan_out";'):
+            assert s in t, (name, s)
+
+
+@pytest.mark.xfail(strict=True, reason="data_arcs skips pins whose effect needs a known IQ (DE of "
+                   "edfxtp/sedfxtp): the stimulus has no IQ preset cycle yet, so DE gets no setup/hold")
+def test_enable_pin_constrained():
+    from alder.char.seq import data_arcs
+    from alder.char.spec import load_cell
+    assert "DE" in {a[0] for a in data_arcs(load_cell("edfxtp_1"))}

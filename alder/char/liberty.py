@@ -240,6 +240,9 @@ def _cell(w: W, r: dict):
                 from .seq import write_out_timing
                 write_out_timing(w, r, p.name)
         w.close()
+    if cell.seq is not None and "ff" in r:
+        from .seq import write_test_cell
+        write_test_cell(w, r)
     w.close()
 
 

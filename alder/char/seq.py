@@ -409,3 +409,61 @@ def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, 
                  f"{oc['rise']:.5f} / {oc['fall']:.5f} |")
     L.append("")
     return L
+
+
+def _functional_next_state(s) -> str | None:
+    """next_state with the scan mux in functional mode (scan_enable = 0), as an
+    expression over the data pins; None if it cannot be derived and verified."""
+    import itertools
+    import re
+    se, si = s.scan_enable, s.scan_in
+    e = s.next_state.replace(" ", "")
+    m = re.fullmatch(rf"\((.*)&!{re.escape(se)}\)\|\({re.escape(si)}&{re.escape(se)}\)", e)
+    if not m:
+        return None
+    x = m.group(1)
+    while x.startswith("(") and x.endswith(")"):
+        try:
+            BoolFunc(x[1:-1])
+        except Exception:
+            break
+        x = x[1:-1]
+    f, g = BoolFunc(s.next_state), BoolFunc(x)
+    vs = sorted(set(f.vars()) | set(g.vars()))
+    for bits in itertools.product((0, 1), repeat=len(vs)):
+        v = dict(zip(vs, bits))
+        if f({**v, se: 0}) != g(v):
+            return None
+    return x
+
+
+def write_test_cell(w, r):
+    """test_cell group of a scan flop (OpenROAD scan_replace / DFT tools):
+    the functional flop with the scan pins marked by signal_type."""
+    cell = r["cell"]
+    s = cell.seq
+    if s is None or not (s.scan_in and s.scan_enable):
+        return
+    fn = _functional_next_state(s)
+    if fn is None:
+        return
+    qs = dict(_q_outputs(cell))
+    w.open("test_cell ()")
+    w.open(f'ff ("{s.iq}", "{s.iqn}")')
+    w(f'clocked_on : "{s.clock}";')
+    w(f'next_state : "{fn}";')
+    w.close()
+    for p in cell.pins:
+        w.open(f'pin ("{p.name}")')
+        w(f'direction : "{p.direction}";')
+        if p.direction == "input":
+            st = {s.scan_in: "test_scan_in", s.scan_enable: "test_scan_enable"}.get(p.name)
+            if st:
+                w(f'signal_type : "{st}";')
+        else:
+            if p.function is not None:
+                w(f'function : "{p.function}";')
+            if p.name in qs:
+                w(f'signal_type : "{"test_scan_out" if qs[p.name] else "test_scan_out_inverted"}";')
+        w.close()
+    w.close()
