@@ -8,8 +8,8 @@ block; the bisections run inside ngspice (while/if), so one ngspice process
 Criterion (setup, hold, min pulse width): the cell passes when Q has crossed
 50% towards the new value at t_clk50 + 1.1 * ref_clk->Q (10% push-out) and
 still holds it just before the next clock edge.  The reference clk->Q is
-measured with a generous setup/hold/pulse in the same run.  Bisection: 11
-steps (~1.4 ps); the reported value is the passing bound (sign kept, hold may be < 0).
+measured with a generous setup/hold/pulse in the same run.  Bisection: 12
+steps (~0.7 ps); the reported value is the passing bound (sign kept, hold may be < 0).
 """
 from __future__ import annotations
 
@@ -18,9 +18,10 @@ from .spec import BoolFunc, CellSpec
 
 CSLEWS = [0.01, 0.5, 1.5]          # constraint table axes (ns), as in the kit
 CONSTRAINT_LOAD = 0.005            # pF on Q during constraint searches
-NBISECT = 11                        # ~1.4 ps resolution on the ~3 ns bracket
+NBISECT = 12                        # ~0.7 ps resolution on the ~3 ns bracket
 P_MIN = 4e-9                       # s, minimum clock period of the test window
-TMAX_MIN, TMAX_MAX = 8e-12, 20e-12  # s, bounds of the transient max step
+TMAX_MIN, TMAX_MAX = 8e-12, 20e-12  # s, bounds of the transient max step (searches)
+TMAX_MIN_CLKQ = 2e-12               # s, clk->Q tables (2 transients a point; slews need it)
 
 
 def _q_outputs(cell: CellSpec):
@@ -120,8 +121,8 @@ def seq_control(cell: CellSpec, corner, pt: Point, sv: dict) -> list[str]:
     tc = t0 + P
     tc50 = tc + trc / 2
     tend = tc + 0.95 * P
-    tmax = min(max(min(trc, trd) / 4, TMAX_MIN), TMAX_MAX)
     what = pt.extra["what"]
+    tmax = min(max(min(trc, trd) / 4, TMAX_MIN_CLKQ if what == "clkq" else TMAX_MIN), TMAX_MAX)
     C = ["setplot const"]
     for pin, val in pt.side.items():
         v = pin_swing(cell, corner, pin) * val
