@@ -127,13 +127,17 @@ proc dcvs::body {nf wn wp W} {
     alder::rect li1 [expr {$xQ4-0.165}] 1.935 [expr {$cQ2+0.085}] 2.105
 
     # ---- input inverter: NIA (svt) / PIA (lvt, VDDL) ----
-    set cG4 [expr {$W-0.855}]; set gI [expr {$W-0.64}]; set cAB [expr {$W-0.425}]
-    set pVL [expr {$W-0.955}]; set pAB [expr {$W-0.325}]
+    # PIA gate length from the netlist (::LPI, default 0.35); its contacts sit
+    # 0.055 + 0.085 off the gate edge, and its diffusion stays 0.135 off the edge.
+    set lp [expr {[info exists ::LPI] ? $::LPI : 0.35}]
+    set gI [expr {min($W-0.64, $W-0.40-$lp/2.0)}]
+    set cG4 [expr {$gI-0.215}]; set cAB [expr {$gI+0.215}]
+    set pVL [expr {$gI-$lp/2.0-0.14}]; set pAB [expr {$gI+$lp/2.0+0.14}]
     alder::rect ndiff [expr {$cG4-0.125}] 0.33 [expr {$cAB+0.125}] 0.75
     alder::rect pdiff [expr {$pVL-0.125}] 2.26 [expr {$pAB+0.125}] 2.96
     alder::rect poly [expr {$gI-0.075}] 0.20 [expr {$gI+0.075}] 2.13
-    alder::rect poly [expr {$gI-0.175}] 2.13 [expr {$gI+0.175}] 3.09
-    alder::rect pfetlvt [expr {$gI-0.175}] 2.26 [expr {$gI+0.175}] 2.96
+    alder::rect poly [expr {$gI-$lp/2.0}] 2.13 [expr {$gI+$lp/2.0}] 3.09
+    alder::rect pfetlvt [expr {$gI-$lp/2.0}] 2.26 [expr {$gI+$lp/2.0}] 2.96
     con ndc $cG4 0.39 0.56
     liv $cG4 0 0.56
     con ndc $cAB 0.39 0.69
