@@ -31,6 +31,7 @@ class Cell:
     sites: int
     pins: tuple[Pin, ...] = field(default_factory=tuple)
     supplies: tuple[str, ...] = ("VPWR", "VGND", "VPB", "VNB")
+    layout_hold: str = ""  # non-empty: the layout source is out of date with the netlist (why)
 
     @property
     def full(self) -> str:
@@ -58,7 +59,9 @@ class Cell:
 
     @property
     def has_layout(self) -> bool:
-        """A layout source exists for the selected generator."""
+        """A layout source exists for the selected generator and is not on hold."""
+        if self.layout_hold:
+            return False
         if self.generator == "magic":
             return self.magic_tcl.is_file()
         return (self.folder / "lclayout").is_dir()
@@ -97,7 +100,8 @@ def load_cell(name: str) -> Cell:
             raise CellError(f"{path}: pin {p.get('name')!r} has bad direction {p.get('direction')!r}")
         pins.append(Pin(p["name"], p["direction"], p.get("function", "")))
     supplies = tuple(d.get("supplies", ["VPWR", "VGND", "VPB", "VNB"]))
-    return Cell(name, d["description"], d["kind"], d["generator"], d["sites"], tuple(pins), supplies)
+    return Cell(name, d["description"], d["kind"], d["generator"], d["sites"], tuple(pins), supplies,
+                str(d.get("layout_hold", "")))
 
 
 def all_cells() -> list[Cell]:

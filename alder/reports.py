@@ -36,8 +36,9 @@ def signoff_md() -> str:
                  f"{W * T.ROW_HEIGHT:.4f} |")
     pend = C.pending_cells()
     if pend:
-        L += ["", "Described but not laid out yet (no layout source, so not signed off): "
-              + ", ".join(c.full for c in pend) + "."]
+        L += ["", "Not in the signed-off set (no layout source yet, or a layout on hold):", ""]
+        L += [f"- {c.full}: " + (f"layout on hold - {c.layout_hold}" if c.layout_hold else "no layout source yet")
+              for c in pend]
     ab = drc.get("abutment")
     L += ["", "## Abutment", ""]
     if ab:
