@@ -75,7 +75,8 @@ def generators_md() -> str:
         g = gen.get(c.name, {})
         att = attempts.get(c.name, {})
         a = (f"{'routed, not DRC-clean (reports/lclayout_attempts.md)' if att.get('success') else 'did not route'} in {att.get('seconds')} s; lclayout said: {att.get('reason', '')}"
-             if att else "not attempted (Magic Tcl by design: no transistors to place, or see notes)")
+             if att else ("not needed (no transistors)" if c.physical_only else
+                          "not attempted: laid out directly in Magic Tcl (see notes)"))
         L.append(f"| {c.full} | {g.get('generator', c.generator)} | {g.get('seconds', '-')} | {a} |")
     notes = C.ROOT / "reports" / "generators_notes.md"
     if notes.is_file():

@@ -10,3 +10,10 @@ rule by rule, are in `reports/lclayout_attempts.md`. The blocking causes are in 
 ship from their Magic Tcl sources (`cells/<cell>/alder_sc__<cell>.tcl`, procedures in
 `tech/magic/alder.tcl`). tap_1 and fill_* contain no transistors and are Magic Tcl by design.
 The lclayout inputs stay committed so a better router can retry them.
+
+The flip-flops and level converters were laid out directly in Magic Tcl without an lclayout
+attempt: the lclayout probe (issue 2) found it unable to route latches and flip-flops under SKY130
+rules, and it already failed DRC on the simplest cells here. Their lclayout inputs (netlist with
+nmos/pmos models) are not written yet; `python -m alder.lclayout_gen <cell> --write-inputs` makes them.
+Shared procedures: tech/magic/alder.tcl (template, rails, contacts, inverter stages),
+tech/magic/alder_seq.tcl (flip-flop helpers); cell-local helpers sit next to each cell's source.
