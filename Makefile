@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-seq corners smoke test bench clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci corners smoke test bench clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -50,25 +50,26 @@ reports: $(VENV)
 pex: gds
 	$(PY) -m alder.pex -j $(JOBS)
 
-# Flip-flops are left out of the Liberty until the sequential engine is fast enough
-# (one flop x one corner takes ~20 min on 8 cores); `make lib-seq` runs them.
 CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only and c.kind != 'seq'))" 2>/dev/null)
 SEQ_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if c.kind == 'seq'))" 2>/dev/null)
 
-# Liberty from our own ngspice runs on the extracted netlists: CI corner set / all corners
+# Liberty for the CI corner set, every characterizable cell (flip-flops take most of the time)
 lib: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
-
-lib-seq: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+	$(PY) -m alder.extraction_report -j $(JOBS)
+
+# The same without the flip-flops, into build/lib-ci: what `make test` rebuilds on a 2-core CI
+# machine in its time budget (the committed lib/ files are checked by the tests as well)
+lib-ci: pex
+	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS)
 
 corners: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 
 smoke: lef
 	$(PY) -m alder.smoke
 
-test: $(VENV) lib
+test: $(VENV) lib-ci
 	$(PY) -m pytest -q tests
 
 bench: $(VENV)

@@ -31,8 +31,7 @@ def _cells(path):
 
 def test_every_characterizable_cell_is_in_every_ci_corner(libfile):
     have = set(_cells(libfile))
-    # flip-flops wait for a faster sequential engine (make lib-seq); see reports/signoff.md
-    want = {c.full for c in cells.layout_cells() if not c.physical_only and c.kind != "seq"}
+    want = {c.full for c in cells.layout_cells() if not c.physical_only}
     assert want <= have, want - have
     assert not any("sky130_fd_sc" in n for n in have)
 
@@ -82,3 +81,35 @@ def test_slow_corner_is_slower_and_drive_strengths_order():
     v1, i1 = at(tt["alder_sc__inv_1"]); v4, i4 = at(tt["alder_sc__inv_4"])
     import numpy as np
     assert np.interp(0.02, i4, v4) < np.interp(0.02, i1, v1)
+
+
+def test_fresh_ci_build_reproduces_the_committed_liberty():
+    """make test rebuilds the combinational cells into build/lib-ci (make lib-ci);
+    their tables must agree with the committed lib/ (the library is current)."""
+    fresh_dir = ROOT / "build" / "lib-ci"
+    for k in corners.CI:
+        fresh = fresh_dir / f"{k.name}.lib"
+        assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
+        a, b = _cells(fresh), _cells(ROOT / "lib" / f"{k.name}.lib")
+        for name, cf in a.items():
+            assert name in b, f"{name} missing from committed lib/{k.name}.lib"
+            out = "Y" if "inv" in name else "X" if "buf" in name or "ls" in name else None
+            if out is None:
+                continue
+            for tab in ("cell_rise", "cell_fall"):
+                x, y = _mid(cf, out, tab), _mid(b[name], out, tab)
+                assert abs(x - y) <= 0.01 * y + 1e-4, (k.name, name, tab, x, y)
+
+
+def test_scan_flops_carry_test_cell_and_sequential_groups():
+    tt = _cells(ROOT / "lib" / "alder_sc__tt_027C_1v80_lv1v20.lib")
+    for c in cells.layout_cells():
+        if c.kind != "seq":
+            continue
+        lc = tt[c.full]
+        assert lc.get_groups("ff"), c.full
+        kinds = {str(t.get("timing_type", "")).strip('"') for p in lc.get_groups("pin")
+                 for t in p.get_groups("timing")}
+        assert {"setup_rising", "hold_rising", "rising_edge"} <= kinds, (c.full, kinds)
+        if any(p.name == "SCE" for p in c.inputs):
+            assert lc.get_groups("test_cell"), c.full
