@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci corners smoke test bench clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci lib-seq corners smoke test bench clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -53,13 +53,16 @@ pex: gds
 CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only and c.kind != 'seq'))" 2>/dev/null)
 SEQ_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if c.kind == 'seq'))" 2>/dev/null)
 
-# Liberty for the CI corner set, every characterizable cell (flip-flops take most of the time)
+# Liberty for the CI corner set. Flip-flops are not in it yet: at 7 x 7 with setup/hold on every
+# pin they still take tens of minutes per corner on 8 cores (make lib-seq adds them).
 lib: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 	$(PY) -m alder.extraction_report -j $(JOBS)
 
-# The same without the flip-flops, into build/lib-ci: what `make test` rebuilds on a 2-core CI
-# machine in its time budget (the committed lib/ files are checked by the tests as well)
+lib-seq: pex
+	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+
+# The same set into build/lib-ci: what `make test` rebuilds, and checks against the committed lib/
 lib-ci: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS)
 

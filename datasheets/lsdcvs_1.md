@@ -2,7 +2,7 @@
 
 Level converter VDDL->VDDH, DCVS (Kulkarni & Sylvester Fig. 2a), X = A, drive 1.
 
-- Size: 5.76 x 3.33 um (12 sites of 0.48 um), area 19.1808 um^2
+- Size: 6.24 x 3.33 um (13 sites of 0.48 um), area 20.7792 um^2
 - Layout generator: magic (source: cells/lsdcvs_1/)
 - Supplies: VPWR, VGND, VPB, VNB, VDDL
 
@@ -39,25 +39,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.23 fF.
+Input capacitance: A 5.88 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 161.0 | 790.4 | 42.3 | 64.9 |
-| A -> X | combinational | 0.122 | 4.07 | 191.7 | 828.5 | 70.2 | 85.8 |
-| A -> X | combinational | 0.122 | 33.10 | 385.6 | 977.3 | 334.0 | 192.5 |
+| A -> X | combinational | 0.122 | 0.50 | 161.0 | 995.8 | 42.2 | 64.0 |
+| A -> X | combinational | 0.122 | 4.07 | 191.6 | 1033.8 | 70.1 | 85.9 |
+| A -> X | combinational | 0.122 | 33.10 | 385.2 | 1183.1 | 333.9 | 192.9 |
 
-Leakage (nW): cell 0.3237; !A: 0.575, A: 0.07247.
+Leakage (nW): cell 0.2902; !A: 0.575, A: 0.005365.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.14 fF.
+Input capacitance: A 5.80 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 233.8 | 1189.4 | 60.7 | 91.5 |
-| A -> X | combinational | 0.122 | 4.07 | 277.2 | 1243.5 | 97.3 | 124.2 |
-| A -> X | combinational | 0.122 | 33.10 | 521.0 | 1462.5 | 413.5 | 286.0 |
+| A -> X | combinational | 0.122 | 0.50 | 233.6 | 1511.7 | 60.7 | 92.3 |
+| A -> X | combinational | 0.122 | 4.07 | 277.0 | 1566.2 | 97.2 | 124.4 |
+| A -> X | combinational | 0.122 | 33.10 | 520.4 | 1785.2 | 413.2 | 286.2 |
 
-Leakage (nW): cell 5.178; !A: 8.83, A: 1.525.
+Leakage (nW): cell 4.553; !A: 8.83, A: 0.2763.
 

@@ -2,7 +2,7 @@
 
 Level converter VDDL->VDDH, DCVS (Fig. 2a), X = A, drive 2.
 
-- Size: 6.24 x 3.33 um (13 sites of 0.48 um), area 20.7792 um^2
+- Size: 6.72 x 3.33 um (14 sites of 0.48 um), area 22.3776 um^2
 - Layout generator: magic (source: cells/lsdcvs_2/)
 - Supplies: VPWR, VGND, VPB, VNB, VDDL
 
@@ -41,25 +41,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.24 fF.
+Input capacitance: A 5.89 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 171.7 | 914.2 | 37.1 | 78.7 |
-| A -> X | combinational | 0.122 | 4.07 | 193.4 | 946.1 | 52.8 | 96.6 |
-| A -> X | combinational | 0.122 | 33.10 | 302.9 | 1080.1 | 184.4 | 184.0 |
+| A -> X | combinational | 0.122 | 0.50 | 171.6 | 1119.7 | 37.0 | 79.5 |
+| A -> X | combinational | 0.122 | 4.07 | 193.3 | 1151.6 | 52.7 | 97.4 |
+| A -> X | combinational | 0.122 | 33.10 | 302.5 | 1285.8 | 184.1 | 183.7 |
 
-Leakage (nW): cell 0.6101; !A: 1.148, A: 0.07259.
+Leakage (nW): cell 0.5765; !A: 1.148, A: 0.005483.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.16 fF.
+Input capacitance: A 5.83 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 255.4 | 1377.3 | 58.0 | 110.2 |
-| A -> X | combinational | 0.122 | 4.07 | 287.8 | 1422.7 | 80.8 | 138.1 |
-| A -> X | combinational | 0.122 | 33.10 | 435.6 | 1616.6 | 237.3 | 269.6 |
+| A -> X | combinational | 0.122 | 0.50 | 255.3 | 1699.2 | 58.0 | 110.5 |
+| A -> X | combinational | 0.122 | 4.07 | 287.5 | 1744.8 | 80.7 | 137.6 |
+| A -> X | combinational | 0.122 | 33.10 | 434.9 | 1938.6 | 236.6 | 269.8 |
 
-Leakage (nW): cell 9.543; !A: 17.55, A: 1.533.
+Leakage (nW): cell 8.918; !A: 17.55, A: 0.2844.
 

@@ -2,7 +2,7 @@
 
 Level-converting NAND2 (Fig. 8c/9), inputs at VDDL, X = !(A&B) at VDDH.
 
-- Size: 9.60 x 3.33 um (20 sites of 0.48 um), area 31.9680 um^2
+- Size: 10.08 x 3.33 um (21 sites of 0.48 um), area 33.5664 um^2
 - Layout generator: magic (source: cells/lsnand2_1/)
 - Supplies: VPWR, VGND, VPB, VNB, VDDL
 
@@ -43,4 +43,35 @@ Level-converting NAND2 (Fig. 8c/9), inputs at VDDL, X = !(A&B) at VDDH.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
+
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 5.74 fF, B 6.25 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 630.8 | 1037.3 | 56.1 | 107.8 |
+| A -> X | combinational | 0.122 | 4.07 | 669.7 | 1090.1 | 84.6 | 136.5 |
+| A -> X | combinational | 0.122 | 33.10 | 869.6 | 1299.0 | 338.5 | 270.5 |
+| B -> X | combinational | 0.122 | 0.50 | 625.2 | 1073.2 | 53.6 | 107.8 |
+| B -> X | combinational | 0.122 | 4.07 | 663.5 | 1125.8 | 83.7 | 136.6 |
+| B -> X | combinational | 0.122 | 33.10 | 860.2 | 1334.9 | 336.6 | 270.5 |
+
+Leakage (nW): cell 0.1477; !A&!B: 0.002158, !A&B: 0.004175, A&!B: 0.003867, A&B: 0.5804.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 5.61 fF, B 6.09 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 1032.9 | 1627.5 | 81.1 | 156.9 |
+| A -> X | combinational | 0.122 | 4.07 | 1087.6 | 1703.4 | 122.2 | 200.5 |
+| A -> X | combinational | 0.122 | 33.10 | 1344.2 | 2009.5 | 420.6 | 401.3 |
+| B -> X | combinational | 0.122 | 0.50 | 1023.3 | 1686.3 | 79.8 | 156.8 |
+| B -> X | combinational | 0.122 | 4.07 | 1076.7 | 1762.3 | 117.8 | 200.6 |
+| B -> X | combinational | 0.122 | 33.10 | 1327.4 | 2068.4 | 415.9 | 401.4 |
+
+Leakage (nW): cell 2.372; !A&!B: 0.1108, !A&B: 0.1608, A&!B: 0.1707, A&B: 9.046.
+

@@ -2,7 +2,7 @@
 
 Level-converting NOR2, inputs at VDDL, X = !(A|B) at VDDH.
 
-- Size: 11.52 x 3.33 um (24 sites of 0.48 um), area 38.3616 um^2
+- Size: 12.00 x 3.33 um (25 sites of 0.48 um), area 39.9600 um^2
 - Layout generator: magic (source: cells/lsnor2_1/)
 - Supplies: VPWR, VGND, VPB, VNB, VDDL
 
@@ -45,4 +45,35 @@ Level-converting NOR2, inputs at VDDL, X = !(A|B) at VDDH.
 
 ## Timing and power
 
-Not characterized yet (no lib/alder_sc__<corner>.lib holds this cell).
+From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
+
+### tt_027C_1v80_lv1v20
+
+Input capacitance: A 5.60 fF, B 5.77 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 562.9 | 818.8 | 52.5 | 82.1 |
+| A -> X | combinational | 0.122 | 4.07 | 599.6 | 861.6 | 83.7 | 105.4 |
+| A -> X | combinational | 0.122 | 33.10 | 800.9 | 1031.6 | 339.9 | 220.7 |
+| B -> X | combinational | 0.122 | 0.50 | 596.6 | 1347.9 | 53.4 | 95.0 |
+| B -> X | combinational | 0.122 | 4.07 | 636.8 | 1393.1 | 85.5 | 117.7 |
+| B -> X | combinational | 0.122 | 33.10 | 848.7 | 1571.1 | 342.7 | 232.6 |
+
+Leakage (nW): cell 0.4359; !A&!B: 0.004006, !A&B: 0.5793, A&!B: 0.58, A&B: 0.5801.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: A 5.52 fF, B 5.69 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.122 | 0.50 | 846.6 | 1286.0 | 76.9 | 118.0 |
+| A -> X | combinational | 0.122 | 4.07 | 898.0 | 1347.7 | 116.5 | 153.6 |
+| A -> X | combinational | 0.122 | 33.10 | 1155.5 | 1597.1 | 422.6 | 327.3 |
+| B -> X | combinational | 0.122 | 0.50 | 928.0 | 2049.7 | 77.5 | 133.2 |
+| B -> X | combinational | 0.122 | 4.07 | 984.2 | 2114.9 | 119.0 | 170.2 |
+| B -> X | combinational | 0.122 | 33.10 | 1259.6 | 2376.2 | 427.6 | 345.4 |
+
+Leakage (nW): cell 6.89; !A&!B: 0.1796, !A&B: 9.144, A&!B: 9.103, A&B: 9.134.
+
