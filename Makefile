@@ -67,7 +67,7 @@ lib-ci: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS)
 
 corners: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 
 smoke: lef
 	$(PY) -m alder.smoke
