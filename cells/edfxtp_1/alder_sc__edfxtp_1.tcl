@@ -8,7 +8,7 @@
 # met1 at y 2.79. The hold path SB (core column at x 2.65) -> SB' crosses the whole latch
 # core, where every met1/li1 track is taken, so it runs on met2 at y 1.38 (via1 on both straps).
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
-source [file join [file dirname [info script]] lsff.tcl]
+source [file join [file dirname [info script]] ../../tech/magic/alder_lsff.tcl]
 
 set SITES 20
 set W [alder::begin alder_sc__edfxtp_1 $SITES]

@@ -8,7 +8,7 @@
 # li1 row B (y 1.82) carries Y (GY ... C4); met1 y 0.555 carries D from GD to the DB inverter;
 # met1 y 2.75 carries VDDL from the DB inverter source to a via1 on the strip.
 source [file join [file dirname [info script]] ../../tech/magic/alder_seq.tcl]
-source [file join [file dirname [info script]] lsff.tcl]
+source [file join [file dirname [info script]] ../../tech/magic/alder_lsff.tcl]
 
 set SITES 23
 set W [alder::begin alder_sc__lsdfxtp_1 $SITES]

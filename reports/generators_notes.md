@@ -16,4 +16,4 @@ attempt: the lclayout probe (issue 2) found it unable to route latches and flip-
 rules, and it already failed DRC on the simplest cells here. Their lclayout inputs (netlist with
 nmos/pmos models) are not written yet; `python -m alder.lclayout_gen <cell> --write-inputs` makes them.
 Shared procedures: tech/magic/alder.tcl (template, rails, contacts, inverter stages),
-tech/magic/alder_seq.tcl (flip-flop helpers); cell-local helpers sit next to each cell's source.
+tech/magic/alder_seq.tcl (flip-flop helpers), tech/magic/alder_lsff.tcl (the edfxtp/LC flop core), tech/magic/alder_dcvs.tcl (the DCVS body); cell-local helpers (sdff_body.tcl, lsg.tcl) sit next to the cells that use them.
