@@ -6,7 +6,7 @@
 #   VDDL met2 strip at x = W - 0.24.
 # li1 lanes: P y 1.74 (N3 drain, P4 drain, P6 gate), Q y 2.09 (P4 gate ... output gate).
 # met1: A y 0.925, B y 1.82 (to both B gates), AB y 0.555, BB y 2.30, VDDL y 2.75.
-source [file join [file dirname [info script]] lsg.tcl]
+source [file join [file dirname [info script]] ../../tech/magic/alder_lsg.tcl]
 set SITES 21
 set W [alder::begin alder_sc__lsnand2_1 $SITES]
 alder::rails

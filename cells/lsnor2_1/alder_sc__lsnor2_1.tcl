@@ -5,7 +5,7 @@
 #   N5B lvt (BB, G-S1) | N5A lvt (AB, S1-Q) | output inverter (gate Q) | VDDL met2 strip.
 # li1 lanes: P y 1.675 (N3 drains, P4 drain, P6 gate), Q y 2.02 (P4 gate ... output gate).
 # met1: A y 1.06, B y 1.82, AB y 0.555 then y 1.06, BB y 2.30, S1 y 0.555, VDDL y 2.75.
-source [file join [file dirname [info script]] lsg.tcl]
+source [file join [file dirname [info script]] ../../tech/magic/alder_lsg.tcl]
 set SITES 25
 set W [alder::begin alder_sc__lsnor2_1 $SITES]
 alder::rails

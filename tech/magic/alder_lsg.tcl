@@ -1,4 +1,4 @@
-# lsg.tcl - small drawing helpers for the level-converting gates of this folder
+# alder_lsg.tcl - small drawing helpers shared by the level-converting gates (lsnand2_1, lsnor2_1)
 # (um, cell space; same conventions as tech/magic/alder.tcl).
 namespace eval lsg {}
 proc lsg::liv {x y0 y1} { alder::rect li1 [expr {$x-0.085}] $y0 [expr {$x+0.085}] $y1 }
