@@ -154,6 +154,8 @@ def _check(cell: CellSpec, corner: Corner, p: Point, r: dict | None) -> str | No
         return "no results (ngspice aborted before this point)"
     if p.kind == "leak":
         miss = [k for k, v in r.items() if v is None]
+        if cell.seq and r.get("leak_method") != 2:
+            return "flip-flop leakage from a DC operating point (superseded by the clocked transient)"
         return f"missing {miss}" if miss or not r else None
     if p.kind == "comb":
         need = ["dl1", "sl1", "dl2", "sl2", "qi1", "qi2", "vf1", "vf2"]

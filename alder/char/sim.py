@@ -105,6 +105,8 @@ def _echo(pid: str, names: list[str]) -> list[str]:
 
 def _control(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
     C: list[str] = [f"echo \"@P {pt.pid}\""]
+    if pt.kind == "leak" and cell.seq:
+        return C + _seq_leak(cell, corner, pt, sv)
     if pt.kind == "leak":
         for pin, val in pt.side.items():
             C.append(_dc(cell, corner, pin, val))
@@ -155,6 +157,46 @@ def _control(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
         from .seq import seq_control
         return C + seq_control(cell, corner, pt, sv)
     raise SimError(f"unknown point kind {pt.kind}")
+
+
+LEAK_CLK_EDGE = 0.5e-9      # s: first clock rise of the state-setting sequence
+LEAK_TSTOP = 1e-6           # s: settle time before the leakage current is read
+LEAK_TMAX = 50e-9           # s: max step of that (otherwise idle) transient
+
+
+def _seq_leak(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
+    """Leakage of a flip-flop in one input state, read from the settled end of
+    a transient rather than a DC operating point.
+
+    A DC `op` with CLK=1 can settle a holding latch's keeper loop at its
+    metastable point (both inverters half on): measured on the extracted
+    sdfxtp_1, tt, CLK=1: 34 uA from `op` against 0.52 nA after a real clock
+    edge.  Here the data inputs are held at the state, CLK pulses once
+    (0->1->0, so master and slave are both written by a driven value), rises
+    again if the state has CLK=1, and the supply currents are read at 1 us,
+    when the subthreshold settling of the internal nodes is over (the current
+    falls 10 nA at 3 ns, 0.66 nA at 100 ns, 0.52 nA at 1 us on that cell).
+    """
+    clk = cell.seq.clock
+    lines = [_dc(cell, corner, pin, val) for pin, val in pt.side.items() if pin != clk]
+    vck = pin_swing(cell, corner, clk)
+    e, r = LEAK_CLK_EDGE, 20e-12
+    wave = [(0, 0), (e, 0), (e + r, vck), (3 * e, vck), (3 * e + r, 0)]
+    if pt.side.get(clk):
+        wave += [(5 * e, 0), (5 * e + r, vck)]
+    wave.append((1, wave[-1][1]))
+    lines.append(f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{_f(t)} {_f(v)}" for t, v in wave) + " ]")
+    for o in cell.outputs:
+        lines.append(f"alter CL_{o.name} = 1e-15")
+    lines.append(f"tran 10p {_f(LEAK_TSTOP)} 0 {_f(LEAK_TMAX)}")
+    names = []
+    for s in sv:
+        lines.append(f"let i_{s} = vs_{s.lower()}#branch[length(vs_{s.lower()}#branch)-1]")
+        names.append(f"i_{s}")
+    lines += _echo(pt.pid, names)
+    lines.append(f'echo "@R {pt.pid} leak_method 2"')
+    lines.append("destroy all")
+    return lines
 
 
 def ngspice_env() -> dict:
