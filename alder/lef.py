@@ -2,7 +2,7 @@
 
 Pins: every li1 polygon (after merging) that holds the pin's label; the VPWR
 and VGND rails on met1; VPB on nwell and VNB on pwell as the kit does; VDDL on
-met2 for level-converting cells. OBS: all other li1 and met1. Antenna gate area
+met2 for level-converting cells. OBS: all other li1 and met1, and every mcon cut. Antenna gate area
 from the CDL, antenna diffusion area from the extracted netlist (ad/as).
 """
 from __future__ import annotations
@@ -188,6 +188,14 @@ def macro(cell: C.Cell) -> list[str]:
     for i, p in enumerate(m2):
         if i not in m2_used:
             obs += _shape(p, "met2", "    ")
+    # every mcon cut, pins included (as the kit's LEF does): without them the detailed router
+    # may drop its own mcon within mcon.2 (0.19 um) of a cell's cut (seen on lsnand2_1 in the
+    # block: Magic mcon.2, KLayout ct.2)
+    l, d = T.GDS["mcon"]
+    cuts = sorted(tuple(map(tuple, q.bounding_box())) for q in top.get_polygons(layer=l, datatype=d))
+    if cuts:
+        obs.append("    LAYER mcon ;")
+        obs += [f"      RECT {_f(x0)} {_f(y0)} {_f(x1)} {_f(y1)} ;" for (x0, y0), (x1, y1) in cuts]
     if obs:
         L += ["  OBS"] + obs + ["  END"]
     L.append(f"END {cell.full}")

@@ -147,9 +147,8 @@ def build() -> str:
           "  flow removes it and its via stacks before drawing the VDDL rail. pdngen's VPWR/VGND via stacks are",
           f"  drawn before placement; {pnr.get('vddl_stacks_cleared')} landed on or beside a converter's VDDL met2 pin and were removed",
           "  (first run: VDDL shorted to VPWR and VGND in LVS; psm checks each net alone and did not see it).",
-          "- The committed LEF has no cut layer; the router once put an mcon closer than 0.19 um (mcon.2) to a cell's mcon",
-          "  (lsnand2_1, Magic mcon.2 / KLayout ct.2). The flow reads a derived LEF with each cell's mcons",
-          "  added to OBS (build/block/alder_sc_cuts.lef); the library LEF itself should carry them.",
+          "- The library LEF carries every cell's mcon cuts in OBS (as the kit's does): without them the router once put",
+          "  an mcon closer than 0.19 um (mcon.2) to a cell's mcon (lsnand2_1, Magic mcon.2 / KLayout ct.2).",
           "",
           "Layout picture: `build/block/block.png` (not committed).", ""]
     return "\n".join(L)
