@@ -233,3 +233,28 @@ def test_fresh_ci_build_reproduces_the_committed_liberty():
             for tab in ("cell_rise", "cell_fall"):
                 x, y = _mid(cf, out, tab), _mid(b[name], out, tab)
                 assert abs(x - y) <= 0.01 * y + 1e-4, (k.name, name, tab, x, y)
+
+
+LEAK_SPREAD_MAX = 10.0     # settled states of one flop differ ~1.3-2.3x (tt: 0.63-1.46 nW)
+TT_FLOP_LEAK_MAX_NW = 10.0  # tt 27 C, 1.8 V: measured 0.63-1.46 nW per state; a keeper loop left
+                           # at its metastable point by a DC op drew 34 uA (61 uW)
+
+
+@pytest.mark.parametrize("path", ALL_FILES, ids=lambda p: p.stem)
+def test_flop_leakage_is_from_settled_states(path):
+    """Flip-flop leakage per state comes from a clocked, settled transient: no state may
+    stand out from the others by a metastable keeper's crowbar current."""
+    found = 0
+    for flop in FLOPS:
+        c = _cells(path).get(flop.full)
+        if c is None:
+            continue
+        vals = [float(g["value"]) for g in c.get_groups("leakage_power")]
+        assert len(vals) == 2 ** len([p for p in flop.pins if p.direction == "input"]), flop.name
+        lo, hi = min(vals), max(vals)
+        assert lo > 0 and hi / lo < LEAK_SPREAD_MAX, f"{path.name} {flop.name}: {lo:.3g}..{hi:.3g} nW"
+        if "tt_027C" in path.name:
+            assert hi < TT_FLOP_LEAK_MAX_NW, f"{path.name} {flop.name}: {hi:.3g} nW"
+        found += 1
+    if path.stem not in FLOPS_PENDING:
+        assert found == len(FLOPS), f"{path.name}: {found} of {len(FLOPS)} flops"
