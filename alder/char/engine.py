@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ENGINE_VERSION
-from .sim import Point, SimError, run, supply_voltages, pin_swing, SLEW_LO, SLEW_HI
+from .sim import Point, SimError, deck, run, supply_voltages, pin_swing, SLEW_LO, SLEW_HI
 from .spec import BoolFunc, CellSpec, ROOT
 from tech.corners import Corner, model_lib
 
@@ -101,16 +101,13 @@ def comb_arcs(cell: CellSpec) -> list[CombArc]:
 # --------------------------------------------------------------------------
 # Jobs, cache, parallel runs
 # --------------------------------------------------------------------------
-def _deck_source(sequential: bool) -> str:
-    """Source text that shapes the decks: sim.py, plus for sequential jobs the
-    stimulus/measurement half of seq.py (everything before the Liberty assembly)."""
+def _seq_source() -> str:
+    """The Python half of a sequential job's result (bisection post-processing in
+    seq.py, everything before the Liberty assembly): its edits invalidate the flop jobs."""
     import inspect
-    from . import seq, sim
-    src = inspect.getsource(sim)
-    if sequential:
-        text = inspect.getsource(seq)
-        src += text[:text.index("def assemble_seq(")]
-    return src
+    from . import seq
+    text = inspect.getsource(seq)
+    return text[:text.index("def assemble_seq(")]
 
 
 BRACKET_EPS = 1e-13         # s
@@ -139,7 +136,11 @@ class Job:
     def key(self, st: Settings) -> str:
         h = hashlib.sha256()
         h.update(ENGINE_VERSION.encode())
-        h.update(_deck_source(any(p.kind == "seq" for p in self.points)).encode())      # deck-generation code changes invalidate
+        # the deck itself (what ngspice is given), not the code that writes it: an edit to
+        # one kind of deck re-runs only the jobs whose decks it changes
+        h.update(deck(self.cell, sim_corner(self.cell, self.corner), self.points).encode())
+        if any(p.kind == "seq" for p in self.points):
+            h.update(_seq_source().encode())
         h.update(Path(self.cell.netlist).read_bytes() if self.cell.netlist.stat().st_size < 2_000_000
                  else self.cell.netlist_text.encode())
         h.update(repr((self.cell.subckt, self.cell.ports, sim_corner(self.cell, self.corner), model_lib())).encode())
