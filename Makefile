@@ -98,14 +98,13 @@ lclayout: .venv-lclayout/.installed
 	$(PY) -m alder.reports --collect-lclayout
 
 # ---- block (issue 6): 16-bit scan chain fed from a VDDL register, OpenROAD P&R + sign-off ----
-# block-lib: the VDDL register's cells at the VDDL-domain corners (VPWR = VDDL) and the flops
-# at the CI corners on a reduced grid (until lib/ has them), into build/block/.
+# block-lib: the VDDL register's cells at the VDDL-domain corners (VPWR = VDDL), into
+# build/block/lib_lv; every other cell comes from lib/ (make lib).
 BLOCK_LV_CELLS = dfxtp_1 inv_1
 block-lib: pex
 	$(PY) -m alder.char --cells $(BLOCK_LV_CELLS) --grid 3 --corners vddl_domain --netlist-dir $(CURDIR)/build/pex --out build/block/lib_lv -j $(JOBS)
-	$(PY) -m alder.block.lib -j $(JOBS)
 
-block: lef block-lib
+block: lef lib block-lib
 	$(PY) -m alder.block.flow
 	$(PY) -m alder.block.signoff
 	$(PY) -m alder.block.report

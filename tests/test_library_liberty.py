@@ -26,20 +26,11 @@ from tech import corners  # noqa: E402
 CI_FILES = [ROOT / "lib" / f"{c.name}.lib" for c in corners.CI]
 ALL_FILES = sorted((ROOT / "lib").glob("*.lib"))
 FLOPS = [c for c in cells.layout_cells() if c.kind == "seq"]
-CONSTRAINT_MAX_NS = 2.0          # |setup| and |hold| above this would mean a failed search
+CONSTRAINT_MAX_NS = 2.0          # |setup| and |hold| beyond the data ramp (below) above this would mean a failed search
+# A setup time is measured from the data pin's 50 % crossing, but the data must be near its rail
+# before the clock: with a slow edge the constraint grows by up to the half ramp after the 50 %
+# point (measured: lsdfxtp_1/lssdfxtp_1 D at ss 125 C, VDDL 0.81 V, 1.5 ns D slew: 1.62-2.26 ns).
 DE_VS_D_SETUP_NS = 0.1           # DE enters the same mux as D: with fast edges its enabling setup is near D's
-
-
-# The ss CI corners were still being characterized when the flops were added (their
-# runs take ~1 h at -j 4 on the shared machine); the committed ss files hold the
-# combinational cells only.  Strict: once `make lib` has written them complete, these
-# cases pass and the marker must go.
-FLOPS_PENDING = {c.name for c in corners.CI if c.proc == "ss"}
-
-
-def _pending(path: Path):
-    return pytest.mark.xfail(path.stem in FLOPS_PENDING, strict=True,
-                             reason="flip-flops not yet characterized at this corner (make lib)")
 
 
 @pytest.fixture(scope="module", params=CI_FILES, ids=lambda p: p.stem)
@@ -79,7 +70,7 @@ def test_committed_files_are_the_corner_sets():
     assert names <= {c.name for c in corners.FULL}, names - {c.name for c in corners.FULL}
 
 
-@pytest.mark.parametrize("libfile", [pytest.param(p, marks=_pending(p), id=p.stem) for p in CI_FILES])
+@pytest.mark.parametrize("libfile", CI_FILES, ids=lambda p: p.stem)
 def test_every_characterizable_cell_is_in_every_ci_corner(libfile):
     have = set(_cells(libfile))
     want = {c.full for c in cells.layout_cells() if not c.physical_only}
@@ -108,7 +99,7 @@ def test_tools_read_every_committed_file_without_warnings(path, tmp_path):
     assert r.returncode == 0 and not re.search(r"(?i)warning|error", out), out
 
 
-@pytest.mark.parametrize("libfile", [pytest.param(p, marks=_pending(p), id=p.stem) for p in CI_FILES])
+@pytest.mark.parametrize("libfile", CI_FILES, ids=lambda p: p.stem)
 @pytest.mark.parametrize("flop", FLOPS, ids=lambda c: c.name)
 def test_flop_groups(flop, libfile):
     """Issue 3's list for sequential cells, on every flop in every CI corner."""
@@ -138,8 +129,11 @@ def test_flop_groups(flop, libfile):
             (t,) = _timings(p, ttype)
             assert _s(t["related_pin"]) == s.clock
             for k in ("rise_constraint", "fall_constraint"):
-                v = t.get_groups(k)[0].get_array("values")
-                assert v.shape == (3, 3) and (abs(v) < CONSTRAINT_MAX_NS).all(), (arc.pin, ttype, k, v)
+                tab = t.get_groups(k)[0]
+                v = tab.get_array("values")
+                half_ramp = tab.get_array("index_2").ravel() / 0.6 / 2   # constrained pin, 20-80 % slew
+                assert v.shape == (3, 3) and (abs(v) < CONSTRAINT_MAX_NS + half_ramp[None, :]).all(), \
+                    (arc.pin, ttype, k, v)
     q = _pin(lc, "Q")
     (ck,) = _timings(q, "rising_edge")
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -256,5 +250,4 @@ def test_flop_leakage_is_from_settled_states(path):
         if "tt_027C" in path.name:
             assert hi < TT_FLOP_LEAK_MAX_NW, f"{path.name} {flop.name}: {hi:.3g} nW"
         found += 1
-    if path.stem not in FLOPS_PENDING:
-        assert found == len(FLOPS), f"{path.name}: {found} of {len(FLOPS)} flops"
+    assert found == len(FLOPS), f"{path.name}: {found} of {len(FLOPS)} flops"

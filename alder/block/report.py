@@ -101,29 +101,24 @@ def build() -> str:
           f"{'match' if sg['lvs'].get('match') else 'NO MATCH'}.",
           "",
           "STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sky130 BEOL rules of"
-          " ORFS's sky130hd platform; combinational cells and converters from lib/; flops from lib/"
-          " where it has them (the full-grid tt flops, commit 2d6de21), else from"
-          " `alder.block.lib` (grid 2 per table axis, 2 constraint slews, a reduced set until lib/ has the flops;"
-          " flops without a VDDL pin share one result between a corner's two VDDL values); the VDDL register's"
+          " ORFS's sky130hd platform; every chain cell from the committed lib/ file of the corner; the VDDL register's"
           " dfxtp_1/inv_1 at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN), bound under an alias name). Clocks clk, lclk 20 ns (flow/block/block.sdc).",
           "",
-          "| corner | flop Liberty | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |",
-          "|---|---|---|---|---|---|---|"]
+          "| corner | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |",
+          "|---|---|---|---|---|---|"]
     for c, r in sg["sta"].get("corners", {}).items():
         if "missing" in r:
-            L.append(f"| {c} | not run: {r['missing'].replace(str(ROOT) + '/', '')} | | | | | |")
+            L.append(f"| {c} | not run: {r['missing'].replace(str(ROOT) + '/', '')} | | | | |")
             continue
-        L.append(f"| {c} | {r.get('flop_lib')} | {r.get('vddl_lib')} | {r.get('setup_ws')} | {r.get('setup_tns')} | {r.get('hold_ws')} | {r.get('hold_tns')} |")
+        L.append(f"| {c} | {r.get('vddl_lib')} | {r.get('setup_ws')} | {r.get('setup_tns')} | {r.get('hold_ws')} | {r.get('hold_tns')} |")
     L += ["", "The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register",
           "loads while the chain clock is idle). Checked on the same edge at tt, hold failed by 0.44 ns (TNS",
           "-3.86 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns)."]
     pw = sg["sta"].get("corners", {}).get(S.TT_CORNER, {}).get("power_W")
     if pw:
         L += ["", f"Power at {S.TT_CORNER} (report_power, default activity): total {pw['total'] * 1e6:.1f} uW"
-              f" (internal {pw['internal'] * 1e6:.1f}, switching {pw['switching'] * 1e6:.1f}, leakage {pw['leakage'] * 1e6:.1f})."
-              " Leakage is dominated by the scan flops' Liberty (the same values in lib/ and in build/block/lib): one state each (e.g. sdfxtp_1 CLK&D&!SCD&SCE:"
-              " 61.8 uA at tt) leaks tens of uA, versus ~1 nW in the others; a real contention or a characterization"
-              " artefact, for the flop owner to look at (issue 5)."]
+              f" (internal {pw['internal'] * 1e6:.1f}, switching {pw['switching'] * 1e6:.1f}, leakage {pw['leakage'] * 1e9:.1f} nW)."
+              ]
     sim = sg["sim"]
     L += ["",
           f"Gate-level simulation (Icarus, routed netlist, SDF of {S.SIM_CORNER} with IOPATH and INTERCONNECT"

@@ -112,7 +112,6 @@ import corners as CORNERS  # noqa: E402
 STA = SIGN / "sta"
 SDC = ROOT / "flow/block/block.sdc"
 LIB_DIR = ROOT / "lib"
-SEQ_LIB_DIR = ROOT / "build/block/lib"       # flops at the CI corners (until lib/ has them)
 LV_LIB_DIR = ROOT / "build/block/lib_lv"     # VDDL-register cells at the VDDL-domain corners
 CELL_LEF = ROOT / "lef/alder_sc.lef"
 CELL_V = ROOT / "verilog/alder_sc.v"
@@ -174,20 +173,18 @@ def alias_verilog(cells: list[str]) -> str:
 
 
 def sta_libs(c) -> list[Path]:
-    """Liberty files of one CI corner: lib/ (combinational, converters), the flops, and the
+    """Liberty files of one CI corner: lib/ (every cell the chain uses), and the
     VDDL-register cells at that corner's VDDL (cells renamed with ALIAS_SUFFIX)."""
     STA.mkdir(parents=True, exist_ok=True)
     libs = [_need(LIB_DIR / f"{c.name}.lib", "make lib")]
     text = libs[0].read_text()
-    seq_out = None                                # lib/ has every cell the block uses
-    if not all(f'"{m}"' in text or f"({m})" in text for m in used_masters() - lv_only()):
-        seq = _need(SEQ_LIB_DIR / f"{c.name}.lib", "flop Liberty (python -m alder.block.lib)")
-        seq_out = STA / f"{c.name}__seq.lib"
-        write_atomic(seq_out, _rename_library(seq.read_text(), f"{c.name}__seq"))
+    missing = sorted(m for m in used_masters() - lv_only() if f'cell ("{m}")' not in text)
+    if missing:
+        raise FileNotFoundError(f"{libs[0]}: no Liberty for {', '.join(missing)} (make lib)")
     lv = _need(LV_LIB_DIR / f"{vddl_corner(c)}.lib", "VDDL-domain Liberty (alder.char --corners vddl_domain)")
     lv_out = STA / f"{vddl_corner(c)}__alias.lib"
     write_atomic(lv_out, _alias_cells(_rename_library(lv.read_text(), f"{vddl_corner(c)}__alias"), lv_cells()))
-    return libs + ([seq_out] if seq_out else []) + [lv_out]
+    return libs + [lv_out]
 
 
 def extract_spef() -> Path:
@@ -252,8 +249,6 @@ def sta() -> dict:
         vals = dict(re.findall(r"(?m)^ALDER-STA (\w+) (\S+)", out))
         r = {k: float(v) for k, v in vals.items()}
         r["vddl_lib"] = vddl_corner(c)
-        r["flop_lib"] = ("build/block/lib (alder.block.lib, reduced grid)" if any("__seq" in p.name for p in libs)
-                         else "lib/")
         r["unlinked"] = len(re.findall(r"STA-\d+\] .*not found|no liberty cell", out))
         m = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%", out)
         if m:

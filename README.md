@@ -31,12 +31,13 @@ VDDL pin, then signed off (Magic and KLayout DRC on the merged GDS, netgen LVS w
 OpenSTA per CI corner on OpenRCX parasitics, Icarus gate-level simulation with SDF). Results:
 reports/block.md. `make test` runs it through global route with the VDDL power-grid check.
 
-## Known defects (measured, not yet fixed)
-- Flip-flop `leakage_power` per state comes from a DC operating point; with CLK high the
-  master's keeper loop has no driver and ngspice can settle at its metastable point. On the
-  extracted sdfxtp_1 (CLK=1, D=1, SCD=0, SCE=1, tt) the op gives 34 uA from VPWR, while the same
-  state reached by a clock edge and settled 2 us gives 0.52 nA. The scan flops' committed
-  leakage tables carry such values (up to ~84 uW) and inflate the block's report_power.
+## Flip-flop leakage (fixed defect, kept for the record)
+Flip-flop `leakage_power` per state used to come from a DC operating point; with CLK high the
+master's keeper loop has no driver and ngspice could settle at its metastable point (extracted
+sdfxtp_1, CLK=1 D=1 SCD=0 SCE=1, tt: 34 uA from VPWR). The engine now reaches each state with a
+clock pulse (and a second rising edge for CLK=1 states) and reads the supply currents at the end
+of a settled transient (alder/char/sim.py `_seq_leak`); tt 1.2 V flops: 0.63-1.46 nW per state.
+A test bounds the per-state spread of every committed file.
 
 ## Characterization (alder/char)
 Liberty comes from our own ngspice runs on the extracted (R+C) netlists, one file per corner

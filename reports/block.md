@@ -24,7 +24,7 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 - Utilization (all cells but fillers / core): 58.8 %.
 - Instances: 293 (35 in the VDDL rows).
 - Wirelength: global route 2966.0 um, detailed route 1867.0 um.
-- Detailed-route violations: 0 (per iteration [40, 9, 8, 1, 1, 0]), unrouted nets 0. Flow run time 258.8 s at 2 threads.
+- Detailed-route violations: 0 (per iteration [40, 9, 8, 1, 1, 0]), unrouted nets 0. Flow run time 359.7 s at 2 threads.
 
 Cell counts (all 21 laid-out cells; missing: none):
 
@@ -48,20 +48,20 @@ Cell counts (all 21 laid-out cells; missing: none):
 - Magic drc(full) on the merged GDS: 0 ({}); KLayout sky130A_mr (feol, beol, offgrid): 0 ({}).
 - netgen LVS, Magic extraction vs the flow's netlist with power pins (VDDL included): match.
 
-STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sky130 BEOL rules of ORFS's sky130hd platform; combinational cells and converters from lib/; flops from lib/ where it has them (the full-grid tt flops, commit 2d6de21), else from `alder.block.lib` (grid 2 per table axis, 2 constraint slews, a reduced set until lib/ has the flops; flops without a VDDL pin share one result between a corner's two VDDL values); the VDDL register's dfxtp_1/inv_1 at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN), bound under an alias name). Clocks clk, lclk 20 ns (flow/block/block.sdc).
+STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sky130 BEOL rules of ORFS's sky130hd platform; every chain cell from the committed lib/ file of the corner; the VDDL register's dfxtp_1/inv_1 at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN), bound under an alias name). Clocks clk, lclk 20 ns (flow/block/block.sdc).
 
-| corner | flop Liberty | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |
-|---|---|---|---|---|---|---|
-| alder_sc__tt_027C_1v80_lv1v20 | lib/ | alder_sc__tt_027C_1v20_lv1v20 | 6.9273 | 0.0 | 0.2686 | 0.0 |
-| alder_sc__tt_027C_1v80_lv0v90 | lib/ | alder_sc__tt_027C_0v90_lv0v90 | 5.2233 | 0.0 | 0.2685 | 0.0 |
-| alder_sc__ss_125C_1v62_lv1v08 | build/block/lib (alder.block.lib, reduced grid) | alder_sc__ss_125C_1v08_lv1v08 | 6.6606 | 0.0 | 0.341 | 0.0 |
-| alder_sc__ss_125C_1v62_lv0v81 | build/block/lib (alder.block.lib, reduced grid) | alder_sc__ss_125C_0v81_lv0v81 | 4.3627 | 0.0 | 0.3418 | 0.0 |
+| corner | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |
+|---|---|---|---|---|---|
+| alder_sc__tt_027C_1v80_lv1v20 | alder_sc__tt_027C_1v20_lv1v20 | 6.9273 | 0.0 | 0.2686 | 0.0 |
+| alder_sc__tt_027C_1v80_lv0v90 | alder_sc__tt_027C_0v90_lv0v90 | 5.2233 | 0.0 | 0.2685 | 0.0 |
+| alder_sc__ss_125C_1v62_lv1v08 | alder_sc__ss_125C_1v08_lv1v08 | 6.6729 | 0.0 | 0.3949 | 0.0 |
+| alder_sc__ss_125C_1v62_lv0v81 | alder_sc__ss_125C_0v81_lv0v81 | 4.3929 | 0.0 | 0.3954 | 0.0 |
 
 The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register
 loads while the chain clock is idle). Checked on the same edge at tt, hold failed by 0.44 ns (TNS
 -3.86 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns).
 
-Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 99.4 uW (internal 30.0, switching 11.3, leakage 58.1). Leakage is dominated by the scan flops' Liberty (the same values in lib/ and in build/block/lib): one state each (e.g. sdfxtp_1 CLK&D&!SCD&SCE: 61.8 uA at tt) leaks tens of uA, versus ~1 nW in the others; a real contention or a characterization artefact, for the flop owner to look at (issue 5).
+Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 41.3 uW (internal 30.0, switching 11.3, leakage 29.8 nW).
 
 Gate-level simulation (Icarus, routed netlist, SDF of alder_sc__tt_027C_1v80_lv1v20 with IOPATH and INTERCONNECT annotated; 2 SDF errors, on the VOLTAGE/TEMPERATURE header triplets): 52 checks, 0 errors; zero-delay 52 checks, 0 errors. Sequence: load 0xA5C3 into the VDDL register, capture, load 0x5A3C and clock 3x with en low (hold), shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x9E61 in and back out.
 
@@ -78,8 +78,7 @@ catch. Two global-route runs at 2 threads: the five tests took 6 s here (8 share
   flow removes it and its via stacks before drawing the VDDL rail. pdngen's VPWR/VGND via stacks are
   drawn before placement; 6 landed on or beside a converter's VDDL met2 pin and were removed
   (first run: VDDL shorted to VPWR and VGND in LVS; psm checks each net alone and did not see it).
-- The committed LEF has no cut layer; the router once put an mcon closer than 0.19 um (mcon.2) to a cell's mcon
-  (lsnand2_1, Magic mcon.2 / KLayout ct.2). The flow reads a derived LEF with each cell's mcons
-  added to OBS (build/block/alder_sc_cuts.lef); the library LEF itself should carry them.
+- The library LEF carries every cell's mcon cuts in OBS (as the kit's does): without them the router once put
+  an mcon closer than 0.19 um (mcon.2) to a cell's mcon (lsnand2_1, Magic mcon.2 / KLayout ct.2).
 
 Layout picture: `build/block/block.png` (not committed).
