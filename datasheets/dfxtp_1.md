@@ -67,5 +67,25 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 112 / 834 ps, low 130 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.6977; !CLK&!D: 0.4679, !CLK&D: 0.6381, CLK&!D: 0.8434, CLK&D: 0.8413.
+Leakage (nW): cell 0.7409; !CLK&!D: 0.8387, !CLK&D: 0.638, CLK&!D: 0.8517, CLK&D: 0.6351.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.75 fF, D 2.81 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 342.1 | 321.1 | 57.2 | 52.4 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 386.1 | 364.2 | 95.6 | 85.0 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 616.0 | 560.7 | 388.4 | 276.0 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 17 / 44 | 37 / 119 | 67 / 162 | 11 / 24 |
+
+min pulse width CLK: high 174 / 834 ps, low 204 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 12.73; !CLK&!D: 13.93, !CLK&D: 11.52, CLK&!D: 14.51, CLK&D: 10.96.
 

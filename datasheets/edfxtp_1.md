@@ -75,5 +75,26 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 203 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.8081; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.5202, !CLK&D&!DE: 0.8282, !CLK&D&DE: 1.464, CLK&!D&!DE: 0.8476, CLK&!D&DE: 0.8737, CLK&D&!DE: 0.6205, CLK&D&DE: 0.6466.
+Leakage (nW): cell 0.7612; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.8701, !CLK&D&!DE: 0.8256, !CLK&D&DE: 0.6717, CLK&!D&!DE: 0.6616, CLK&!D&DE: 0.882, CLK&D&!DE: 0.854, CLK&D&DE: 0.6605.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.75 fF, D 3.54 fF, DE 3.04 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 363.8 | 336.8 | 66.0 | 56.5 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 409.4 | 378.3 | 107.7 | 87.0 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 664.5 | 577.7 | 447.1 | 286.4 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 213 / 203 | 143 / 215 | -11 / 28 | -61 / -121 |
+| DE | 245 / 238 | 218 / 293 | -211 / -190 | -193 / -277 |
+
+min pulse width CLK: high 186 / 834 ps, low 315 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 13.87; !CLK&!D&!DE: 13.98, !CLK&!D&DE: 14.69, !CLK&D&!DE: 13.97, !CLK&D&DE: 12.23, CLK&!D&!DE: 14.56, CLK&!D&DE: 15.25, CLK&D&!DE: 14.54, CLK&D&DE: 11.69.
 

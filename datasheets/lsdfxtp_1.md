@@ -77,5 +77,25 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 171 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.083; !CLK&!D: 1.074, !CLK&D: 0.9698, CLK&!D: 1.092, CLK&D: 1.197.
+Leakage (nW): cell 1.027; !CLK&!D: 1.072, !CLK&D: 0.9698, CLK&!D: 1.1, CLK&D: 0.9668.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.74 fF, D 6.40 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 362.4 | 335.4 | 65.9 | 56.5 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 407.9 | 376.9 | 107.7 | 87.0 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 662.9 | 574.8 | 446.6 | 284.4 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 238 / 341 | 529 / 570 | -99 / -228 | -450 / -505 |
+
+min pulse width CLK: high 185 / 834 ps, low 264 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 18.7; !CLK&!D: 19.06, !CLK&D: 18.32, CLK&!D: 19.64, CLK&D: 17.77.
 

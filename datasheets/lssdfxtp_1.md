@@ -87,5 +87,27 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 119 / 834 ps, low 232 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 5431; !CLK&!D&!SCD&!SCE: 4.344e+04, !CLK&!D&!SCD&SCE: 0.7465, !CLK&!D&SCD&!SCE: 4.344e+04, !CLK&!D&SCD&SCE: 1.712, !CLK&D&!SCD&!SCE: 0.9961, !CLK&D&!SCD&SCE: 0.8519, !CLK&D&SCD&!SCE: 0.9699, !CLK&D&SCD&SCE: 1.793, CLK&!D&!SCD&!SCE: 1.096, CLK&!D&!SCD&SCE: 1.122, CLK&!D&SCD&!SCE: 1.094, CLK&!D&SCD&SCE: 1.118, CLK&D&!SCD&!SCE: 1.223, CLK&D&!SCD&SCE: 1.227, CLK&D&SCD&!SCE: 1.197, CLK&D&SCD&SCE: 0.9783.
+Leakage (nW): cell 1.053; !CLK&!D&!SCD&!SCE: 1.092, !CLK&!D&!SCD&SCE: 1.118, !CLK&!D&SCD&!SCE: 1.09, !CLK&!D&SCD&SCE: 0.9221, !CLK&D&!SCD&!SCE: 0.9961, !CLK&D&!SCD&SCE: 1.224, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 1.003, CLK&!D&!SCD&!SCE: 1.104, CLK&!D&!SCD&SCE: 1.13, CLK&!D&SCD&!SCE: 1.102, CLK&!D&SCD&SCE: 0.9109, CLK&D&!SCD&!SCE: 0.993, CLK&D&!SCD&SCE: 1.236, CLK&D&SCD&!SCE: 0.967, CLK&D&SCD&SCE: 0.992.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.74 fF, D 6.41 fF, SCD 3.68 fF, SCE 3.33 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 362.1 | 335.0 | 65.8 | 56.5 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 407.6 | 376.4 | 107.7 | 87.0 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 662.6 | 574.2 | 446.6 | 284.3 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 465 / 566 | 678 / 711 | -199 / -368 | -559 / -632 |
+| SCD | 205 / 197 | 137 / 211 | -11 / 28 | -57 / -116 |
+| SCE | 148 / 202 | 373 / 371 | -68 / -131 | -108 / -171 |
+
+min pulse width CLK: high 185 / 834 ps, low 363 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 19.25; !CLK&!D&!SCD&!SCE: 19.11, !CLK&!D&!SCD&SCE: 19.82, !CLK&!D&SCD&!SCE: 19.1, !CLK&!D&SCD&SCE: 17.36, !CLK&D&!SCD&!SCE: 19.07, !CLK&D&!SCD&SCE: 22.17, !CLK&D&SCD&!SCE: 18.36, !CLK&D&SCD&SCE: 19.01, CLK&!D&!SCD&!SCE: 19.69, CLK&!D&!SCD&SCE: 20.38, CLK&!D&SCD&!SCE: 19.67, CLK&!D&SCD&SCE: 16.81, CLK&D&!SCD&!SCE: 18.51, CLK&D&!SCD&SCE: 22.73, CLK&D&SCD&!SCE: 17.8, CLK&D&SCD&SCE: 18.47.
 

@@ -77,5 +77,27 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 114 / 834 ps, low 200 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 3866; !CLK&!D&!SCD&!SCE: 0.4721, !CLK&!D&!SCD&SCE: 0.4982, !CLK&!D&SCD&!SCE: 0.8282, !CLK&!D&SCD&SCE: 0.6663, !CLK&D&!SCD&!SCE: 1.438, !CLK&D&!SCD&SCE: 0.4961, !CLK&D&SCD&!SCE: 1.435, !CLK&D&SCD&SCE: 1.462, CLK&!D&!SCD&!SCE: 0.8476, CLK&!D&!SCD&SCE: 0.8737, CLK&!D&SCD&!SCE: 0.8455, CLK&!D&SCD&SCE: 0.8695, CLK&D&!SCD&!SCE: 0.6226, CLK&D&!SCD&SCE: 6.184e+04, CLK&D&SCD&!SCE: 0.6206, CLK&D&SCD&SCE: 0.8674.
+Leakage (nW): cell 0.7565; !CLK&!D&!SCD&!SCE: 0.843, !CLK&!D&!SCD&SCE: 0.869, !CLK&!D&SCD&!SCE: 0.8256, !CLK&!D&SCD&SCE: 0.6663, !CLK&D&!SCD&!SCE: 0.6482, !CLK&D&!SCD&SCE: 0.8669, !CLK&D&SCD&!SCE: 0.6461, !CLK&D&SCD&SCE: 0.6721, CLK&!D&!SCD&!SCE: 0.8559, CLK&!D&!SCD&SCE: 0.8819, CLK&!D&SCD&!SCE: 0.854, CLK&!D&SCD&SCE: 0.6632, CLK&D&!SCD&!SCE: 0.6364, CLK&D&!SCD&SCE: 0.8799, CLK&D&SCD&!SCE: 0.6343, CLK&D&SCD&SCE: 0.6604.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.60 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 346.9 | 322.1 | 58.2 | 52.2 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 390.9 | 365.3 | 96.0 | 84.9 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 620.9 | 562.4 | 388.9 | 276.9 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 205 / 203 | 147 / 215 | -10 / 22 | -65 / -122 |
+| SCD | 215 / 206 | 142 / 214 | -18 / 16 | -60 / -120 |
+| SCE | 153 / 202 | 258 / 271 | -70 / -130 | -59 / -116 |
+
+min pulse width CLK: high 177 / 834 ps, low 310 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 13.11; !CLK&!D&!SCD&!SCE: 14, !CLK&!D&!SCD&SCE: 14.7, !CLK&!D&SCD&!SCE: 13.98, !CLK&!D&SCD&SCE: 12.24, !CLK&D&!SCD&!SCE: 11.55, !CLK&D&!SCD&SCE: 14.68, !CLK&D&SCD&!SCE: 11.53, !CLK&D&SCD&SCE: 12.22, CLK&!D&!SCD&!SCE: 14.56, CLK&!D&!SCD&SCE: 15.26, CLK&!D&SCD&!SCE: 14.54, CLK&!D&SCD&SCE: 11.69, CLK&D&!SCD&!SCE: 11, CLK&D&!SCD&SCE: 15.24, CLK&D&SCD&!SCE: 10.98, CLK&D&SCD&SCE: 11.67.
 

@@ -79,5 +79,27 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 123 / 834 ps, low 202 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 5269; !CLK&!D&!SCD&!SCE: 0.4724, !CLK&!D&!SCD&SCE: 0.4985, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6666, !CLK&D&!SCD&!SCE: 2.01, !CLK&D&!SCD&SCE: 0.4964, !CLK&D&SCD&!SCE: 2.008, !CLK&D&SCD&SCE: 2.034, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 1.442, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 8.428e+04, CLK&D&SCD&!SCE: 0.6208, CLK&D&SCD&SCE: 1.44.
+Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.415, !CLK&!D&!SCD&SCE: 1.441, !CLK&!D&SCD&!SCE: 1.398, !CLK&!D&SCD&SCE: 0.6666, !CLK&D&!SCD&!SCE: 0.6485, !CLK&D&!SCD&SCE: 1.439, !CLK&D&SCD&!SCE: 0.6464, !CLK&D&SCD&SCE: 0.6724, CLK&!D&!SCD&!SCE: 1.428, CLK&!D&!SCD&SCE: 1.455, CLK&!D&SCD&!SCE: 1.427, CLK&!D&SCD&SCE: 0.6635, CLK&D&!SCD&!SCE: 0.6366, CLK&D&!SCD&SCE: 1.452, CLK&D&SCD&!SCE: 0.6345, CLK&D&SCD&SCE: 0.6607.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.60 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 363.8 | 367.1 | 55.1 | 54.2 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 395.2 | 397.1 | 79.3 | 74.8 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 538.1 | 532.4 | 228.9 | 185.3 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 209 / 207 | 142 / 212 | -12 / 17 | -61 / -108 |
+| SCD | 218 / 211 | 137 / 211 | -20 / 11 | -56 / -104 |
+| SCE | 148 / 199 | 261 / 275 | -66 / -125 | -61 / -116 |
+
+min pulse width CLK: high 198 / 834 ps, low 313 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 17.48; !CLK&!D&!SCD&!SCE: 22.72, !CLK&!D&!SCD&SCE: 23.42, !CLK&!D&SCD&!SCE: 22.7, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.4, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.26, CLK&!D&SCD&SCE: 11.7, CLK&D&!SCD&!SCE: 11.01, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 10.99, CLK&D&SCD&SCE: 11.68.
 

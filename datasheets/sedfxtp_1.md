@@ -85,5 +85,28 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 116 / 834 ps, low 257 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 3312; !CLK&!D&!DE&!SCD&!SCE: 0.8345, !CLK&!D&!DE&!SCD&SCE: 0.5466, !CLK&!D&!DE&SCD&!SCE: 0.6646, !CLK&!D&!DE&SCD&SCE: 0.6906, !CLK&!D&DE&!SCD&!SCE: 0.5245, !CLK&!D&DE&!SCD&SCE: 0.5506, !CLK&!D&DE&SCD&!SCE: 0.5224, !CLK&!D&DE&SCD&SCE: 1.494, !CLK&D&!DE&!SCD&!SCE: 0.8325, !CLK&D&!DE&!SCD&SCE: 0.8585, !CLK&D&!DE&SCD&!SCE: 0.8304, !CLK&D&!DE&SCD&SCE: 0.6644, !CLK&D&DE&!SCD&!SCE: 1.466, !CLK&D&DE&!SCD&SCE: 0.5223, !CLK&D&DE&SCD&!SCE: 4.411e+04, !CLK&D&DE&SCD&SCE: 1.49, CLK&!D&!DE&!SCD&!SCE: 0.8519, CLK&!D&!DE&!SCD&SCE: 0.8779, CLK&!D&!DE&SCD&!SCE: 0.6469, CLK&!D&!DE&SCD&SCE: 0.8738, CLK&!D&DE&!SCD&!SCE: 0.878, CLK&!D&DE&!SCD&SCE: 0.7293, CLK&!D&DE&SCD&!SCE: 0.8759, CLK&!D&DE&SCD&SCE: 0.8999, CLK&D&!DE&!SCD&!SCE: 6.183e+04, CLK&D&!DE&!SCD&SCE: 0.8759, CLK&D&!DE&SCD&!SCE: 0.6207, CLK&D&!DE&SCD&SCE: 0.8717, CLK&D&DE&!SCD&!SCE: 0.8717, CLK&D&DE&!SCD&SCE: 0.8999, CLK&D&DE&SCD&!SCE: 0.6467, CLK&D&DE&SCD&SCE: 0.6728.
+Leakage (nW): cell 0.7883; !CLK&!D&!DE&!SCD&!SCE: 0.8321, !CLK&!D&!DE&!SCD&SCE: 0.8741, !CLK&!D&!DE&SCD&!SCE: 0.6646, !CLK&!D&!DE&SCD&SCE: 0.6905, !CLK&!D&DE&!SCD&!SCE: 0.8742, !CLK&!D&DE&!SCD&SCE: 0.9002, !CLK&!D&DE&SCD&!SCE: 0.8721, !CLK&!D&DE&SCD&SCE: 0.7266, !CLK&D&!DE&!SCD&!SCE: 0.8299, !CLK&D&!DE&!SCD&SCE: 0.8558, !CLK&D&!DE&SCD&!SCE: 0.8276, !CLK&D&!DE&SCD&SCE: 0.6643, !CLK&D&DE&!SCD&!SCE: 0.6743, !CLK&D&DE&!SCD&SCE: 0.8961, !CLK&D&DE&SCD&!SCE: 0.6723, !CLK&D&DE&SCD&SCE: 0.6984, CLK&!D&!DE&!SCD&!SCE: 0.8605, CLK&!D&!DE&!SCD&SCE: 0.8862, CLK&!D&!DE&SCD&!SCE: 0.6614, CLK&!D&!DE&SCD&SCE: 0.6874, CLK&!D&DE&!SCD&!SCE: 0.8862, CLK&!D&DE&!SCD&SCE: 0.9124, CLK&!D&DE&SCD&!SCE: 0.8842, CLK&!D&DE&SCD&SCE: 0.7149, CLK&D&!DE&!SCD&!SCE: 0.8583, CLK&D&!DE&!SCD&SCE: 0.8843, CLK&D&!DE&SCD&!SCE: 0.8561, CLK&D&!DE&SCD&SCE: 0.6613, CLK&D&DE&!SCD&!SCE: 0.6626, CLK&D&DE&!SCD&SCE: 0.9083, CLK&D&DE&SCD&!SCE: 0.6607, CLK&D&DE&SCD&SCE: 0.6866.
+
+### ss_125C_1v62_lv1v08
+
+Input capacitance: CLK 1.92 fF, D 3.58 fF, DE 2.93 fF, SCD 3.97 fF, SCE 3.54 fF.
+
+| arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
+|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.122 | 0.50 | 350.6 | 323.5 | 59.2 | 51.5 |
+| CLK -> Q | rising_edge | 0.122 | 4.07 | 394.5 | 366.0 | 95.5 | 83.6 |
+| CLK -> Q | rising_edge | 0.122 | 33.10 | 624.4 | 564.4 | 390.0 | 280.2 |
+
+Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
+
+| pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| D | 484 / 428 | 299 / 342 | -127 / -160 | -167 / -245 |
+| DE | 510 / 497 | 369 / 443 | -475 / -452 | -324 / -414 |
+| SCD | 223 / 214 | 152 / 219 | -23 / 6 | -62 / -118 |
+| SCE | 162 / 212 | 483 / 472 | -73 / -136 | -140 / -235 |
+
+min pulse width CLK: high 184 / 834 ps, low 404 / 834 ps (CLK slew 0.01 / 0.5 ns).
+
+Leakage (nW): cell 13.82; !CLK&!D&!DE&!SCD&!SCE: 14.05, !CLK&!D&!DE&!SCD&SCE: 14.74, !CLK&!D&!DE&SCD&!SCE: 12.31, !CLK&!D&!DE&SCD&SCE: 12.97, !CLK&!D&DE&!SCD&!SCE: 14.74, !CLK&!D&DE&!SCD&SCE: 15.44, !CLK&!D&DE&SCD&!SCE: 14.72, !CLK&!D&DE&SCD&SCE: 13.67, !CLK&D&!DE&!SCD&!SCE: 14.02, !CLK&D&!DE&!SCD&SCE: 14.73, !CLK&D&!DE&SCD&!SCE: 14, !CLK&D&!DE&SCD&SCE: 12.26, !CLK&D&DE&!SCD&!SCE: 12.27, !CLK&D&DE&!SCD&SCE: 15.39, !CLK&D&DE&SCD&!SCE: 12.24, !CLK&D&DE&SCD&SCE: 12.94, CLK&!D&!DE&!SCD&!SCE: 14.61, CLK&!D&!DE&!SCD&SCE: 15.3, CLK&!D&!DE&SCD&!SCE: 11.75, CLK&!D&!DE&SCD&SCE: 12.43, CLK&!D&DE&!SCD&!SCE: 15.3, CLK&!D&DE&!SCD&SCE: 16, CLK&!D&DE&SCD&!SCE: 15.28, CLK&!D&DE&SCD&SCE: 13.12, CLK&D&!DE&!SCD&!SCE: 14.59, CLK&D&!DE&!SCD&SCE: 15.29, CLK&D&!DE&SCD&!SCE: 14.57, CLK&D&!DE&SCD&SCE: 11.71, CLK&D&DE&!SCD&!SCE: 11.72, CLK&D&DE&!SCD&SCE: 15.96, CLK&D&DE&SCD&!SCE: 11.7, CLK&D&DE&SCD&SCE: 12.39.
 
