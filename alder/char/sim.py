@@ -160,8 +160,10 @@ def _control(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
 
 
 LEAK_CLK_EDGE = 0.5e-9      # s: first clock rise of the state-setting sequence
-LEAK_TSTOP = 1e-6           # s: settle time before the leakage current is read
-LEAK_TMAX = 50e-9           # s: max step of that (otherwise idle) transient
+LEAK_TSTOP = 1e-3           # s: settle time before the leakage current is read (1 us was not
+                            # enough at -40 C: dfxtp_1 ss -40 C, CLK=1 D=0: 20.6 pW at 1 us,
+                            # 5.3 at 10 us, 4.14 at 100 us, 4.12 at 1 ms; same run time)
+LEAK_TMAX = LEAK_TSTOP / 20  # s: max step of that (otherwise idle) transient
 
 
 def _seq_leak(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
@@ -173,9 +175,10 @@ def _seq_leak(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
     sdfxtp_1, tt, CLK=1: 34 uA from `op` against 0.52 nA after a real clock
     edge.  Here the data inputs are held at the state, CLK pulses once
     (0->1->0, so master and slave are both written by a driven value), rises
-    again if the state has CLK=1, and the supply currents are read at 1 us,
-    when the subthreshold settling of the internal nodes is over (the current
-    falls 10 nA at 3 ns, 0.66 nA at 100 ns, 0.52 nA at 1 us on that cell).
+    again if the state has CLK=1, and the supply currents are read at
+    LEAK_TSTOP, when the subthreshold settling of the internal nodes is over
+    (tt: 10 nA at 3 ns, 0.66 nA at 100 ns, 0.52 nA at 1 us on that cell; the
+    settling is slower at -40 C, see LEAK_TSTOP).
     """
     clk = cell.seq.clock
     lines = [_dc(cell, corner, pin, val) for pin, val in pt.side.items() if pin != clk]

@@ -67,7 +67,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 112 / 834 ps, low 130 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.7409; !CLK&!D: 0.8387, !CLK&D: 0.638, CLK&!D: 0.8517, CLK&D: 0.6351.
+Leakage (nW): cell 0.7319; !CLK&!D: 0.826, !CLK&D: 0.6381, CLK&!D: 0.8433, CLK&D: 0.6204.
 
 ### ss_125C_1v62_lv1v08
 
@@ -87,5 +87,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 174 / 834 ps, low 204 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 12.73; !CLK&!D: 13.93, !CLK&D: 11.52, CLK&!D: 14.51, CLK&D: 10.96.
+Leakage (nW): cell 12.83; !CLK&!D: 14.13, !CLK&D: 11.52, CLK&!D: 14.51, CLK&D: 11.15.
 

@@ -75,7 +75,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 203 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.7612; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.8701, !CLK&D&!DE: 0.8256, !CLK&D&DE: 0.6717, CLK&!D&!DE: 0.6616, CLK&!D&DE: 0.882, CLK&D&!DE: 0.854, CLK&D&DE: 0.6605.
+Leakage (nW): cell 0.7532; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.8562, !CLK&D&!DE: 0.8281, !CLK&D&DE: 0.6642, CLK&!D&!DE: 0.6467, CLK&!D&DE: 0.8736, CLK&D&!DE: 0.8455, CLK&D&DE: 0.6465.
 
 ### ss_125C_1v62_lv1v08
 
@@ -96,5 +96,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 186 / 834 ps, low 315 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 13.87; !CLK&!D&!DE: 13.98, !CLK&!D&DE: 14.69, !CLK&D&!DE: 13.97, !CLK&D&DE: 12.23, CLK&!D&!DE: 14.56, CLK&!D&DE: 15.25, CLK&D&!DE: 14.54, CLK&D&DE: 11.69.
+Leakage (nW): cell 13.96; !CLK&!D&!DE: 14.18, !CLK&!D&DE: 14.88, !CLK&D&!DE: 14.17, !CLK&D&DE: 12.23, CLK&!D&!DE: 14.56, CLK&!D&DE: 15.25, CLK&D&!DE: 14.55, CLK&D&DE: 11.87.
 

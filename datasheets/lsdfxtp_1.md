@@ -77,7 +77,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 171 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.027; !CLK&!D: 1.072, !CLK&D: 0.9698, CLK&!D: 1.1, CLK&D: 0.9668.
+Leakage (nW): cell 1.022; !CLK&!D: 1.074, !CLK&D: 0.9698, CLK&!D: 1.092, CLK&D: 0.9521.
 
 ### ss_125C_1v62_lv1v08
 
@@ -97,5 +97,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 185 / 834 ps, low 264 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 18.7; !CLK&!D: 19.06, !CLK&D: 18.32, CLK&!D: 19.64, CLK&D: 17.77.
+Leakage (nW): cell 18.79; !CLK&!D: 19.26, !CLK&D: 18.32, CLK&!D: 19.64, CLK&D: 17.95.
 

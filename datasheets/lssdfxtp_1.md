@@ -87,7 +87,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 119 / 834 ps, low 232 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.053; !CLK&!D&!SCD&!SCE: 1.092, !CLK&!D&!SCD&SCE: 1.118, !CLK&!D&SCD&!SCE: 1.09, !CLK&!D&SCD&SCE: 0.9221, !CLK&D&!SCD&!SCE: 0.9961, !CLK&D&!SCD&SCE: 1.224, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 1.003, CLK&!D&!SCD&!SCE: 1.104, CLK&!D&!SCD&SCE: 1.13, CLK&!D&SCD&!SCE: 1.102, CLK&!D&SCD&SCE: 0.9109, CLK&D&!SCD&!SCE: 0.993, CLK&D&!SCD&SCE: 1.236, CLK&D&SCD&!SCE: 0.967, CLK&D&SCD&SCE: 0.992.
+Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.078, !CLK&!D&!SCD&SCE: 1.105, !CLK&!D&SCD&!SCE: 1.076, !CLK&!D&SCD&SCE: 0.9146, !CLK&D&!SCD&!SCE: 0.996, !CLK&D&!SCD&SCE: 1.21, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 0.9959, CLK&!D&!SCD&!SCE: 1.096, CLK&!D&!SCD&SCE: 1.122, CLK&!D&SCD&!SCE: 1.094, CLK&!D&SCD&SCE: 0.8969, CLK&D&!SCD&!SCE: 0.9783, CLK&D&!SCD&SCE: 1.227, CLK&D&SCD&!SCE: 0.9522, CLK&D&SCD&SCE: 0.9782.
 
 ### ss_125C_1v62_lv1v08
 
@@ -109,5 +109,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 185 / 834 ps, low 363 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 19.25; !CLK&!D&!SCD&!SCE: 19.11, !CLK&!D&!SCD&SCE: 19.82, !CLK&!D&SCD&!SCE: 19.1, !CLK&!D&SCD&SCE: 17.36, !CLK&D&!SCD&!SCE: 19.07, !CLK&D&!SCD&SCE: 22.17, !CLK&D&SCD&!SCE: 18.36, !CLK&D&SCD&SCE: 19.01, CLK&!D&!SCD&!SCE: 19.69, CLK&!D&!SCD&SCE: 20.38, CLK&!D&SCD&!SCE: 19.67, CLK&!D&SCD&SCE: 16.81, CLK&D&!SCD&!SCE: 18.51, CLK&D&!SCD&SCE: 22.73, CLK&D&SCD&!SCE: 17.8, CLK&D&SCD&SCE: 18.47.
+Leakage (nW): cell 19.35; !CLK&!D&!SCD&!SCE: 19.31, !CLK&!D&!SCD&SCE: 20, !CLK&!D&SCD&!SCE: 19.3, !CLK&!D&SCD&SCE: 17.36, !CLK&D&!SCD&!SCE: 19.07, !CLK&D&!SCD&SCE: 22.35, !CLK&D&SCD&!SCE: 18.36, !CLK&D&SCD&SCE: 19.01, CLK&!D&!SCD&!SCE: 19.69, CLK&!D&!SCD&SCE: 20.38, CLK&!D&SCD&!SCE: 19.67, CLK&!D&SCD&SCE: 17, CLK&D&!SCD&!SCE: 18.69, CLK&D&!SCD&SCE: 22.73, CLK&D&SCD&!SCE: 17.98, CLK&D&SCD&SCE: 18.65.
 

@@ -77,7 +77,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 114 / 834 ps, low 200 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.7565; !CLK&!D&!SCD&!SCE: 0.843, !CLK&!D&!SCD&SCE: 0.869, !CLK&!D&SCD&!SCE: 0.8256, !CLK&!D&SCD&SCE: 0.6663, !CLK&D&!SCD&!SCE: 0.6482, !CLK&D&!SCD&SCE: 0.8669, !CLK&D&SCD&!SCE: 0.6461, !CLK&D&SCD&SCE: 0.6721, CLK&!D&!SCD&!SCE: 0.8559, CLK&!D&!SCD&SCE: 0.8819, CLK&!D&SCD&!SCE: 0.854, CLK&!D&SCD&SCE: 0.6632, CLK&D&!SCD&!SCE: 0.6364, CLK&D&!SCD&SCE: 0.8799, CLK&D&SCD&!SCE: 0.6343, CLK&D&SCD&SCE: 0.6604.
+Leakage (nW): cell 0.7471; !CLK&!D&!SCD&!SCE: 0.8302, !CLK&!D&!SCD&SCE: 0.8563, !CLK&!D&SCD&!SCE: 0.8281, !CLK&!D&SCD&SCE: 0.6664, !CLK&D&!SCD&!SCE: 0.6402, !CLK&D&!SCD&SCE: 0.8542, !CLK&D&SCD&!SCE: 0.6381, !CLK&D&SCD&SCE: 0.6642, CLK&!D&!SCD&!SCE: 0.8475, CLK&!D&!SCD&SCE: 0.8736, CLK&!D&SCD&!SCE: 0.8455, CLK&!D&SCD&SCE: 0.6487, CLK&D&!SCD&!SCE: 0.6226, CLK&D&!SCD&SCE: 0.8715, CLK&D&SCD&!SCE: 0.6205, CLK&D&SCD&SCE: 0.6466.
 
 ### ss_125C_1v62_lv1v08
 
@@ -99,5 +99,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 177 / 834 ps, low 310 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 13.11; !CLK&!D&!SCD&!SCE: 14, !CLK&!D&!SCD&SCE: 14.7, !CLK&!D&SCD&!SCE: 13.98, !CLK&!D&SCD&SCE: 12.24, !CLK&D&!SCD&!SCE: 11.55, !CLK&D&!SCD&SCE: 14.68, !CLK&D&SCD&!SCE: 11.53, !CLK&D&SCD&SCE: 12.22, CLK&!D&!SCD&!SCE: 14.56, CLK&!D&!SCD&SCE: 15.26, CLK&!D&SCD&!SCE: 14.54, CLK&!D&SCD&SCE: 11.69, CLK&D&!SCD&!SCE: 11, CLK&D&!SCD&SCE: 15.24, CLK&D&SCD&!SCE: 10.98, CLK&D&SCD&SCE: 11.67.
+Leakage (nW): cell 13.21; !CLK&!D&!SCD&!SCE: 14.19, !CLK&!D&!SCD&SCE: 14.88, !CLK&!D&SCD&!SCE: 14.17, !CLK&!D&SCD&SCE: 12.24, !CLK&D&!SCD&!SCE: 11.55, !CLK&D&!SCD&SCE: 14.87, !CLK&D&SCD&!SCE: 11.53, !CLK&D&SCD&SCE: 12.22, CLK&!D&!SCD&!SCE: 14.56, CLK&!D&!SCD&SCE: 15.26, CLK&!D&SCD&!SCE: 14.54, CLK&!D&SCD&SCE: 11.87, CLK&D&!SCD&!SCE: 11.18, CLK&D&!SCD&SCE: 15.24, CLK&D&SCD&!SCE: 11.16, CLK&D&SCD&SCE: 11.86.
 

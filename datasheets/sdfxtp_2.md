@@ -79,7 +79,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 123 / 834 ps, low 202 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.415, !CLK&!D&!SCD&SCE: 1.441, !CLK&!D&SCD&!SCE: 1.398, !CLK&!D&SCD&SCE: 0.6666, !CLK&D&!SCD&!SCE: 0.6485, !CLK&D&!SCD&SCE: 1.439, !CLK&D&SCD&!SCE: 0.6464, !CLK&D&SCD&SCE: 0.6724, CLK&!D&!SCD&!SCE: 1.428, CLK&!D&!SCD&SCE: 1.455, CLK&!D&SCD&!SCE: 1.427, CLK&!D&SCD&SCE: 0.6635, CLK&D&!SCD&!SCE: 0.6366, CLK&D&!SCD&SCE: 1.452, CLK&D&SCD&!SCE: 0.6345, CLK&D&SCD&SCE: 0.6607.
+Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6404, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6644, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6208, CLK&D&SCD&SCE: 0.6468.
 
 ### ss_125C_1v62_lv1v08
 
@@ -101,5 +101,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 198 / 834 ps, low 313 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 17.48; !CLK&!D&!SCD&!SCE: 22.72, !CLK&!D&!SCD&SCE: 23.42, !CLK&!D&SCD&!SCE: 22.7, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.4, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.26, CLK&!D&SCD&SCE: 11.7, CLK&D&!SCD&!SCE: 11.01, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 10.99, CLK&D&SCD&SCE: 11.68.
+Leakage (nW): cell 17.57; !CLK&!D&!SCD&!SCE: 22.91, !CLK&!D&!SCD&SCE: 23.6, !CLK&!D&SCD&!SCE: 22.89, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.59, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.27, CLK&!D&SCD&SCE: 11.88, CLK&D&!SCD&!SCE: 11.19, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 11.17, CLK&D&SCD&SCE: 11.87.
 
