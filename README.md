@@ -36,7 +36,7 @@ Flip-flop `leakage_power` per state used to come from a DC operating point; with
 master's keeper loop has no driver and ngspice could settle at its metastable point (extracted
 sdfxtp_1, CLK=1 D=1 SCD=0 SCE=1, tt: 34 uA from VPWR). The engine now reaches each state with a
 clock pulse (and a second rising edge for CLK=1 states) and reads the supply currents at the end
-of a settled transient (alder/char/sim.py `_seq_leak`); tt 1.2 V flops: 0.63-1.46 nW per state.
+of a transient settled for 1 ms (alder/char/sim.py `_seq_leak`); tt 1.2 V flops: 0.62-1.46 nW per state.
 A test bounds the per-state spread of every committed file.
 
 ## Characterization (alder/char)
@@ -51,28 +51,26 @@ simulated to full swing. Cells without a VDDL pin are simulated once per (proces
 VPWR): the two VDDL points of a corner share the run (cache key), since nothing in them sees VDDL.
 
 ### Characterization cost (measured; decides what `make` runs)
-Measured on this 8-core machine while three other engineers were running jobs (load average
-13-22), `-j 4`, ngspice process seconds per flop and corner (bench/char_time.py reads them from
-build/char/timing.jsonl): tt 27C 1.80 V: sdfxtp_2 967, sedfxtp_1 1536, lssdfxtp_1 1552 (VDDL 1.20) /
-1744 (VDDL 0.90), lsdfxtp_1 518 (VDDL 0.90); ss 125C 1.62 V: dfxtp_1 497, sdfxtp_1 1266, sdfxtp_2
-1439. The ten combinational cells take 40-120 s each. The run that wrote the two tt CI files (17 cells,
-both VDDL points, single-supply cells shared) finished them after 1721 s at -j 4, with part of the
-tt work cached from an interrupted earlier run. A corner's
-flops are therefore ~5000-7000 process-seconds here, 85-90% of the library's cost; the longest
-single job (sedfxtp_1 / lssdfxtp_1, one ngspice process each) bounds a one-corner run at ~25 min
-on this loaded machine, so the issue's "< 10 min per corner on 8 cores" is not met here (an idle
-8-core run was not possible to measure this session; `make bench` measures it with the cache off).
+`bench/char_time.py` prints ngspice process seconds per cell per corner from build/char/timing.jsonl.
+Measured on this 8-core machine during the full sixteen-corner run (two runs of -j 4 side by side,
+so process seconds include contention): per (process, temperature, VPWR) pair, i.e. both VDDL points,
+the seven flops take 11-22 kilo-process-seconds (tt 27C 15.6 k, ss 125C 21.5 k, ss -40C 22.2 k);
+the ten combinational cells take 0.1-1.3 k each pair. The longest single jobs are lssdfxtp_1
+(1.9-4.1 k s) and sedfxtp_1 (1.8-3.2 k s): the engine runs all of one flop's constraint searches at
+one corner in one ngspice process when many cells x corners share the pool. The result:
+- `make lib` (CI set, 17 cells, -j 8 with a -j 4 run beside it, flop cache invalidated): 7506 s.
+- `make corners` (16 corners): about 4 h wall at 8 cores in total (two -j 4 runs).
+- The issue's target of the library at one corner in under 10 min on 8 cores is NOT met. The
+  critical path is that one-process flop job, 30-70 min alone; splitting a flop's searches over
+  several processes when one corner is characterized is the next step. `make bench` measures it
+  with the cache off; an idle-machine run was not possible this session.
 
-Decision: `make lib` (run by `make`) builds the flops too, so `make` yields the complete library;
-results are cached by netlist + corner + deck source, so only a changed cell is re-simulated, and
-a fresh clone pays, by the figures above, an estimated 40-60 min at -j 8 for the CI set (not
-measured end to end). `make test` stays on the
-combinational set (build/lib-ci, ~5 min) and reads the committed flop Liberty instead of
-re-simulating it. `make corners` (16 corners, flops included) is ~6-8 h at -j 4 here: run it in
-the background; each corner's file is written as soon as that corner completes.
-Status: the committed tt CI files hold all 17 cells; the two ss CI files still hold the ten
-combinational cells only (their flop runs were in progress; tests mark them with a strict xfail
-that fails once they are complete); the twelve other corners are not characterized yet.
+Results are cached by the deck text ngspice receives (plus seq.py's post-processing for flop
+jobs), the netlist and the corner, so a code change re-runs only the jobs whose decks it changes
+(e.g. the flop-leakage settle-time change re-ran the 72 flop leakage jobs in 80 s, nothing else).
+`make test` stays on the combinational set (build/lib-ci, ~14 min on a loaded machine) and reads
+the committed flop Liberty instead of re-simulating it.
+Status: all sixteen corner files are committed, every one with all 17 characterizable cells.
 
 ## Layout of the tree
 - `tech/template.py` — every rule value of the template; `tech/magic/alder.tcl` — Magic procedures;
