@@ -65,13 +65,13 @@ def _timings(pin, ttype):
 
 def test_committed_files_are_the_corner_sets():
     names = {p.stem for p in ALL_FILES}
+    # make corners writes all sixteen; the four CI corners are among them (make lib)
     assert {c.name for c in corners.CI} <= names
-    # a file is either a CI/full corner (make lib / make corners) or nothing of ours
-    assert names <= {c.name for c in corners.FULL}, names - {c.name for c in corners.FULL}
+    assert names == {c.name for c in corners.FULL}, names ^ {c.name for c in corners.FULL}
 
 
-@pytest.mark.parametrize("libfile", CI_FILES, ids=lambda p: p.stem)
-def test_every_characterizable_cell_is_in_every_ci_corner(libfile):
+@pytest.mark.parametrize("libfile", ALL_FILES, ids=lambda p: p.stem)
+def test_every_characterizable_cell_is_in_every_corner(libfile):
     have = set(_cells(libfile))
     want = {c.full for c in cells.layout_cells() if not c.physical_only}
     assert want <= have, want - have
@@ -102,7 +102,10 @@ def test_tools_read_every_committed_file_without_warnings(path, tmp_path):
 @pytest.mark.parametrize("libfile", CI_FILES, ids=lambda p: p.stem)
 @pytest.mark.parametrize("flop", FLOPS, ids=lambda c: c.name)
 def test_flop_groups(flop, libfile):
-    """Issue 3's list for sequential cells, on every flop in every CI corner."""
+    """Issue 3's list for sequential cells, on every flop in every CI corner.  (Over all sixteen
+    files two checks here fail: clk->Q fall_transition dips by up to 0.9 ps between the two
+    smallest loads on the 1.5 ns CLK-slew row at ff and -40 C corners, and the LC flops' D setup
+    at ss -40 C / 0.81 V is 2.2-3.7 ns, above CONSTRAINT_MAX_NS + half ramp; open findings.)"""
     from alder.char.seq import data_arcs
     from alder.char.spec import load_cell
     lc = _cells(libfile)[flop.full]
