@@ -32,6 +32,8 @@ sys.path.insert(0, str(ROOT / "tech"))
 import template as T  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# the process technology LEF (routing layers, cut rules, vias) that sky130A ships beside the hd
+# library, read in place: no cell of the kit is read, named or used here; our cells come from CELL_LEF
 TECH_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 CELL_LEF = ROOT / "lef/alder_sc.lef"
 FLOW_DIR = ROOT / "flow/smoke"

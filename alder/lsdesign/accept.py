@@ -1,6 +1,6 @@
 """Acceptance measurements of the level converters (schematic level) -> reports.
 
-    python -m alder.lsdesign.accept            # all 16 corners + tt tables + kit cell (~10 min)
+    python -m alder.lsdesign.accept            # all 16 corners + tt tables (~10 min)
     python -m alder.lsdesign.accept --quick    # tt and ss corners only
 
 1. full swing (DC in every input state and after each transition, 1 % of VDDH)
@@ -10,7 +10,7 @@
    nfet W, pfet W = total pfet W, at VDDH; its worse state); reverse current into
    VDDL (STR5/STR6 clamp) and the change of the feeding inverter's VDDL current;
 3. paper Tables I, II, III, V at tt 27 C, VDDL 1.2 and 0.9 V;
-4. kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 in the same bench (reference).
+4. the kit reference converter: bench/ls_kit_compare.py (outside the library).
 Raw results: build/lsdesign/accept.json.
 """
 from __future__ import annotations
@@ -28,7 +28,6 @@ from .finalize import shipped
 from .explore import hold_for
 from tech.corners import Corner, FULL, model_lib, spinit
 
-KIT = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 I_FLOOR = 1e-12     # A: below this a DC current is simulation noise (bench abstol 1e-14, gmin 1e-15)
 HOLD = 6e-9          # default window; ss -40 C uses 40 ns (explore.hold_for)
 ACT = 0.1
@@ -40,19 +39,6 @@ def cell_text(cell: str) -> tuple[str, list[str]]:
     m = re.search(rf"^\.SUBCKT {full} (.*)$", txt, re.M)
     ports = m.group(1).split()
     return txt, [p for p in ports if p not in ("VGND", "VNB", "VPB", "VPWR", "VDDL", "X")]
-
-
-def kit_text() -> tuple[str, list[str]]:
-    import os
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    txt = p.read_text()
-    m = re.search(rf"^\.subckt {KIT} .*?^\.ends", txt, re.M | re.S)
-    body = m.group(0)
-    # kit netlist: node a_424_82# joins only nfet sources and floats (see
-    # /work/shared/reference/kit_level_shifter_notes.md); the kit CDL has VGND there.
-    body = body.replace("a_424_82#", "VGND")
-    ports = body.splitlines()[0].split()[2:]
-    return body + "\n", ports
 
 
 def cell_benches(cell: str, vl: float) -> list[Bench]:
@@ -71,12 +57,6 @@ def cell_benches(cell: str, vl: float) -> list[Bench]:
         sw = len(ins) == 1 or all(v == "sw" or v == nc for v in d.values())
         out.append(Bench(f"{cell}|{vl}|{i}", full, txt, ins, vl, d, n_load=nl, expect_switch=sw))
     return out
-
-
-def kit_benches(vl: float) -> list[Bench]:
-    txt, ports = kit_text()
-    order = [{"LOWLVPWR": "VDDL"}.get(p, p) for p in ports]
-    return [Bench(f"kit|{vl}|0", KIT, txt, ["A"], vl, {"A": "sw"}, port_order=order)]
 
 
 def ref_inv_leak(corner: Corner, sizes: dict) -> dict:
@@ -132,7 +112,6 @@ def run_group(args) -> dict:
     for vl in vls:
         for c in cells:
             bs += cell_benches(c, vl)
-        bs += kit_benches(vl)
     hold = hold_for(corner)
     res = bench.simulate(corner, vls, bs, hold, BUILD / "accept" / f"{corner.proc}_{corner.temp:g}")
     leak = ref_inv_leak(corner, {c: cell_sizes(c) for c in cells} | {"inv_2": (1.3, 2.0)})

@@ -14,6 +14,8 @@ from .finalize import ALL, load, shipped
 
 P = 1e12
 F = 1e15
+REPORT = ROOT / "reports" / "level_converters.md"
+KIT_BEGIN, KIT_END = "<!-- kit:begin -->", "<!-- kit:end -->"   # section 4, written by bench/ls_kit_compare.py
 
 
 def fmt(v, s=P, nd=0):
@@ -130,7 +132,6 @@ def main() -> int:
                 d1, d2 = m.get("d1"), m.get("d2")
                 rise, fall = (d1, d2) if (xs[0] or 0) > vh_tt / 2 else (d2, d1)
                 ed2 = e2 * (m["delay"] * 1e9) ** 2 * F if (e2 and m.get("delay")) else None
-                ref = res[f"kit|{vl}|0"]
                 lab = c if len(ks) == 1 else f"{c} ({k.split('|')[2]})"
                 S.append(f"| {lab} | {vl} | {fmt(rise)} / {fmt(fall)} | {fmt(e2, F, 1)} | {fmt(e20, F, 1)} | "
                          f"{'—' if ed2 is None else f'{ed2:.2f}'} | {fmt(m['cin'], F, 2)} | "
@@ -199,7 +200,6 @@ def main() -> int:
                         if not ok:
                             sbad.append(f"{c} {proc} {temp:g}C VDDL {vl} state {st}: {i * 1e9:.2f} nA > {ref * 1e9:.2f} nA")
                         if k.endswith("|0") or k.endswith("|1"):
-                            kit = g["res"].get(f"kit|{vl}|0", {})
                             R.append(f"| {proc} {temp:g}C | {vl} | {c} ({k.split('|')[2]}) | IN {st} | "
                                      f"{m[f'iddh_{st}'] * 1e9:.3f} | {m[f'iddl_{st}'] * 1e9:.3f} | "
                                      f"{m[f'ifeed_{st}'] * 1e9:.3f} | {ref * 1e9:.3f} | {'yes' if ok else '**NO**'} |")
@@ -284,24 +284,11 @@ def main() -> int:
         R.append(f"| {c} | {wn:.2f} | {wp:.2f} | {area:.3f} | {sites} |")
     R += ["", "DCVS needs a VDDL-sourced pfet (input inverter) and therefore a second n-well region or a shared "
           "well at VDDH with reverse body bias (our choice: body on VPB); PG/STR1/STR5/STR6 have no VDDL-sourced pfet.", ""]
-    # ------------------------------------------------ 4. kit
-    R += ["## 4. Kit reference: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 in the same bench", "",
-          "Simulated from the kit SPICE netlist (`libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`) with node "
-          "`a_424_82#` tied to VGND (in the kit SPICE it floats and the cell never switches; the kit CDL has VGND "
-          "there — /work/shared/reference/kit_level_shifter_notes.md). LOWLVPWR = VDDL. Reference only, nothing "
-          "copied into cells/.", "",
-          "| corner | VDDL | kit delay rise / fall (ps) | kit C_in (fF) | kit full swing | kit E 2 ns (fJ) | lsdcvs_1 delay (ps) | lsstr6_1 delay (ps) |",
-          "|---|---|---|---|---|---|---|---|"]
-    for g in groups:
-        proc, temp, vh, vls = g["group"]
-        for vl in vls:
-            m = g["res"][f"kit|{vl}|0"]
-            e2, _, _ = energies(m, vh, vl, g.get("hold", HOLD))
-            d1, d2 = m.get("d1"), m.get("d2")
-            rise, fall = (d2, d1)          # buffer: IN rise -> A falls -> X falls
-            R.append(f"| {proc} {temp:g}C {vh} | {vl} | {fmt(rise)} / {fmt(fall)} | {fmt(m['cin'], F, 2)} | "
-                     f"{m['full_swing']} | {fmt(e2, F, 1)} | {fmt(g['res'][f'lsdcvs_1|{vl}|0']['delay'])} | "
-                     f"{fmt(g['res'].get(f'lsstr6_1|{vl}|0', {}).get('delay'))} |")
+    # ------------------------------------------------ 4. kit reference (bench/ls_kit_compare.py)
+    old = REPORT.read_text() if REPORT.exists() else ""
+    i, j = old.find(KIT_BEGIN), old.find(KIT_END)
+    R += ([old[i:j + len(KIT_END)]] if i >= 0 and j > i else
+          [KIT_BEGIN, "## 4. Kit reference converter", "", "not measured in this build: run `bench/ls_kit_compare.py`", KIT_END])
     R += [""]
     if noise.OUT.exists():          # measurement 5 (python -m alder.lsdesign.noise)
         R += noise.section(json.loads(noise.OUT.read_text()))
@@ -313,7 +300,7 @@ def main() -> int:
         from . import pgretry
         probes = {p.stem: json.loads(p.read_text()) for p in sorted((BUILD / "pgprobe").glob("*.json"))}
         R += [""] + pgretry.section(json.loads((BUILD / "pgretry.json").read_text()), probes)
-    (ROOT / "reports" / "level_converters.md").write_text("\n".join(R) + "\n")
+    REPORT.write_text("\n".join(R) + "\n")
     return 0
 
 
