@@ -1,5 +1,5 @@
-"""Sign-off DRC: Magic drc(full) in tap context, KLayout sky130A_mr on lone cells,
-and the abutment arrays in both tools. No deck is edited, no rule is skipped."""
+"""Sign-off DRC: Magic drc(full) and KLayout sky130A_mr in tap context (tap | cell | tap),
+KLayout also on the lone cell, and the abutment arrays in both tools. No deck is edited, no rule is skipped."""
 from __future__ import annotations
 
 import argparse
@@ -78,10 +78,11 @@ def check_cell(name: str) -> dict:
     work = DRC_DIR / name
     ctx = arrays.context(name, work)
     mt, mr = magic_drc(ctx, f"ctx_{name}", work)
+    kct, kcr = klayout_drc(ctx, f"ctx_{name}", work)
     from .gds import GDS_DIR
     kt, kr = klayout_drc(GDS_DIR / f"{cell.full}.gds", cell.full, work)
     return {"cell": name, "magic": mt, "magic_rules": mr, "klayout": kt, "klayout_rules": kr,
-            "seconds": round(time.time() - t0, 2)}
+            "klayout_ctx": kct, "klayout_ctx_rules": kcr, "seconds": round(time.time() - t0, 2)}
 
 
 def check_abutment(names: list[str]) -> dict:
@@ -108,8 +109,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--abut-all", action="store_true", help="check every ordered pair")
     ap.add_argument("-j", type=int, default=0)
     a = ap.parse_args(argv)
-    import os
-    jobs = a.j or os.cpu_count() or 2
+    from .tools import cores
+    jobs = a.j or cores()
     names = a.cells or C.cell_names()
     if a.abut_all:
         pairs = [(x, y) for x in names for y in names]
@@ -129,10 +130,11 @@ def main(argv: list[str] | None = None) -> int:
     ab = check_abutment([n for n in names if n != "tap_1"])
     fail = 0
     for r in res:
-        ok = r["magic"] == 0 and r["klayout"] == 0
+        ok = r["magic"] == 0 and r["klayout"] == 0 and r["klayout_ctx"] == 0
         fail += not ok
-        print(f"drc  {r['cell']:10s} magic {r['magic']:3d}  klayout {r['klayout']:3d}  "
-              f"{r['seconds']:6.1f} s  {'' if ok else r['magic_rules'] | r['klayout_rules']}")
+        print(f"drc  {r['cell']:10s} magic {r['magic']:3d}  klayout {r['klayout']:3d} "
+              f"(in context {r['klayout_ctx']:3d})  {r['seconds']:6.1f} s  "
+              f"{'' if ok else r['magic_rules'] | r['klayout_rules'] | r['klayout_ctx_rules']}")
     print(f"drc  abutment   magic {ab['magic']:3d}  klayout {ab['klayout']:3d}  "
           f"{'' if not (ab['magic'] or ab['klayout']) else ab['magic_rules'] | ab['klayout_rules']}")
     fail += bool(ab["magic"] or ab["klayout"])

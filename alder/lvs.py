@@ -45,11 +45,13 @@ def compare(layout: Path, schematic: Path, top: str, work: Path) -> dict:
     out = run(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
                str(NETGEN_SETUP), str(report)], work, work / "netgen.log")
     text = report.read_text() if report.is_file() else ""
-    unique = "Circuits match uniquely." in text
+    final = [l for l in text.splitlines() if l.startswith("Final result:")]
+    unique = final[-1:] == ["Final result: Circuits match uniquely."]
     prop_err = "Property errors were found" in text or "There were property errors" in text
     mismatch = "Netlists do not match" in text or "Circuits do not match" in text
     return {"match": unique and not prop_err and not mismatch, "unique": unique,
-            "property_errors": prop_err, "report": str(report)}
+            "property_errors": prop_err, "final": final[-1] if final else "(no final result)",
+            "report": str(report)}
 
 
 def physical_nets(cell: C.Cell) -> list[set[str]]:
@@ -74,12 +76,60 @@ def compare_physical(cell: C.Cell, layout: Path) -> dict:
                       f"{[sorted(n) for n in want]}"}
 
 
+# Drawn layers a device-free cell may hold (pins, labels and the boundary come on top).
+# fill: rails only (li1 + met1 with mcons) and the template's n-well and implants.
+# tap: the same plus one n+ tap in the n-well and one p+ tap outside it, each contacted.
+PHYSICAL_LAYERS = {
+    "spacer": {"nwell", "li1", "mcon", "met1", "nsdm", "psdm"},
+    "welltap": {"nwell", "tap", "licon1", "li1", "mcon", "met1", "nsdm", "psdm"},
+}
+_MARKS = {"prBoundary", "nwell.pin", "nwell.label", "pwell.label", "li1.pin", "li1.label",
+          "met1.pin", "met1.label", "met2.pin", "met2.label", "areaid.sc",
+          "122/16"}  # 122/16: pwell.pin (the VNB pin shape)
+
+
+def check_physical_layers(cell: C.Cell, gds: Path) -> list[str]:
+    """The stated layer check of a tap or fill cell; returns the problems found."""
+    import gdstk
+    from .gds import T
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == cell.full)
+    by_key = {v: k for k, v in T.GDS.items()}
+    drawn: dict[str, list] = {}
+    for p in top.polygons:
+        key = by_key.get((p.layer, p.datatype), f"{p.layer}/{p.datatype}")
+        if key not in _MARKS:
+            drawn.setdefault(key, []).append(p)
+    want = PHYSICAL_LAYERS[cell.kind]
+    probs = [f"{cell.full}: layer {k} not allowed in a {cell.kind} cell" for k in sorted(set(drawn) - want)]
+    probs += [f"{cell.full}: layer {k} missing" for k in sorted(want - set(drawn))]
+    if cell.kind == "welltap":
+        nwell = drawn.get("nwell", [])
+        taps = drawn.get("tap", [])
+        cuts = drawn.get("licon1", [])
+        inside = [t for t in taps if nwell and all(gdstk.inside(t.points, nwell))]
+        outside = [t for t in taps if not gdstk.boolean(t, nwell, "and")]
+        if len(inside) != 1 or len(outside) != 1 or len(taps) != 2:
+            probs.append(f"{cell.full}: want one tap inside the n-well and one outside, "
+                         f"found {len(inside)} inside, {len(outside)} outside of {len(taps)}")
+        for t in taps:
+            if not any(gdstk.boolean(t, c, "and") for c in cuts):
+                (x0, y0), _ = t.bounding_box()
+                probs.append(f"{cell.full}: tap at ({x0:.3f}, {y0:.3f}) has no licon1")
+    return probs
+
+
 def check_cell(name: str) -> dict:
     t0 = time.time()
     cell = C.load_cell(name)
     work = LVS_DIR / name
     lay = extract(GDS_DIR / f"{cell.full}.gds", cell.full, work)
-    r = compare_physical(cell, lay) if cell.physical_only else compare(lay, cell.cdl, cell.full, work)
+    if cell.physical_only:
+        r = compare_physical(cell, lay)
+        layers = check_physical_layers(cell, GDS_DIR / f"{cell.full}.gds")
+        r.update(match=r["match"] and not layers, layer_problems=layers)
+    else:
+        r = compare(lay, cell.cdl, cell.full, work)
     r.update(cell=name, seconds=round(time.time() - t0, 2))
     return r
 
@@ -89,9 +139,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("-j", type=int, default=0)
     a = ap.parse_args(argv)
-    import os
     names = a.cells or C.cell_names()
-    with ThreadPoolExecutor(a.j or os.cpu_count() or 2) as ex:
+    from .tools import cores
+    with ThreadPoolExecutor(a.j or cores()) as ex:
         res = list(ex.map(check_cell, names))
     fail = 0
     for r in res:

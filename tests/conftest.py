@@ -22,8 +22,9 @@ def built():
 @pytest.fixture(scope="session")
 def drc_results(built):
     from alder import cells, drc
+    from alder.tools import cores
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(4) as ex:
+    with ThreadPoolExecutor(cores()) as ex:
         res = list(ex.map(drc.check_cell, cells.cell_names()))
     return {r["cell"]: r for r in res}
 
@@ -31,4 +32,7 @@ def drc_results(built):
 @pytest.fixture(scope="session")
 def lvs_results(built):
     from alder import cells, lvs
-    return {n: lvs.check_cell(n) for n in cells.cell_names()}
+    from alder.tools import cores
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(cores()) as ex:
+        return dict(zip(cells.cell_names(), ex.map(lvs.check_cell, cells.cell_names())))

@@ -7,35 +7,75 @@ import pytest
 from alder import arrays, cells, drc, lvs
 from alder.gds import GDS_DIR, T
 
+# Every cell the flow builds (a layout source, not on hold), read at collection: a new cell
+# is checked by the existing tests without touching this file.
+ALL = cells.cell_names()
+DEVICES = [n for n in ALL if not cells.load_cell(n).physical_only]
+PHYSICAL = [n for n in ALL if cells.load_cell(n).physical_only]
 SUPPORT = ["inv_1", "inv_2", "inv_4", "buf_2", "buf_4", "conb_1", "tap_1", "fill_1", "fill_2", "fill_4"]
 
 
-def test_all_support_cells_present():
-    assert set(SUPPORT) <= set(cells.cell_names())
+def test_every_built_cell_is_checked():
+    assert set(SUPPORT) <= set(ALL)
+    assert set(ALL) == {c.name for c in cells.all_cells()} - {c.name for c in cells.pending_cells()}
+    assert len(DEVICES) + len(PHYSICAL) == len(ALL) and PHYSICAL and DEVICES
+    # the flops and converters are in the checked set
+    kinds = {cells.load_cell(n).kind for n in DEVICES}
+    assert {"seq", "levelshifter", "comb", "tie"} <= kinds, kinds
 
 
-@pytest.mark.parametrize("name", SUPPORT)
+@pytest.mark.parametrize("name", ALL)
 def test_magic_drc_in_tap_context_is_zero(drc_results, name):
     r = drc_results[name]
     assert r["magic"] == 0, r["magic_rules"]
 
 
-@pytest.mark.parametrize("name", SUPPORT)
+@pytest.mark.parametrize("name", ALL)
+def test_klayout_drc_in_tap_context_is_zero(drc_results, name):
+    r = drc_results[name]
+    assert r["klayout_ctx"] == 0, r["klayout_ctx_rules"]
+
+
+@pytest.mark.parametrize("name", ALL)
 def test_klayout_drc_lone_cell_is_zero(drc_results, name):
     r = drc_results[name]
     assert r["klayout"] == 0, r["klayout_rules"]
 
 
-@pytest.mark.parametrize("name", SUPPORT)
+@pytest.mark.parametrize("name", DEVICES)
 def test_lvs_matches(lvs_results, name):
-    assert lvs_results[name]["match"], lvs_results[name]["report"]
+    r = lvs_results[name]
+    assert r["match"] and r["final"] == "Final result: Circuits match uniquely.", r["report"]
 
 
-def test_abutment_array_clean(built, tmp_path):
-    names = [n for n in cells.cell_names() if n != "tap_1"]
-    g = arrays.abutment(names, tmp_path)
-    m, mr = drc.magic_drc(g, "abut_all", tmp_path)
-    k, kr = drc.klayout_drc(g, "abut_all", tmp_path)
+@pytest.mark.parametrize("name", PHYSICAL)
+def test_tap_and_fill_nets_and_layers(lvs_results, name):
+    """Stated check of a device-free cell: no devices, the expected nets (tap: VPWR on the
+    n-well, VGND on the substrate; fill: four separate nets), only the stated layers."""
+    r = lvs_results[name]
+    assert r["match"] and not r["layer_problems"], (r["report"], r["layer_problems"])
+
+
+@pytest.fixture(scope="module")
+def abutment_array(built, tmp_path_factory):
+    names = [n for n in ALL if n != "tap_1"]
+    work = tmp_path_factory.mktemp("abut")
+    return arrays.abutment(names, work), work
+
+
+def test_abutment_array_holds_every_cell(abutment_array):
+    g, _ = abutment_array
+    lib = gdstk.read_gds(str(g))
+    top = next(c for c in lib.cells if c.name == "abut_all")
+    placed = {r.cell.name if hasattr(r.cell, "name") else r.cell for r in top.references}
+    assert placed == {cells.PREFIX + n for n in ALL}
+    assert len(top.references) >= 3 * len(ALL)          # three rows: R0, MX, MY
+
+
+def test_abutment_array_clean(abutment_array):
+    g, work = abutment_array
+    m, mr = drc.magic_drc(g, "abut_all", work)
+    k, kr = drc.klayout_drc(g, "abut_all", work)
     assert (m, k) == (0, 0), (mr, kr)
 
 
@@ -104,6 +144,28 @@ def test_magic_counts_tap_faults_of_a_lone_cell(built, tmp_path):
     # The counting itself must work: a lone inverter (no tap) has well/tap faults.
     m, mr = drc.magic_drc(GDS_DIR / "alder_sc__inv_1.gds", "alder_sc__inv_1", tmp_path)
     assert m > 0 and any("nwell.4" in r for r in mr), mr
+
+
+def test_fill_with_a_device_layer_fails_the_layer_check(built, tmp_path):
+    # a poly stripe in a filler: its nets are unchanged (no device), only the layer check sees it
+    g = _broken(tmp_path, "fill_2", lambda t: _rect(t, "poly", 0.30, 1.0, 0.45, 2.0))
+    cell = cells.load_cell("fill_2")
+    probs = lvs.check_physical_layers(cell, g)
+    assert probs == [f"{cell.full}: layer poly not allowed in a spacer cell"], probs
+    lay = lvs.extract(g, cell.full, tmp_path / "x")
+    assert lvs.compare_physical(cell, lay)["match"]      # the net check alone would pass
+
+
+def test_tap_without_its_n_tap_fails_the_layer_check(built, tmp_path):
+    def drop(top):
+        l, d = T.GDS["tap"]
+        keep = [p for p in top.get_polygons(layer=l, datatype=d) if p.bounding_box()[0][1] < 1.6]
+        top.filter([(l, d)], True)
+        for p in keep:
+            top.add(p)
+    g = _broken(tmp_path, "tap_1", drop)
+    probs = lvs.check_physical_layers(cells.load_cell("tap_1"), g)
+    assert any("one tap inside the n-well" in p for p in probs), probs
 
 
 def test_missing_tap_contact_is_caught_by_lvs(built, tmp_path):
