@@ -107,8 +107,9 @@ def diff_area(cell: C.Cell, pin: str) -> float:
     return total
 
 
-def macro(cell: C.Cell) -> list[str]:
-    gds = GDS_DIR / f"{cell.full}.gds"
+def macro(cell: C.Cell, gds: Path | None = None) -> list[str]:
+    """The MACRO of one cell, read from its GDS (build/gds unless `gds` names another copy)."""
+    gds = gds or GDS_DIR / f"{cell.full}.gds"
     if not gds.is_file():
         raise C.CellError(f"{gds}: missing; run 'make gds' first")
     lib = gdstk.read_gds(str(gds))
