@@ -18,9 +18,12 @@ all: gds drc lvs lef lib views reports
 
 setup: $(VENV)
 
+# requirements.txt pins every transitive package: --no-deps installs exactly that list, pip check
+# fails the build if a pin is missing or conflicts.
 $(VENV): requirements.txt
 	python3.11 -m venv .venv
-	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install -q --disable-pip-version-check --no-input --no-deps -r requirements.txt
+	.venv/bin/pip check
 	touch $@
 
 # layout: run every cell's generator (Magic Tcl or lclayout), post-process to the template

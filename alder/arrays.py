@@ -88,13 +88,15 @@ def with_taps(names: list[str]) -> list[str]:
     return row + ["tap_1"]
 
 
-def abutment(names: list[str], dest_dir: Path) -> Path:
+def abutment(names: list[str], dest_dir: Path, gds_dir: Path = GDS_DIR) -> Path:
+    """Every cell in a row, the row MX-flipped above it, and a reversed MY row on top;
+    cells are taken from gds_dir first, then build/gds (as in write)."""
     H = T.ROW_HEIGHT
     body = with_taps(names)
     return write("abut_all", [(body, 0.0, False, False),
                               (body, H, True, False),
                               (list(reversed(body)), 2 * H, False, True)],
-                 dest_dir / "abut_all.gds")
+                 dest_dir / "abut_all.gds", gds_dir)
 
 
 def pair(a: str, b: str, dest_dir: Path) -> Path:

@@ -214,6 +214,216 @@ def library_lef(cell_list: list[C.Cell]) -> str:
     return "\n".join(L) + "\n"
 
 
+# ---- the LEF check: every pin's PORT shapes on its own layout shapes ---------------------
+# Independent of the writer above: it reads the LEF text back, rebuilds the nets of the GDS
+# (li1, met1, met2 joined by mcon and via cuts; nets named by their labels) and asks, for every
+# PORT shape on li1/met1/met2/nwell, whether it lies on the same layer's shapes of its own net.
+# pwell (VNB) has no drawn layer and is not checked.
+
+CHECKED_LAYERS = ("li1", "met1", "met2", "nwell")
+_CUT_LAYERS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
+_AREA_TOL = 1e-6                 # um^2: less than one 1 nm x 1 nm database square
+
+
+def parse_macros(lef_text: str) -> dict[str, dict]:
+    """{macro: {"size": (w, h) | None, "pins": {pin: {"use", "direction", "shapes": [(layer, pts)]}}}}
+    from LEF text (OBS and everything outside MACROs ignored)."""
+    toks = re.sub(r"#[^\n]*", "", lef_text).replace(";", " ; ").split()
+    n = len(toks)
+    macros: dict[str, dict] = {}
+    macro = pin = None
+    obs = False
+    layer = None
+    i = 0
+
+    def statement(j: int) -> tuple[list[str], int]:
+        k = j
+        while k < n and toks[k] != ";":
+            k += 1
+        return toks[j:k], k + 1
+
+    while i < n:
+        t = toks[i]
+        if macro is None:
+            if t == "MACRO" and i + 1 < n:
+                macro = toks[i + 1]
+                macros[macro] = {"size": None, "pins": {}}
+                i += 2
+            else:
+                i += 1
+            continue
+        nxt = toks[i + 1] if i + 1 < n else ""
+        if t == "END":
+            if pin is not None and nxt == pin:
+                pin, layer, i = None, None, i + 2
+            elif pin is None and not obs and nxt == macro:
+                macro, i = None, i + 2
+            else:                                   # END of PORT or OBS
+                obs = obs and pin is not None
+                layer, i = None, i + 1
+            continue
+        if pin is None and not obs:
+            if t == "PIN":
+                pin = nxt
+                macros[macro]["pins"][pin] = {"use": "SIGNAL", "direction": "", "shapes": []}
+                i += 2
+            elif t == "OBS":
+                obs, i = True, i + 1
+            else:
+                words, i = statement(i)
+                if words[:1] == ["SIZE"] and len(words) == 4:
+                    macros[macro]["size"] = (float(words[1]), float(words[3]))
+            continue
+        if t == "PORT":
+            i += 1
+            continue
+        words, i = statement(i)
+        if obs or not words:
+            continue
+        p = macros[macro]["pins"][pin]
+        if words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] in ("USE", "DIRECTION"):
+            p[words[0].lower()] = words[1]
+        elif words[0] in ("RECT", "POLYGON"):
+            v = [float(w) for w in (words[3:] if words[1] == "MASK" else words[1:])]
+            if words[0] == "RECT":
+                x0, x1 = sorted(v[0::2][:2]); y0, y1 = sorted(v[1::2][:2])
+                pts = [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+            else:
+                pts = list(zip(v[0::2], v[1::2]))
+            p["shapes"].append((layer, pts))
+    return macros
+
+
+def _on(poly: gdstk.Polygon, pt: tuple[float, float]) -> bool:
+    """pt inside poly or on its boundary (a label drawn on an edge still marks the shape)."""
+    x, y = pt
+    e = 0.001
+    return any(poly.contain(q) for q in ((x, y), (x + e, y), (x - e, y), (x, y + e), (x, y - e)))
+
+
+def layout_nets(gds: Path, top_name: str) -> dict[str, dict[str, list[gdstk.Polygon]]]:
+    """{label text: {layer: [merged polygons of the labelled net]}} for li1, met1, met2 (joined
+    through mcon and via cuts) and nwell (each n-well polygon its own net)."""
+    lib = gdstk.read_gds(str(gds))
+    top = next((c for c in lib.cells if c.name == top_name), None)
+    if top is None:
+        raise C.CellError(f"{gds}: no cell {top_name}")
+    shapes = {k: _merged(top, k) for k in CHECKED_LAYERS}
+    parent: dict = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for k, polys in shapes.items():
+        for j in range(len(polys)):
+            find((k, j))
+    for cut, (lo, hi) in _CUT_LAYERS.items():
+        l, d = T.GDS[cut]
+        for q in top.get_polygons(layer=l, datatype=d):
+            (x0, y0), (x1, y1) = q.bounding_box()
+            c = ((x0 + x1) / 2, (y0 + y1) / 2)
+            ends = [(k, j) for k in (lo, hi) for j, p in enumerate(shapes[k]) if p.contain(c)]
+            for e in ends[1:]:
+                parent[find(e)] = find(ends[0])
+    label_layers = {"li1": ("li1.label", "li1.pin"), "met1": ("met1.label", "met1.pin"),
+                    "met2": ("met2.label", "met2.pin"), "nwell": ("nwell.label", "nwell.pin")}
+    nets: dict[str, set] = {}
+    for k, keys in label_layers.items():
+        for key in keys:
+            l, d = T.GDS[key]
+            for lab in top.get_labels(layer=l, texttype=d):
+                for j, p in enumerate(shapes[k]):
+                    if _on(p, tuple(lab.origin)):
+                        nets.setdefault(lab.text, set()).add(find((k, j)))
+    out: dict[str, dict[str, list[gdstk.Polygon]]] = {}
+    for text, roots in nets.items():
+        out[text] = {k: [p for j, p in enumerate(polys) if find((k, j)) in roots]
+                     for k, polys in shapes.items()}
+    return out
+
+
+def _fmt(layer: str, pts: list) -> str:
+    return f"{layer} " + " ".join(f"{_f(x)} {_f(y)}" for x, y in pts)
+
+
+def check_pins(lef_text: str, gds_dir: Path = GDS_DIR, expect: list[str] | None = None) -> list[str]:
+    """Problems of the LEF's pins against the cell GDS in gds_dir (empty list: the LEF passes).
+
+    For every MACRO: its cell is described (cell.toml) and laid out (gds_dir/<macro>.gds); every
+    pin of cell.toml (signal pins and supplies) and every label of the GDS has a LEF PIN, and every
+    LEF PIN is a pin of cell.toml; signal pins are USE SIGNAL with cell.toml's direction; every
+    PORT shape on li1, met1, met2 or nwell lies on the GDS shapes of that layer carrying the pin's
+    label (its net, through mcon and via cuts). expect: macro names that must be present."""
+    problems: list[str] = []
+    macros = parse_macros(lef_text)
+    for name in expect or []:
+        if name not in macros:
+            problems.append(f"MACRO {name}: missing from the LEF")
+    for mname, m in macros.items():
+        pins = m["pins"]
+        if not mname.startswith(C.PREFIX):
+            problems.append(f"MACRO {mname}: not an {T.LIB_NAME} cell name")
+            continue
+        try:
+            cell = C.load_cell(mname[len(C.PREFIX):])
+        except C.CellError as e:
+            problems.append(f"MACRO {mname}: {e}")
+            continue
+        gds = gds_dir / f"{mname}.gds"
+        if not gds.is_file():
+            problems.append(f"MACRO {mname}: no layout {gds}")
+            continue
+        W = round(cell.sites * T.SITE_WIDTH, 3)
+        if m["size"] is None or any(abs(a - b) > 1e-6 for a, b in zip(m["size"], (W, T.ROW_HEIGHT))):
+            problems.append(f"MACRO {mname}: SIZE {m['size']} is not {W} x {T.ROW_HEIGHT}")
+        nets = layout_nets(gds, mname)
+        signal = {p.name: p.direction for p in cell.pins}
+        wanted = list(signal) + list(cell.supplies)
+        lib = gdstk.read_gds(str(gds))
+        top = next(c for c in lib.cells if c.name == mname)
+        labels = sorted({lab.text for lab in top.labels})
+        for p in wanted:
+            if p not in pins:
+                problems.append(f"MACRO {mname} PIN {p}: pin of cell.toml missing from the LEF")
+        for p in labels:
+            if p not in pins and p not in wanted:
+                problems.append(f"MACRO {mname} PIN {p}: GDS label without a LEF pin")
+        for pname, pin in pins.items():
+            where = f"MACRO {mname} PIN {pname}"
+            if pname not in wanted:
+                problems.append(f"{where}: not a pin of {cell.folder / 'cell.toml'}")
+            if pname in signal:
+                if pin["use"] != "SIGNAL":
+                    problems.append(f"{where}: USE {pin['use']}, not SIGNAL")
+                if pin["direction"] != signal[pname].upper():
+                    problems.append(f"{where}: DIRECTION {pin['direction']}, cell.toml says {signal[pname]}")
+            if not pin["shapes"]:
+                problems.append(f"{where}: no PORT shape")
+            for layer, pts in pin["shapes"]:
+                if layer not in CHECKED_LAYERS:
+                    continue
+                own = nets.get(pname, {}).get(layer, [])
+                if not own:
+                    problems.append(f"{where}: {layer} port but no {layer} shape carries the label "
+                                    f"{pname} in {gds.name}")
+                    continue
+                off = gdstk.boolean(gdstk.Polygon(pts), own, "not")
+                area = sum(q.area() for q in off)
+                if area > _AREA_TOL:
+                    others = sorted(o for o, by in nets.items() if o != pname and by.get(layer)
+                                    and gdstk.boolean(off, by[layer], "and"))
+                    on = f"; it overlaps net {', '.join(others)}" if others else ""
+                    problems.append(f"{where}: {_fmt(layer, pts)} is not on its layout shape "
+                                    f"({area:.4f} um^2 outside the {pname} net's {layer}{on})")
+    return problems
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Write lef/alder_sc.lef from the cell GDS.")
     ap.add_argument("--out", type=Path, default=LEF_OUT)

@@ -62,10 +62,16 @@ GATE_Y = 1.565                   # poly-contact centre line (mid channel)
 OUT_BAR_Y0, OUT_BAR_Y1 = 1.48, 1.75  # li1 output bar in the mid channel (covers track y 1.665)
 NSRC_LICON_TOP = 1.15            # source licon strips stop here so source li1 clears the mid channel
 PSRC_LICON_BOT = 2.00
-CELL_EDGE_DIFF = 0.135           # diff/tap keep-out from the cell's left/right edge (half of 0.27)
-CELL_EDGE_POLY = 0.105           # half of poly spacing 0.21
-CELL_EDGE_LI1 = 0.085            # half of li1 spacing 0.17
-CELL_EDGE_MET1 = 0.07            # half of met1 spacing 0.14
+# ---- spacing rules (sky130 periphery rules; both DRC decks, tests/test_gates_drc.py) --
+DIFF_SPACING = 0.27              # difftap.3
+POLY_SPACING = 0.21              # poly.2
+LI1_SPACING = 0.17               # li.3
+MET1_SPACING = 0.14              # met1.2 (KLayout m1.2)
+
+CELL_EDGE_DIFF = DIFF_SPACING / 2  # diff/tap keep-out from the cell's left/right edge
+CELL_EDGE_POLY = POLY_SPACING / 2  # poly keep-out from the cell edge
+CELL_EDGE_LI1 = LI1_SPACING / 2    # li1 keep-out from the cell edge
+CELL_EDGE_MET1 = MET1_SPACING / 2  # met1 keep-out from the cell edge
 CELL_EDGE_PCON = 0.25            # poly licon keep-out: npc (licon + 0.1) stays 0.135 off the edge
 GATE_PITCH = 0.43                # contact column to contact column: licon 0.17 + 2 x 0.055 + poly 0.15
 FIRST_COLUMN_X = 0.32            # first contact column: its poly contact's npc stays 0.135 off the edge

@@ -13,7 +13,47 @@ out are listed there too.
     make          # the library: layout, DRC, LVS, LEF, CDL, Verilog, datasheets, reports
     make test     # the tests (also what .ci/run runs)
 
-Needs Magic, netgen, KLayout, OpenROAD, Icarus, ngspice on PATH and `PDK_ROOT` with sky130A.
+Needs on PATH: Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA (`sta`), Yosys, Icarus
+(`iverilog`, `vvp`), python3.11 and GNU make; and `PDK_ROOT` (default /opt/pdk) with sky130A.
+Versions and what CI installs by itself: "What CI needs" below.
+
+## What CI needs
+`bash .ci/run` (as CI runs it: root, fresh clone, no stdin, HOME possibly an empty folder) does
+three things and exits with the status of the second:
+1. `.ci/install.sh` checks every command the run uses and prints one line per tool (found at PATH,
+   or installed). A missing command that Debian 13 packages is installed with `apt-get install -y`
+   (after one `apt-get update`, only when something is missing); anything else stops the run with
+   one line naming what is missing. `ALDER_CI_DRYRUN=1 bash .ci/install.sh` prints the apt-get
+   command instead of running it.
+2. `make test`, which builds .venv from requirements.txt (every transitive package pinned,
+   installed with `--no-deps`, then `pip check`) and runs the tests.
+3. The unmet list (reports/unmet.md) under a first line beginning `Unmet figures`, one row a line,
+   whatever the tests gave.
+
+| command | used for | version on the image (tested) | if missing, .ci/run |
+| --- | --- | --- | --- |
+| `python3.11` | .venv (pytest, gdstk, liberty-parser, ...) | 3.11.7 (pyenv) | stops: no Debian 13 package |
+| `make` | the Makefile | GNU Make 4.4.1 | installs `make` |
+| `magic` | layout, DRC, extraction | Magic 8.3.629 | stops: no Debian 13 package |
+| `netgen` | LVS | Netgen 1.5.321 | installs `netgen-lvs` 1.5.133, shim `build/ci-bin/netgen` |
+| `klayout` | DRC (sky130A_mr), block picture | KLayout 0.30.8 | installs `klayout` 0.30.8 |
+| `ngspice` | characterization, design benches | ngspice 45 | installs `ngspice` 44.2 |
+| `openroad` | views check, scan replace, smoke and block P&R, OpenRCX, block STA | OpenROAD 26Q2 | stops: not packaged |
+| `sta` | OpenSTA read checks of the Liberty files | OpenSTA 3.1.0 | stops (Debian's `opensta` is a 2019 snapshot) |
+| `yosys` | Liberty read check | Yosys 0.69 | installs `yosys` 0.52 |
+| `iverilog`, `vvp` | Verilog view and block gate-level simulation | Icarus Verilog 13.0 | installs `iverilog` 12.0 |
+| `nproc` | Makefile `JOBS` | coreutils | installs `coreutils` |
+| `git` | tests: nothing tracked is written (`git ls-files`) | git 2.47.3 | installs `git` |
+| `$PDK_ROOT/sky130A` | rule decks, models, setup files, sky130_fd_sc_hd | sky130A in /opt/pdk | stops |
+
+The tests are run and measured with the image's versions; the older Debian fallbacks are a way to
+get a run going, not a tested configuration (ngspice 44 may move characterized numbers).
+Nothing the run needs is in HOME and nothing is written there: .ci/run points pip's cache, the XDG
+folders (Yosys history), `KLAYOUT_HOME` and `RUSTUP_HOME` (pip runs `rustc --version`) at
+build/ci-home, and uses that folder as HOME only when HOME is unset or not writable. The tests run
+`git ls-files` on the checkout; .ci/run trusts that one folder through
+`GIT_CONFIG_COUNT`/`GIT_CONFIG_KEY_0=safe.directory` in its environment, so a clone owned by another
+user passes git's ownership check and no git config file is written.
 
 ## Other targets
 `make gds | drc | lvs | pex | lib | lib-seq | corners | lef | views | reports | abut-all | smoke |

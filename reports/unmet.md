@@ -1,0 +1,150 @@
+# Unmet figures
+
+Every target of the project that is not met today, one row each, with the value that was
+measured, the netlist or bench it was measured on, and where the measurement is recorded.
+`python -m alder.unmet` prints this list (CI prints it at the end of `.ci/run`); it fails on a
+row without a measured value, a duplicate id or a missing column.
+
+Sources: `issue N` is the text of `issues show N` (several carry figures measured outside the
+project, said so in the row); `stop 9` / `stop 8` are the closing notes of the previous sessions
+(`issues stops`); report files are under reports/, Liberty under lib/. No figure here is new: each
+one is copied from the source named in its row (ratios in brackets are the two quoted figures
+divided). Bench conditions: tt 27C VPWR 1.8 V, ss 125C 1.62 V, ss -40C 1.62 V; `/1.2` etc. is VDDL.
+A row leaves this file when its target is met, in the same commit as the measurement.
+
+## Level converters: types not shipped (issues 4, 15, 16)
+
+Acceptance for every converter (issue 4): full VDDH swing at all 16 corners x both VDDL points,
+static current no larger than a same-size standard-Vt inverter's leakage in both input states,
+input capacitance within inv_2's.
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| conv-missing-lspg_1 | pass-gate converter (PG) shipped, meeting the converter acceptance | not shipped: best point lspg_1/skew full swing at 8/16 corners (fails at every VDDL 0.9 / 0.81 / 0.99 point and at ss -40C/1.08: no switch, or a wrong DC state); node C 0.17-0.43 V after 1 ns vs receiver V_M 0.43-0.54 V; 2038 nA static at ss -40C/0.81 vs 0.001 nA limit; C_in 4.9x inv_2 | schematic sizing points, pgretry bench (40 ns window), 16 corners | reports/level_converters.md s.7; stop 9 (issue 4); issue 16 (outside study: VDDL floor 0.95-1.0 V at 27C, 1.05 V at -40C) |
+| conv-missing-lsstr1_1 | STR1 (split keeper) shipped, meeting the converter acceptance | not shipped: best point lsstr1_1/skew full swing at 8/16 corners (no switch at the same 8 corners as PG); C_in 4.8x inv_2 | schematic sizing points, pgretry bench (40 ns window), 16 corners | reports/level_converters.md s.7; stop 9 (issue 4); issue 16 |
+| conv-missing-lsstr5_1 | STR5 (boosted pull-down gate) shipped, meeting the converter acceptance | not shipped: best point lsstr5_1/boosts full swing 15/16 (ss -40C/0.81 only in a 150 ns window: 63.2 / 29.8 ns); static current above the inverter reference at 7 corners, worst fs 27C/0.9: 7.98 nA vs 0.023 nA; C_in 5.9x inv_2 | schematic sizing points, pgretry bench, 16 corners | reports/level_converters.md s.7; stop 9 (issue 4); issue 15 |
+| conv-missing-lsstr6_1 | STR6 x1 shipped, meeting the converter acceptance | not shipped: best point lsstr6_1/boosts full swing 15/16 (ss -40C/0.81 no switch in 40 ns); static current above the reference at 7 corners, worst fs 27C/0.9: 7.98 nA vs 0.015 nA; C_in 6.0x inv_2 | schematic sizing points, pgretry bench, 16 corners | reports/level_converters.md s.7; stop 9 (issue 4); issue 15 |
+| conv-missing-lsstr6_2 | STR6 x2 shipped, meeting the converter acceptance, faster than lsstr6_1 into 4x the load | not shipped, no x2 point sized: the STR6 family (lsstr6_1 points) fails the static-current limit at 7 corners (7.98 nA vs 0.015 nA at fs 27C/0.9) | lsstr6_1 schematic points stand for the family | stop 9 (issue 4); reports/level_converters.md s.7; issue 15 |
+
+## Level converters: speed and figures after extraction (issues 12, 20)
+
+Bench of issue 12 (measured outside the project): ideal source -> kit inv_2 on VDDL -> cell ->
+4 x kit inv_2 at VDDH + 5 fF, single-edge 50 %-50 % delays tpLH / tpHL. A 2 ns period needs both
+edges < 1 ns; issue 12 sets <= 0.45 ns worst edge at tt/1.2 (kit lsbuf extracted 0.545 ns).
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| conv-speed-lsdcvs_1-tt1v2 | worst edge <= 0.45 ns at tt/1.2 (both edges < 1 ns for a 2 ns period) | 0.34 / 1.11 ns (schematic 0.26 / 0.85) | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12; reports/extraction.md: 1033.8 ps fall at the Liberty grid's middle point |
+| conv-speed-lsdcvs_1-tt0v9 | both edges < 1 ns at tt/0.9 | 1.33 / 2.29 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_1-ss125-1v08 | both edges < 1 ns at ss 125C/1.08 (2 ns period) | 0.47 / 1.69 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.55 / 3.54 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_1-ssm40-0v81 | slow edge <= 2 ns at ss -40C/0.81 with an ideal 50 ps input | 1.00 / 28.9 ns | lsdcvs_1 extracted R+C, issue-12 bench, ideal input | issue 12 |
+| conv-speed-lsdcvs_2-tt1v2 | worst edge <= 0.45 ns at tt/1.2 (both edges < 1 ns for a 2 ns period) | 0.28 / 1.21 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_2-tt0v9 | both edges < 1 ns at tt/0.9 | 1.32 / 2.39 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_2-ss125-1v08 | both edges < 1 ns at ss 125C/1.08 (2 ns period) | 0.43 / 1.86 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-speed-lsdcvs_2-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.57 / 3.68 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
+| conv-drive-lsdcvs_2 | lsdcvs_2 faster than lsdcvs_1 (into 4x the load) | slower on the falling edge: 1.21 vs 1.11 ns tt/1.2, 1.86 vs 1.69 ns ss 125C/1.08; driving dfxtp_1, D-to-Q 1.467 vs 1.344 ns at tt/1.2 | both extracted; issue-12 chain bench; seq_compare bench | issue 12; reports/sequentials.md |
+| conv-cin-lsdcvs_1 | input capacitance <= kit lsbuf extracted 6.55 fF at tt/1.2 (issue 12) and <= the inv_2 limit 4.5 fF (sizing) | 6.7 fF extracted (4.6 fF schematic); the Liberty grid point reads 5.77 fF | lsdcvs_1 extracted R+C, issue-12 bench; alder.char extracted | issue 12; reports/ls_sizing.md (limit); reports/extraction.md |
+| conv-leak-lsdcvs_1 | VDDH leakage within 2x the kit lsbuf's | 0.33 nA tt / 5.5 nA ss 125C vs kit 0.026 / 0.077 nA (13x / 71x), all in the svt output pfet; schematic bench 0.319 / 5.421 nA | lsdcvs_1, issue-12 bench; schematic, reports/level_converters.md s.2 | issue 12; reports/level_converters.md s.2 |
+| conv-speed-lsnand2_1-tt1v2 | both edges < 1 ns at every tt and ss point (2 ns period) | worst edge 1.22 ns | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
+| conv-speed-lsnand2_1-tt0v9 | both edges < 1 ns at tt/0.9 | worst edge 2.2-2.4 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
+| conv-speed-lsnand2_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | worst edge 3.4-3.8 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
+| conv-speed-lsnor2_1-tt0v9 | both edges < 1 ns at tt/0.9 | worst edge 2.2-2.4 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnor2_1 extracted R+C, issue-12 chain bench | issue 20 |
+| conv-speed-lsnor2_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | worst edge 3.4-3.8 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnor2_1 extracted R+C, issue-12 chain bench | issue 20 |
+
+## Level-converting flip-flops (issues 5, 20)
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| lcflop-dq-lsdfxtp_1 | D-to-Q <= 0.6x the kit lsbuf_lh_isowell_4 + dfxtp_1, both extracted, same bench | 0.639 vs 0.961 ns (0.665x) | lsdfxtp_1 extracted vs kit lsbuf + dfxtp_1 extracted (our Magic recipe), issue-20 bench | issue 20 |
+| lcflop-pex-lsdfxtp_1 | extracted lsdfxtp_1 near its schematic (listed as a goal not met) | D-to-Q 0.647 ns extracted vs 0.415 ns schematic at tt/1.2; 0.934 vs 0.593 ns at tt/0.9 | lsdfxtp_1 extracted vs CDL, seq_compare / seqdesign benches | stop 9 (issue 5); reports/sequentials.md |
+| lcflop-setup-ssm40-0v81 | D setup within the tests' sanity bound (2 ns + half the data ramp) at every corner | lsdfxtp_1 and lssdfxtp_1 D setup 2.2-3.7 ns at ss -40C/0.81, growing with D slew | committed lib/alder_sc__ss_n40C_1v62_lv0v81.lib (extracted) | stop 9 (full-corner findings) |
+
+## Flip-flops against the kit (issues 5, 21)
+
+Leakage target (issue 21): within 2x the kit's same cell in the same bench, at tt and ss 125C.
+clk->Q / D-to-Q goal (issue 5) as judged in reports/sequentials.md: ours extracted at or below the
+kit's schematic in the same bench (Q load 10 fF there). Area: <= 1.1x the
+kit cell. Hold (issue 21): <= 0 on both D edges at every CI corner.
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| flop-leak-dfxtp_1-tt | leakage within 2x the kit dfxtp_1 at tt | 0.73 nW vs 0.02 nW (36x); an all-hvt-pfet variant (not shipped) measured 0.02 nW; the seq_compare bench against the kit schematic reads 1.37 vs 0.72 nW | dfxtp_1 extracted vs kit dfxtp_1 extracted with our Magic recipe, issue-21 bench | issue 21; reports/sequentials.md |
+| flop-leak-dfxtp_1-ss125 | leakage within 2x the kit dfxtp_1 at ss 125C | 12.7 nW vs 0.15 nW (85x); seq_compare bench vs kit schematic 13.65 vs 0.64 nW | dfxtp_1 extracted vs kit extracted, issue-21 bench | issue 21; reports/sequentials.md |
+| flop-leak-liberty | flop leakage_power within 2x the kit's Liberty | committed Liberty 69-109x the kit's Liberty | lib/*.lib flops vs sky130_fd_sc_hd Liberty | issue 21 |
+| flop-leak-sdfxtp_1 | leakage within 2x the kit sdfxtp_1, tt and ss 125C | 1.86 vs 0.72 nW tt (2.6x); 13.96 vs 0.65 nW ss 125C (21x; the kit ss simulation is flagged as suspect there) | sdfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-leak-sdfxtp_2 | leakage within 2x the kit sdfxtp_2, tt and ss 125C | 2.11 vs 0.71 nW tt (3.0x); 18.31 vs 0.65 nW ss 125C (28x) | sdfxtp_2 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-leak-edfxtp_1 | leakage within 2x the kit edfxtp_1, tt and ss 125C | 1.84 vs 0.65 nW tt (2.8x); 14.64 vs 1.12 nW ss 125C (13x) | edfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-leak-sedfxtp_1 | leakage within 2x the kit sedfxtp_1 at ss 125C | 14.67 vs 0.86 nW ss 125C (17x); tt 1.80 vs 0.91 nW is within 2x | sedfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-clkq-dfxtp_1 | clk->Q at or below the kit dfxtp_1 | 0.307 vs 0.272 ns tt, 0.431 vs 0.402 ns ss 125C (vs the kit extracted in the issue-21 bench: 0.272 vs 0.351 ns, ahead) | dfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md; stop 9 (issue 5); issue 21 |
+| flop-clkq-sdfxtp_1 | clk->Q at or below the kit sdfxtp_1 | 0.310 vs 0.272 ns tt, 0.435 vs 0.401 ns ss 125C | sdfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md; stop 9 |
+| flop-clkq-sdfxtp_2 | clk->Q at or below the kit sdfxtp_2 | 0.301 vs 0.248 ns tt, 0.424 vs 0.375 ns ss 125C | sdfxtp_2 extracted vs kit schematic, seq_compare bench | reports/sequentials.md; stop 9 |
+| flop-clkq-edfxtp_1 | clk->Q at or below the kit edfxtp_1 | 0.330 vs 0.325 ns tt (met at ss 125C) | edfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md; stop 9 |
+| flop-dq-dfxtp_1 | D-to-Q at or below the kit dfxtp_1 | 0.3200 vs 0.3199 ns tt (missed by 0.1 ps; met at ss 125C) | dfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-dq-sdfxtp_1 | D-to-Q at or below the kit sdfxtp_1 | 0.405 vs 0.358 ns tt, 0.612 vs 0.530 ns ss 125C | sdfxtp_1 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-dq-sdfxtp_2 | D-to-Q at or below the kit sdfxtp_2 | 0.396 vs 0.361 ns tt, 0.604 vs 0.532 ns ss 125C | sdfxtp_2 extracted vs kit schematic, seq_compare bench | reports/sequentials.md |
+| flop-area-dfxtp_1 | area <= 1.1x the kit dfxtp_1 (13 sites or fewer) | 1.20x: 15 sites, 23.98 vs 20.02 um^2 | LEF SIZE, lef/alder_sc.lef vs kit LEF | reports/sequentials.md; issue 21; stop 9 |
+| flop-area-sdfxtp_1 | area <= 1.1x the kit sdfxtp_1 | 1.22x: 31.97 vs 26.28 um^2 | LEF SIZE, lef/alder_sc.lef vs kit LEF | reports/sequentials.md |
+| flop-area-sdfxtp_2 | area <= 1.1x the kit sdfxtp_2 | 1.22x: 33.57 vs 27.53 um^2 | LEF SIZE, lef/alder_sc.lef vs kit LEF | reports/sequentials.md |
+| flop-area-sedfxtp_1 | area <= 1.1x the kit sedfxtp_1 | 1.101x: 39.96 vs 36.28 um^2 | LEF SIZE, lef/alder_sc.lef vs kit LEF | reports/sequentials.md |
+| flop-hold-dfxtp_1 | hold <= 0 on both D edges | +0.063 ns tt (D falling as labelled), +0.006 / +0.086 ns ss 125C (both edges); issue 21 measures +0.074 / +0.088 ns on D rising and says the report labels by captured value | dfxtp_1 extracted, seq_compare bench; issue-21 bench | reports/sequentials.md; issue 21 |
+| flop-hold-sdfxtp_1 | hold <= 0 on both D edges | +0.012 ns tt, +0.006 ns ss 125C | sdfxtp_1 extracted, seq_compare bench | reports/sequentials.md |
+| flop-hold-sdfxtp_2 | hold <= 0 on both D edges | +0.008 ns tt, +0.005 ns ss 125C | sdfxtp_2 extracted, seq_compare bench | reports/sequentials.md |
+| flop-hold-edfxtp_1 | hold <= 0 on both D edges | +0.014 ns tt, +0.007 ns ss 125C | edfxtp_1 extracted, seq_compare bench | reports/sequentials.md |
+| flop-dcap-dfxtp_1 | D pin capacitance within 20 % between CLK states | 5.5 fF CLK low vs 1.5 fF CLK high; the D driver pays +8.7 fJ/cycle | dfxtp_1, issue-21 bench | issue 21; issue 18 |
+| flop-dcap-sedfxtp_1 | D pin capacitance within 20 % between CLK states | 12.7 fF CLK low vs 8.4 fF CLK high | sedfxtp_1, issue-21 bench | issue 21; issue 18 |
+
+## Liberty (issues 13, 18)
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| lib-max-capacitance | max_capacitance from the real drive, growing with drive, reaching the kit's for the same function (kit tt: buf_4 0.561, inv_4 0.563, dfxtp_1 0.162 pF) | 0.0331 pF on every output of every cell (256 entries in the 16 lib/ files; drive width falls to its floor on extracted pin names like Y.t1); OpenROAD's resizer buffered 101 of 381 cells of a test block | lib/*.lib (extracted netlists) | issue 13 item 4; issue 18 (load axis from the same drive); lib/*.lib |
+| lib-dont-use | dont_use on every converter and LC flop | 0 dont_use attributes in lib/; Yosys/ABC mapped ordinary logic onto 501 lsnand2_1 instances in a test synthesis | lib/*.lib | issue 13 item 4; lib/*.lib |
+| lib-side-condition | worst-case side condition for single-sense pins (or one when-arc per condition) | an a21oi-type B1 rise 26 % optimistic (A1=A2=0 chosen; worst is A1=1, A2=0) | alder.char arc selection, independent ngspice decks | issue 18 |
+| lib-flop-dpin-cap | flop data-pin capacitance at the worst CLK state (or per state with when) | one value, 0.33-0.68x the worst (dfxtp_1 D 3.75 fF vs 5.5 fF CLK low; sedfxtp_1 D 4.33 fF vs 12.7 fF) | lib/alder_sc__tt_027C_1v80_lv1v20.lib vs issue-21 bench | issue 18; lib tt file |
+| lib-min-pulse-width | min_pulse_width as the cell's own limit | equals slew/0.6, the input ramp: dfxtp_1 0.834 / 2.500 ns at 0.5 / 1.5 ns CLK slew | lib/alder_sc__tt_027C_1v80_lv1v20.lib | issue 18; reports/char_validation.md notes |
+| lib-cell-footprint | cell_footprint per family (as the kit gives) | 0 cell_footprint attributes in the 16 lib/ files | lib/*.lib | issue 18; lib/*.lib |
+| lib-transition-dip | clk->Q output transition non-decreasing with load | fall_transition dips up to 0.9 ps between the two smallest loads on the 1.5 ns CLK-slew row (e.g. 35.4 -> 34.7 ps) at ff 125C, ff -40C and tt -40C | flop clk->Q tables in the committed full-corner lib/ files | stop 9 (full-corner findings) |
+| lib-ci-damage | every planted Liberty damage caught by make test; every entry within 1 % of the regenerated value | committed-vs-regenerated compares one value per file: 5 of 7 damages tried passed CI | tests on lib/ | issue 18 |
+| lib-ci-flop-regen | make test regenerates the flop Liberty at the CI corners and compares every entry within 1 % | 0 of 7 flops regenerated in make test (it reads the committed files); a halved flop entry passes CI | make test | issue 13 |
+
+## Characterization time (issue 13, README)
+
+Target: the whole characterizable library at one corner from extracted netlists in under 10 min
+(600 s) wall on 8 cores, cache off.
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| char-time-one-corner | library at one corner < 600 s wall on 8 cores, cache off | 1178 s wall for the 17 cells at tt 27C/1.2, -j 7 (each ngspice ran 2 threads) | extracted netlists, fresh clone, measured outside the project | issue 13 |
+| char-time-make-lib | library at one corner < 600 s on 8 cores (make lib builds the 4 CI corner files) | 7506 s for make lib (17 cells, CI corners, -j 8 with a -j 4 run beside it, flop cache invalidated) | extracted netlists, this 8-core machine | README; issue 13 |
+| char-time-flop-job | library at one corner < 600 s on 8 cores (this job is the critical path) | one ngspice process runs all of a flop's searches: lssdfxtp_1 1.9-4.1 k process-s per pair (30-70 min alone); one extracted flop at one corner 5-11 min wall at -j 3 | build/char/timing.jsonl via bench/char_time.py | README; stop 9 (issue 3); issue 13 |
+| char-time-fresh-make | a make a newcomer can wait for, its time stated in README | a fresh clone's make did not finish in 90 min on an 8-core machine | fresh clone | issue 13 |
+
+## Layout, generators, abutment (issues 14, 17)
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| hs-abut-cells | every alder cell abuts sky130_fd_sc_hs in both orders and in an MX-mirrored row: Magic drc(full) 0 and KLayout 0 | 14 of 21 cells clean; the others fail KLayout npc.2 (sedfxtp_1, buf_2, buf_4, inv_1 among them); alder nwell starts at y 1.60 vs hs 1.66 | row hs tapvpwrvgnd_1, inv_1, CELL, nand2_1, dfxtp_1, tapvpwrvgnd_1 and its MX copy, measured outside the project | issue 14 |
+| hs-abut-block | alder and hs cells in shared rows of a block: DRC clean | Magic 61 and KLayout 40 errors, every one at an alder/hs junction (nwell.2a, hvi.5, diff/tap.9, npc.2) | OpenROAD block, alder + hs cells, measured outside the project | issue 14 |
+| lclayout-support-cells | inv_1, inv_2, inv_4, buf_2, buf_4, conb_1 ship from lclayout, clean in every check | 0 of 6 (0 of 21 cells from lclayout): inv/buf routed (own LVS ok) but not DRC-clean, e.g. inv_1 li.3 8, li.c2 8, li.5 8, licon.8a 4, met1.5 24, met1.6 6, li.6 2 boxes; conb_1 did not route (PathFinder 200 iterations) | LibreCell 0.0.18 with tech/lclayout, first pass | reports/lclayout_attempts.md; reports/generators.md; issue 17 |
+| lclayout-other-cells | every other cell with devices tried with a bounded recipe search, generator verdict measured | 0 of 11 flops and converters attempted (laid out directly in Magic Tcl) | reports/generators.md table | reports/generators.md; issue 17 |
+
+## The block (issue 6)
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | fails by 0.44 ns at tt (TNS -3.86 ns), about the gated clock's insertion delay (1.37 ns); block.sdc declares the crossing 2-cycle instead | flow/block routed block, OpenSTA on OpenRCX parasitics, committed lib/ | reports/block.md; stop 9 (issue 6) |
+| block-converter-types | every converter type of the customer's list in the block | 4 of 9 types present (PG, STR1, STR5, STR6 x1, STR6 x2 missing) | flow/block/block.v | reports/block.md; stop 9 (issue 6 blocked) |
+
+## CI contract (issues 11, 19)
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| ci-signoff-all-cells | Magic DRC, KLayout DRC and LVS asserted in make test for every cell the flow builds | asserted for 10 of 21 cells (SUPPORT, a hand list) | tests/test_signoff.py | issue 11 |
+| ci-planted-faults | the customer's planted faults caught by make test | 2 of 2 damaged sdfxtp_1 copies passed every test (D and SCE exchanged with the LEF regenerated; one licon of the mux node removed) | clean-clone .ci/run on damaged copies | issue 11 |
+| ci-no-skips | no skip, skipif or xfail; a missing tool fails with a one-line error | 8 skip sites (tests/test_char.py 3, test_scan_replace.py 1, test_seqdesign.py 2, test_smoke_block.py 1, test_lsdesign.py module-level 1) | tests/ | issue 11 |
+| ci-ngspice-threads | one thread per ngspice process | 2 threads per process (ngspice 45 ignores OMP_NUM_THREADS without set num_threads=1 in its init file) | CI's own ngspice processes | issue 11; issue 13 |
+| ci-workers | worker count from the cores actually available (os.sched_getaffinity) | 8 workers on a 2-core taskset run (os.cpu_count) | .ci/run under taskset | issue 11 |
+| ci-extracted-vs-verilog | every cell's extracted netlist simulated against its Verilog at tt and ss 125C | 0 of 21 cells | make test | issue 19 |
+| ci-kit-xor | KLayout XOR of every alder cell against every same-width hd/hs cell: no cell equal | 0 cells checked | make test | issue 19 |
+| ci-block-signoff | the block placed, routed and signed off inside make test (merged DRC, LVS, STA) | make test stops the block at global route: 0 of 3 sign-off checks run | tests/test_block.py | issue 19 |
