@@ -6,13 +6,12 @@ input pin capacitance."""
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 
 from . import cells as C
 from .char.engine import Settings, characterize
 from .char.spec import load_cell
-from .tools import write_atomic
+from .tools import cores, write_atomic
 
 sys.path.insert(0, str(C.ROOT))
 from tech.corners import select  # noqa: E402
@@ -56,7 +55,7 @@ def run(jobs: int) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=cores())
     a = ap.parse_args(argv)
     write_atomic(C.ROOT / "reports" / "extraction.md", run(a.j))
     print("reports reports/extraction.md")

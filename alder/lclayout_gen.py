@@ -1,6 +1,6 @@
 """LibreCell lclayout driver for alder_sc cells.
 
-    python -m alder.lclayout_gen <cell> [--out build/lclayout] [--timeout 600]
+    python -m alder.lclayout_gen <cell> [--out build/lclayout]
 
 1. Converts cells/<cell>/alder_sc__<cell>.cdl (sky130_fd_pr subcircuit calls) into
    the SPICE lclayout reads: M devices with model `nmos`/`pmos` (lclayout picks the
@@ -8,7 +8,8 @@
    VNB/VPB ports dropped (lclayout would treat them as signal pins). The committed
    copy lives in cells/<cell>/lclayout/; --write-inputs refreshes it.
 2. Runs lclayout from .venv-lclayout with PYTHONHASHSEED fixed (its placement and
-   routing depend on set ordering) and a timeout.
+   routing depend on set ordering), bounded by counts, never by seconds: at most
+   ROUTE_MAX_ITER router iterations and PLACE_MAX_CANDIDATES placements tried.
 3. Post-processes the GDS (inside the venv, it needs klayout): adds the template's
    li1 rails and one mcon per site on both rails, and checks the boundary.
 4. Writes build/lclayout/<cell>/attempt.json = {cell, success, seconds, reason}.
@@ -30,7 +31,8 @@ ROOT = Path(__file__).resolve().parent.parent
 VENV_PY = ROOT / ".venv-lclayout" / "bin" / "python"
 TECH = ROOT / "tech" / "lclayout" / "sky130_alder_tech.py"
 HASH_SEED = "0"
-DEFAULT_TIMEOUT = 600.0
+ROUTE_MAX_ITER = 200          # lclayout --route-max-iter (its default: 1000)
+PLACE_MAX_CANDIDATES = 1     # lclayout --place-max-candidates (its default, pinned)
 
 
 @dataclass
@@ -100,7 +102,7 @@ def write_inputs(cell: str) -> Path:
     return p
 
 
-def run_lclayout(cell: str, work: Path, timeout: float) -> tuple[bool, str]:
+def run_lclayout(cell: str, work: Path) -> tuple[bool, str]:
     """Run lclayout for `cell` in `work`; return (ok, reason)."""
     netlist = work / f"alder_sc__{cell}.sp"
     netlist.write_text(lclayout_spice(cell))
@@ -116,12 +118,10 @@ def run_lclayout(cell: str, work: Path, timeout: float) -> tuple[bool, str]:
     env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
     cmd = [str(VENV_PY.parent / "lclayout"), "--cell", f"alder_sc__{cell}",
            "--netlist", str(netlist), "--tech", str(TECH), "--output-dir", str(work),
-           "--placement-file", str(placement), "--route-max-iter", "200",
+           "--placement-file", str(placement), "--route-max-iter", str(ROUTE_MAX_ITER),
+           "--place-max-candidates", str(PLACE_MAX_CANDIDATES),
            "--log", str(work / "lclayout.log")]
-    try:
-        r = subprocess.run(cmd + ["-v"], env=env, cwd=work, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        return False, f"timeout after {timeout:.0f} s"
+    r = subprocess.run(cmd + ["-v"], env=env, cwd=work, capture_output=True, text=True)
     (work / "lclayout.stderr").write_text(r.stdout + r.stderr)
     log = (work / "lclayout.log").read_text() if (work / "lclayout.log").exists() else ""
     warnings = sorted(set(re.findall(r"ERROR: (.*)", log)))
@@ -171,16 +171,16 @@ def postprocess_gds(gds: Path) -> str:
     return "; ".join(problems)
 
 
-def generate(cell: str, out: Path, timeout: float) -> dict:
+def generate(cell: str, out: Path) -> dict:
     work = (out / cell).resolve()
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     try:
-        ok, reason = run_lclayout(cell, work, timeout)
+        ok, reason = run_lclayout(cell, work)
         if ok:
             r = subprocess.run([str(VENV_PY), "-m", "alder.lclayout_gen", cell, "--postprocess",
                                 str(work / f"alder_sc__{cell}.gds")],
-                               cwd=ROOT, capture_output=True, text=True, timeout=120)
+                               cwd=ROOT, capture_output=True, text=True)
             if r.returncode != 0:
                 ok, reason = False, "post-process failed: " + r.stderr.strip()[-400:]
             elif r.stdout.strip():
@@ -196,7 +196,6 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("--out", default=str(ROOT / "build" / "lclayout"))
-    ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT)
     ap.add_argument("--write-inputs", action="store_true", help="refresh cells/<cell>/lclayout/ and exit")
     ap.add_argument("--postprocess", metavar="GDS", help=argparse.SUPPRESS)
     a = ap.parse_args(argv)
@@ -208,7 +207,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.write_inputs:
         print(write_inputs(a.cell))
         return 0
-    res = generate(a.cell, Path(a.out), a.timeout)
+    res = generate(a.cell, Path(a.out))
     print(json.dumps(res))
     return 0 if res["success"] else 1
 

@@ -433,6 +433,11 @@ def main(argv: list[str] | None = None) -> int:
     except C.CellError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    problems = check_pins(text, expect=[c.full for c in C.layout_cells()])
+    if problems:     # the LEF check: every pin on its layout shape; nothing is written
+        for p in problems:
+            print(f"error: {a.out}: {p}", file=sys.stderr)
+        return 1
     write_atomic(a.out, text)
     print(f"lef  {a.out.relative_to(C.ROOT) if a.out.is_relative_to(C.ROOT) else a.out}: "
           f"{len(C.layout_cells())} macros")

@@ -27,6 +27,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .tools import require
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tech"))
 import template as T  # noqa: E402
@@ -419,17 +421,19 @@ def no_access_pins(log: str) -> list[str]:
     return list(dict.fromkeys(re.findall(r"DRT-0073\] No access point for (\S+ \(\S+\))", log)))
 
 
-def run(out_dir: Path | None = None, timeout: int = 1200, variant: str = "smoke") -> dict:
+def run(out_dir: Path | None = None, variant: str = "smoke") -> dict:
     v = VARIANTS[variant]
     out_dir = v.out_dir if out_dir is None else out_dir
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "config.tcl").write_text(config_tcl(out_dir, v.verilog, v.top, v.vddl_net))
     for stale in ("drc.rpt", "instances.tsv", "result.json", "smoke.def", "smoke.odb", "placed.def"):
         (out_dir / stale).unlink(missing_ok=True)
+    require("openroad")
     t0 = time.monotonic()
+    # no time limit: the routers are bounded by iteration counts in flow/smoke/flow.tcl
     p = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "2", str(FLOW_TCL)],
                        cwd=out_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                       timeout=timeout, env={**os.environ, "ALDER_SMOKE_CONFIG": str(out_dir / "config.tcl")})
+                       env={**os.environ, "ALDER_SMOKE_CONFIG": str(out_dir / "config.tcl")})
     seconds = round(time.monotonic() - t0, 1)
     log = p.stdout
     (out_dir / "openroad.log").write_text(log)

@@ -1,7 +1,9 @@
-"""Thin wrappers that run the EDA tools in batch mode."""
+"""Thin wrappers that run the EDA tools in batch mode; the tools the project needs; the cores
+it may use.  A leaf module: it imports nothing from alder."""
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,15 +14,48 @@ KLAYOUT_DRC = SKY130A / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = SKY130A / "libs.tech/netgen/sky130A_setup.tcl"
 
 
+# Every command the flow and the tests run (name on PATH -> what needs it).  A missing one
+# fails with one line naming it (require), never a skip.  tests/test_determinism.py checks
+# that every command launched from alder/, bench/ and tests/ is listed here.
+REQUIRED_TOOLS: dict[str, str] = {
+    "magic": "layout generation, DRC, extraction (alder.gds, alder.drc, alder.lvs, alder.pex)",
+    "netgen": "LVS (alder.lvs, alder.block.signoff)",
+    "klayout": "KLayout DRC sky130A_mr (alder.drc, alder.block.signoff)",
+    "ngspice": "simulation (alder.char, alder.lsdesign, alder.seqdesign, alder.spice)",
+    "openroad": "place and route, LEF read, scan_replace (alder.smoke, alder.block, tests)",
+    "sta": "OpenSTA Liberty read (tests/test_char.py, tests/test_library_liberty.py)",
+    "yosys": "Liberty read (tests/test_char.py, tests/test_library_liberty.py)",
+    "iverilog": "Verilog model simulation (tests/test_views.py, alder.block.signoff)",
+    "vvp": "Verilog model simulation (tests/test_views.py, alder.block.signoff)",
+    "git": "the tracked-file check (tests/test_zz_tracked.py)",
+}
+
+
 class ToolError(RuntimeError):
     pass
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 1800) -> str:
-    """Run cmd in cwd, keep its output in log, return the output."""
+def require(*tools: str, by: str = "") -> None:
+    """Raise ToolError, one line naming the first missing tool, unless every tool is on PATH.
+    by: what needs it (default: its REQUIRED_TOOLS entry)."""
+    for t in tools:
+        if shutil.which(t) is None:
+            need = by or REQUIRED_TOOLS.get(os.path.basename(t), "alder")
+            raise ToolError(f"{t}: not found on PATH (needed by {need})")
+
+
+def cores() -> int:
+    """CPU cores this process may run on (its affinity mask: taskset, cgroup cpusets), not
+    the machine's count that os.cpu_count gives.  Default worker count everywhere."""
+    return len(os.sched_getaffinity(0))
+
+
+def run(cmd: list[str], cwd: Path, log: Path) -> str:
+    """Run cmd in cwd, keep its output in log, return the output.  No time limit: a tool
+    that needs a bound gets it as a count (iterations, steps) in its own script."""
+    require(cmd[0])
     cwd.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(p.stdout)
     if p.returncode != 0:
         raise ToolError(f"{cmd[0]} failed ({p.returncode}) in {cwd}; see {log}")

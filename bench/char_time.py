@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 from alder import cells  # noqa: E402
 from alder.char.engine import TIMING_LOG  # noqa: E402
+from alder.tools import cores  # noqa: E402
 
 TARGET_S = 600.0                 # issue 3: the library at one corner in under 10 min on 8 cores
 OUT = ROOT / "build" / "bench_char"
@@ -71,7 +72,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--run", action="store_true", help="characterize the library at one corner, cache off")
     ap.add_argument("--corner", default="alder_sc__tt_027C_1v80_lv1v20")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--since", type=float, default=0.0, help="only records after this UNIX time")
     a = ap.parse_args()
     since = a.since

@@ -44,16 +44,16 @@ def main() -> int:
 
 
 def char_times() -> None:
-    """Characterization wall time per cell per CI corner (no cache, all cores)."""
-    import os
+    """Characterization wall time per cell per CI corner (no cache, every core this process may use)."""
     from alder import pex
+    from alder.tools import cores
     from alder.char.engine import Settings, characterize
     from alder.char.spec import load_cell
     from tech.corners import CI
     cl = [c for c in cells.layout_cells() if not c.physical_only and c.kind != "seq"]
     for c in cl:
         pex.extract_rc(c)
-    jobs = os.cpu_count() or 2
+    jobs = cores()
     print(f"\ncharacterization wall time (s), extracted netlists, no cache, -j {jobs}")
     print(f"{'cell':12s} " + " ".join(f"{k.name.removeprefix('alder_sc__'):>22s}" for k in CI))
     total = 0.0

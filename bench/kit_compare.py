@@ -7,7 +7,6 @@ writes it into reports/char_validation.md (section "Ours beside the kit")."""
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from alder.char.engine import Settings, characterize  # noqa: E402
 from alder.char.spec import PinSpec, kit_cell, load_cell  # noqa: E402
 from tech.corners import select  # noqa: E402
+from alder.tools import cores  # noqa: E402
 
 CORNER = "alder_sc__tt_025C_1v80_lv1v20"
 PAIRS = [("inv_1", "Y", "!A"), ("inv_2", "Y", "!A"), ("inv_4", "Y", "!A"),
@@ -57,7 +57,7 @@ def run(jobs: int) -> str:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=cores())
     a = ap.parse_args()
     text = run(a.j)
     print(text)

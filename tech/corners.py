@@ -5,8 +5,8 @@ Name pattern: alder_sc__<proc>_<temp>_<vddh>_lv<vddl>, e.g.
 alder_sc__tt_027C_1v80_lv1v20 (negative temperatures as n40C).
 
 Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <section>`
-with $PDK_ROOT/sky130A/libs.tech/combined/spinit copied to `.spiceinit` in the
-run directory (build/char/run/...).
+with $PDK_ROOT/sky130A/libs.tech/combined/spinit plus `set num_threads=1` written as
+`.spiceinit` in the run directory (build/char/run/...) by alder/spice.py.
 
 sf / fs section mapping (measured, not taken from the header comment):
 the combined sky130.lib.spice header says "sf --- Slow N/Fast P", but the
@@ -39,7 +39,7 @@ def model_lib() -> str:
 
 
 def spinit() -> str:
-    """The PDK's ngspice init file (copied as .spiceinit into each run dir)."""
+    """The PDK's ngspice init file (alder/spice.py writes it, plus one thread, as .spiceinit)."""
     return os.path.join(pdk_root(), "sky130A", "libs.tech", "combined", "spinit")
 
 

@@ -11,6 +11,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tech"))
 
 
+@pytest.fixture(scope="session", autouse=True)
+def tools_on_path():
+    """Every tool the tests run must be there: a missing one errors every test with one line
+    naming it (alder.tools.require), never a skip."""
+    from alder.tools import REQUIRED_TOOLS, require
+    require(*REQUIRED_TOOLS)
+
+
 @pytest.fixture(scope="session")
 def built():
     """Generate every cell's GDS from its sources (fresh, in build/)."""

@@ -27,6 +27,13 @@ def test_netlist_uses_every_signal_cell_and_every_converter():
     assert sum(b.converter is None for b in NL.plan()) == len(NL.LC_BITS)
 
 
+def test_committed_netlist_is_the_generated_one():
+    """flow/block/block.v is the committed reference: the generator's text, byte for byte
+    (the flow writes its own copy into the run folder and never rewrites this file)."""
+    assert NL.VERILOG.read_text() == NL.verilog(NL.netlist()), \
+        f"{NL.VERILOG} differs from the generator: run python -m alder.block.netlist and commit it"
+
+
 def test_expected_capture_follows_cell_functions():
     bits = NL.plan()
     r = [(0xA5C3 >> i) & 1 for i in range(NL.NBITS)]
@@ -54,8 +61,20 @@ def test_vddl_register_rows_fill_their_pair():
 
 
 @pytest.fixture(scope="module")
-def groute(tmp_path_factory):
-    return F.run(tmp_path_factory.mktemp("block_gr"), stop="groute", threads=2)
+def groute_dir(tmp_path_factory):
+    return tmp_path_factory.mktemp("block_gr")
+
+
+@pytest.fixture(scope="module")
+def groute(groute_dir):
+    return F.run(groute_dir, stop="groute", threads=2)
+
+
+def test_block_flow_reads_its_own_netlist_copy(groute, groute_dir):
+    """the flow's input netlist is written into its run folder, equal to the committed one"""
+    used = groute_dir / F.NETLIST_NAME
+    assert used.read_text() == NL.VERILOG.read_text()
+    assert f"set ::S(verilog) {{{used}}}" in (groute_dir / "config.tcl").read_text()
 
 
 def test_block_global_route_and_vddl_grid(groute):

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,19 +13,22 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tech import corners  # noqa: E402
+from alder.tools import require  # noqa: E402
 
 CELLS = ["inv_1", "buf_2", "conb_1", "tap_1", "fill_1"]
 CORNER = "alder_sc__tt_027C_1v80_lv1v20"
 COX_FF_PER_UM2 = 8.0          # ~sky130 thin-oxide gate capacitance (fF/um^2)
 
-need_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+JOBS = 2                      # ngspice processes: our own count, the same on every machine
 
 
 @pytest.fixture(scope="module")
 def libfile(tmp_path_factory):
+    require("ngspice")
     out = tmp_path_factory.mktemp("lib")
     r = subprocess.run([sys.executable, "-m", "alder.char", "--cells", *CELLS, "--corners", CORNER,
-                        "--grid", "3", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                        "--grid", "3", "--out", str(out), "-j", str(JOBS)],
+                       cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     p = out / f"{CORNER}.lib"
     assert p.exists()
@@ -76,7 +78,6 @@ def test_corner_sets():
 
 
 # ---- Liberty readers ----------------------------------------------------------
-@need_ngspice
 def test_liberty_parser(lib):
     names = {str(c.args[0]).strip('"') for c in lib.get_groups("cell")}
     assert names == {"alder_sc__" + c for c in CELLS}
@@ -89,9 +90,8 @@ def test_liberty_parser(lib):
             assert str(p["related_ground_pin"]).strip('"') == "VGND"
 
 
-@need_ngspice
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA missing")
 def test_opensta_reads(libfile, tmp_path):
+    require("sta")
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {libfile}\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
@@ -100,9 +100,8 @@ def test_opensta_reads(libfile, tmp_path):
     assert not re.search(r"(?i)warning|error", out), out
 
 
-@need_ngspice
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
 def test_yosys_reads(libfile):
+    require("yosys")
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {libfile}"], capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
@@ -110,7 +109,6 @@ def test_yosys_reads(libfile):
 
 
 # ---- real figures -------------------------------------------------------------
-@need_ngspice
 def test_inv1_delay_monotonic_and_sane(lib):
     y = _pin(_cell(lib, "inv_1"), "Y")
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -124,7 +122,6 @@ def test_inv1_delay_monotonic_and_sane(lib):
     assert 0.002 < _table(y, "A", "cell_rise")[0][0] < 0.05
 
 
-@need_ngspice
 def test_pin_cap_from_device_sizes(lib):
     from alder.char.spec import load_cell
     for name in ("inv_1", "buf_2"):
@@ -138,7 +135,6 @@ def test_pin_cap_from_device_sizes(lib):
     assert float(_pin(_cell(lib, "buf_2"), "A")["capacitance"]) < float(_pin(_cell(lib, "inv_1"), "A")["capacitance"])
 
 
-@need_ngspice
 def test_leakage_and_tie(lib):
     inv = _cell(lib, "inv_1")
     lk = inv.get_groups("leakage_power")
@@ -165,7 +161,6 @@ def test_arcs_from_function():
     assert all(a.when for a in arcs)
 
 
-@need_ngspice
 def test_dual_supply_structures(tmp_path):
     """A synthetic VDDL-input buffer exercises the two-supply data path and writer."""
     from alder.char.engine import Settings, characterize
@@ -186,7 +181,8 @@ XMP1 X AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
                           PinSpec("X", "output", "A")],
                     ports=ports, devices=devs, level_shifter_type="LH", netlist_text=text)
     k = corners.parse(CORNER)
-    res = characterize([cell], [k], Settings(grid=2), log=lambda *a: None)
+    require("ngspice", "sta")
+    res = characterize([cell], [k], Settings(grid=2, jobs=JOBS), log=lambda *a: None)
     p = write(tmp_path / "ls.lib", k, res[k.name])
     txt = p.read_text()
     for s in ('voltage_map ("VDDL", 1.2)', "is_level_shifter : true", 'level_shifter_type : "LH"',
@@ -196,11 +192,10 @@ XMP1 X AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
     c = parse_liberty(txt).get_groups("cell")[0]
     a = [q for q in c.get_groups("pin") if q.args[0] == "A"][0]
     assert str(a["related_power_pin"]).strip('"') == "VDDL"
-    if shutil.which("sta"):
-        tcl = tmp_path / "r.tcl"
-        tcl.write_text(f"read_liberty {p}\n")
-        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
-        assert r.returncode == 0 and not re.search(r"(?i)warning|error", r.stdout + r.stderr), r.stdout + r.stderr
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {p}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    assert r.returncode == 0 and not re.search(r"(?i)warning|error", r.stdout + r.stderr), r.stdout + r.stderr
 
 
 def test_scan_test_cell_and_seq_arcs():

@@ -4,12 +4,13 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+
+from alder import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "alder_sc__tt_027C_1v80_lv1v20.lib"
@@ -33,8 +34,7 @@ def test_inv2_delay_matches_a_direct_ngspice_bench(tmp_path, built):
     i, j = 3, 3
     s, c = slews[i], loads[j]
     ramp = s / 0.6                       # Liberty slew is 20-80 %: full ramp = slew / 0.6
-    shutil.copy(MODELS / "spinit", tmp_path / ".spiceinit")
-    (tmp_path / "d.sp").write_text(f"""* direct bench: inv_2 (extracted), tt 27 C, 1.8 V
+    deck = f"""* direct bench: inv_2 (extracted), tt 27 C, 1.8 V
 .lib {MODELS / 'sky130.lib.spice'} tt
 .include {PEX}
 .temp 27
@@ -47,10 +47,13 @@ CL Y 0 {c}p
 .measure tran tf trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1
 .measure tran tr trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1
 .end
-""")
+"""
     head = next(l for l in PEX.read_text().splitlines() if l.lower().startswith(".subckt"))
     assert head.split()[2:] == ["VGND", "VPWR", "VPB", "VNB", "A", "Y"], head
-    out = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    # one ngspice thread: the shared init file (alder/spice.py)
+    rc = spice.run(deck, tmp_path, deck_name="d.sp").returncode
+    out = (tmp_path / "ngspice.log").read_text()
+    assert rc == 0, out[-2000:]
     tf = float(re.search(r"^tf\s*=\s*(\S+)", out, re.M).group(1)) * 1e9
     tr = float(re.search(r"^tr\s*=\s*(\S+)", out, re.M).group(1)) * 1e9
     assert abs(float(fall[i][j]) - tf) / tf < 0.05, (fall[i][j], tf)

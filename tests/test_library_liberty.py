@@ -17,6 +17,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from alder import cells
+from alder.tools import require
 from alder.gds import T
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,9 +91,11 @@ def test_tools_read_every_committed_file_without_warnings(path, tmp_path):
     assert cs, path
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {path}\nexit\n")
+    require("sta")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and not re.search(r"(?i)warning|error", out), out
+    require("yosys")
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
                        env={**__import__("os").environ, "TMPDIR": "/tmp"})
     out = (r.stdout + r.stderr).replace("0 warnings", "")

@@ -23,11 +23,10 @@ sys.path.insert(0, str(ROOT))
 from alder.lsdesign import accept, bench, topo  # noqa: E402
 from alder.lsdesign.finalize import shipped  # noqa: E402
 from alder.lsdesign.opt import inv_ref_bench  # noqa: E402
+from alder.tools import require  # noqa: E402
 from tech.corners import Corner  # noqa: E402
 
 CELLS = shipped()
-if not CELLS:
-    pytest.skip("no level-converter cell committed", allow_module_level=True)
 
 CORNERS = [(Corner("tt", 27, 1.80, 1.20), [1.20, 0.90]), (Corner("ss", 125, 1.62, 1.08), [1.08, 0.81])]
 
@@ -41,6 +40,11 @@ TT_DELAY_PS = {
     ("lsnand2_1", 1.2, 1): 916, ("lsnand2_1", 0.9, 1): 1506,
     ("lsnor2_1", 1.2, 0): 752, ("lsnor2_1", 0.9, 0): 1479,
 }
+
+
+def test_level_converters_are_committed():
+    """the tests below are parametrized over the committed converters: none committed is a failure"""
+    assert CELLS, "alder/lsdesign/finalize.py shipped(): no level-converter cell committed (cells/ls*)"
 
 
 def _run(arg):
@@ -58,6 +62,7 @@ def _run(arg):
 
 @pytest.fixture(scope="module")
 def measured():
+    require("ngspice")
     with ProcessPoolExecutor(2) as ex:
         return list(ex.map(_run, CORNERS))
 

@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +25,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+from alder.tools import require  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
@@ -36,8 +37,6 @@ OUT = ROOT / "build" / "scan_replace"
 FLOPS = ["dfxtp_1", "sdfxtp_1", "lsdfxtp_1", "lssdfxtp_1"]
 SCAN_OF = {"alder_sc__dfxtp_1": "alder_sc__sdfxtp_1", "alder_sc__lsdfxtp_1": "alder_sc__lssdfxtp_1"}
 INSTANCES = {"ff0": "dfxtp_1", "ff1": "dfxtp_1", "ff2": "dfxtp_1", "lc0": "lsdfxtp_1", "lc1": "lsdfxtp_1"}
-
-pytestmark = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad missing")
 
 
 def _lib_has(path: Path, cells: list[str]) -> bool:
@@ -107,8 +106,8 @@ def replaced(liberty: Path) -> dict:
         "set_dft_config -max_length 10 -clock_mixing clock_mix",
         "scan_replace", f"write_verilog {v_rep}",
         "execute_dft_plan", f"write_verilog {v_dft}", ""]))
-    p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=300, cwd=OUT)
+    require("openroad")
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, cwd=OUT)
     (OUT / "openroad.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0 and v_dft.is_file(), f"openroad failed, see {OUT / 'openroad.log'}"
     return {"replaced": parse_verilog(v_rep.read_text()), "stitched": parse_verilog(v_dft.read_text()),

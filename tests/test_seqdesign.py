@@ -6,7 +6,6 @@ against the kit's sky130_fd_sc_hd__dfxtp_1 in the same bench.
 """
 from __future__ import annotations
 
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from alder.char.spec import read_subckt  # noqa: E402
 from alder.seqdesign import bench as b, netlists as nl  # noqa: E402
+from alder.tools import require  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 CELLS = list(nl.SIZES)
 
 
@@ -48,6 +47,7 @@ def test_netlist_matches_generator_and_rules(cell):
 
 @pytest.fixture(scope="module")
 def func():
+    require("ngspice")
     T = 1.8
     jobs = {
         "dfxtp_1": ("tt", [{"D": 1}, {"D": 0}, {"D": 1}, {"D": 0}]),
@@ -94,6 +94,7 @@ def test_lc_flop_vddl_0v9_full_swing(func):
 
 @pytest.fixture(scope="module")
 def timing():
+    require("ngspice")
     with ThreadPoolExecutor(2) as ex:
         a = ex.submit(b.measure, b.our_spec("dfxtp_1"), b.CORNERS["tt"], energy=False, leak=False,
                       tag="test/t_ours_dfxtp_1")
@@ -163,10 +164,12 @@ def test_report_kit_liberty_reference_reproduces():
     assert row[9].split(" / ")[1] == f"{k['d2q']:.3f}"
 
 
-@pytest.mark.skipif(not (ROOT / "build" / "pex" / "alder_sc__dfxtp_1.spice").is_file(),
-                    reason="extracted netlist missing (make pex)")
-def test_report_pex_dfxtp_clkq_reproduces():
-    """re-simulate our extracted dfxtp_1 at tt (timing only, ~30 s): clk->Q and D-to-Q as reported."""
+def test_report_pex_dfxtp_clkq_reproduces(built):
+    """re-simulate our extracted dfxtp_1 at tt (timing only, ~30 s): clk->Q and D-to-Q as reported.
+    The extracted netlist is made here from the freshly built GDS (fixture `built`)."""
+    from alder import cells, pex
+    require("magic", "ngspice")
+    pex.extract_rc(cells.load_cell("dfxtp_1"))
     sq = _seq_compare()
     spec = b.our_spec("dfxtp_1", sq.our_netlist("dfxtp_1", "pex"))
     r = b.measure(spec, b.CORNERS["tt"], energy=False, leak=False, tag="test/pex_dfxtp_1")

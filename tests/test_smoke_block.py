@@ -6,15 +6,12 @@ from __future__ import annotations
 
 import json
 import math
-import shutil
 from collections import defaultdict
 
 import pytest
 
 from alder import smoke
 from alder.smoke import T
-
-pytestmark = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not on PATH")
 
 
 @pytest.fixture(scope="module")

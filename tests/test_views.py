@@ -8,7 +8,7 @@ import pytest
 
 from alder import cells, lef, views
 from alder.gds import T
-from alder.tools import SKY130A
+from alder.tools import SKY130A, require
 
 TECH_LEF = SKY130A / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
@@ -30,8 +30,9 @@ def test_openroad_reads_lef_without_warnings(tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {TECH_LEF}\nread_lef {lef.LEF_OUT}\n"
                       "puts \"MASTERS [llength [[lindex [[ord::get_db] getLibs] 1] getMasters]]\"\nexit\n")
+    require("openroad")
     out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True,
-                         text=True, timeout=120).stdout
+                         text=True).stdout
     ours = out.split(str(lef.LEF_OUT))[-1]
     assert "WARNING" not in ours and "ERROR" not in ours, ours
     assert f"MASTERS {len(cells.layout_cells())}" in out
@@ -188,6 +189,7 @@ endmodule
 
 def _sim(tmp_path, tb, *defs):
     (tmp_path / "tb.v").write_text(tb)
+    require("iverilog", "vvp")
     subprocess.run(["iverilog", *defs, "-o", str(tmp_path / "a.out"), str(views.V_OUT), str(tmp_path / "tb.v")],
                    check=True, capture_output=True)
     out = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True).stdout

@@ -2,10 +2,11 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
+
+from alder.tools import ToolError, cores
 
 from .engine import Settings, characterize
 from .liberty import write
@@ -21,7 +22,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corners", default="ci", help="ci | full | comma-separated corner names")
     ap.add_argument("--netlist-dir", type=Path, default=None,
                     help="directory with extracted alder_sc__<cell>.spice (default: schematic CDL)")
-    ap.add_argument("-j", "--jobs", type=int, default=0, help="parallel ngspice processes (default: all cores)")
+    ap.add_argument("-j", "--jobs", type=int, default=0,
+                    help="parallel ngspice processes (default: the cores this process may use)")
     ap.add_argument("--out", type=Path, default=Path("lib"), help="output directory for .lib files")
     ap.add_argument("--grid", type=int, default=7, help="points per table axis (7; e.g. 3 for quick tests)")
     ap.add_argument("--no-cache", action="store_true")
@@ -35,7 +37,7 @@ def main(argv: list[str] | None = None) -> int:
     except (SpecError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    st = Settings(grid=a.grid, jobs=a.jobs or (os.cpu_count() or 1), cache=not a.no_cache)
+    st = Settings(grid=a.grid, jobs=a.jobs or cores(), cache=not a.no_cache)
     t0 = time.time()
 
     def write_corner(k, results) -> None:
@@ -44,7 +46,7 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         characterize(cells, corners, st, on_corner=write_corner)
-    except SimError as e:
+    except (SimError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(f"done in {time.time() - t0:.0f}s")

@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alder.tools import cores
+
 from . import ENGINE_VERSION
 from .sim import Point, SimError, deck, run, supply_voltages, pin_swing, SLEW_LO, SLEW_HI
 from .spec import BoolFunc, CellSpec, ROOT
@@ -30,7 +32,7 @@ class Settings:
     grid: int = 7                          # 7 (full) or fewer (tests): subset of the axes
     slews: list[float] = field(default_factory=lambda: list(SLEWS))
     loads: dict[str, list[float]] | None = None   # per-output override (validation)
-    jobs: int = 0                          # 0 = all cores
+    jobs: int = 0                          # 0 = every core this process may use (tools.cores)
     cache: bool = True
     seq: dict = field(default_factory=dict)  # options of the sequential engine
 
@@ -248,7 +250,7 @@ def run_jobs(jobs: list[Job], st: Settings, log=print, on_done=None) -> list[dic
     """Run every job (one ngspice process each) on st.jobs workers.  Within each
     corner the costliest jobs start first; corners are queued in order, and
     on_done(index, result) is called as each job finishes."""
-    n = st.jobs or os.cpu_count() or 1
+    n = st.jobs or cores()
     out: list[dict | None] = [None] * len(jobs)
     t0 = time.time()
     corner_rank = {k: r for r, k in enumerate(dict.fromkeys(j.corner.name for j in jobs))}
@@ -393,7 +395,7 @@ def characterize(cells: list[CellSpec], corners: list[Corner], st: Settings, log
     """{corner.name: [cell result, ...]} for all cells x corners (one parallel batch).
     on_corner(corner, results) is called as soon as every job of a corner is done
     (the CLI writes that corner's Liberty then, so long runs deliver files early)."""
-    n = st.jobs or os.cpu_count() or 1
+    n = st.jobs or cores()
     pairs = [(c, k) for k in corners for c in cells]
     nchunks = max(1, math.ceil(2 * n / max(1, len(pairs))))
     plans, jobs = [], []

@@ -9,19 +9,16 @@ load is never repeated per point.  Results are echoed as `@R <point> <name>
 from __future__ import annotations
 
 import math
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alder import spice
 from .spec import CellSpec, ROOT
 
 sys.path.insert(0, str(ROOT))
-from tech.corners import Corner, spinit  # noqa: E402
+from tech.corners import Corner  # noqa: E402
 
-NGSPICE = os.environ.get("NGSPICE", "ngspice")
 SLEW_LO, SLEW_HI = 0.2, 0.8            # slew thresholds (fraction of swing)
 SLEW_SPAN = SLEW_HI - SLEW_LO          # full ramp = slew / 0.6
 DELAY_TH = 0.5
@@ -202,26 +199,11 @@ def _seq_leak(cell: CellSpec, corner: Corner, pt: Point, sv: dict) -> list[str]:
     return lines
 
 
-def ngspice_env() -> dict:
-    """Environment for one ngspice process.  ngspice is built with OpenMP
-    (BSIM4 device evaluation); with several ngspice processes side by side the
-    spinning OpenMP threads oversubscribe the cores and the device load time
-    grows ~30x (measured on dfxtp_1: 23-43 s -> 0.8 s per 15 transients).  The
-    parallelism is across processes (-j), so each process runs one thread."""
-    env = dict(os.environ)
-    env.setdefault("OMP_NUM_THREADS", "1")
-    env.setdefault("OMP_WAIT_POLICY", "passive")
-    return env
-
-
 def run(cell: CellSpec, corner: Corner, points: list[Point], rundir: Path) -> dict[str, dict]:
     """Run one ngspice process for `points`; returns {pid: {name: value}}."""
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit(), rundir / ".spiceinit")
-    (rundir / "deck.sp").write_text(deck(cell, corner, points))
-    with open(rundir / "ngspice.log", "w") as log:
-        rc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=rundir, stdout=log,
-                            stderr=subprocess.STDOUT, env=ngspice_env()).returncode
+    # one-thread init file + environment (alder/spice.py); the deck text is unchanged
+    rc = spice.run(deck(cell, corner, points), rundir).returncode
     res: dict[str, dict] = {}
     for ln in (rundir / "ngspice.log").read_text(errors="replace").splitlines():
         if ln.startswith("@R "):

@@ -26,7 +26,7 @@ from . import bench, topo
 from .bench import BUILD, ROOT, Bench
 from .finalize import shipped
 from .explore import hold_for
-from tech.corners import Corner, FULL, model_lib, spinit
+from tech.corners import Corner, FULL
 
 I_FLOOR = 1e-12     # A: below this a DC current is simulation noise (bench abstol 1e-14, gmin 1e-15)
 HOLD = 6e-9          # default window; ss -40 C uses 40 ns (explore.hold_for)

@@ -17,24 +17,21 @@ area cap 25.78 aF/um^2, fringe 40.57 aF/um per edge, sidewall coupling
   C = 0.14*25.78 + 2*40.57 + 2*44 = 172.8 aF/um -> 6.05 fF
 All supplies of a bench are separate voltage sources, so DUT VDDH, DUT VDDL and
 feeder VDDL currents are measured separately.  Models: tech/corners.py
-(Corner.model_line, spinit), one model load per ngspice process.
+(Corner.model_line; init file alder/spice.py), one model load per ngspice process.
 """
 from __future__ import annotations
 
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from tech.corners import Corner, spinit  # noqa: E402
+from tech.corners import Corner  # noqa: E402
+from alder import spice  # noqa: E402
 
 from .topo import Topo, subckt, LOAD_MULT  # noqa: E402
 
-NGSPICE = os.environ.get("NGSPICE", "ngspice")
 BUILD = ROOT / "build" / "lsdesign"
 INV2 = ROOT / "cells" / "inv_2" / "alder_sc__inv_2.cdl"
 WIRE_R_PER_UM = 0.125 / 0.14
@@ -157,22 +154,15 @@ def deck(corner_vddh: float, temp: float, model_line: str, benches: list[Bench],
 
 
 def run_deck_raw(text: str, rundir: Path) -> list[str]:
+    """One ngspice process on `text` in rundir (one-thread init file, alder/spice.py); its log lines."""
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit(), rundir / ".spiceinit")
-    (rundir / "deck.sp").write_text(text)
-    with open(rundir / "ngspice.log", "w") as log:
-        subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+    spice.run(text, rundir)
     return (rundir / "ngspice.log").read_text(errors="replace").splitlines()
 
 
 def run_deck(text: str, rundir: Path) -> dict[int, dict]:
-    rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit(), rundir / ".spiceinit")
-    (rundir / "deck.sp").write_text(text)
-    with open(rundir / "ngspice.log", "w") as log:
-        subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
     res: dict[int, dict] = {}
-    lines = (rundir / "ngspice.log").read_text(errors="replace").splitlines()
+    lines = run_deck_raw(text, rundir)
     for ln in lines:
         if ln.startswith("@V "):
             f = ln.split()

@@ -1,6 +1,6 @@
 """ngspice benches for flip-flops (ours and the sky130_fd_sc_hd references).
 
-Reuses alder.char: `sim.deck` (model line, .spiceinit, supplies, PWL input
+Reuses alder.char: `sim.deck` (model line, supplies, PWL input
 sources, load caps), `sim.run` (one ngspice process per job, @R parsing) and
 the sequential controls of `alder.char.seq` (clk->Q, setup/hold bisection on
 a 10 % clk->Q push-out, both data edges).  Everything a job needs runs in one
@@ -19,11 +19,10 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from alder import spice
 from alder.char import sim
 from alder.char.sim import Point, _f, SLEW_SPAN
 from alder.char.spec import BoolFunc, CellSpec, PinSpec, SeqSpec, ROOT, read_subckt
@@ -277,10 +276,7 @@ def run_job(spec: CellSpec, corner: Corner, points: list[Point], extra: list[str
     rundir.mkdir(parents=True, exist_ok=True)
     text = sim.deck(spec, corner, points)
     text = text.replace("quit\n.endc", "\n".join(extra + ["quit", ".endc"]), 1)
-    shutil.copyfile(sim.spinit(), rundir / ".spiceinit")
-    (rundir / "deck.sp").write_text(text)
-    with open(rundir / "ngspice.log", "w") as log:
-        subprocess.run([sim.NGSPICE, "-b", "deck.sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+    spice.run(text, rundir)                 # one-thread init file (alder/spice.py)
     res: dict[str, dict] = {}
     for ln in (rundir / "ngspice.log").read_text(errors="replace").splitlines():
         if ln.startswith("@R "):

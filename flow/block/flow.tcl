@@ -56,13 +56,16 @@ write_def $out/placed.def
 alder_write_instances $out/instances.tsv
 
 # ---- routing ----------------------------------------------------------------
+# Bounded by counts, never by seconds (alder/block/flow.py sets no time limit): at most 50
+# global-route congestion iterations and 64 detailed-route iterations (the tools' own values,
+# pinned; 64 is detailed_route's maximum). -or_seed -1 pins the default: no randomized net ordering.
 set_routing_layers -signal met1-met4
 global_route -guide_file $out/route.guide -congestion_iterations 50 -verbose
 alder_report_vddl groute
 alder_check_power_grid groute
 write_db $out/groute.odb
 if {$stop eq "groute"} { exit 0 }
-detailed_route -output_drc $out/drc.rpt -droute_end_iter 64 -verbose 1
+detailed_route -output_drc $out/drc.rpt -droute_end_iter 64 -or_seed -1 -verbose 1
 alder_report_vddl routed
 alder_check_power_grid routed
 write_db $out/block.odb

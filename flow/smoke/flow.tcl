@@ -69,10 +69,13 @@ write_def $out/placed.def
 alder_write_instances $out/instances.tsv
 
 # ---- routing: met1..met4 for signals, li1 only inside the cells -------------
+# Bounded by counts, never by seconds (the caller sets no time limit): at most 50 global-route
+# congestion iterations and 64 detailed-route iterations (both the tools' own values, pinned;
+# 64 is detailed_route's maximum). -or_seed -1 pins the default: no randomized net ordering.
 set_routing_layers -signal met1-met4
 global_route -guide_file $out/route.guide -congestion_iterations 50 -verbose
 detailed_route -output_drc $out/drc.rpt \
-  -droute_end_iter 64 -drc_report_iter_step 1 -verbose 1
+  -droute_end_iter 64 -or_seed -1 -drc_report_iter_step 1 -verbose 1
 
 alder_report_vddl routed
 write_db $out/smoke.odb

@@ -1,0 +1,77 @@
+"""How every ngspice process of the project is started: its init file and environment.
+
+ngspice 45 sets its own OpenMP thread count (2) when a circuit is set up, whatever
+OMP_NUM_THREADS says; only `set num_threads=1` in its init file (`.spiceinit` in the
+run folder) makes it run one thread.  Measured on a sky130 inverter transient: 2 entries
+in /proc/<ngspice pid>/task with the PDK's spinit alone, 1 with the line below added
+(tests/test_determinism.py runs both).  The parallelism of this project is across
+processes (-j), so each process runs one thread: its device evaluation order, and with it
+the numbers, do not depend on how many threads the machine offers.
+
+The deck text ngspice receives is not touched here (the characterization cache key is
+the deck text).  This module imports nothing from alder.char (a leaf: alder.char.sim,
+alder.lsdesign, alder.seqdesign, bench/ and tests/ import it).
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from pathlib import Path
+
+from .tools import require
+
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+THREADS_LINE = "set num_threads=1"
+
+
+def pdk_spinit() -> Path:
+    """The PDK's ngspice init file ($PDK_ROOT/sky130A/libs.tech/combined/spinit)."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
+
+
+def spiceinit_text() -> str:
+    """The PDK's spinit followed by the one-thread setting."""
+    src = pdk_spinit()
+    try:
+        text = src.read_text()
+    except OSError as e:
+        raise FileNotFoundError(f"{src}: cannot read the PDK's ngspice init file ({e.strerror}); "
+                                "is PDK_ROOT set?") from None
+    if not text.endswith("\n"):
+        text += "\n"
+    return text + "* alder/spice.py: one OpenMP thread per ngspice process\n" + THREADS_LINE + "\n"
+
+
+def write_spiceinit(rundir: Path) -> Path:
+    """Write rundir/.spiceinit (PDK spinit + `set num_threads=1`); returns its path."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    p = rundir / ".spiceinit"
+    p.write_text(spiceinit_text())
+    return p
+
+
+def ngspice_env() -> dict:
+    """Environment for one ngspice process.  OMP_NUM_THREADS=1 as well (ngspice 45 ignores
+    it, an OpenMP runtime it links may not); a passive wait policy so that idle OpenMP
+    threads, where a build has any, do not spin: with several ngspice processes side by side
+    spinning threads oversubscribed the cores and the device load time grew ~30x (measured on
+    dfxtp_1: 23-43 s -> 0.8 s per 15 transients)."""
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    env.setdefault("OMP_WAIT_POLICY", "passive")
+    return env
+
+
+def run(deck: str, rundir: Path, log_name: str = "ngspice.log",
+        deck_name: str = "deck.sp") -> subprocess.CompletedProcess:
+    """Run `ngspice -b deck_name` in rundir on `deck` (text, written to rundir/deck_name) with
+    the one-thread init file and environment; stdout+stderr go to rundir/log_name.
+    Returns the finished process (its returncode; the output is in the log)."""
+    require(NGSPICE)
+    rundir = Path(rundir)
+    write_spiceinit(rundir)
+    (rundir / deck_name).write_text(deck)
+    with open(rundir / log_name, "w") as log:
+        return subprocess.run([NGSPICE, "-b", deck_name], cwd=rundir, stdout=log,
+                              stderr=subprocess.STDOUT, env=ngspice_env())

@@ -136,15 +136,10 @@ Target: the whole characterizable library at one corner from extracted netlists 
 | block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | fails by 0.44 ns at tt (TNS -3.86 ns), about the gated clock's insertion delay (1.37 ns); block.sdc declares the crossing 2-cycle instead | flow/block routed block, OpenSTA on OpenRCX parasitics, committed lib/ | reports/block.md; stop 9 (issue 6) |
 | block-converter-types | every converter type of the customer's list in the block | 4 of 9 types present (PG, STR1, STR5, STR6 x1, STR6 x2 missing) | flow/block/block.v | reports/block.md; stop 9 (issue 6 blocked) |
 
-## CI contract (issues 11, 19)
+## CI contract (issue 19)
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| ci-signoff-all-cells | Magic DRC, KLayout DRC and LVS asserted in make test for every cell the flow builds | asserted for 10 of 21 cells (SUPPORT, a hand list) | tests/test_signoff.py | issue 11 |
-| ci-planted-faults | the customer's planted faults caught by make test | 2 of 2 damaged sdfxtp_1 copies passed every test (D and SCE exchanged with the LEF regenerated; one licon of the mux node removed) | clean-clone .ci/run on damaged copies | issue 11 |
-| ci-no-skips | no skip, skipif or xfail; a missing tool fails with a one-line error | 8 skip sites (tests/test_char.py 3, test_scan_replace.py 1, test_seqdesign.py 2, test_smoke_block.py 1, test_lsdesign.py module-level 1) | tests/ | issue 11 |
-| ci-ngspice-threads | one thread per ngspice process | 2 threads per process (ngspice 45 ignores OMP_NUM_THREADS without set num_threads=1 in its init file) | CI's own ngspice processes | issue 11; issue 13 |
-| ci-workers | worker count from the cores actually available (os.sched_getaffinity) | 8 workers on a 2-core taskset run (os.cpu_count) | .ci/run under taskset | issue 11 |
 | ci-extracted-vs-verilog | every cell's extracted netlist simulated against its Verilog at tt and ss 125C | 0 of 21 cells | make test | issue 19 |
 | ci-kit-xor | KLayout XOR of every alder cell against every same-width hd/hs cell: no cell equal | 0 cells checked | make test | issue 19 |
 | ci-block-signoff | the block placed, routed and signed off inside make test (merged DRC, LVS, STA) | make test stops the block at global route: 0 of 3 sign-off checks run | tests/test_block.py | issue 19 |
