@@ -13,9 +13,41 @@ out are listed there too.
     make          # the library: layout, DRC, LVS, LEF, CDL, Verilog, datasheets, reports
     make test     # the tests (also what .ci/run runs)
 
+What they cost, measured:
+- `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
+  folder (it stayed empty): 829 s wall — venv from PyPI, characterization of the ten
+  combinational cells at the CI corners from extracted netlists into build/lib-ci 447 s, then
+  331 tests in 359 s; exit 0, unmet list printed. The same on 6 cores (`taskset -c 2-7`): 490 s.
+  (Before ngspice was held to one thread the 2-core run took 27 min.)
+- `make` (every cell including the seven flip-flops characterized at the CI corners from scratch):
+  7506 s on 8 cores with another -j 4 run beside it (the previous session's measurement; see
+  "Characterization cost" below; not re-measured).
+
 Needs on PATH: Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA (`sta`), Yosys, Icarus
 (`iverilog`, `vvp`), python3.11 and GNU make; and `PDK_ROOT` (default /opt/pdk) with sky130A.
 Versions and what CI installs by itself: "What CI needs" below.
+
+## What `make test` proves
+- Every cell the flow builds (read from cells/*/cell.toml, never a hand list): Magic drc(full)
+  and KLayout sky130A_mr 0 between tap cells (KLayout also on the lone cell), netgen LVS against
+  the cell's CDL (netgen's final result "Circuits match uniquely"), and for tap and fill cells a
+  stated check of nets and layers (alder/lvs.py PHYSICAL_LAYERS); one abutment array with every
+  cell in R0, MX and MY rows is 0 in both tools (tests/test_signoff.py).
+- Every gate fails on a damaged copy built in a temporary folder: poly.2 and met1.2 spacings at
+  the rule pass and 0.005 / 0.01 um under fail in both tools; the abutment array with a rail edge
+  moved 0.05 um inward fails in both (tests/test_gates_drc.py); the only contact of a node
+  removed, two inputs of an asymmetric cell swapped and an inner node cut fail LVS
+  (tests/test_gates_lvs.py, damages chosen by a connectivity model in tests/damage.py); a LEF pin
+  moved off its shape, onto another net or removed fails the LEF check that `make lef` also runs
+  (tests/test_gates_lef.py). The customer's planted faults are the last three tests of
+  tests/test_gates_lvs.py: SCE exchanged with D in sdfxtp_1 (layout, LEF regenerated), the only
+  VDDL via of lsdcvs_1's input inverter removed, the cross-coupled node of lsdcvs_1 cut (STR1's
+  split-keeper node once lsstr1_1 exists).
+- Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
+  `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
+  process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
+  not seconds, and no test writes a tracked file (tests/test_zz_tracked.py). No test is skipped or
+  expected to fail; a missing tool errors every test with one line naming it.
 
 ## What CI needs
 `bash .ci/run` (as CI runs it: root, fresh clone, no stdin, HOME possibly an empty folder) does
