@@ -54,29 +54,38 @@ def _labels(cell: gdstk.Cell, key: str) -> dict[str, list[tuple[float, float]]]:
     return out
 
 
-def _connectivity(top: gdstk.Cell, li: list, m1: list) -> dict:
-    """Net id of every merged li1 and met1 polygon, joined through mcons."""
-    parent: dict = {}
+def union_nets(nodes, links) -> dict:
+    """Net of every node: nodes named together in one link (e.g. the shapes a cut touches)
+    share a net. Returns {node: its net's representative node}."""
+    parent = {n: n for n in nodes}
 
     def find(a):
-        while parent.setdefault(a, a) != a:
+        while parent[a] != a:
             parent[a] = parent[parent[a]]
             a = parent[a]
         return a
 
-    for i in range(len(li)):
-        find(("li1", i))
-    for i in range(len(m1)):
-        find(("met1", i))
-    l, d = T.GDS["mcon"]
-    for cut in top.get_polygons(layer=l, datatype=d):
-        (x0, y0), (x1, y1) = cut.bounding_box()
+    for link in links:
+        for e in link[1:]:
+            parent[find(e)] = find(link[0])
+    return {n: find(n) for n in parent}
+
+
+def _cut_links(top: gdstk.Cell, cut: str, shapes: dict[str, list]) -> list[list]:
+    """For every polygon of cut layer `cut`: the (layer, index) shapes of `shapes` under its centre."""
+    l, d = T.GDS[cut]
+    links = []
+    for q in top.get_polygons(layer=l, datatype=d):
+        (x0, y0), (x1, y1) = q.bounding_box()
         c = ((x0 + x1) / 2, (y0 + y1) / 2)
-        a = [("li1", i) for i, p in enumerate(li) if p.contain(c)]
-        b = [("met1", i) for i, p in enumerate(m1) if p.contain(c)]
-        for x in a + b:
-            parent[find(x)] = find((a + b)[0])
-    return {k: find(k) for k in list(parent)}
+        links.append([(k, j) for k, polys in shapes.items() for j, p in enumerate(polys) if p.contain(c)])
+    return links
+
+
+def _connectivity(top: gdstk.Cell, li: list, m1: list) -> dict:
+    """Net id of every merged li1 and met1 polygon, joined through mcons."""
+    nodes = [("li1", i) for i in range(len(li))] + [("met1", i) for i in range(len(m1))]
+    return union_nets(nodes, _cut_links(top, "mcon", {"li1": li, "met1": m1}))
 
 
 def gate_area(cell: C.Cell, pin: str) -> float:
@@ -311,26 +320,9 @@ def layout_nets(gds: Path, top_name: str) -> dict[str, dict[str, list[gdstk.Poly
     if top is None:
         raise C.CellError(f"{gds}: no cell {top_name}")
     shapes = {k: _merged(top, k) for k in CHECKED_LAYERS}
-    parent: dict = {}
-
-    def find(a):
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-
-    for k, polys in shapes.items():
-        for j in range(len(polys)):
-            find((k, j))
-    for cut, (lo, hi) in _CUT_LAYERS.items():
-        l, d = T.GDS[cut]
-        for q in top.get_polygons(layer=l, datatype=d):
-            (x0, y0), (x1, y1) = q.bounding_box()
-            c = ((x0 + x1) / 2, (y0 + y1) / 2)
-            ends = [(k, j) for k in (lo, hi) for j, p in enumerate(shapes[k]) if p.contain(c)]
-            for e in ends[1:]:
-                parent[find(e)] = find(ends[0])
+    links = [lk for cut, (lo, hi) in _CUT_LAYERS.items()
+             for lk in _cut_links(top, cut, {lo: shapes[lo], hi: shapes[hi]})]
+    net = union_nets([(k, j) for k, polys in shapes.items() for j in range(len(polys))], links)
     label_layers = {"li1": ("li1.label", "li1.pin"), "met1": ("met1.label", "met1.pin"),
                     "met2": ("met2.label", "met2.pin"), "nwell": ("nwell.label", "nwell.pin")}
     nets: dict[str, set] = {}
@@ -340,10 +332,10 @@ def layout_nets(gds: Path, top_name: str) -> dict[str, dict[str, list[gdstk.Poly
             for lab in top.get_labels(layer=l, texttype=d):
                 for j, p in enumerate(shapes[k]):
                     if _on(p, tuple(lab.origin)):
-                        nets.setdefault(lab.text, set()).add(find((k, j)))
+                        nets.setdefault(lab.text, set()).add(net[(k, j)])
     out: dict[str, dict[str, list[gdstk.Polygon]]] = {}
     for text, roots in nets.items():
-        out[text] = {k: [p for j, p in enumerate(polys) if find((k, j)) in roots]
+        out[text] = {k: [p for j, p in enumerate(polys) if net[(k, j)] in roots]
                      for k, polys in shapes.items()}
     return out
 

@@ -27,16 +27,13 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import require
+from .tools import TECH_LEF, require  # TECH_LEF: the process's routing technology, no cell
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tech"))
 import template as T  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-# the process technology LEF (routing layers, cut rules, vias) that sky130A ships beside the hd
-# library, read in place: no cell of the kit is read, named or used here; our cells come from CELL_LEF
-TECH_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+# our cells come from CELL_LEF; no cell of the kit is read, named or used here
 CELL_LEF = ROOT / "lef/alder_sc.lef"
 FLOW_DIR = ROOT / "flow/smoke"
 VERILOG = FLOW_DIR / "smoke.v"

@@ -12,6 +12,9 @@ SKY130A = PDK_ROOT / "sky130A"
 MAGICRC = SKY130A / "libs.tech/magic/sky130A.magicrc"
 KLAYOUT_DRC = SKY130A / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = SKY130A / "libs.tech/netgen/sky130A_setup.tcl"
+# The process's routing technology (layers, cut rules, vias; no MACRO, so no cell) that sky130A
+# ships in the hd folder; read in place by OpenROAD runs. tests/test_views.py checks it holds no cell.
+TECH_LEF = SKY130A / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 
 # Every command the flow and the tests run (name on PATH -> what needs it).  A missing one

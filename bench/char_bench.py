@@ -21,12 +21,22 @@ sys.path.insert(0, str(ROOT))
 from liberty.parser import parse_liberty  # noqa: E402
 
 from alder.char.engine import Settings, characterize  # noqa: E402
-from alder.char.spec import PinSpec, SeqSpec, kit_cell  # noqa: E402
+from alder.char.spec import CellSpec, PinSpec, SeqSpec, read_subckt  # noqa: E402
 from tech.corners import Corner  # noqa: E402
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORNER = Corner("tt", 25, 1.80, 1.20)
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cell(name: str, pins: list[PinSpec], kind: str = "comb", seq: SeqSpec | None = None,
+             area: float = 0.0) -> CellSpec:
+    """CellSpec for a sky130_fd_sc_hd cell, its SPICE read in place (validation reference only)."""
+    ports, devs, text = read_subckt(KIT_SPICE, name)
+    return CellSpec(name=name, subckt=name, netlist=KIT_SPICE, kind=kind, area=area, pins=pins,
+                    ports=ports, devices=devs, seq=seq, netlist_text=text)
 
 
 NOTES = """## Notes: where the differences come from

@@ -15,6 +15,7 @@ import gdstk
 
 from alder import cells as C
 from alder.gds import GDS_DIR, T
+from alder.lef import union_nets
 
 CONDUCTORS = ("poly", "li1", "met1", "met2")
 # cut layer -> (layers below it, layer above it)
@@ -84,21 +85,8 @@ class Geometry:
                 up = [(above, j) for j, q in enumerate(self.pieces[above]) if q.contain(c)]
                 (x0, y0), (x1, y1) = p.bounding_box()
                 self.cuts.append(Cut(layer, i, (x0, y0, x1, y1), lo, up))
-        parent: dict = {}
-
-        def find(a):
-            while parent.setdefault(a, a) != a:
-                parent[a] = parent[parent[a]]
-                a = parent[a]
-            return a
-        for k, ps in self.pieces.items():
-            for j in range(len(ps)):
-                find((k, j))
-        for cut in self.cuts:
-            ends = cut.lower + cut.upper
-            for e in ends[1:]:
-                parent[find(e)] = find(ends[0])
-        self.net = {k: find(k) for k in list(parent)}
+        nodes = [(k, j) for k, ps in self.pieces.items() for j in range(len(ps))]
+        self.net = union_nets(nodes, [c.lower + c.upper for c in self.cuts])
 
     def label_net(self, text: str, layer: str = "li1") -> tuple[str, int]:
         l, d = T.GDS[f"{layer}.label"]

@@ -26,10 +26,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from alder.tools import require  # noqa: E402
+from alder.tools import TECH_LEF, require  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-TECH_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 CELL_LEF = ROOT / "lef" / "alder_sc.lef"
 CORNER = "alder_sc__tt_027C_1v80_lv1v20"
 COMMITTED_LIB = ROOT / "lib" / f"{CORNER}.lib"

@@ -156,27 +156,26 @@ def test_fill_with_a_device_layer_fails_the_layer_check(built, tmp_path):
     assert lvs.compare_physical(cell, lay)["match"]      # the net check alone would pass
 
 
-def test_tap_without_its_n_tap_fails_the_layer_check(built, tmp_path):
+def _drop_upper(key):
+    """An edit that removes the shapes of one layer starting above y = 1.6 (the n-well half)."""
     def drop(top):
-        l, d = T.GDS["tap"]
+        l, d = T.GDS[key]
         keep = [p for p in top.get_polygons(layer=l, datatype=d) if p.bounding_box()[0][1] < 1.6]
         top.filter([(l, d)], True)
         for p in keep:
             top.add(p)
-    g = _broken(tmp_path, "tap_1", drop)
+    return drop
+
+
+def test_tap_without_its_n_tap_fails_the_layer_check(built, tmp_path):
+    g = _broken(tmp_path, "tap_1", _drop_upper("tap"))
     probs = lvs.check_physical_layers(cells.load_cell("tap_1"), g)
     assert any("one tap inside the n-well" in p for p in probs), probs
 
 
 def test_missing_tap_contact_is_caught_by_lvs(built, tmp_path):
     # a tap without its n+ contact no longer ties VPWR to the n-well
-    def drop(top):
-        l, d = T.GDS["licon1"]
-        keep = [p for p in top.get_polygons(layer=l, datatype=d) if p.bounding_box()[0][1] < 1.6]
-        top.filter([(l, d)], True)
-        for p in keep:
-            top.add(p)
-    g = _broken(tmp_path, "tap_1", drop)
+    g = _broken(tmp_path, "tap_1", _drop_upper("licon1"))
     cell = cells.load_cell("tap_1")
     lay = lvs.extract(g, cell.full, tmp_path / "x")
     assert not lvs.compare_physical(cell, lay)["match"]

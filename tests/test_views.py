@@ -8,9 +8,8 @@ import pytest
 
 from alder import cells, lef, views
 from alder.gds import T
-from alder.tools import SKY130A, require
+from alder.tools import TECH_LEF, require
 
-TECH_LEF = SKY130A / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 
 @pytest.fixture(scope="session")
@@ -24,6 +23,13 @@ def test_committed_views_are_current(fresh_lef):
     cl = cells.layout_cells()
     assert views.library_cdl(cl) == views.CDL_OUT.read_text(), "cdl stale: run make"
     assert views.library_verilog(cl) == views.V_OUT.read_text(), "verilog stale: run make"
+
+
+def test_tech_lef_is_process_technology_only():
+    # the PDK file the OpenROAD runs read beside our LEF: layers, vias, sites; never a kit cell
+    text = TECH_LEF.read_text()
+    assert "LAYER met1" in text and "VIA " in text
+    assert not re.search(r"^\s*MACRO\s", text, re.M)
 
 
 def test_openroad_reads_lef_without_warnings(tmp_path):

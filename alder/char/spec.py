@@ -331,14 +331,3 @@ def load_cell(name: str, netlist_dir: Path | None = None) -> CellSpec:
         if p.name not in ports:
             raise SpecError(f"{full}: pin {p.name} not a port of {netlist}")
     return spec
-
-
-def kit_cell(name: str, pins: list[PinSpec], kind: str = "comb", seq: SeqSpec | None = None,
-             area: float = 0.0) -> CellSpec:
-    """CellSpec for a sky130_fd_sc_hd kit cell (validation reference only)."""
-    import os
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    netlist = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    ports, devs, text = read_subckt(netlist, name)
-    return CellSpec(name=name, subckt=name, netlist=netlist, kind=kind, area=area, pins=pins,
-                    ports=ports, devices=devs, seq=seq, netlist_text=text)
