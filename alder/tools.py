@@ -19,12 +19,12 @@ TECH_LEF = SKY130A / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 # Every command the flow and the tests run (name on PATH -> what needs it).  A missing one
 # fails with one line naming it (require), never a skip.  tests/test_determinism.py checks
-# that every command launched from alder/, bench/ and tests/ is listed here.
+# that every command launched from alder/, design/, bench/ and tests/ is listed here.
 REQUIRED_TOOLS: dict[str, str] = {
     "magic": "layout generation, DRC, extraction (alder.gds, alder.drc, alder.lvs, alder.pex)",
     "netgen": "LVS (alder.lvs, alder.block.signoff)",
     "klayout": "KLayout DRC sky130A_mr (alder.drc, alder.block.signoff)",
-    "ngspice": "simulation (alder.char, alder.lsdesign, alder.seqdesign, alder.spice)",
+    "ngspice": "simulation (alder.char, alder.seqdesign, alder.spice, design.lsdesign)",
     "openroad": "place and route, LEF read, scan_replace (alder.smoke, alder.block, tests)",
     "sta": "OpenSTA Liberty read (tests/test_char.py, tests/test_library_liberty.py)",
     "yosys": "Liberty read (tests/test_char.py, tests/test_library_liberty.py)",

@@ -19,11 +19,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from alder.lsdesign import bench  # noqa: E402
-from alder.lsdesign.accept import cell_benches, groups  # noqa: E402
-from alder.lsdesign.bench import BUILD, Bench  # noqa: E402
-from alder.lsdesign.explore import hold_for  # noqa: E402
-from alder.lsdesign.report import F, energies, fmt  # noqa: E402
+from design.lsdesign import bench  # noqa: E402
+from design.lsdesign.accept import cell_benches, groups  # noqa: E402
+from design.lsdesign.bench import BUILD, Bench  # noqa: E402
+from design.lsdesign.explore import hold_for  # noqa: E402
+from design.lsdesign.report import F, energies, fmt  # noqa: E402
 from tech.corners import FULL  # noqa: E402
 
 KIT = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -91,7 +91,7 @@ def main(argv=None) -> int:
     rep = REPORT.read_text()
     i, j = rep.find(MARK_BEGIN), rep.find(MARK_END)
     if i < 0 or j < 0:
-        raise SystemExit(f"{REPORT}: kit markers missing (regenerate with python -m alder.lsdesign.report)")
+        raise SystemExit(f"{REPORT}: kit markers missing (regenerate with python -m design.lsdesign.report)")
     tmp = REPORT.with_suffix(".tmp")
     tmp.write_text(rep[:i] + text + rep[j + len(MARK_END):])
     tmp.replace(REPORT)

@@ -4,7 +4,7 @@
   walks up /proc from its own pid to the ngspice process and prints its thread count. Through
   the shared init file (alder/spice.py) it must print 1; with the PDK's plain spinit (the same
   deck, OMP_NUM_THREADS=1 in the environment) it prints more, which shows the probe sees them.
-  Every launch path of the project (alder.char.sim, alder.lsdesign.bench, alder.seqdesign.bench)
+  Every launch path of the project (alder.char.sim, design.lsdesign.bench, alder.seqdesign.bench)
   is run with the probe, and no file may start ngspice any other way.
 - Workers from the cores this process may use (alder.tools.cores, the affinity mask).
 - A missing tool fails with one line naming it (alder.tools.require); every command the
@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 from alder import spice, tools  # noqa: E402
 from alder.tools import ToolError, cores, require  # noqa: E402
 
-SCANNED = ("alder", "bench", "tests")          # the project's Python: library, benches, tests
+SCANNED = ("alder", "design", "bench", "tests")   # the project's Python: library, design studies, benches, tests
 MODELS = spice.pdk_spinit().parent / "sky130.lib.spice"
 
 PROBE = '''\
@@ -127,7 +127,7 @@ def _via_char_sim(deck: str, rundir: Path, monkeypatch) -> Path:
 
 
 def _via_lsdesign(deck: str, rundir: Path, monkeypatch) -> Path:
-    from alder.lsdesign import bench
+    from design.lsdesign import bench
     bench.run_deck_raw(deck, rundir)
     return rundir / "ngspice.log"
 
@@ -143,7 +143,7 @@ def _via_seqdesign(deck: str, rundir: Path, monkeypatch) -> Path:
 
 
 @pytest.mark.parametrize("launch", [_via_char_sim, _via_lsdesign, _via_seqdesign],
-                         ids=["alder.char.sim", "alder.lsdesign.bench", "alder.seqdesign.bench"])
+                         ids=["alder.char.sim", "design.lsdesign.bench", "alder.seqdesign.bench"])
 def test_every_ngspice_launch_path_runs_one_thread(launch, tmp_path, probe, monkeypatch):
     log = launch(probe_deck(probe), tmp_path / "run", monkeypatch)
     assert threads_in(log) == 1
@@ -211,7 +211,7 @@ def test_every_required_tool_is_on_path():
 
 
 def test_every_launched_command_is_a_required_tool():
-    """Every literal command name at the head of an argv list in alder/, bench/, tests/."""
+    """Every literal command name at the head of an argv list in alder/, design/, bench/, tests/."""
     head = re.compile(r"""(?:run|Popen|check_output|check_call|call)\(\s*\[\s*["']([\w.+-]+)["']""")
     found = {}
     for p in _py_files():

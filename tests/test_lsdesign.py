@@ -1,11 +1,11 @@
 """Level converters (cells/ls*): measured figures of the committed cells, schematic level.
 
-Runs the Fig. 1 bench (alder/lsdesign/bench.py) from the committed CDL netlists at
+Runs the Fig. 1 bench (design/lsdesign/bench.py) from the committed CDL netlists at
 tt 27 C (VDDL 1.2 / 0.9 V) and ss 125 C (VDDH 1.62 V, VDDL 1.08 / 0.81 V), with the
 reference alder_sc__inv_2 in the same run: two ngspice processes, about 1 minute;
 plus the input-noise check (FO4 + one glitch deck, ~30 s, one process).
 The 16-corner sweep and the kit comparison run outside the tests:
-`python -m alder.lsdesign.accept` (results in reports/level_converters.md).
+`python -m design.lsdesign.accept` (results in reports/level_converters.md).
 Only cells that held full swing at all 16 corners are committed (finalize.py); the
 designs that did not (PG, STR1, STR5, STR6 ...) are reported, not tested here.
 """
@@ -20,9 +20,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from alder.lsdesign import accept, bench, topo  # noqa: E402
-from alder.lsdesign.finalize import shipped  # noqa: E402
-from alder.lsdesign.opt import inv_ref_bench  # noqa: E402
+from design.lsdesign import accept, bench, topo  # noqa: E402
+from design.lsdesign.finalize import shipped  # noqa: E402
+from design.lsdesign.opt import inv_ref_bench  # noqa: E402
 from alder.tools import require  # noqa: E402
 from tech.corners import Corner  # noqa: E402
 
@@ -30,7 +30,7 @@ CELLS = shipped()
 
 CORNERS = [(Corner("tt", 27, 1.80, 1.20), [1.20, 0.90]), (Corner("ss", 125, 1.62, 1.08), [1.08, 0.81])]
 
-# worst-edge delay (ps) measured by `python -m alder.lsdesign.accept` at tt 27 C, per VDDL
+# worst-edge delay (ps) measured by `python -m design.lsdesign.accept` at tt 27 C, per VDDL
 # (reports/level_converters.md); the test allows +-15 %.
 # key: (cell, VDDL, bench index of accept.cell_benches: 1-input cells 0; NAND 1 = A switching
 # with B = 1, NOR 0 = A switching with B = 0)
@@ -44,7 +44,7 @@ TT_DELAY_PS = {
 
 def test_level_converters_are_committed():
     """the tests below are parametrized over the committed converters: none committed is a failure"""
-    assert CELLS, "alder/lsdesign/finalize.py shipped(): no level-converter cell committed (cells/ls*)"
+    assert CELLS, "design/lsdesign/finalize.py shipped(): no level-converter cell committed (cells/ls*)"
 
 
 def _run(arg):
@@ -144,7 +144,7 @@ def test_static_current_below_inverter_leakage(measured):
 
 
 # ------------------------------------------------------------------ input-noise test (measurement 5)
-# Reported by `python -m alder.lsdesign.noise` (reports/level_converters.md section 5), tt 27 C:
+# Reported by `python -m design.lsdesign.noise` (reports/level_converters.md section 5), tt 27 C:
 # FO4 (ps) of inv_2 at VDDL, and the failing positive-glitch peak (V) at VDDL 0.9 V nominal.
 NOISE_FO4_PS = {1.2: 110.6, 0.9: 378.6}
 NOISE_POS_FAIL_V = {"lsdcvs_1": 1.051, "inv_2 (VDDL)": 1.107}
@@ -154,7 +154,7 @@ NOISE_STEP_V = 0.02     # the test checks no-fail at peak - step and fail at pea
 def test_noise_fo4_and_glitch_failure():
     """FO4 within 5 % of the report; a positive glitch 20 mV below the reported failing peak leaves
     the output on its side of half its high level, 20 mV above it crosses (one ngspice run each)."""
-    from alder.lsdesign import noise
+    from design.lsdesign import noise
     fo = noise.fo4()
     for vl, ps in NOISE_FO4_PS.items():
         assert abs(fo[vl] * 1e12 - ps) <= 0.05 * ps, (vl, fo[vl], ps)

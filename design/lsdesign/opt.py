@@ -1,6 +1,6 @@
 """ngspice-driven sizing of the level converters (coordinate descent, minimum delay).
 
-    python -m alder.lsdesign.opt [topo ...] [-j 4]
+    python -m design.lsdesign.opt [topo ...] [-j 4]
 
 Objective (tt, 27 C, VDDH 1.8 V; both VDDL points 1.2 and 0.9 V in the same
 ngspice run): mean over VDDL and switching inputs of the worst-edge delay from

@@ -1,6 +1,6 @@
 """Write cells/ls*/ (cell.toml + CDL) from the optimizer results in build/lsdesign/opt/.
 
-    python -m alder.lsdesign.finalize
+    python -m design.lsdesign.finalize
 
 lsnand2_1 / lsnor2_1: both the DCVS-based and the STR1-based variant are
 optimized; the variant is chosen here from the measured tt figures at both VDDL
@@ -96,7 +96,7 @@ def write_cell(cell: str, variant: str, x: dict) -> None:
     wn, wp, area = topo.total_width(t, x)
     head = [f"* {full}: schematic netlist and sizing (source of truth for LVS and simulation).",
             f"* {DESCR[cell]}.",
-            f"* Topology: {t.desc}. Sized by alder/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),",
+            f"* Topology: {t.desc}. Sized by design/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),",
             "* corner-picked for full swing at all 16 corners of tech/corners.py FULL.",
             "* w and l in um. Bodies: nfet on VNB, every pfet on VPB (= VDDH), also VDDL-sourced ones.",
             f"* Total nfet W {wn:.2f} um, pfet W {wp:.2f} um, gate area {area:.3f} um^2."]

@@ -1,7 +1,7 @@
 """Acceptance measurements of the level converters (schematic level) -> reports.
 
-    python -m alder.lsdesign.accept            # all 16 corners + tt tables (~10 min)
-    python -m alder.lsdesign.accept --quick    # tt and ss corners only
+    python -m design.lsdesign.accept            # all 16 corners + tt tables (~10 min)
+    python -m design.lsdesign.accept --quick    # tt and ss corners only
 
 1. full swing (DC in every input state and after each transition, 1 % of VDDH)
    for every cell at every corner of tech/corners.py FULL (both VDDL points);

@@ -1,7 +1,7 @@
 """Short grid sizing of the level converters (replaces the 40-minute coordinate descent).
 
-    python -m alder.lsdesign.explore lsdcvs_1 [...]      # screen + 16-corner check
-    python -m alder.lsdesign.explore --list
+    python -m design.lsdesign.explore lsdcvs_1 [...]      # screen + 16-corner check
+    python -m design.lsdesign.explore --list
 
 Per topology a coarse grid (GRIDS below, 8..48 points) is screened in ONE ngspice
 process per screening corner (max 4 processes in parallel):

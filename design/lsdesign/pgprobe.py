@@ -1,6 +1,6 @@
 """Why the pass-gate family (PG, STR1, STR5, STR6) does or does not hold full swing: node voltages.
 
-    python -m alder.lsdesign.pgprobe lspg_1 [lsstr5_1 ...] [--x '{"wn1": 0.6, ...}']
+    python -m design.lsdesign.pgprobe lspg_1 [lsstr5_1 ...] [--x '{"wn1": 0.6, ...}']
 
 Per corner of tech/corners.py FULL (both VDDL points), DC operating points of the cell with
 its keeper opened (keeper pfet gate tied to VPWR = off), input A = VDDL:

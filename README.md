@@ -151,5 +151,8 @@ Status: all sixteen corner files are committed, every one with all 17 characteri
 - `cells/<name>/` — one folder per cell: `cell.toml` (pins, function, generator), the CDL netlist
   (sizing), the Magic Tcl source and the lclayout input.
 - `alder/` — the flow (gds, drc, lvs, lef, views, reports, smoke, char).
+- `design/` — design explorations and sizing studies with their findings (design/README.md names
+  each study's reports): `design/lsdesign/` sized the level converters (moved from `alder/lsdesign/`
+  in issue 12). `alder/` never imports `design/` or `bench/` (tests/test_layering.py).
 - Committed views: `lef/alder_sc.lef`, `cdl/alder_sc.cdl`, `verilog/alder_sc.v`, `datasheets/`,
   `reports/`. Built, not committed: everything under `build/` (GDS, extraction, simulation).

@@ -1,0 +1,14 @@
+# design/ — design explorations and sizing studies
+
+The studies that chose a circuit and its sizes, each with its findings. They are not the
+library flow: `alder/` builds, checks and characterizes the cells and never imports `design/`
+(or `bench/`); tests/test_layering.py checks it. A study may import `alder` and `tech`.
+Run the modules from the repository root, e.g. `.venv/bin/python -m design.lsdesign.explore --list`.
+Their raw results go under `build/` (not committed); the findings are committed reports.
+
+| study | what | findings |
+|---|---|---|
+| `design/lsdesign/` (was `alder/lsdesign/` until issue 12) | level converters (lsdcvs_1/2, lsnand2_1, lsnor2_1): the Fig. 1 bench of Kulkarni & Sylvester (2004) rebuilt in SKY130 (`bench.py`), topologies (`topo.py`), sizing grid (`explore.py`; the older optimizer `opt.py`), the committed CDL and cell.toml (`finalize.py`), acceptance at all 16 corners (`accept.py`), input noise (`noise.py`), the pass-gate family retry and probe (`pgretry.py`, `pgprobe.py`), the reports (`report.py`) | `reports/ls_sizing.md` (circuits, sizing, the topologies not shipped and why); `reports/level_converters.md` (acceptance measurements; its section 4, the kit lsbuf beside ours, is written by `bench/ls_kit_compare.py`) |
+
+The flip-flop studies (`alder/seqdesign/`, findings in `reports/seq_design.md` and
+`reports/sequentials.md`) are still under `alder/`.
