@@ -8,18 +8,17 @@
 * NIA: VDDL input inverter nfet (A -> AB); standard Vt
 XMNIA AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * PIA: VDDL input inverter pfet, source VDDL, body VPB; low Vt (see cell.toml)
-XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35
 * N3: pull-down of P, gate A; low Vt
 XMN3 P A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.25
-* N5: pull-down of Q, gate AB; low Vt; 2 fingers of 0.5
-XMN5_0 Q AB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XMN5_1 Q AB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+* N5: pull-down of Q, gate AB; low Vt
+XMN5 Q AB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.25
 * P4 (gate Q) in series with P4S (gate A): pull-up of P; high Vt
 XMP4 N4 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 XMP4S P A N4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 * P6 (gate P) in series with P6S (gate AB): pull-up of Q; high Vt
-XMP6 N6 P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
-XMP6S Q AB N6 VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
+XMP6 N6 P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP6S Q AB N6 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * NO: VDDH output inverter nfet; standard Vt; 2 fingers of 0.5
 XMNO_0 X P VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMNO_1 X P VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15

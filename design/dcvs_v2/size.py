@@ -83,6 +83,21 @@ def netlist(name: str, p: dict) -> str:
         ".ends"])
 
 
+def wrap(path: Path, name: str) -> str:
+    """A netlist file's subckt (ports bound by name) under `name` with the bench's port order."""
+    text = path.read_text()
+    m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise SystemExit(f"{path}: no .subckt line")
+    ports = m.group(2).split()
+    order = "A VGND VNB VPB VPWR VDDL X".split()
+    if sorted(ports) != sorted(order):
+        raise SystemExit(f"{path}: ports {ports}, want {order}")
+    inner = f"{name}_src"
+    text = re.sub(rf"^(\.subckt\s+){re.escape(m.group(1))}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)
+    return (text + f"\n.subckt {name} {' '.join(order)}\nXW {' '.join(ports)} {inner}\n.ends\n")
+
+
 def deck(cond, variants: list[dict]) -> str:
     name, proc, temp, vh, vl, ideal, hold = cond
     c = Corner(proc, temp, vh, vl)
@@ -93,7 +108,7 @@ def deck(cond, variants: list[dict]) -> str:
     lv = (vl, 0) if ideal else (0, vl)
     L.append(f"VIN in 0 pulse({lv[0]} {lv[1]} {t1} 50p 50p {hold} 1)")
     for k, v in enumerate(variants):
-        L.append(netlist(f"dut{k}", v))
+        L.append(wrap(Path(v["file"]), f"dut{k}") if "file" in v else netlist(f"dut{k}", v))
         L += [f"VH{k} vh{k} 0 {vh}", f"VL{k} vl{k} 0 {vl}", f"VF{k} vf{k} 0 {vl}", f"VLD{k} vld{k} 0 {vh}"]
         if ideal:
             L.append(f"EIN{k} ain{k} 0 in 0 1")
@@ -194,6 +209,7 @@ def main(argv=None) -> int:
     ap.add_argument("--set", action="append", default=[], help="k=v override of BASE")
     ap.add_argument("--vary", action="append", default=[], help="k=v1,v2,... (grid over these)")
     ap.add_argument("--top", type=int, default=15)
+    ap.add_argument("--files", nargs="*", default=[], help="evaluate these netlists (CDL or extracted) instead")
     ap.add_argument("-j", type=int, default=min(6, cores()))
     a = ap.parse_args(argv)
     base = dict(BASE)
@@ -202,7 +218,9 @@ def main(argv=None) -> int:
         base[k] = v if k.endswith("_vt") else float(v)
     if a.vary:
         GRIDS[a.grid] = {k: [float(x) for x in v.split(",")] for k, v in (s.split("=") for s in a.vary)}
-    if a.grid == "base":
+    if a.files:
+        variants = [dict(BASE, file=str(Path(f).resolve())) for f in a.files]
+    elif a.grid == "base":
         variants = [base]
     else:
         g = GRIDS[a.grid]
@@ -224,7 +242,7 @@ def main(argv=None) -> int:
     rows = sorted(zip(variants, res), key=lambda vm: max(worst(vm[1][c[0]]) / (1.0 if c[0] != "ssm40/0.81i" else 2.0)
                                                       for c in CONDS))
     for v, m in rows[:a.top]:
-        diff = {k: v[k] for k in v if v[k] != BASE[k]}
+        diff = v.get("file") or {k: v[k] for k in v if v[k] != BASE[k]}
         s = " ".join(f"{c}:{(m[c]['tpLH'] or 0)*1e9:.2f}/{(m[c]['tpHL'] or 0)*1e9:.2f}" for c in m)
         print(f"{diff} cin={m['tt/1.2']['cin']*1e15:.2f}fF ihA1={-(m['tt/1.2']['ihA1'] or 0)*1e9:.3f} "
               f"ihA0={-(m['tt/1.2']['ihA0'] or 0)*1e9:.3f} ss125 ih={-(m['ss125/1.08']['ihA1'] or 0)*1e9:.3f}/{-(m['ss125/1.08']['ihA0'] or 0)*1e9:.3f}nA\n   {s}")
