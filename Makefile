@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci lib-seq corners smoke test bench clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci lib-seq corners smoke test bench bench-converters clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -85,6 +85,12 @@ bench: $(VENV)
 	$(PY) bench/flow_bench.py
 	$(PY) bench/kit_compare.py
 	$(PY) bench/char_time.py --run -j $(JOBS)
+
+# converter bench (issue 12): our level converters (extracted and schematic) beside the kit
+# lsbuf (schematic and our extraction of its GDS); prints the table, writes reports/converters.md
+# and build/convbench/results.json. Reads build/pex as it is (run `make pex` first after a layout change).
+bench-converters: $(VENV)
+	$(PY) bench/converters.py -j $(JOBS)
 
 clean:
 	rm -rf build

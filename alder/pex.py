@@ -6,6 +6,7 @@ must bind ports by name (the characterizer does)."""
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,15 +18,20 @@ from .tools import magic
 PEX_DIR = C.BUILD / "pex"
 
 
-def extract_rc(cell: C.Cell) -> Path:
-    work = PEX_DIR / cell.name
+def rc_recipe(gds: Path, cell: str, work: Path, out: Path) -> Path:
+    """The project's Magic R+C extraction recipe: read `gds`, extract `cell` with
+    resistance (extresist tolerance 10, ext2spice lvs, cthresh 0.01, extresist on) in the
+    folder `work`, and move the netlist to `out` (written first as work/<cell>.spice, so
+    `out` appears only complete).  Used for the library cells (extract_rc) and for kit
+    cells read in place from the PDK's GDS (bench/converters.py)."""
+    # absolute (Magic runs in `work`); abspath leaves an absolute path as it is
+    gds, work, out = (Path(os.path.abspath(x)) for x in (gds, work, out))
     work.mkdir(parents=True, exist_ok=True)
-    out = PEX_DIR / f"{cell.full}.spice"
-    tmp = work / f"{cell.full}.spice"
+    tmp = work / f"{cell}.spice"
     script = work / "pex.tcl"
     script.write_text(f"""
-gds read {GDS_DIR / (cell.full + '.gds')}
-load {cell.full}
+gds read {gds}
+load {cell}
 select top cell
 extract path {work}
 extract do resistance
@@ -42,9 +48,14 @@ quit -noprompt
 """)
     magic(script, work, work / "pex.log")
     if not tmp.is_file() or ".subckt" not in tmp.read_text():
-        raise RuntimeError(f"{cell.full}: parasitic extraction wrote no netlist (see {work}/pex.log)")
+        raise RuntimeError(f"{cell}: parasitic extraction wrote no netlist (see {work}/pex.log)")
     tmp.replace(out)
     return out
+
+
+def extract_rc(cell: C.Cell) -> Path:
+    return rc_recipe(GDS_DIR / (cell.full + ".gds"), cell.full, PEX_DIR / cell.name,
+                     PEX_DIR / f"{cell.full}.spice")
 
 
 def main(argv: list[str] | None = None) -> int:

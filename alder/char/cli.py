@@ -9,7 +9,7 @@ from pathlib import Path
 from alder.tools import ToolError, cores
 
 from .engine import Settings, characterize
-from .liberty import write
+from .liberty import MergeError, write
 from .sim import SimError
 from .spec import CELLS_DIR, SpecError, load_cell
 from tech.corners import select
@@ -27,6 +27,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=Path("lib"), help="output directory for .lib files")
     ap.add_argument("--grid", type=int, default=7, help="points per table axis (7; e.g. 3 for quick tests)")
     ap.add_argument("--no-cache", action="store_true")
+    ap.add_argument("--merge", action="store_true",
+                    help="put the cells into the existing files in --out (other cells kept as they are)")
     a = ap.parse_args(argv)
     names = a.cells
     if names == ["all"]:
@@ -41,12 +43,12 @@ def main(argv: list[str] | None = None) -> int:
     t0 = time.time()
 
     def write_corner(k, results) -> None:
-        p = write(a.out / f"{k.name}.lib", k, results)
+        p = write(a.out / f"{k.name}.lib", k, results, merge_into=a.merge)
         print(f"wrote {p} ({time.time() - t0:.0f}s)", flush=True)
 
     try:
         characterize(cells, corners, st, on_corner=write_corner)
-    except (SimError, ToolError) as e:
+    except (SimError, ToolError, MergeError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(f"done in {time.time() - t0:.0f}s")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -247,13 +248,72 @@ def _cell(w: W, r: dict):
     w.close()
 
 
-def write(path: Path, corner: Corner, results: list[dict]) -> Path:
-    """Write the library atomically (temp file in the same directory, then rename)."""
+class MergeError(ValueError):
+    """An existing Liberty file cannot take the freshly characterized cells."""
+
+
+_CELL_OPEN = re.compile(r'^  cell \("([^"]+)"\) \{$')
+_TEMPLATE = re.compile(r'^  (?:lu_table_template|power_lut_template) \("([^"]+)"\) \{$')
+
+
+def cell_blocks(text: str, where: str = "<text>") -> tuple[list[str], dict[str, list[str]], list[str]]:
+    """Split a library written by `library` into (lines before the first cell, {cell: its lines},
+    closing lines). Raises MergeError naming `where` if a cell block is not closed."""
+    lines = text.splitlines()
+    head: list[str] = []
+    cells: dict[str, list[str]] = {}
+    i = 0
+    while i < len(lines) and not _CELL_OPEN.match(lines[i]):
+        head.append(lines[i])
+        i += 1
+    while i < len(lines):
+        m = _CELL_OPEN.match(lines[i])
+        if not m:
+            break
+        depth, j = 0, i
+        while j < len(lines):
+            depth += lines[j].count("{") - lines[j].count("}")
+            j += 1
+            if depth == 0:
+                break
+        if depth != 0:
+            raise MergeError(f"{where}: cell {m.group(1)} is not closed")
+        cells[m.group(1)] = lines[i:j]
+        i = j
+    return head, cells, lines[i:]
+
+
+def merge(existing: str, fresh: str, where: str = "<existing>") -> str:
+    """The existing library with the cells of `fresh` (same corner) put in: a cell already there is
+    replaced in place, a new one is appended; every other line stays as it was."""
+    head, cells, tail = cell_blocks(existing, where)
+    fhead, fcells, _ = cell_blocks(fresh, "<fresh>")
+    if not cells or tail[:1] != ["}"]:
+        raise MergeError(f"{where}: not a library written by alder.char (no cell groups or no closing brace)")
+    name = next((l for l in head if l.startswith("library (")), None)
+    if name != next((l for l in fhead if l.startswith("library (")), None):
+        raise MergeError(f"{where}: library name {name!r} differs from the characterized corner's")
+    have = {m.group(1) for l in head if (m := _TEMPLATE.match(l))}
+    need = {m.group(1) for l in fhead if (m := _TEMPLATE.match(l))}
+    if need - have:
+        raise MergeError(f"{where}: lacks the table templates {sorted(need - have)}")
+    for c, block in fcells.items():
+        cells[c] = block
+    out = head + [l for b in cells.values() for l in b] + tail
+    return "\n".join(out) + "\n"
+
+
+def write(path: Path, corner: Corner, results: list[dict], merge_into: bool = False) -> Path:
+    """Write the library atomically (temp file in the same directory, then rename). merge_into:
+    put these cells into the existing file at `path` (see `merge`) instead of replacing it."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    text = library(corner, results)
+    if merge_into and path.is_file():
+        text = merge(path.read_text(), text, str(path))
     fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
     with os.fdopen(fd, "w") as f:
-        f.write(library(corner, results))
+        f.write(text)
     os.chmod(tmp, 0o644)
     os.replace(tmp, path)
     return path

@@ -7,22 +7,22 @@
 .SUBCKT alder_sc__lsdcvs_1 A VGND VNB VPB VPWR VDDL X
 * NIA: VDDL input inverter nfet (A -> AB); standard Vt
 XMNIA AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* PIA: VDDL input inverter pfet, source VDDL, body VPB; low Vt (see cell.toml)
-XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35
-* N3: pull-down of P, gate A; low Vt
+* PIA: VDDL input inverter pfet, source VDDL, body VPB; LOW Vt (see cell.toml)
+XMPIA AB A VDDL VPB sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.38
+* N3: pull-down of P, gate A; LOW Vt
 XMN3 P A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.25
-* N5: pull-down of Q, gate AB; low Vt
+* N5: pull-down of Q, gate AB; LOW Vt
 XMN5 Q AB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.25
-* P4 (gate Q) in series with P4S (gate A): pull-up of P; high Vt
+* P4 (gate Q) in series with P4S (gate A): pull-up of P; HIGH Vt
 XMP4 N4 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 XMP4S P A N4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
-* P6 (gate P) in series with P6S (gate AB): pull-up of Q; high Vt
+* P6 (gate P) in series with P6S (gate AB): pull-up of Q; HIGH Vt
 XMP6 N6 P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP6S Q AB N6 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * NO: VDDH output inverter nfet; standard Vt; 2 fingers of 0.5
 XMNO_0 X P VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMNO_1 X P VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-* PO: VDDH output inverter pfet; high Vt; 2 fingers of 0.8
+* PO: VDDH output inverter pfet; HIGH Vt; 2 fingers of 0.8
 XMPO_0 X P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 XMPO_1 X P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
 .ENDS

@@ -1,6 +1,6 @@
 * alder_sc__lsnand2_1: schematic netlist and sizing (source of truth for LVS and simulation).
 * Level-converting NAND2 (Fig. 8c/9), inputs at VDDL, X = !(A&B) at VDDH.
-* Topology: DCVS level-converting NAND2. Sized by alder/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),
+* Topology: DCVS level-converting NAND2. Sized by design/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),
 * corner-picked for full swing at all 16 corners of tech/corners.py FULL.
 * w and l in um. Bodies: nfet on VNB, every pfet on VPB (= VDDH), also VDDL-sourced ones.
 * Total nfet W 7.77 um, pfet W 2.68 um, gate area 3.623 um^2.

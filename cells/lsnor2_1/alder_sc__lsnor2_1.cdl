@@ -1,6 +1,6 @@
 * alder_sc__lsnor2_1: schematic netlist and sizing (source of truth for LVS and simulation).
 * Level-converting NOR2, inputs at VDDL, X = !(A|B) at VDDH.
-* Topology: DCVS level-converting NOR2. Sized by alder/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),
+* Topology: DCVS level-converting NOR2. Sized by design/lsdesign/explore.py (ngspice grid, SKY130 Fig. 1 bench),
 * corner-picked for full swing at all 16 corners of tech/corners.py FULL.
 * w and l in um. Bodies: nfet on VNB, every pfet on VPB (= VDDH), also VDDL-sourced ones.
 * Total nfet W 9.49 um, pfet W 3.24 um, gate area 4.338 um^2.

@@ -63,14 +63,14 @@ proc dcvs::src_p {x y0 y1} { con pdc $x [expr {$y0+0.06}] [expr {$y1-0.06}]; liv
 #   wn3/ln3: N3 (lvt); wn5/ln5: N5 (lvt); wp4: P4 and P4S; wp6: P6 and P6S (hvt, L 0.15);
 #   wnia: NIA (svt, L 0.15); wpia/lpia: PIA (lvt, source VDDL).
 proc dcvs::body {nf wno wpo W {wn3 0.70} {ln3 0.25} {wn5 0.70} {ln5 0.25} {wp4 0.8} {wp6 0.42}
-                 {wnia 0.42} {wpia 1.1} {lpia 0.35}} {
+                 {wnia 0.42} {wpia 1.15} {lpia 0.38}} {
     set H $::T(ROW_HEIGHT)
     set L1 $::dcvs::LANE1; set L2 $::dcvs::LANE2
     set py1 2.96
     set ny0 0.37
 
     # ---------------- output inverter (nf fingers) ----------------
-    set c2 0.30
+    set c2 0.28
     set c4 [expr {$c2 + $nf*0.43}]
     set noy1 [expr {$ny0+$wno}]
     set poy0 [expr {$py1-$wpo}]

@@ -1,8 +1,8 @@
 # alder_sc__lsdcvs_1
 
-Level converter VDDL->VDDH, DCVS (Kulkarni & Sylvester Fig. 2a), X = A, drive 1.
+Level converter VDDL->VDDH, DCVS v2 (Kulkarni & Sylvester Fig. 2a, contention-limited pull-ups), X = A, drive 1.
 
-- Size: 6.24 x 3.33 um (13 sites of 0.48 um), area 20.7792 um^2
+- Size: 5.28 x 3.33 um (11 sites of 0.48 um), area 17.5824 um^2
 - Layout generator: magic (source: cells/lsdcvs_1/)
 - Supplies: VPWR, VGND, VPB, VNB, VDDL
 
@@ -16,16 +16,17 @@ Level converter VDDL->VDDH, DCVS (Kulkarni & Sylvester Fig. 2a), X = A, drive 1.
 | device | d g s b | model | w (um) | l (um) |
 |---|---|---|---|---|
 | XMNIA | AB A VGND VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 0.7 | 0.6 |
-| XMN3_0 | P A VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.45 | 0.35 |
-| XMN3_1 | P A VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.45 | 0.35 |
-| XMN5_0 | Q AB VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.8 | 0.35 |
-| XMN5_1 | Q AB VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.8 | 0.35 |
-| XMN5_2 | Q AB VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.8 | 0.35 |
-| XMP4 | P Q VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.6 |
-| XMP6 | Q P VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.6 |
-| XMNO | X P VGND VNB | sky130_fd_pr__nfet_01v8 | 0.85 | 0.15 |
-| XMPO | X P VPWR VPB | sky130_fd_pr__pfet_01v8 | 1 | 0.15 |
+| XMPIA | AB A VDDL VPB | sky130_fd_pr__pfet_01v8_lvt | 1.15 | 0.38 |
+| XMN3 | P A VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.7 | 0.25 |
+| XMN5 | Q AB VGND VNB | sky130_fd_pr__nfet_01v8_lvt | 0.7 | 0.25 |
+| XMP4 | N4 Q VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.8 | 0.15 |
+| XMP4S | P A N4 VPB | sky130_fd_pr__pfet_01v8_hvt | 0.8 | 0.15 |
+| XMP6 | N6 P VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 |
+| XMP6S | Q AB N6 VPB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 |
+| XMNO_0 | X P VGND VNB | sky130_fd_pr__nfet_01v8 | 0.5 | 0.15 |
+| XMNO_1 | X P VGND VNB | sky130_fd_pr__nfet_01v8 | 0.5 | 0.15 |
+| XMPO_0 | X P VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.8 | 0.15 |
+| XMPO_1 | X P VPWR VPB | sky130_fd_pr__pfet_01v8_hvt | 0.8 | 0.15 |
 
 ## Sign-off
 
@@ -39,25 +40,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.88 fF.
+Input capacitance: A 5.40 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 161.0 | 995.8 | 42.2 | 64.0 |
-| A -> X | combinational | 0.122 | 4.07 | 191.6 | 1033.8 | 70.1 | 85.9 |
-| A -> X | combinational | 0.122 | 33.10 | 385.2 | 1183.1 | 333.9 | 192.9 |
+| A -> X | combinational | 0.122 | 0.50 | 164.3 | 368.1 | 36.0 | 38.7 |
+| A -> X | combinational | 0.122 | 4.07 | 189.4 | 393.0 | 55.7 | 52.1 |
+| A -> X | combinational | 0.122 | 33.10 | 338.7 | 497.6 | 257.0 | 142.3 |
 
-Leakage (nW): cell 0.2902; !A: 0.575, A: 0.005365.
+Leakage (nW): cell 0.02719; !A: 0.006063, A: 0.04831.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.80 fF.
+Input capacitance: A 5.34 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 233.6 | 1511.7 | 60.7 | 92.3 |
-| A -> X | combinational | 0.122 | 4.07 | 277.0 | 1566.2 | 97.2 | 124.4 |
-| A -> X | combinational | 0.122 | 33.10 | 520.4 | 1785.2 | 413.2 | 286.2 |
+| A -> X | combinational | 0.122 | 0.50 | 232.5 | 530.3 | 49.7 | 52.0 |
+| A -> X | combinational | 0.122 | 4.07 | 268.0 | 566.5 | 78.4 | 73.8 |
+| A -> X | combinational | 0.122 | 33.10 | 466.2 | 720.6 | 333.1 | 211.2 |
 
-Leakage (nW): cell 4.553; !A: 8.83, A: 0.2763.
+Leakage (nW): cell 0.7996; !A: 0.09371, A: 1.505.
 
