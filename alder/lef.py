@@ -41,9 +41,15 @@ def _shape(poly: gdstk.Polygon, layer: str, ind: str) -> list[str]:
 
 
 def _merged(cell: gdstk.Cell, key: str) -> list[gdstk.Polygon]:
+    """The layer's shapes merged into connected pieces. Magic writes a shape as rectangles that
+    only abut, and a plain union left a 0.17 x 0.065 li1 tab abutting a pin's lane (lsdcvs_1 A) as
+    a separate piece (dropped from the pin): merge grown by 1 nm, then shrink back."""
     l, d = T.GDS[key]
     polys = [p for p in cell.get_polygons(layer=l, datatype=d)]
-    return gdstk.boolean(polys, [], "or", layer=l, datatype=d) if polys else []
+    if not polys:
+        return []
+    grown = gdstk.offset(polys, 0.001, join="miter", use_union=True)
+    return gdstk.offset(grown, -0.001, join="miter", layer=l, datatype=d)
 
 
 def _labels(cell: gdstk.Cell, key: str) -> dict[str, list[tuple[float, float]]]:

@@ -31,7 +31,10 @@ An edge whose output does not cross 50 % inside its hold is not a number: the ro
 with a long hold (--long-hold-ns, default 1000) and the table shows ">20 [value in the long
 hold]" or "no switch".  Lowest working VDDL: separate runs (2 ns period square wave through
 the feeder, VDDL from 2/3 VDDH down in 25 mV steps).  FO4-load delays: a second pass with a
-capacitor of 4 x the row's measured input capacitance in place of the 4 x inv_2 + 5 fF.
+capacitor of 4 x the row's measured input capacitance in place of the 4 x inv_2 + 5 fF.  Drive:
+a pass with 4 x the bench load (16 x inv_2 + 20 fF) at tt 27C and ss 125C.  targets(res): the
+issue-12 targets of the DCVS cells, met or not (tests/test_converter_targets.py holds
+reports/unmet.md to them).
 
 Python API: measure(cells, conditions, kinds, ...) -> dict (the results.json content).
 Writes build/convbench/results.json and reports/converters.md (main() only; atomic writes).
@@ -970,6 +973,106 @@ def tables(res: dict) -> list[str]:
     return L
 
 
+# ---- issue-12 targets ----------------------------------------------------------------------
+# Each target of issue 12 for the DCVS cells, judged on the extracted rows (pex) beside the kit
+# lsbuf extracted with our recipe (kit_pex) in the same run. id = its row id on reports/unmet.md.
+TARGET_CELLS = ("lsdcvs_1", "lsdcvs_2")
+T_WORST_TT12 = 0.45e-9          # worst edge at tt/1.2
+T_PERIOD_EDGE = 1.0e-9          # both edges, 2 ns period
+T_SLOW_SSM40 = 2.0e-9           # slow edge, ss -40C/0.81, ideal input
+T_LEAK_X = 2.0                  # VDDH leakage vs the kit's, each input state
+SPEED_TARGETS = (("tt1v2", "tt_27C_1.80_1.20", "worst", T_WORST_TT12),
+                 ("tt0v9", "tt_27C_1.80_0.90", "both", T_PERIOD_EDGE),
+                 ("ss125-1v08", "ss_125C_1.62_1.08", "both", T_PERIOD_EDGE),
+                 ("ss125-0v81", "ss_125C_1.62_0.81", "both", T_PERIOD_EDGE),
+                 ("ssm40-0v81", "ss_-40C_1.62_0.81_ideal", "worst", T_SLOW_SSM40))
+LEAK_CONDITIONS = ("tt_27C_1.80_1.20", "ss_125C_1.62_1.08")
+ENERGY_CONDITIONS = ("tt_27C_1.80_1.20", "tt_27C_1.80_0.90", "ss_125C_1.62_1.08")
+TARGET_CONDITIONS = tuple(parse_condition(k) for k in
+                          dict.fromkeys([t[1] for t in SPEED_TARGETS] + list(LEAK_CONDITIONS) + list(ENERGY_CONDITIONS)))
+
+
+def _edges_ok(m: dict | None) -> bool:
+    return bool(m) and m.get("tpLH_status") == "ok" and m.get("tpHL_status") == "ok"
+
+
+def targets(res: dict) -> list[dict]:
+    """[{id, target, met, measured, values}] for every issue-12 target that `res` (a `measure`
+    result with the kit_pex and pex rows at TARGET_CONDITIONS, drive on) can judge. A figure the
+    run lacks (an edge that did not complete) counts as not met."""
+    kit = f"{KIT_LS}/kit_pex"
+    main = res["main"]
+    out = []
+
+    def ns(x):
+        return "none" if x is None else f"{x * 1e9:.3g}"
+
+    for cell in TARGET_CELLS:
+        rk = f"{cell}/pex"
+        if rk not in main:
+            continue
+        for tid, ck, how, lim in SPEED_TARGETS:
+            m = main[rk].get(ck)
+            if m is None:
+                continue
+            lh, hl = m.get("tpLH"), m.get("tpHL")
+            ok = _edges_ok(m) and (max(lh, hl) <= lim if how == "worst" else max(lh, hl) < lim)
+            out.append({"id": f"conv-speed-{cell}-{tid}", "met": ok, "values": (lh, hl),
+                        "target": (f"worst edge <= {lim * 1e9:g} ns" if how == "worst" else
+                                   f"both edges < {lim * 1e9:g} ns") + f" at {ck}",
+                        "measured": f"{ns(lh)} / {ns(hl)} ns"})
+        if kit in main and "tt_27C_1.80_1.20" in main[rk]:
+            c, ck_ = main[rk]["tt_27C_1.80_1.20"].get("cin"), main[kit]["tt_27C_1.80_1.20"].get("cin")
+            out.append({"id": f"conv-cin-{cell}", "met": c is not None and ck_ is not None and c <= ck_,
+                        "values": (c, ck_), "target": "C_in <= the kit lsbuf's (extracted, same run, tt/1.2)",
+                        "measured": f"{(c or 0) * 1e15:.2f} vs kit {(ck_ or 0) * 1e15:.2f} fF"})
+        for ck in LEAK_CONDITIONS:
+            if kit not in main or ck not in main[rk]:
+                continue
+            ours = [main[rk][ck].get(f"i_vddh_{s}") for s in ("A_low", "A_high")]
+            theirs = [main[kit][ck].get(f"i_vddh_{s}") for s in ("A_low", "A_high")]
+            ok = all(o is not None and t is not None and o <= T_LEAK_X * max(t, 1e-15) for o, t in zip(ours, theirs))
+            out.append({"id": f"conv-leak-{cell}-{ck}", "met": ok, "values": (ours, theirs),
+                        "target": f"VDDH leakage <= {T_LEAK_X:g} x the kit lsbuf's in each input state at {ck}",
+                        "measured": " / ".join(f"{(o or 0) * 1e9:.3g}" for o in ours) + " vs kit "
+                        + " / ".join(f"{(t or 0) * 1e9:.3g}" for t in theirs) + " nA (A low / A high)"})
+        for ck in ENERGY_CONDITIONS:
+            if kit not in main or ck not in main[rk]:
+                continue
+            def e(m):
+                en = m.get("energy") or {}
+                if en.get("dut_vddh") is None or en.get("dut_vddl") is None:
+                    return None
+                return en["dut_vddh"] + en["dut_vddl"]
+            eo, ek = e(main[rk][ck]), e(main[kit][ck])
+            out.append({"id": f"conv-energy-{cell}-{ck}", "met": eo is not None and ek is not None and eo <= ek,
+                        "values": (eo, ek), "target": f"energy per cycle (DUT VDDH + VDDL) <= the kit lsbuf's at {ck}",
+                        "measured": f"{(eo or 0) * 1e15:.1f} vs kit {(ek or 0) * 1e15:.1f} fJ"})
+    drv = res.get("drive", {})
+    a, b = drv.get("lsdcvs_1/pex", {}), drv.get("lsdcvs_2/pex", {})
+    keys = [c.key for c in DRIVE_CONDITIONS if c.key in a and c.key in b]
+    if keys:
+        w = [(a[k].get("worst"), b[k].get("worst")) for k in keys]
+        ok = all(x is not None and y is not None and y < x for x, y in w)
+        out.append({"id": "conv-drive-lsdcvs_2", "met": ok, "values": w,
+                    "target": f"lsdcvs_2 worst edge below lsdcvs_1's into {DRIVE_MULT} x the bench load at " + ", ".join(keys),
+                    "measured": "; ".join(f"{k}: {ns(y)} vs {ns(x)} ns" for k, (x, y) in zip(keys, w))})
+    return out
+
+
+def target_lines(res: dict) -> list[str]:
+    ts = targets(res)
+    if not ts:
+        return []
+    L = ["", "### Issue-12 targets (extracted rows beside the kit lsbuf extracted, same run)", "",
+         "A target not met is a row of reports/unmet.md with the same id (tests/test_converter_targets.py "
+         "re-measures and checks both ways).", "",
+         "| id | target | measured | met |", "|---|---|---|---|"]
+    for t in ts:
+        L.append(f"| {t['id']} | {t['target']} | {t['measured']} | {'yes' if t['met'] else 'NO'} |")
+    return L
+
+
 def netlist_lines(res: dict) -> list[str]:
     L = ["| row | netlist | sha256 (12) | how read |", "|---|---|---|---|"]
     for r in res["rows"]:
@@ -1031,6 +1134,7 @@ def report(res: dict, argv: list[str]) -> str:
     L += netlist_lines(res)
     L += ["", "## Results", ""]
     L += tables(res)
+    L += target_lines(res)
     L += [""]
     return "\n".join(L)
 

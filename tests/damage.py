@@ -24,9 +24,15 @@ CUTS = {"licon1": (("sd", "tap", "poly"), "li1"), "mcon": (("li1",), "met1"),
 
 
 def _merged(top: gdstk.Cell, key: str) -> list[gdstk.Polygon]:
+    """The layer's shapes merged into connected pieces. Magic writes a shape as rectangles that
+    only abut; a plain union can leave two rectangles that share an edge as separate pieces (seen
+    on a T of poly: a gate and the bar on its end), so merge grown by 1 nm and shrink back."""
     l, d = T.GDS[key]
     polys = top.get_polygons(layer=l, datatype=d)
-    return gdstk.boolean(polys, [], "or") if polys else []
+    if not polys:
+        return []
+    grown = gdstk.offset(polys, 0.001, join="miter", use_union=True)
+    return gdstk.offset(grown, -0.001, join="miter")
 
 
 def _touch(a: gdstk.Polygon, b: gdstk.Polygon, grow: float = 0.0) -> bool:

@@ -31,12 +31,13 @@ CELLS = shipped()
 CORNERS = [(Corner("tt", 27, 1.80, 1.20), [1.20, 0.90]), (Corner("ss", 125, 1.62, 1.08), [1.08, 0.81])]
 
 # worst-edge delay (ps) measured by `python -m design.lsdesign.accept` at tt 27 C, per VDDL
-# (reports/level_converters.md); the test allows +-15 %.
+# (reports/level_converters.md; the lsdcvs v2 figures: `python -m design.dcvs_v2.accept`, the
+# schematic rows of design/dcvs_v2/FINDINGS.md); the test allows +-15 %.
 # key: (cell, VDDL, bench index of accept.cell_benches: 1-input cells 0; NAND 1 = A switching
 # with B = 1, NOR 0 = A switching with B = 0)
 TT_DELAY_PS = {
-    ("lsdcvs_1", 1.2, 0): 895, ("lsdcvs_1", 0.9, 0): 1866,
-    ("lsdcvs_2", 1.2, 0): 1045, ("lsdcvs_2", 0.9, 0): 2001,
+    ("lsdcvs_1", 1.2, 0): 329, ("lsdcvs_1", 0.9, 0): 617,
+    ("lsdcvs_2", 1.2, 0): 402, ("lsdcvs_2", 0.9, 0): 719,
     ("lsnand2_1", 1.2, 1): 916, ("lsnand2_1", 0.9, 1): 1506,
     ("lsnor2_1", 1.2, 0): 752, ("lsnor2_1", 0.9, 0): 1479,
 }
@@ -106,11 +107,17 @@ def test_full_swing(measured):
     assert not bad, f"not full swing (corner, cell, VDDL, worst distance from rail V): {bad}"
 
 
+# The DCVS cells' input-capacitance limit is issue 12's (the kit lsbuf's, extracted, same bench):
+# tests/test_converter_targets.py. The other converters keep the limit of their sizing (inv_2).
+ISSUE12_CIN = ("lsdcvs_1", "lsdcvs_2")
+
+
 def test_input_cap_within_inv2(measured):
-    """C_in per pin <= alder_sc__inv_2's C_in measured in the same bench (limit of the brief)."""
+    """C_in per pin <= alder_sc__inv_2's C_in measured in the same bench (limit of the sizing),
+    for the converters other than the issue-12 DCVS cells."""
     bad = []
     for cn, cell, vl, m, _, res, _ in _by_cell(measured):
-        if "_tt_" not in cn:
+        if "_tt_" not in cn or cell in ISSUE12_CIN:
             continue
         ref = res[f"inv2x1|{vl}"]["cin"]
         if m["cin"] > ref:
@@ -147,7 +154,7 @@ def test_static_current_below_inverter_leakage(measured):
 # Reported by `python -m design.lsdesign.noise` (reports/level_converters.md section 5), tt 27 C:
 # FO4 (ps) of inv_2 at VDDL, and the failing positive-glitch peak (V) at VDDL 0.9 V nominal.
 NOISE_FO4_PS = {1.2: 110.6, 0.9: 378.6}
-NOISE_POS_FAIL_V = {"lsdcvs_1": 1.051, "inv_2 (VDDL)": 1.107}
+NOISE_POS_FAIL_V = {"lsdcvs_1": 0.981, "inv_2 (VDDL)": 1.107}
 NOISE_STEP_V = 0.02     # the test checks no-fail at peak - step and fail at peak + step
 
 

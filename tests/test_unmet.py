@@ -55,12 +55,14 @@ def test_required_topic_present(rows, prefix):
     assert any(r["id"].startswith(prefix) for r in rows), f"no row with id prefix {prefix!r}"
 
 
-def test_every_converter_speed_condition(rows):
-    """Both DCVS cells carry a row at each tt and ss 125C bench condition of issue 12."""
-    ids = {r["id"] for r in rows}
-    for cell in ("lsdcvs_1", "lsdcvs_2"):
-        for cond in ("tt1v2", "tt0v9", "ss125-1v08", "ss125-0v81"):
-            assert f"conv-speed-{cell}-{cond}" in ids
+def test_dcvs_rows_are_issue12_targets(rows):
+    """Every DCVS speed row names a condition of issue 12's bench; which targets are met and
+    which are listed is checked against a fresh bench run in tests/test_converter_targets.py."""
+    conds = {"tt1v2", "tt0v9", "ss125-1v08", "ss125-0v81", "ssm40-0v81"}
+    for r in rows:
+        m = re.match(r"conv-speed-(lsdcvs_[12])-(.+)$", r["id"])
+        if m:
+            assert m.group(2) in conds, r["id"]
 
 
 def test_cli_prints_the_list(rows):

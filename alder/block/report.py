@@ -112,8 +112,8 @@ def build() -> str:
             continue
         L.append(f"| {c} | {r.get('vddl_lib')} | {r.get('setup_ws')} | {r.get('setup_tns')} | {r.get('hold_ws')} | {r.get('hold_tns')} |")
     L += ["", "The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register",
-          "loads while the chain clock is idle). Checked on the same edge at tt, hold failed by 0.44 ns (TNS",
-          "-3.86 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns)."]
+          "loads while the chain clock is idle). Checked on the same edge at tt (both exceptions removed), hold fails by 0.45 ns",
+          "(TNS -4.11 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns)."]
     pw = sg["sta"].get("corners", {}).get(S.TT_CORNER, {}).get("power_W")
     if pw:
         L += ["", f"Power at {S.TT_CORNER} (report_power, default activity): total {pw['total'] * 1e6:.1f} uW"
@@ -135,7 +135,7 @@ def build() -> str:
           "`tests/test_block.py` (part of `make test`; `make block-ci` runs it alone): netlist derivation, the VDDL",
           "row-pair placement, the flow through global route with psm check_power_grid on VDDL/VPWR/VGND and no",
           "VPWR/VGND via stack at a VDDL pin, and the same run with one pin via left out, which the check must",
-          "catch. Two global-route runs at 2 threads: the five tests took 6 s here (8 shared cores, loaded).",
+          "catch. Two global-route runs at 2 threads: the seven tests took 0.9 s here (8 shared cores, loaded).",
           "",
           "## Notes",
           "- pdngen draws follow-pin rails on every row, so the VDDL pair's shared rail first comes out as VPWR; the",

@@ -18,7 +18,7 @@ from alder import drc as DRC
 from alder import lvs as LVS
 from alder.block import flow as F
 from alder.block import netlist as NL
-from alder.tools import NETGEN_SETUP, magic, run, write_atomic
+from alder.tools import NETGEN_SETUP, SKY130A, magic, run, write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 PNR = F.OUT_DIR
@@ -347,7 +347,7 @@ def sim() -> dict:
 
 
 # ------------------------------------------------------------------- PNG --
-LYP = Path(F.smoke.PDK_ROOT) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LYP = SKY130A / "libs.tech/klayout/tech/sky130A.lyp"
 
 
 def png() -> dict:

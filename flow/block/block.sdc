@@ -15,6 +15,6 @@ set_load 0.005 [all_outputs]
 # The VDDL register is loaded (lclk) only while the chain's clock is idle and captured through
 # the converters at a later clk edge (the testbench's protocol): the lclk -> clk crossing gets
 # two cycles for setup and no same-edge hold check. Checked on the same edge, hold would fail by
-# about the gated clock's insertion delay (LC-NAND2 + inv_4, 1.37 ns at tt): -0.44 ns measured.
+# about the gated clock's insertion delay (LC-NAND2 + inv_4, 1.37 ns at tt): -0.45 ns measured.
 set_multicycle_path -setup 2 -from [get_clocks lclk] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks lclk] -to [get_clocks clk]

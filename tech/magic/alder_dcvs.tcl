@@ -96,7 +96,11 @@ proc dcvs::body {nf wno wpo W {wn3 0.70} {ln3 0.25} {wn5 0.70} {ln5 0.25} {wp4 0
     }
     set xa [lindex $xcols 0]; set xb [lindex $xcols end]
     if {$xb > $xa} { lih [expr {$xa-0.085}] [expr {$xb+0.085}] $L2 }
-    alder::pin X li1 [expr {$xa-0.085}] [expr {$noy1-0.14}] [expr {$xa+0.085}] [expr {$poy0+0.14}] signal output
+    # X pin on the first X column, widened to hold a whole mcon on the nearest site track x
+    set tx [expr {$::T(M1_TRACK_X0) + round(($xa - $::T(M1_TRACK_X0)) / $::T(M1_TRACK_PITCH_X)) * $::T(M1_TRACK_PITCH_X)}]
+    set xl [expr {min($xa, $tx)-0.085}]; set xr [expr {max($xa, $tx)+0.085}]
+    alder::rect li1 $xl [expr {$noy1-0.14}] $xr [expr {$poy0+0.14}]
+    alder::pin X li1 $xl [expr {$noy1-0.14}] $xr [expr {$poy0+0.14}] signal output
 
     # ---------------- P4 chain over N3 ----------------
     set c1 [expr {$c4 + 0.52}]
@@ -147,9 +151,18 @@ proc dcvs::body {nf wno wpo W {wn3 0.70} {ln3 0.25} {wn5 0.70} {ln5 0.25} {wp4 0
     src_n $cs $ny0 $niay1
     set xI [expr {$c8 - 0.42}]
     pcv $xI $L1
-    # A li1 on lane 1 between the two A contacts; A pin on it
-    lih [expr {$xA-0.165}] [expr {$xI+0.085}] $L1
-    alder::pin A li1 [expr {$xA-0.165}] [expr {$L1-0.085}] [expr {$xI+0.085}] [expr {$L1+0.085}] signal input
+    # A li1 on lane 1 between the two A contacts; A pin on it. Router access: the lane is off the
+    # met1 track y (tech/template.py M1_TRACK_Y0 + k x pitch), so at each site track x along it the li1 reaches down over a
+    # whole mcon on the track below (clear of N3's source column cn by li spacing)
+    set a0 [expr {$xA-0.165}]; set a1 [expr {$xI+0.085}]
+    lih $a0 $a1 $L1
+    alder::pin A li1 $a0 [expr {$L1-0.085}] $a1 [expr {$L1+0.085}] signal input
+    set m [expr {$::T(MCON)/2.0}]
+    set ya [expr {$::T(M1_TRACK_Y0) + floor(($L1 - $::T(M1_TRACK_Y0)) / $::T(M1_TRACK_PITCH_Y)) * $::T(M1_TRACK_PITCH_Y)}]
+    for {set x [alder::track_right [expr {max($a0, $cn+0.34)+$m}]]} {$x+$m <= $a1} {set x [expr {$x+$::T(M1_TRACK_PITCH_X)}]} {
+        alder::rect li1 [expr {$x-$m}] [expr {$ya-$m}] [expr {$x+$m}] [expr {$L1+0.085}]
+        alder::pin A li1 [expr {$x-$m}] [expr {$ya-$m}] [expr {$x+$m}] [expr {$L1+0.085}] signal input
+    }
 
     # ---------------- P6 chain over N5: Q c5 [AB] [P] VPWR c6 (top), Q c5 [AB] VGND c6 (bottom) --
     set c5 [expr {$c8 + 0.60}]

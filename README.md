@@ -94,7 +94,24 @@ lclayout | bench | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 
 each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven flip-flops;
 `corners`: the same at all sixteen corners (hours; see below); `lib-seq`: an alias of `lib`;
 `bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`); `abut-all`: every ordered pair of cells abutted between taps; `lclayout`: re-run the
-lclayout attempts in their own venv.
+lclayout attempts in their own venv; `bench-converters`: the converter bench of issue 12 (below).
+`python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
+re-characterizes some cells and puts them into the existing corner files (every other cell's lines
+stay as they were; refused, with the file named, if the file is of another corner).
+
+## Level converters and their bench (issue 12)
+`make bench-converters` (after `make pex`; about 100 s at -j 3) runs the converter bench
+(bench/converters.py) and writes reports/converters.md: ideal source -> kit inv_2 on VDDL -> cell ->
+4 x kit inv_2 at VDDH + 5 fF at tt 27C, ss 125C, ff -40C and ss -40C (both VDDL points; ss -40C also
+with an ideal input), our lsdcvs_1 / lsdcvs_2 extracted (R+C) and schematic beside the kit's
+sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 as schematic (its floating node a_424_82# tied to VGND)
+and extracted from its GDS with our Magic recipe (both read in place). It reports single-edge
+delays and FO4 units, energy per cycle per supply, static currents, VOH/VOL, input capacitance, the
+lowest working VDDL, a fanout-of-4 load and 4x the load, and the issue-12 targets met or not (the
+ones not met are rows of reports/unmet.md; tests/test_converter_targets.py re-measures and checks
+both ways). The lsdcvs cells are the v2 DCVS (series hvt pfet in each cross-coupled pull-up; design
+and findings in design/dcvs_v2/FINDINGS.md): extracted, tt/1.2 lsdcvs_1 0.30 / 0.42 ns against the
+kit's 0.38 / 0.55, C_in 6.4 vs 6.5 fF, about half the kit's energy per cycle and VDDH leakage.
 
 ## The block (issue 6)
 `make block` builds the proof block (alder/block, flow/block): a 16-bit VDDL register on its own
@@ -152,7 +169,9 @@ Status: all sixteen corner files are committed, every one with all 17 characteri
   (sizing), the Magic Tcl source and the lclayout input.
 - `alder/` — the flow (gds, drc, lvs, lef, views, reports, smoke, char).
 - `design/` — design explorations and sizing studies with their findings (design/README.md names
-  each study's reports): `design/lsdesign/` sized the level converters (moved from `alder/lsdesign/`
-  in issue 12). `alder/` never imports `design/` or `bench/` (tests/test_layering.py).
+  each study's reports): `design/lsdesign/` sized the level converters v1 (moved from
+  `alder/lsdesign/` in issue 12), `design/dcvs_v2/` the issue-12 DCVS cells.
+- `bench/` — comparisons and benchmarks (the converter bench, kit comparisons, characterization
+  time); speed targets live here, never in timed tests. `alder/` never imports `design/` or `bench/` (tests/test_layering.py).
 - Committed views: `lef/alder_sc.lef`, `cdl/alder_sc.cdl`, `verilog/alder_sc.v`, `datasheets/`,
   `reports/`. Built, not committed: everything under `build/` (GDS, extraction, simulation).

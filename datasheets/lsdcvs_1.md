@@ -40,25 +40,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.40 fF.
+Input capacitance: A 5.41 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 164.3 | 368.1 | 36.0 | 38.7 |
-| A -> X | combinational | 0.122 | 4.07 | 189.4 | 393.0 | 55.7 | 52.1 |
-| A -> X | combinational | 0.122 | 33.10 | 338.7 | 497.6 | 257.0 | 142.3 |
+| A -> X | combinational | 0.122 | 0.50 | 164.3 | 368.0 | 36.0 | 38.1 |
+| A -> X | combinational | 0.122 | 4.07 | 189.4 | 392.9 | 55.7 | 52.0 |
+| A -> X | combinational | 0.122 | 33.10 | 338.7 | 497.6 | 256.9 | 142.3 |
 
-Leakage (nW): cell 0.02719; !A: 0.006063, A: 0.04831.
+Leakage (nW): cell 0.02719; !A: 0.006069, A: 0.04832.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.34 fF.
+Input capacitance: A 5.35 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 232.5 | 530.3 | 49.7 | 52.0 |
-| A -> X | combinational | 0.122 | 4.07 | 268.0 | 566.5 | 78.4 | 73.8 |
-| A -> X | combinational | 0.122 | 33.10 | 466.2 | 720.6 | 333.1 | 211.2 |
+| A -> X | combinational | 0.122 | 0.50 | 232.5 | 530.3 | 49.8 | 52.2 |
+| A -> X | combinational | 0.122 | 4.07 | 268.1 | 566.4 | 78.4 | 73.8 |
+| A -> X | combinational | 0.122 | 33.10 | 466.1 | 720.5 | 332.9 | 211.2 |
 
 Leakage (nW): cell 0.7996; !A: 0.09371, A: 1.505.
 

@@ -44,25 +44,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.39 fF.
+Input capacitance: A 5.40 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 201.3 | 440.3 | 43.1 | 49.7 |
-| A -> X | combinational | 0.122 | 4.07 | 218.4 | 458.2 | 51.5 | 59.9 |
-| A -> X | combinational | 0.122 | 33.10 | 305.5 | 538.0 | 147.1 | 114.3 |
+| A -> X | combinational | 0.122 | 0.50 | 201.4 | 440.1 | 43.1 | 49.6 |
+| A -> X | combinational | 0.122 | 4.07 | 218.6 | 458.2 | 51.8 | 59.9 |
+| A -> X | combinational | 0.122 | 33.10 | 306.2 | 538.3 | 148.8 | 114.6 |
 
 Leakage (nW): cell 0.02997; !A: 0.01137, A: 0.04858.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.34 fF.
+Input capacitance: A 5.35 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 293.6 | 631.7 | 60.6 | 67.5 |
-| A -> X | combinational | 0.122 | 4.07 | 318.0 | 657.4 | 76.3 | 83.3 |
-| A -> X | combinational | 0.122 | 33.10 | 439.3 | 772.8 | 197.8 | 164.1 |
+| A -> X | combinational | 0.122 | 0.50 | 293.7 | 631.6 | 60.7 | 67.6 |
+| A -> X | combinational | 0.122 | 4.07 | 318.2 | 657.4 | 76.6 | 83.1 |
+| A -> X | combinational | 0.122 | 33.10 | 440.0 | 773.1 | 199.4 | 164.5 |
 
 Leakage (nW): cell 0.8166; !A: 0.1113, A: 1.522.
 

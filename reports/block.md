@@ -21,18 +21,18 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 
 ## Physical
 - Die 83.52 x 59.94 um = 5006 um^2; core 67.20 x 39.96 um = 2685 um^2, 12 rows.
-- Utilization (all cells but fillers / core): 58.8 %.
-- Instances: 293 (35 in the VDDL rows).
-- Wirelength: global route 2966.0 um, detailed route 1867.0 um.
-- Detailed-route violations: 0 (per iteration [40, 9, 8, 1, 1, 0]), unrouted nets 0. Flow run time 359.7 s at 2 threads.
+- Utilization (all cells but fillers / core): 58.1 %.
+- Instances: 301 (35 in the VDDL rows).
+- Wirelength: global route 2995.0 um, detailed route 1766.0 um.
+- Detailed-route violations: 0 (per iteration [36, 3, 4, 0]), unrouted nets 0. Flow run time 16.4 s at 2 threads.
 
 Cell counts (all 21 laid-out cells; missing: none):
 
 | cell | count | cell | count | cell | count |
 |---|---|---|---|---|---|
 | buf_2 | 1 | buf_4 | 2 | conb_1 | 1 |
-| dfxtp_1 | 16 | edfxtp_1 | 1 | fill_1 | 26 |
-| fill_2 | 19 | fill_4 | 157 | inv_1 | 2 |
+| dfxtp_1 | 16 | edfxtp_1 | 1 | fill_1 | 30 |
+| fill_2 | 23 | fill_4 | 157 | inv_1 | 2 |
 | inv_2 | 1 | inv_4 | 1 | lsdcvs_1 | 4 |
 | lsdcvs_2 | 4 | lsdfxtp_1 | 1 | lsnand2_1 | 4 |
 | lsnor2_1 | 3 | lssdfxtp_1 | 3 | sdfxtp_1 | 5 |
@@ -52,16 +52,16 @@ STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sk
 
 | corner | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |
 |---|---|---|---|---|---|
-| alder_sc__tt_027C_1v80_lv1v20 | alder_sc__tt_027C_1v20_lv1v20 | 6.9273 | 0.0 | 0.2686 | 0.0 |
-| alder_sc__tt_027C_1v80_lv0v90 | alder_sc__tt_027C_0v90_lv0v90 | 5.2233 | 0.0 | 0.2685 | 0.0 |
-| alder_sc__ss_125C_1v62_lv1v08 | alder_sc__ss_125C_1v08_lv1v08 | 6.6729 | 0.0 | 0.3949 | 0.0 |
-| alder_sc__ss_125C_1v62_lv0v81 | alder_sc__ss_125C_0v81_lv0v81 | 4.3929 | 0.0 | 0.3954 | 0.0 |
+| alder_sc__tt_027C_1v80_lv1v20 | alder_sc__tt_027C_1v20_lv1v20 | 6.8668 | 0.0 | 0.2652 | 0.0 |
+| alder_sc__tt_027C_1v80_lv0v90 | alder_sc__tt_027C_0v90_lv0v90 | 5.012 | 0.0 | 0.2652 | 0.0 |
+| alder_sc__ss_125C_1v62_lv1v08 | alder_sc__ss_125C_1v08_lv1v08 | 6.5933 | 0.0 | 0.3893 | 0.0 |
+| alder_sc__ss_125C_1v62_lv0v81 | alder_sc__ss_125C_0v81_lv0v81 | 4.1543 | 0.0 | 0.3899 | 0.0 |
 
 The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register
-loads while the chain clock is idle). Checked on the same edge at tt, hold failed by 0.44 ns (TNS
--3.86 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns).
+loads while the chain clock is idle). Checked on the same edge at tt (both exceptions removed), hold fails by 0.45 ns
+(TNS -4.11 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns).
 
-Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 41.3 uW (internal 30.0, switching 11.3, leakage 29.8 nW).
+Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 52.9 uW (internal 41.8, switching 11.1, leakage 26.5 nW).
 
 Gate-level simulation (Icarus, routed netlist, SDF of alder_sc__tt_027C_1v80_lv1v20 with IOPATH and INTERCONNECT annotated; 2 SDF errors, on the VOLTAGE/TEMPERATURE header triplets): 52 checks, 0 errors; zero-delay 52 checks, 0 errors. Sequence: load 0xA5C3 into the VDDL register, capture, load 0x5A3C and clock 3x with en low (hold), shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x9E61 in and back out.
 
@@ -71,12 +71,12 @@ Icarus does not run $setuphold checks (it warns 'Timing checks are not supported
 `tests/test_block.py` (part of `make test`; `make block-ci` runs it alone): netlist derivation, the VDDL
 row-pair placement, the flow through global route with psm check_power_grid on VDDL/VPWR/VGND and no
 VPWR/VGND via stack at a VDDL pin, and the same run with one pin via left out, which the check must
-catch. Two global-route runs at 2 threads: the five tests took 6 s here (8 shared cores, loaded).
+catch. Two global-route runs at 2 threads: the seven tests took 0.9 s here (8 shared cores, loaded).
 
 ## Notes
 - pdngen draws follow-pin rails on every row, so the VDDL pair's shared rail first comes out as VPWR; the
   flow removes it and its via stacks before drawing the VDDL rail. pdngen's VPWR/VGND via stacks are
-  drawn before placement; 6 landed on or beside a converter's VDDL met2 pin and were removed
+  drawn before placement; 7 landed on or beside a converter's VDDL met2 pin and were removed
   (first run: VDDL shorted to VPWR and VGND in LVS; psm checks each net alone and did not see it).
 - The library LEF carries every cell's mcon cuts in OBS (as the kit's does): without them the router once put
   an mcon closer than 0.19 um (mcon.2) to a cell's mcon (lsnand2_1, Magic mcon.2 / KLayout ct.2).

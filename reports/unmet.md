@@ -28,24 +28,23 @@ input capacitance within inv_2's.
 
 ## Level converters: speed and figures after extraction (issues 12, 20)
 
-Bench of issue 12 (measured outside the project): ideal source -> kit inv_2 on VDDL -> cell ->
-4 x kit inv_2 at VDDH + 5 fF, single-edge 50 %-50 % delays tpLH / tpHL. A 2 ns period needs both
-edges < 1 ns; issue 12 sets <= 0.45 ns worst edge at tt/1.2 (kit lsbuf extracted 0.545 ns).
+Converter bench of issue 12, now in the project (`make bench-converters`, bench/converters.py,
+reports/converters.md): ideal 50 ps source -> kit inv_2 on VDDL -> cell -> 4 x kit inv_2 at VDDH +
+5 fF, single-edge 50 %-50 % delays tpLH / tpHL from pin A, 20 ns holds. A 2 ns period needs both
+edges < 1 ns; issue 12 sets <= 0.45 ns worst edge at tt/1.2 (kit lsbuf extracted 0.545 ns). The
+lsdcvs rows are the v2 cells (issue 12), extracted R+C (build/pex, Magic); the kit lsbuf extracted
+with the same recipe: tt/0.9 4.00 / 6.47 ns, ss 125C/0.81 169 / 170 ns, ss -40C/0.81 never switches.
+The lsnand2_1 / lsnor2_1 rows are issue 20's figures, measured outside the project.
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| conv-speed-lsdcvs_1-tt1v2 | worst edge <= 0.45 ns at tt/1.2 (both edges < 1 ns for a 2 ns period) | 0.34 / 1.11 ns (schematic 0.26 / 0.85) | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12; reports/extraction.md: 1033.8 ps fall at the Liberty grid's middle point |
-| conv-speed-lsdcvs_1-tt0v9 | both edges < 1 ns at tt/0.9 | 1.33 / 2.29 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_1-ss125-1v08 | both edges < 1 ns at ss 125C/1.08 (2 ns period) | 0.47 / 1.69 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.55 / 3.54 ns | lsdcvs_1 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_1-ssm40-0v81 | slow edge <= 2 ns at ss -40C/0.81 with an ideal 50 ps input | 1.00 / 28.9 ns | lsdcvs_1 extracted R+C, issue-12 bench, ideal input | issue 12 |
-| conv-speed-lsdcvs_2-tt1v2 | worst edge <= 0.45 ns at tt/1.2 (both edges < 1 ns for a 2 ns period) | 0.28 / 1.21 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_2-tt0v9 | both edges < 1 ns at tt/0.9 | 1.32 / 2.39 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_2-ss125-1v08 | both edges < 1 ns at ss 125C/1.08 (2 ns period) | 0.43 / 1.86 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-speed-lsdcvs_2-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.57 / 3.68 ns | lsdcvs_2 extracted R+C, issue-12 chain bench | issue 12 |
-| conv-drive-lsdcvs_2 | lsdcvs_2 faster than lsdcvs_1 (into 4x the load) | slower on the falling edge: 1.21 vs 1.11 ns tt/1.2, 1.86 vs 1.69 ns ss 125C/1.08; driving dfxtp_1, D-to-Q 1.467 vs 1.344 ns at tt/1.2 | both extracted; issue-12 chain bench; seq_compare bench | issue 12; reports/sequentials.md |
-| conv-cin-lsdcvs_1 | input capacitance <= kit lsbuf extracted 6.55 fF at tt/1.2 (issue 12) and <= the inv_2 limit 4.5 fF (sizing) | 6.7 fF extracted (4.6 fF schematic); the Liberty grid point reads 5.77 fF | lsdcvs_1 extracted R+C, issue-12 bench; alder.char extracted | issue 12; reports/ls_sizing.md (limit); reports/extraction.md |
-| conv-leak-lsdcvs_1 | VDDH leakage within 2x the kit lsbuf's | 0.33 nA tt / 5.5 nA ss 125C vs kit 0.026 / 0.077 nA (13x / 71x), all in the svt output pfet; schematic bench 0.319 / 5.421 nA | lsdcvs_1, issue-12 bench; schematic, reports/level_converters.md s.2 | issue 12; reports/level_converters.md s.2 |
+| conv-speed-lsdcvs_1-tt0v9 | both edges < 1 ns at tt/0.9 | 1.22 / 0.686 ns (schematic 0.951 / 0.454); the kit inv_2 feeder's own ramp at 0.9 V sets the rising edge (design/dcvs_v2/FINDINGS.md finding 1) | lsdcvs_1 extracted R+C, converter bench | reports/converters.md |
+| conv-speed-lsdcvs_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.37 / 1.12 ns (schematic 1.04 / 0.738) | lsdcvs_1 extracted R+C, converter bench | reports/converters.md |
+| conv-speed-lsdcvs_1-ssm40-0v81 | slow edge <= 2 ns at ss -40C/0.81 with an ideal 50 ps input | 0.974 / 2.28 ns (schematic 0.659 / 1.39); PIA lvt L 0.38 keeps the static current under the inverter reference at sf 27C/1.2 (L 0.35: 1.92 ns but 11.9 nA vs 8.46 nA) | lsdcvs_1 extracted R+C, converter bench | reports/converters.md; design/dcvs_v2/FINDINGS.md |
+| conv-speed-lsdcvs_2-tt1v2 | worst edge <= 0.45 ns at tt/1.2 | 0.295 / 0.473 ns (schematic 0.226 / 0.336): its doubled output stage loads P | lsdcvs_2 extracted R+C, converter bench | reports/converters.md |
+| conv-speed-lsdcvs_2-tt0v9 | both edges < 1 ns at tt/0.9 | 1.29 / 0.738 ns | lsdcvs_2 extracted R+C, converter bench | reports/converters.md |
+| conv-speed-lsdcvs_2-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | 1.51 / 1.19 ns | lsdcvs_2 extracted R+C, converter bench | reports/converters.md |
+| conv-speed-lsdcvs_2-ssm40-0v81 | slow edge <= 2 ns at ss -40C/0.81 with an ideal 50 ps input | 1.22 / 2.40 ns | lsdcvs_2 extracted R+C, converter bench | reports/converters.md |
 | conv-speed-lsnand2_1-tt1v2 | both edges < 1 ns at every tt and ss point (2 ns period) | worst edge 1.22 ns | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
 | conv-speed-lsnand2_1-tt0v9 | both edges < 1 ns at tt/0.9 | worst edge 2.2-2.4 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
 | conv-speed-lsnand2_1-ss125-0v81 | both edges < 1 ns at ss 125C/0.81 | worst edge 3.4-3.8 ns (range given for lsnand2_1 and lsnor2_1 together) | lsnand2_1 extracted R+C, issue-12 chain bench | issue 20 |
