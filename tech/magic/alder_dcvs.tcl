@@ -58,6 +58,30 @@ proc dcvs::diff {type xa xb y0 y1} { alder::rect $type [expr {$xa-0.125}] $y0 [e
 proc dcvs::src_n {x y0 y1} { con ndc $x [expr {$y0+0.06}] [expr {$y1-0.06}]; liv $x 0 [expr {$y1-0.06}] }
 proc dcvs::src_p {x y0 y1} { con pdc $x [expr {$y0+0.06}] [expr {$y1-0.06}]; liv $x [expr {$y0+0.06}] $::T(ROW_HEIGHT) }
 
+# One DCVS half: drain column c shared by the two bands; top: c [g0] [g1] VPWR (a two-pfet hvt
+# stack of width wp, L 0.15, g0 the input-gated series device), bottom: c [g0] VGND (one lvt nfet
+# wn / ln, left-aligned under g0 on the same poly). g1 is top-only, its poly starting at lane 2's
+# contact. Returns {top VPWR column, bottom VGND column, g0 left edge, g1 centre}.
+proc dcvs::half {c wp wn ln py1 ny0 L1 L2} {
+    set ct [expr {$c + 0.79}]
+    set cb [expr {$c + 0.28 + $ln}]
+    set g0 [expr {$c + 0.14}]
+    set g1 [expr {$c + 0.575}]
+    set py0 [expr {$py1-$wp}]
+    set ny1 [expr {$ny0+$wn}]
+    alder::rect pdiff [expr {$c-0.125}] $py0 [expr {$ct+0.125}] $py1
+    diff ndiff $c $cb $ny0 $ny1
+    gate nfetlvt $g0 [expr {$g0+$ln}] [expr {$ny0-0.13}] [expr {$L1+0.075}] $ny0 $ny1
+    gate pfethvt $g0 [expr {$g0+0.15}] [expr {$L1+0.075}] [expr {$py1+0.13}] $py0 $py1
+    gate pfethvt [expr {$g1-0.075}] [expr {$g1+0.075}] [expr {$L2-0.135}] [expr {$py1+0.13}] $py0 $py1
+    con ndc $c [expr {$ny0+0.06}] [expr {$ny1-0.06}]
+    con pdc $c [expr {$py0+0.06}] [expr {$py1-0.06}]
+    liv $c [expr {$ny1-0.14}] [expr {$py0+0.14}]
+    src_n $cb $ny0 $ny1
+    src_p $ct $py0 $py1
+    return [list $ct $cb $g0 $g1]
+}
+
 # The whole cell body.
 #   nf: output-inverter fingers (even), wno/wpo: their widths; W: cell width.
 #   wn3/ln3: N3 (lvt); wn5/ln5: N5 (lvt); wp4: P4 and P4S; wp6: P6 and P6S (hvt, L 0.15);
@@ -104,22 +128,7 @@ proc dcvs::body {nf wno wpo W {wn3 0.70} {ln3 0.25} {wn5 0.70} {ln5 0.25} {wp4 0
 
     # ---------------- P4 chain over N3 ----------------
     set c1 [expr {$c4 + 0.52}]
-    set c0 [expr {$c1 + 0.79}]          ;# top VPWR
-    set cn [expr {$c1 + 0.28 + $ln3}]   ;# bottom VGND (N3 source)
-    set gA0 [expr {$c1 + 0.14}]         ;# A poly left edge (P4S top, N3 bottom, left-aligned)
-    set gQ [expr {$c1 + 0.575}]
-    set p4y0 [expr {$py1-$wp4}]
-    set n3y1 [expr {$ny0+$wn3}]
-    alder::rect pdiff [expr {$c1-0.125}] $p4y0 [expr {$c0+0.125}] $py1
-    diff ndiff $c1 $cn $ny0 $n3y1
-    gate nfetlvt $gA0 [expr {$gA0+$ln3}] [expr {$ny0-0.13}] [expr {$L1+0.075}] $ny0 $n3y1
-    gate pfethvt $gA0 [expr {$gA0+0.15}] [expr {$L1+0.075}] [expr {$py1+0.13}] $p4y0 $py1
-    gate pfethvt [expr {$gQ-0.075}] [expr {$gQ+0.075}] [expr {$L2-0.135}] [expr {$py1+0.13}] $p4y0 $py1
-    con ndc $c1 [expr {$ny0+0.06}] [expr {$n3y1-0.06}]
-    con pdc $c1 [expr {$p4y0+0.06}] [expr {$py1-0.06}]
-    liv $c1 [expr {$n3y1-0.14}] [expr {$p4y0+0.14}]
-    src_n $cn $ny0 $n3y1
-    src_p $c0 $p4y0 $py1
+    lassign [half $c1 $wp4 $wn3 $ln3 $py1 $ny0 $L1 $L2] c0 cn gA0 gQ
     # A: poly jog on lane 1 under the Q gate's x to a contact past it
     set xA [expr {$c1 + 0.70}]
     alder::rect poly $gA0 [expr {$L1-0.135}] $xA [expr {$L1+0.135}]
@@ -166,22 +175,7 @@ proc dcvs::body {nf wno wpo W {wn3 0.70} {ln3 0.25} {wn5 0.70} {ln5 0.25} {wp4 0
 
     # ---------------- P6 chain over N5: Q c5 [AB] [P] VPWR c6 (top), Q c5 [AB] VGND c6 (bottom) --
     set c5 [expr {$c8 + 0.60}]
-    set c6t [expr {$c5 + 0.79}]
-    set c6 [expr {$c5 + 0.28 + $ln5}]
-    set gB0 [expr {$c5 + 0.14}]         ;# AB poly left edge (P6S top, N5 bottom, left-aligned)
-    set gP [expr {$c5 + 0.575}]
-    set p6y0 [expr {$py1-$wp6}]
-    set n5y1 [expr {$ny0+$wn5}]
-    alder::rect pdiff [expr {$c5-0.125}] $p6y0 [expr {$c6t+0.125}] $py1
-    diff ndiff $c5 $c6 $ny0 $n5y1
-    gate nfetlvt $gB0 [expr {$gB0+$ln5}] [expr {$ny0-0.13}] [expr {$L1+0.075}] $ny0 $n5y1
-    gate pfethvt $gB0 [expr {$gB0+0.15}] [expr {$L1+0.075}] [expr {$py1+0.13}] $p6y0 $py1
-    gate pfethvt [expr {$gP-0.075}] [expr {$gP+0.075}] [expr {$L2-0.135}] [expr {$py1+0.13}] $p6y0 $py1
-    con ndc $c5 [expr {$ny0+0.06}] [expr {$n5y1-0.06}]
-    con pdc $c5 [expr {$p6y0+0.06}] [expr {$py1-0.06}]
-    liv $c5 [expr {$n5y1-0.14}] [expr {$p6y0+0.14}]
-    src_n $c6 $ny0 $n5y1
-    src_p $c6t $p6y0 $py1
+    lassign [half $c5 $wp6 $wn5 $ln5 $py1 $ny0 $L1 $L2] c6t c6 gB0 gP
     # AB: contact between c8 and c5 on lane 1 (li1 from c8), poly under the Q column to the gate
     set xB [expr {$c5 - 0.36}]
     pcv $xB $L1
