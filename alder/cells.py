@@ -104,6 +104,11 @@ def load_cell(name: str) -> Cell:
                 str(d.get("layout_hold", "")))
 
 
+def thresholds(cell: Cell) -> dict:
+    """cell.toml [thresholds]: {device: {vt, reason}} for the devices off the default threshold."""
+    return tomllib.loads((cell.folder / "cell.toml").read_text()).get("thresholds", {})
+
+
 def all_cells() -> list[Cell]:
     names = sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.toml"))
     return [load_cell(n) for n in names]

@@ -162,8 +162,34 @@ def datasheet(cell: C.Cell) -> str:
               f"- LVS (Magic extraction vs CDL, netgen): {'match' if lvs['match'] else 'MISMATCH'}", ""]
     else:
         L += ["- not run in this build", ""]
+    if cell.kind == "levelshifter":
+        L += level_shifter_section(cell)
     L += ["## Timing and power", ""] + timing_summary(cell) + [""]
     return "\n".join(L)
+
+
+def level_shifter_section(cell: C.Cell) -> list[str]:
+    """Where a converter works (the Liberty voltage ranges), its thresholds (cell.toml), and its
+    targets not met (the rows of reports/unmet.md naming it)."""
+    from tech.corners import ls_voltage_ranges
+    from . import unmet
+    (l0, l1), (h0, h1) = ls_voltage_ranges()
+    L = ["## Level converter", "",
+         f"- Works from VDDL {l0:.2f}-{l1:.2f} V into VPWR {h0:.2f}-{h1:.2f} V (Liberty input_voltage_range / "
+         "output_voltage_range): full VPWR swing and static current under a same-size inverter's leakage at "
+         "every characterization corner.",
+         "- Beside the kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (both extracted) in one bench: "
+         "reports/converters.md (`make bench-converters`)."]
+    th = C.thresholds(cell)
+    if th:
+        L.append("- Devices not at the default threshold (pfets hvt), with the measured reason: "
+                 + "; ".join(f"{k} {v.get('vt')}: {v.get('reason')}" for k, v in th.items()) + ".")
+    rows = [r for r in unmet.parse(C.ROOT / "reports" / "unmet.md") if r["id"].endswith(f"-{cell.name}")
+            or f"-{cell.name}-" in r["id"]]
+    if rows:
+        L.append("- Targets not met (reports/unmet.md):")
+        L += [f"  - {r['id']}: {r['target']}: {r['measured']} ({r['netlist / bench']})" for r in rows]
+    return L + [""]
 
 
 DS_CORNERS = ("alder_sc__tt_027C_1v80_lv1v20", "alder_sc__ss_125C_1v62_lv1v08")
