@@ -44,6 +44,16 @@ Versions and what CI installs by itself: "What CI needs" below.
   tests/test_gates_lvs.py: SCE exchanged with D in sdfxtp_1 (layout, LEF regenerated), the only
   VDDL via of lsdcvs_1's input inverter removed, the cross-coupled node of lsdcvs_1 cut (STR1's
   split-keeper node once lsstr1_1 exists).
+- Level converters (issue 12): the converter bench against the test's own ngspice deck (delays,
+  FO4 units, static currents, VOH/VOL, C_in, energy; a converter skewed by construction catches a
+  swapped edge or state; tests/test_converter_bench.py); the issue-12 targets re-measured on the
+  extracted lsdcvs_1/2 beside the kit lsbuf extracted, and reports/unmet.md held to them both ways
+  (a met target has no row, a missed one has its row with delays within 10 %), each check flipping
+  just past its limit (tests/test_converter_targets.py); full swing and static current at tt and
+  ss 125C on the schematic (tests/test_lsdesign.py); every non-hvt pfet listed in its cell.toml
+  with a measured reason (tests/test_thresholds.py); alder/ imports neither design/ nor bench/
+  (tests/test_layering.py); `alder.char --merge` keeps every other cell's lines
+  (tests/test_liberty_merge.py).
 - Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
   `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
   process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
