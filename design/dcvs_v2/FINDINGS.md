@@ -78,8 +78,10 @@ What falls short and why (rows of reports/unmet.md, checked against a fresh benc
 tests/test_converter_targets.py): the rising edge at tt/0.9 and ss 125C/0.81 (finding 1: the
 feeder's ramp), the slow edge at ss -40C/0.81 (finding 6), and lsdcvs_2's falling edge at tt/1.2
 (0.473 ns: its doubled output stage loads P; a wider P4 would need the Q contact moved off the lane
-under the pull-up band, and a smaller output stage (PO 2.4 um) gains only ~25 ps in the lumped
-model).
+under the pull-up band. A smaller output pfet trades it against the drive target: PO 4 x 0.6
+extracted gives 0.31 / 0.45 ns at tt/1.2 but, into 4x the load at ss 125C/0.81, a worst edge of
+1.90 ns against lsdcvs_1's 1.85 (PO 4 x 0.7: 0.47 ns at tt/1.2); PO 4 x 0.8 is kept, meeting the
+drive target at every condition).
 
 <!-- accept:begin -->
 ## Acceptance at 16 corners x both VDDL points (generated)
