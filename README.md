@@ -15,10 +15,10 @@ out are listed there too.
 
 What they cost, measured:
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
-  folder (it stayed empty), at commit b8c7df5: 845 s wall — venv from PyPI, characterization of
-  the ten combinational cells at the CI corners from extracted netlists into build/lib-ci 504 s,
-  then 332 tests in 314 s; exit 0, unmet list printed. An earlier commit on 6 cores
-  (`taskset -c 2-7`): 490 s.
+  folder (it stayed empty), at commit ff4b907: 706 s wall — venv from PyPI, characterization of
+  the ten combinational cells at the CI corners from extracted netlists into build/lib-ci 408 s,
+  then 364 tests in 270 s; exit 0, unmet list printed. The same on 8 cores: 474 s. (At b8c7df5,
+  before issue 12: 845 s on 2 cores.)
   (Before ngspice was held to one thread the 2-core run took 27 min.)
 - `make` (every cell including the seven flip-flops characterized at the CI corners from scratch):
   7506 s on 8 cores with another -j 4 run beside it (the previous session's measurement; see
