@@ -17,7 +17,7 @@ What they cost, measured:
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
   folder (it stayed empty), at commit ff4b907: 706 s wall — venv from PyPI, characterization of
   the ten combinational cells at the CI corners from extracted netlists into build/lib-ci 408 s,
-  then 364 tests in 270 s; exit 0, unmet list printed. The same on 8 cores: 474 s. (At b8c7df5,
+  then 364 tests in 270 s; exit 0, unmet list printed. On 8 cores (commit ab947ff): 474 s. (At b8c7df5,
   before issue 12: 845 s on 2 cores.)
   (Before ngspice was held to one thread the 2-core run took 27 min.)
 - `make` (every cell including the seven flip-flops characterized at the CI corners from scratch):
