@@ -178,7 +178,7 @@ def level_shifter_section(cell: C.Cell) -> list[str]:
          f"- Works from VDDL {l0:.2f}-{l1:.2f} V into VPWR {h0:.2f}-{h1:.2f} V (Liberty input_voltage_range / "
          "output_voltage_range): full VPWR swing and static current under a same-size inverter's leakage at "
          "every characterization corner.",
-         "- Beside the kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (both extracted) in one bench: "
+         "- Beside the kit's lpflow_lsbuf_lh_isowell_4 level shifter (both extracted) in one bench: "
          "reports/converters.md (`make bench-converters`)."]
     th = C.thresholds(cell)
     if th:

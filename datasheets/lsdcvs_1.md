@@ -37,7 +37,7 @@ Level converter VDDL->VDDH, DCVS v2 (Kulkarni & Sylvester Fig. 2a, contention-li
 ## Level converter
 
 - Works from VDDL 0.81-1.32 V into VPWR 1.62-1.98 V (Liberty input_voltage_range / output_voltage_range): full VPWR swing and static current under a same-size inverter's leakage at every characterization corner.
-- Beside the kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (both extracted) in one bench: reports/converters.md (`make bench-converters`).
+- Beside the kit's lpflow_lsbuf_lh_isowell_4 level shifter (both extracted) in one bench: reports/converters.md (`make bench-converters`).
 - Devices not at the default threshold (pfets hvt), with the measured reason: PIA lvt: VDDL-sourced pfet with its body on VDDH (0.6-0.9 V reverse bias); W 1.1 schematic, issue-12 bench: as hvt L 0.15 no output switch in 20 ns at tt/0.9 and at ss -40C/0.81 (ideal input), 5.18 ns at ss 125C/0.81; as svt L 0.15 1.14 ns at tt/0.9 and no switch at ss -40C/0.81; as lvt 0.43 / 1.15 ns. L 0.38 (not 0.35) keeps its off-leakage at sf 27C/1.2 at 5.4 nA, under the 8.5 nA inverter reference (design/dcvs_v2/FINDINGS.md); N3 lvt: gate at VDDL: as svt L 0.15 tpLH 1.14 vs 0.94 ns at tt/0.9, 1.41 vs 1.03 ns at ss 125C/0.81, 2.01 vs 0.64 ns at ss -40C/0.81 (schematic, with N5); N5 lvt: gate at VDDL (AB): measured with N3 (see N3).
 - Targets not met (reports/unmet.md):
   - conv-speed-lsdcvs_1-tt0v9: both edges < 1 ns at tt/0.9: 1.22 / 0.686 ns (schematic 0.951 / 0.454); the kit inv_2 feeder's own ramp at 0.9 V sets the rising edge (design/dcvs_v2/FINDINGS.md finding 1) (lsdcvs_1 extracted R+C, converter bench)
