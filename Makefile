@@ -67,9 +67,10 @@ lib: pex
 # kept for old scripts: the flip-flops are part of make lib now
 lib-seq: lib
 
-# The same set into build/lib-ci: what `make test` rebuilds, and checks against the committed lib/
+# The same set into build/lib-ci, cache off: what `make test` rebuilds, flip-flops included,
+# and compares entry by entry with the committed lib/ (tests/test_library_liberty.py)
 lib-ci: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS)
+	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS) --no-cache
 
 # all sixteen corners, flip-flops included (hours: run in the background)
 corners: pex
@@ -81,10 +82,12 @@ smoke: lef
 test: $(VENV) lib-ci
 	$(PY) -m pytest -q tests
 
-bench: $(VENV)
+# flow and kit comparisons, then the characterization cost: the whole library at one corner,
+# cache off, -j nproc (bench/char_time.py; target under 600 s on 8 cores)
+bench: pex
 	$(PY) bench/flow_bench.py
 	$(PY) bench/kit_compare.py
-	$(PY) bench/char_time.py --run -j $(JOBS)
+	$(PY) bench/char_time.py -j $(JOBS)
 
 # converter bench (issue 12): our level converters (extracted and schematic) beside the kit
 # lsbuf (schematic and our extraction of its GDS); prints the table, writes reports/converters.md

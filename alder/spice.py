@@ -9,13 +9,14 @@ processes (-j), so each process runs one thread: its device evaluation order, an
 the numbers, do not depend on how many threads the machine offers.
 
 The deck text ngspice receives is not touched here (the characterization cache key is
-the deck text).  This module imports nothing from alder.char (a leaf: alder.char.sim,
+the deck text).  This module imports nothing from alder.char (a leaf: alder.char.runner,
 design.lsdesign, alder.seqdesign, bench/ and tests/ import it).
 """
 from __future__ import annotations
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 from .tools import require
@@ -40,6 +41,60 @@ def spiceinit_text() -> str:
     if not text.endswith("\n"):
         text += "\n"
     return text + "* alder/spice.py: one OpenMP thread per ngspice process\n" + THREADS_LINE + "\n"
+
+
+def model_library() -> Path:
+    """The PDK's combined model library ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice)."""
+    return pdk_spinit().with_name("sky130.lib.spice")
+
+
+def model_section_text(section: str) -> str:
+    """The lines that `.lib sky130.lib.spice <section>` selects, with every `.include` made
+    absolute (relative to the library's folder, as ngspice resolves them there).
+
+    Why: ngspice 45 reads every section of the library on a `.lib` call; loading an extracted
+    flip-flop took 4.6 s with `.lib ... tt` and 0.37 s with this text, and its operating point
+    was the same to all ten printed digits (tests/test_char_models.py compares the two)."""
+    lib = model_library()
+    try:
+        lines = lib.read_text().splitlines()
+    except OSError as e:
+        raise FileNotFoundError(f"{lib}: cannot read the PDK's model library ({e.strerror}); "
+                                "is PDK_ROOT set?") from None
+    body, inside = [], False
+    for ln in lines:
+        f = ln.split()
+        if f[:1] == [".lib"] and f[1:2] == [section] and len(f) == 2:
+            inside = True
+            continue
+        if inside and f[:1] == [".endl"]:
+            break
+        if inside:
+            if f[:1] == [".include"] and len(f) == 2:
+                inc = f[1].strip("\"'")
+                ln = f".include {inc if os.path.isabs(inc) else os.path.join(lib.parent, inc)}"
+            body.append(ln)
+    else:
+        raise ValueError(f"{lib}: no section {section!r}")
+    return (f"* The section {section!r} of {lib} (alder/spice.py model_section_text)\n"
+            + "\n".join(body) + "\n")
+
+
+def model_section(section: str, folder: Path) -> Path:
+    """folder/sky130_<section>.spice holding model_section_text(section): written through a
+    temporary file and a rename, and only when its text changes (parallel writers agree)."""
+    text = model_section_text(section)
+    path = Path(folder) / f"sky130_{section}.spice"
+    try:
+        if path.read_text() == text:
+            return path
+    except OSError:
+        pass
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
 
 
 def write_spiceinit(rundir: Path) -> Path:

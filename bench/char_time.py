@@ -1,24 +1,25 @@
-"""Characterization cost: ngspice time per cell per corner, and the wall time of
-the whole library at one corner.
+"""Characterization cost: the whole characterizable library at one corner, cache off.
 
-    .venv/bin/python bench/char_time.py [--run] [--corner NAME] [-j N]
+    .venv/bin/python bench/char_time.py [--corner NAME] [-j N] [--cells c1 c2 ...]
 
-Without --run: prints the per-cell x per-corner ngspice seconds recorded by the
-engine for every job it simulated (build/char/timing.jsonl; cache hits cost
-nothing and are not recorded; the latest record of a job wins).
-With --run: first characterizes every characterizable cell at one corner with
-the cache off (into build/bench_char/, never lib/) and prints that run's wall
-time against the issue's target (the library at one corner in < 10 min on 8 cores).
-Per-cell figures are the sum of the cell's ngspice job durations (process wall
-time inside a shared -j N pool, so they include contention from other users of
-the machine); the library total is the measured wall time of the run.
+Characterizes every characterizable cell (cells/*/cell.toml with a layout, not tap/fill) from
+its extracted netlist (build/pex; run `make pex` first) at one corner, cache off, on -j N
+workers (default: the cores this process may use), into build/bench_char/ (never lib/), and
+prints, per cell:
+  - seconds: the sum of its ngspice decks' run times (process wall time inside the -j N pool,
+    so it includes contention from the other workers);
+  - sims: transient or operating-point analyses run (a search point counts its runs);
+  - plain tran: ngspice's analysis time of one plain transient of the same netlist (every
+    input toggled once with 50 ps edges over 10 ns, the characterizer's options), the unit in
+    which the cell's cost reads as "so many plain transients";
+then the library's wall time at -j N against the target (issue 13: under 600 s on 8 cores).
+A benchmark, not a test: nothing here passes or fails CI.
 """
 from __future__ import annotations
 
 import argparse
-import json
-import os
-import subprocess
+import re
+import statistics
 import sys
 import time
 from pathlib import Path
@@ -27,78 +28,82 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alder import cells  # noqa: E402
-from alder.char.engine import TIMING_LOG  # noqa: E402
+from alder.char import runner  # noqa: E402
+from alder.char.common import Settings, circuit, fmt, pin_swing  # noqa: E402
+from alder.char.engine import characterize, timing_records  # noqa: E402
+from alder.char.liberty import write  # noqa: E402
+from alder.char.spec import load_cell  # noqa: E402
 from alder.tools import cores  # noqa: E402
+from tech.corners import parse  # noqa: E402
 
-TARGET_S = 600.0                 # issue 3: the library at one corner in under 10 min on 8 cores
+TARGET_S = 600.0                 # issue 13: the library at one corner in under 10 min on 8 cores
 OUT = ROOT / "build" / "bench_char"
+PEX = ROOT / "build" / "pex"
+PLAIN_RUNS = 3
 
 
 def char_cells() -> list[str]:
     return [c.name for c in cells.layout_cells() if not c.physical_only]
 
 
-def run_library(corner: str, jobs: int) -> float:
-    t0 = time.time()
-    r = subprocess.run([sys.executable, "-m", "alder.char", "--cells", *char_cells(), "--corners", corner,
-                        "--netlist-dir", str(ROOT / "build" / "pex"), "--out", str(OUT), "-j", str(jobs),
-                        "--no-cache"], cwd=ROOT)
-    if r.returncode != 0:
-        raise SystemExit(f"char run failed (rc={r.returncode})")
-    return time.time() - t0
-
-
-def table(since: float = 0.0) -> dict[tuple[str, str], dict]:
-    """{(cell, corner): {"seconds": s, "jobs": n}} from the timing log (latest record per job)."""
-    if not TIMING_LOG.is_file():
-        return {}
-    last: dict[tuple, dict] = {}
-    for ln in TIMING_LOG.read_text().splitlines():
-        try:
-            r = json.loads(ln)
-        except json.JSONDecodeError:
-            continue
-        if r["at"] >= since:
-            last[(r["cell"], r["corner"], r["tag"])] = r
-    out: dict[tuple[str, str], dict] = {}
-    for (cell, corner, _), r in last.items():
-        d = out.setdefault((cell, corner), {"seconds": 0.0, "jobs": 0})
-        d["seconds"] += r["seconds"]
-        d["jobs"] += 1
-    return out
+def plain_transient(cell, corner, folder: Path) -> float:
+    """ngspice analysis seconds of one plain 10 ns transient of the cell (mean of PLAIN_RUNS)."""
+    L = circuit(cell, corner)
+    C = [".control", "set noaskquit"]
+    for k, p in enumerate(cell.inputs):
+        v, t0 = pin_swing(cell, corner, p.name), 1e-9 + 0.5e-9 * k
+        wave = f"0 0 {fmt(t0)} 0 {fmt(t0 + 50e-12)} {fmt(v)} {fmt(t0 + 5e-9)} {fmt(v)} {fmt(t0 + 5.05e-9)} 0 1 0"
+        C.append(f"alter @VIN_{p.name}[pwl] = [ {wave} ]" if cell.seq else
+                 f"alter @VIN_{p.name}[pulse] = [ 0 {fmt(v)} {fmt(t0)} 50p 50p 5n 20n ]")
+    C.append("rusage time")
+    for _ in range(PLAIN_RUNS):
+        C += ["tran 20p 10n 0 20p", "rusage time", "destroy all"]
+    C += ["quit", ".endc", ".end", ""]
+    runner.simulate("\n".join(L + C), folder)
+    t = [float(x) for x in re.findall(r"Total analysis time \(seconds\) = (\S+)",
+                                       (folder / "ngspice.log").read_text())]
+    if len(t) != PLAIN_RUNS + 1:
+        raise SystemExit(f"{folder}/ngspice.log: the plain transient did not run")
+    return statistics.mean(b - a for a, b in zip(t, t[1:]))
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--run", action="store_true", help="characterize the library at one corner, cache off")
     ap.add_argument("--corner", default="alder_sc__tt_027C_1v80_lv1v20")
     ap.add_argument("-j", "--jobs", type=int, default=cores())
-    ap.add_argument("--since", type=float, default=0.0, help="only records after this UNIX time")
+    ap.add_argument("--cells", nargs="*", default=None)
     a = ap.parse_args()
-    since = a.since
-    wall = None
-    if a.run:
-        since = time.time()
-        wall = run_library(a.corner, a.jobs)
-    t = table(since)
-    if not t:
-        print("no timing records (build/char/timing.jsonl): run make lib or bench/char_time.py --run")
-        return 0
-    corners = sorted({k for _, k in t})
-    names = sorted({c for c, _ in t})
-    short = [k.removeprefix("alder_sc__") for k in corners]
-    print("ngspice seconds per cell per corner (sum of the cell's jobs)")
-    print(f"{'cell':24s} " + " ".join(f"{s:>22s}" for s in short))
-    for n in names:
-        print(f"{n:24s} " + " ".join(f"{t[(n, k)]['seconds']:22.0f}" if (n, k) in t else f"{'-':>22s}"
-                                     for k in corners))
-    print(f"{'sum':24s} " + " ".join(f"{sum(v['seconds'] for (c, kk), v in t.items() if kk == k):22.0f}"
-                                     for k in corners))
-    if wall is not None:
-        print(f"\nlibrary ({len(char_cells())} cells) at {a.corner}, -j {a.jobs}, cache off: "
-              f"wall {wall:.0f} s (target < {TARGET_S:.0f} s on 8 cores: "
-              f"{'met' if wall < TARGET_S else 'NOT met'}; machine load average at end "
-              f"{os.getloadavg()[0]:.1f})")
+    corner = parse(a.corner)
+    names = a.cells or char_cells()
+    specs = [load_cell(n, PEX) for n in names]
+    build = OUT / "char"
+    log = build / "timing.jsonl"
+    if log.exists():
+        log.unlink()
+    st = Settings(jobs=a.jobs, cache=False, build=build)
+    t0 = time.time()
+    res = characterize(specs, [corner], st, log=lambda *_: None)
+    wall = time.time() - t0
+    write(OUT / f"{corner.name}.lib", corner, res[corner.name])
+    per: dict[str, list[float]] = {}
+    for r in timing_records(log):
+        d = per.setdefault(r["cell"], [0.0, 0, 0])
+        d[0] += r["seconds"]
+        d[1] += r.get("sims", 0)
+        d[2] += 1
+    print(f"characterization of {len(specs)} cells at {corner.name}, extracted netlists, cache off, "
+          f"-j {a.jobs} ({cores()} cores available)")
+    print(f"{'cell':26s} {'seconds':>9s} {'decks':>6s} {'sims':>6s} {'plain tran (s)':>15s} "
+          f"{'seconds / plain':>16s}")
+    for s in specs:
+        sec, sims, decks = per.get(s.name, [0.0, 0, 0])
+        plain = plain_transient(s, corner, OUT / "plain" / s.name)
+        print(f"{s.name:26s} {sec:9.1f} {decks:6d} {sims:6d} {plain:15.4f} {sec / plain:16.0f}")
+    total = sum(v[0] for v in per.values())
+    print(f"{'sum':26s} {total:9.1f} {sum(v[2] for v in per.values()):6d} {sum(v[1] for v in per.values()):6d}")
+    verdict = "met" if wall < TARGET_S else "NOT met"
+    print(f"\nlibrary ({len(specs)} cells) at {corner.name}: wall {wall:.0f} s at -j {a.jobs} "
+          f"(target < {TARGET_S:.0f} s on 8 cores: {verdict})")
     return 0
 
 

@@ -149,7 +149,7 @@ def test_leakage_and_tie(lib):
 
 
 def test_arcs_from_function():
-    from alder.char.engine import comb_arcs
+    from alder.char.comb import comb_arcs
     from alder.char.spec import BoolFunc, CellSpec, PinSpec
     f = BoolFunc("!(A&B) | C'")
     assert f({"A": 1, "B": 1, "C": 1}) == 0 and f({"A": 1, "B": 1, "C": 0}) == 1
@@ -163,7 +163,8 @@ def test_arcs_from_function():
 
 def test_dual_supply_structures(tmp_path):
     """A synthetic VDDL-input buffer exercises the two-supply data path and writer."""
-    from alder.char.engine import Settings, characterize
+    from alder.char.common import Settings
+    from alder.char.engine import characterize
     from alder.char.liberty import write
     from alder.char.spec import CellSpec, PinSpec, read_subckt
     from liberty.parser import parse_liberty
@@ -201,9 +202,9 @@ XMP1 X AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 def test_scan_test_cell_and_seq_arcs():
     """Scan flops get a test_cell (functional next_state, scan signal_types);
     every next_state input is constrained (DE with an IQ preset)."""
-    from alder.char.liberty import W
-    from alder.char.seq import _functional_next_state, data_arcs, write_test_cell
-    from alder.char.spec import load_cell
+    from alder.char.liberty import W, write_test_cell
+    from alder.char.seq import data_arcs
+    from alder.char.spec import functional_next_state, load_cell
     want = {"sdfxtp_1": ("D", {"D", "SCD", "SCE"}),
             "sedfxtp_1": ("(D&DE)|(IQ&!DE)", {"D", "DE", "SCD", "SCE"}),
             "dfxtp_1": (None, {"D"})}
@@ -212,7 +213,7 @@ def test_scan_test_cell_and_seq_arcs():
         assert {a[0] for a in data_arcs(cell)} == pins, name
         if fn is None:
             continue
-        assert _functional_next_state(cell.seq) == fn
+        assert functional_next_state(cell.seq) == fn
         w = W()
         write_test_cell(w, {"cell": cell})
         t = w.text()

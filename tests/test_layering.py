@@ -116,3 +116,61 @@ def test_checker_flags_a_damaged_copy_of_alder(tmp_path):
     victim.write_text("\n".join(lines) + "\n\ndef _damaged():\n    from design.lsdesign import bench\n"
                       "    return bench\n")
     assert forbidden_imports(tmp_path) == [f"alder/char/engine.py:{len(lines) + 3}: design.lsdesign"]
+
+
+# ---- alder/char: layers, no import circle (issue 13, item 5) --------------------------------
+# Each module of alder.char may import (at module level or inside a function) only modules of
+# a lower layer: spec and runner know no other char module; common builds on spec; comb, seq,
+# liberty and compare sit on common/spec; engine drives them; cli is the command line.
+CHAR_LAYERS = {"__init__": 0, "spec": 0, "runner": 0, "common": 1, "comb": 2, "seq": 2, "liberty": 2,
+               "compare": 2, "engine": 3, "cli": 4, "__main__": 5}
+
+
+def char_imports(root: Path) -> dict[str, set[str]]:
+    """{module: the alder.char modules it imports anywhere} for root/alder/char/*.py."""
+    out = {}
+    for p in sorted((root / "alder" / "char").glob("*.py")):
+        rel = p.relative_to(root)
+        tree = ast.parse(p.read_text())
+        mods = {m.split(".")[2] for _, m in _imported(tree, _package(rel))
+                if m.startswith("alder.char.") and len(m.split(".")) > 2}
+        # `from alder.char import seq` names the module in its imported names
+        mods |= {a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.level == 0
+                 and n.module == "alder.char" for a in n.names}
+        out[p.stem] = mods - {p.stem}
+    return out
+
+
+def char_layer_violations(root: Path) -> list[str]:
+    """`a -> b` for every import of a module at the same or a higher layer (a circle needs one),
+    and `a: no layer` for a module missing from CHAR_LAYERS."""
+    bad = []
+    for mod, deps in char_imports(root).items():
+        if mod not in CHAR_LAYERS:
+            bad.append(f"{mod}: no layer")
+            continue
+        bad += [f"{mod} -> {d}" for d in sorted(deps) if CHAR_LAYERS.get(d, 99) >= CHAR_LAYERS[mod]]
+    return bad
+
+
+def test_char_modules_import_only_lower_layers():
+    graph = char_imports(ROOT)
+    assert {"engine", "seq", "comb", "liberty", "runner"} <= set(graph), graph
+    assert graph["engine"] >= {"comb", "seq", "runner"}, graph["engine"]     # the walk sees imports
+    assert char_layer_violations(ROOT) == []
+    assert not graph["liberty"] & {"seq", "comb", "engine", "runner"}
+    assert not graph["runner"], graph["runner"]
+
+
+def test_char_layer_check_flags_a_damaged_copy(tmp_path):
+    """A copy of alder/ is clean; seq.py importing the engine inside a function (the old
+    circle engine <-> seq) is flagged, and so is liberty.py importing seq."""
+    shutil.copytree(ROOT / "alder", tmp_path / "alder",
+                    ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    assert char_layer_violations(tmp_path) == []
+    seq = tmp_path / "alder" / "char" / "seq.py"
+    seq.write_text(seq.read_text() + "\n\ndef _damaged():\n    from .engine import run_job\n    return run_job\n")
+    assert char_layer_violations(tmp_path) == ["seq -> engine"]
+    lib = tmp_path / "alder" / "char" / "liberty.py"
+    lib.write_text(lib.read_text() + "\nfrom alder.char import seq as _s\n")
+    assert sorted(char_layer_violations(tmp_path)) == ["liberty -> seq", "seq -> engine"]

@@ -217,22 +217,74 @@ def test_slow_corner_is_slower_and_drive_strengths_order():
     assert np.interp(0.02, i4, v4) < np.interp(0.02, i1, v1)
 
 
-def test_fresh_ci_build_reproduces_the_committed_liberty():
-    """make test rebuilds the combinational cells into build/lib-ci (make lib-ci);
-    their tables must agree with the committed lib/ (the library is current)."""
-    fresh_dir = ROOT / "build" / "lib-ci"
-    for k in corners.CI:
-        fresh = fresh_dir / f"{k.name}.lib"
-        assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
-        a, b = _cells(fresh), _cells(ROOT / "lib" / f"{k.name}.lib")
-        for name, cf in a.items():
-            assert name in b, f"{name} missing from committed lib/{k.name}.lib"
-            out = "Y" if "inv" in name else "X" if "buf" in name or "ls" in name else None
-            if out is None:
-                continue
-            for tab in ("cell_rise", "cell_fall"):
-                x, y = _mid(cf, out, tab), _mid(b[name], out, tab)
-                assert abs(x - y) <= 0.01 * y + 1e-4, (k.name, name, tab, x, y)
+FRESH = ROOT / "build" / "lib-ci"      # make lib-ci (part of make test): cache off, every cell
+
+
+@pytest.mark.parametrize("corner", corners.CI, ids=lambda k: k.name)
+def test_fresh_ci_build_reproduces_every_committed_entry(corner):
+    """make test re-characterizes the whole library (flip-flops included) at the CI corners from
+    the extracted netlists with the cache off (make lib-ci); every number of every cell must
+    agree with the committed lib/ within 1 % (or its quantity's floor: alder/char/compare.py),
+    and both files must have the same groups, attributes and strings."""
+    from alder.char.compare import compare_files
+    fresh = FRESH / f"{corner.name}.lib"
+    assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
+    have = set(_cells(fresh))
+    want = {c.full for c in cells.layout_cells() if not c.physical_only}
+    assert want <= have, f"not regenerated: {sorted(want - have)}"
+    assert {f.full for f in FLOPS} <= have
+    r = compare_files(fresh, ROOT / "lib" / f"{corner.name}.lib", sorted(want))
+    assert r.compared > 8000, r.compared
+    assert r.ok, f"{len(r.problems)} entries differ:\n" + "\n".join(r.problems[:30])
+
+
+_NUM = re.compile(r"-?\d+\.\d*(?:e-?\d+)?")
+
+
+def _scaled(text: str, cell: str, after: str, factor: float) -> str:
+    """text with one number of `cell` multiplied by factor: the largest number on the first
+    line after the first occurrence of `after` inside the cell's group that holds numbers."""
+    a = text.index(f'cell ("{cell}")')
+    k = text.index(after, a)
+    while True:
+        e = text.index("\n", k + 1)
+        line = text[k:e]
+        nums = list(_NUM.finditer(line))
+        if nums and not line.lstrip().startswith("index_"):
+            break
+        k = e + 1
+    m = max(nums, key=lambda m: abs(float(m.group())))
+    return text[:k + m.start()] + f"{float(m.group()) * factor:.6g}" + text[k + m.end():]
+
+
+def test_entry_comparison_fails_just_past_its_limit(tmp_path):
+    """The comparison the fresh build goes through, on damaged copies of a committed file:
+    dfxtp_1's clk->Q cell_rise entry scaled by 1.009 passes, by 1.011 or 0.5 fails; a setup
+    entry halved, a pin capacitance doubled, a leakage value halved fail; its clk->Q timing
+    group removed fails; an untouched copy passes with every difference 0."""
+    from alder.char.compare import compare_files
+    ref = ROOT / "lib" / f"{corners.CI[0].name}.lib"
+    text = ref.read_text()
+
+    def ok(new: str) -> bool:
+        p = tmp_path / "d.lib"
+        p.write_text(new)
+        return compare_files(p, ref).ok
+
+    same = compare_files(ref, ref)
+    assert same.ok and same.worst == 0 and same.compared > 8000
+    flop = "alder_sc__dfxtp_1"
+    assert ok(_scaled(text, flop, "cell_rise", 1.009))
+    assert not ok(_scaled(text, flop, "cell_rise", 1.011))
+    assert not ok(_scaled(text, flop, "cell_rise", 0.5))
+    assert not ok(_scaled(text, flop, "setup_rising", 0.5))
+    assert not ok(_scaled(text, flop, "  capacitance :", 2.0))
+    assert not ok(_scaled(text, flop, "leakage_power", 0.5))
+    a = text.index(f'cell ("{flop}")')
+    t0 = text.index('timing_type : "rising_edge"', a)
+    t0 = text.rindex("timing () {", a, t0)
+    t1 = text.index("\n      }\n", t0) + len("\n      }")
+    assert not ok(text[:t0] + text[t1:])
 
 
 LEAK_SPREAD_MAX = 10.0     # settled states of one flop differ ~1.3-2.3x (tt: 0.63-1.46 nW)
@@ -257,3 +309,104 @@ def test_flop_leakage_is_from_settled_states(path):
             assert hi < TT_FLOP_LEAK_MAX_NW, f"{path.name} {flop.name}: {hi:.3g} nW"
         found += 1
     assert found == len(FLOPS), f"{path.name}: {found} of {len(FLOPS)} flops"
+
+
+# ---- issue 13, item 4: max_capacitance from the real drive, dont_use on VDDL cells ----------
+KIT_TT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+DRIVE_FAMILIES = [("inv_1", "inv_2", "inv_4"), ("buf_2", "buf_4"), ("sdfxtp_1", "sdfxtp_2"),
+                  ("lsdcvs_1", "lsdcvs_2")]
+
+
+def _max_caps(text: str) -> dict[str, float]:
+    """{cell: the max_capacitance of its (first) output} of a Liberty text."""
+    out, cell = {}, None
+    for ln in text.splitlines():
+        m = re.match(r'\s*cell \("(?:alder_sc__|sky130_fd_sc_hd__)?([^"]+)"\)', ln)
+        if m:
+            cell = m.group(1)
+        m = re.match(r"\s*max_capacitance : ([0-9.e-]+)", ln)
+        if m and cell and cell not in out:
+            out[cell] = float(m.group(1))
+    return out
+
+
+def max_cap_problems(ours: dict[str, float], kit: dict[str, float]) -> list[str]:
+    """Every family must grow with drive, and every cell with a kit namesake must reach the
+    kit's max_capacitance (same function and drive)."""
+    bad = []
+    for fam in DRIVE_FAMILIES:
+        v = [ours[c] for c in fam]
+        if not all(a < b for a, b in zip(v, v[1:])):
+            bad.append(f"{fam}: max_capacitance {v} does not grow with drive")
+    for c, k in kit.items():
+        if c in ours and ours[c] < k:
+            bad.append(f"{c}: max_capacitance {ours[c]:.4g} pF below the kit's {k:.4g} pF")
+    return bad
+
+
+def test_max_capacitance_follows_the_drive_and_reaches_the_kit():
+    """The extracted netlists name device terminals Y.t1 (behind the wiring resistance); the
+    drive width is read through the resistors, so max_capacitance (the last load index) grows
+    with the drive and reaches the kit's for the same function and drive (kit tt 25 C, ours tt
+    27 C).  The old defect (0.0331 pF on every output) fails the same check."""
+    kit_all = _max_caps(KIT_TT.read_text())
+    ours = _max_caps((ROOT / "lib" / f"{corners.CI[0].name}.lib").read_text())
+    kit = {c: kit_all[c] for c in ("inv_1", "inv_2", "inv_4", "buf_2", "buf_4", "dfxtp_1", "sdfxtp_1",
+                                   "sdfxtp_2", "edfxtp_1", "sedfxtp_1")}
+    assert max_cap_problems(ours, kit) == []
+    old = {c: 0.0331 for c in ours}
+    assert len(max_cap_problems(old, kit)) == len(DRIVE_FAMILIES) + len(kit)
+    just = {**ours, "inv_1": kit["inv_1"] * 0.99}
+    assert max_cap_problems(just, kit) == [f"inv_1: max_capacitance {kit['inv_1'] * 0.99:.4g} pF below "
+                                           f"the kit's {kit['inv_1']:.4g} pF"]
+
+
+def test_extracted_drive_width_equals_the_schematic():
+    """The root cause of the old defect: CellSpec.drive_width on the extracted netlist
+    (build/pex) is the schematic's for every output; with the output's resistors removed from
+    a copy it falls to the floor (the check can fail)."""
+    from alder.char.spec import load_cell
+    pex = ROOT / "build" / "pex"
+    for c in cells.layout_cells():
+        if c.physical_only or c.kind == "tie":
+            continue
+        ext, sch = load_cell(c.name, pex), load_cell(c.name)
+        for o in sch.outputs:
+            assert abs(ext.drive_width(o.name) - sch.drive_width(o.name)) < 1e-6, (c.name, o.name)
+    inv = load_cell("inv_1", pex)
+    inv.netlist_text = "\n".join(l for l in inv.netlist_text.splitlines()
+                                 if not (l.startswith("R") and " Y " in f" {l} "))
+    assert inv.drive_width("Y") == 0.2
+
+
+def dont_use_problems(text: str) -> list[str]:
+    """Every cell with a VDDL pg_pin (level converters, level-converting flops) must be
+    dont_use; no other characterizable cell may be."""
+    bad = []
+    for m in re.finditer(r'\n  cell \("([^"]+)"\) \{(.*?)\n  \}', text, re.S):
+        name, body = m.groups()
+        vddl, du = 'pg_pin ("VDDL")' in body, "dont_use : true;" in body
+        if vddl != du:
+            bad.append(f"{name}: {'VDDL cell without' if vddl else 'single-supply cell with'} dont_use")
+    return bad
+
+
+@pytest.mark.parametrize("path", ALL_FILES, ids=lambda p: p.stem)
+def test_dual_supply_cells_are_dont_use(path):
+    text = path.read_text()
+    assert dont_use_problems(text) == []
+    assert text.count("dont_use : true;") == sum(1 for c in cells.layout_cells()
+                                                  if not c.physical_only and "VDDL" in c.supplies)
+
+
+def test_dont_use_check_fails_on_a_damaged_copy():
+    text = (ROOT / "lib" / f"{corners.CI[0].name}.lib").read_text()
+    a = text.index('cell ("alder_sc__lsnand2_1")')
+    b = text.index("dont_use : true;", a)
+    assert dont_use_problems(text[:b] + text[b + len("dont_use : true;"):]) == \
+        ["alder_sc__lsnand2_1: VDDL cell without dont_use"]
+    c = text.index('cell ("alder_sc__inv_1")')
+    d = text.index("\n", c) + 1
+    assert dont_use_problems(text[:d] + "    dont_use : true;\n" + text[d:]) == \
+        ["alder_sc__inv_1: single-supply cell with dont_use"]

@@ -48,14 +48,15 @@ def _lib_has(path: Path, cells: list[str]) -> bool:
 def _build_small_lib() -> Path:
     """Grid-3 Liberty of the four flops at one corner, into build/scan_replace (own run dirs)."""
     from alder.char import engine
+    from alder.char.common import Settings
     from alder.char.liberty import write
     from alder.char.spec import load_cell
     from tech.corners import select
-    engine.BUILD = OUT / "char"                      # own run/cache dirs, not build/char
-    # (same cache location as a manual run of this function, so the first build is reused)
+    # own run/cache dirs, not build/char (the same cache location as a manual run of this
+    # function, so the first build is reused)
     cells = [load_cell(c) for c in FLOPS]
     corners = select(CORNER)
-    res = engine.characterize(cells, corners, engine.Settings(grid=3, jobs=2))
+    res = engine.characterize(cells, corners, Settings(grid=3, jobs=2, build=OUT / "char"))
     return write(OUT / "lib" / f"{CORNER}.lib", corners[0], res[CORNER])
 
 

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from alder.tools import ToolError, cores
 
-from .engine import Settings, characterize
+from .common import Settings
+from .engine import characterize
 from .liberty import MergeError, write
-from .sim import SimError
+from .common import SimError
 from .spec import CELLS_DIR, SpecError, load_cell
 from tech.corners import select
 

@@ -1,118 +1,35 @@
-"""Characterization engine: arcs -> points -> parallel ngspice jobs -> tables."""
+"""Characterization engine: cells x corners -> points (comb.py, seq.py) -> decks -> parallel
+ngspice runs (runner.py) -> checked results -> assembled tables (for liberty.py).
+
+Layer 4 of alder.char: imports common, comb, seq and runner; nothing imports it but cli.py
+(and benches).  The layers, each importing only those before it:
+    spec (cells) -> common (points, axes, deck circuit) -> comb | seq (plan, controls, check,
+    assembly of one job kind) -> engine;  runner (ngspice, cache, pool) and liberty (writer)
+    stand beside them and import neither comb nor seq.
+
+Jobs: a flip-flop's points are split into decks by search group (one constraint, pin and
+data edge; one clk->Q row; ...) so that one cell's searches run on every worker; a
+combinational cell's table points go CHUNK to a deck.  Each deck is one ngspice process
+(model section loaded in 0.4 s: alder.spice.model_section).  Jobs start costliest first;
+results are collected by job index, so they do not depend on -j.
+"""
 from __future__ import annotations
 
 import dataclasses
-import hashlib
-import json
 import math
-import os
-import statistics
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from alder.tools import cores
+from tech.corners import Corner
 
-from . import ENGINE_VERSION
-from .sim import Point, SimError, deck, run, supply_voltages, pin_swing, SLEW_LO, SLEW_HI
-from .spec import BoolFunc, CellSpec, ROOT
-from tech.corners import Corner, model_lib
+from . import comb, runner, seq
+from .common import SLEW_SPAN, Point, SimError, Settings, deck, fmt
+from .spec import CellSpec
 
-# Input transition index (ns, 20-80): the kit's geometric 7-point axis.
-SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
-MIN_LOAD = 0.0005            # pF
-LOAD_PER_UM = 0.1657         # pF of max load per um of (weaker-side) output width
-BUILD = ROOT / "build" / "char"
-
-
-@dataclass
-class Settings:
-    grid: int = 7                          # 7 (full) or fewer (tests): subset of the axes
-    slews: list[float] = field(default_factory=lambda: list(SLEWS))
-    loads: dict[str, list[float]] | None = None   # per-output override (validation)
-    jobs: int = 0                          # 0 = every core this process may use (tools.cores)
-    cache: bool = True
-    seq: dict = field(default_factory=dict)  # options of the sequential engine
-
-    def axis(self, full: list[float]) -> list[float]:
-        n = len(full)
-        if self.grid >= n:
-            return list(full)
-        idx = sorted({round(k * (n - 1) / (self.grid - 1)) for k in range(self.grid)})
-        return [full[i] for i in idx]
-
-    def key(self) -> dict:
-        return {"grid": self.grid, "slews": self.slews, "loads": self.loads, "seq": self.seq}
-
-
-def load_axis(cell: CellSpec, out: str, st: Settings) -> list[float]:
-    if st.loads and out in st.loads:
-        return st.axis(st.loads[out])
-    mx = round(LOAD_PER_UM * cell.drive_width(out), 4)
-    r = (mx / MIN_LOAD) ** (1 / 6)
-    return st.axis([round(MIN_LOAD * r ** k, 7) for k in range(7)])
-
-
-# --------------------------------------------------------------------------
-# Arcs
-# --------------------------------------------------------------------------
-@dataclass
-class CombArc:
-    pin: str
-    out: str
-    sense: str                  # positive_unate | negative_unate
-    side: dict                  # values of the other inputs
-    when: str | None            # when condition (only for binate pins)
-
-    @property
-    def name(self) -> str:
-        w = f" when {self.when}" if self.when else ""
-        return f"{self.pin}->{self.out} ({self.sense}{w})"
-
-
-def _cond(side: dict) -> str:
-    return "&".join(f"{k}" if v else f"!{k}" for k, v in side.items())
-
-
-def comb_arcs(cell: CellSpec) -> list[CombArc]:
-    arcs = []
-    ins = [p.name for p in cell.inputs]
-    for o in cell.outputs:
-        if not o.function or o.function.strip() in ("0", "1"):
-            continue
-        f = BoolFunc(o.function)
-        for pin in f.vars():
-            if pin not in ins:
-                continue              # e.g. internal state IQ (sequential)
-            others = [n for n in f.vars() if n != pin and n in ins]
-            found: dict[str, list[dict]] = {}
-            for bits in range(2 ** len(others)):
-                side = {n: (bits >> k) & 1 for k, n in enumerate(others)}
-                f0, f1 = f({**side, pin: 0}), f({**side, pin: 1})
-                if f0 != f1:
-                    found.setdefault("positive_unate" if f1 else "negative_unate", []).append(side)
-            binate = len(found) > 1
-            for sense, sides in found.items():
-                side = sides[0]
-                arcs.append(CombArc(pin, o.name, sense, side, _cond(side) if binate and side else None))
-    return arcs
-
-
-# --------------------------------------------------------------------------
-# Jobs, cache, parallel runs
-# --------------------------------------------------------------------------
-def _seq_source() -> str:
-    """The Python half of a sequential job's result (bisection post-processing in
-    seq.py, everything before the Liberty assembly): its edits invalidate the flop jobs."""
-    import inspect
-    from . import seq
-    text = inspect.getsource(seq)
-    return text[:text.index("def assemble_seq(")]
-
-
-BRACKET_EPS = 1e-13         # s
+CHUNK = 12                  # combinational table points per deck
+PRIMES_PER_DECK = 8         # state-setting runs per deck
 VDDL_KEY_RATIO = 2 / 3      # canonical VDDL of a corner for cells without a VDDL pin
 
 
@@ -128,265 +45,225 @@ def sim_corner(cell: CellSpec, corner: Corner) -> Corner:
     return dataclasses.replace(corner, vddl=round(corner.vddh * VDDL_KEY_RATIO, 2))
 
 
+def _kind(cell: CellSpec, p: Point):
+    """The module that simulates a point: seq for every point of a flip-flop, else comb."""
+    return seq if cell.seq is not None else comb
+
+
+def _family(p: Point) -> tuple | None:
+    """Points of one search family share brackets (same constraint, pin and data edge)."""
+    if p.kind != "seq" or p.extra.get("what") not in seq.SEARCHES:
+        return None
+    return (p.extra["what"], p.pin, p.extra.get("dv"))
+
+
 @dataclass
 class Job:
     cell: CellSpec
     corner: Corner
     points: list[Point]
     tag: str
+    share: bool = True          # let search points use the results of earlier ones in the deck
+    state: dict | None = None   # saved pre-state of the deck's searches (node -> V), or None
+    nodes: list[str] | None = None   # prime jobs: the nodes whose voltages they print
+    chain: list["Job"] | None = None  # decks to run after this one on the same worker, each
+                                      # predicting from the results of those before it
 
-    def key(self, st: Settings) -> str:
-        h = hashlib.sha256()
-        h.update(ENGINE_VERSION.encode())
-        # the deck itself (what ngspice is given), not the code that writes it: an edit to
-        # one kind of deck re-runs only the jobs whose decks it changes
-        h.update(deck(self.cell, sim_corner(self.cell, self.corner), self.points).encode())
-        if any(p.kind == "seq" for p in self.points):
-            h.update(_seq_source().encode())
-        h.update(Path(self.cell.netlist).read_bytes() if self.cell.netlist.stat().st_size < 2_000_000
-                 else self.cell.netlist_text.encode())
-        h.update(repr((self.cell.subckt, self.cell.ports, sim_corner(self.cell, self.corner), model_lib())).encode())
-        h.update(json.dumps([p.__dict__ for p in self.points], sort_keys=True, default=str).encode())
-        h.update(json.dumps(st.key(), sort_keys=True).encode())
-        return h.hexdigest()[:24]
+    known: dict | None = None   # {family: {(i, k): value}} solved by earlier decks of the chain
+
+    def controls(self, st: Settings) -> list[str]:
+        k = sim_corner(self.cell, self.corner)
+        ramps = [s * 1e-9 / SLEW_SPAN for s in st.seq.get("cslews", seq.CSLEWS)]
+        solved: dict[tuple, dict] = {f: {ij: fmt(v) for ij, v in d.items()}
+                                     for f, d in (self.known or {}).items()}
+        C: list[str] = []
+        for p in self.points:
+            if self.cell.seq is None:
+                C += comb.control(self.cell, k, p)
+                continue
+            if p.kind == "prime":
+                C += seq.prime_control(self.cell, k, p, self.nodes or [])
+                continue
+            fam = _family(p)
+            done = solved.setdefault(fam, {}) if fam and self.share else None
+            C += seq.control(self.cell, k, p, done, ramps, st.seq.get("search", "secant"),
+                             saved=self.state is not None)
+            if done is not None:
+                done[tuple(p.extra["ij"])] = seq.result_vector(p.pid)
+        return C
+
+    def deck(self, st: Settings) -> str:
+        extra = seq.ic_lines(self.state) if self.state is not None else None
+        return deck(self.cell, sim_corner(self.cell, self.corner), self.controls(st), extra)
+
+    def cost(self) -> float:
+        weight = 1 + len(self.cell.netlist_text) / 20000       # extracted flops: ~2-3
+        per = seq.cost if self.cell.seq is not None else (lambda p: 1)
+        return weight * sum(per(p) for j in [self] + (self.chain or []) for p in j.points)
 
 
-def _check(cell: CellSpec, corner: Corner, p: Point, r: dict | None) -> str | None:
-    """None if the point's results are complete and settled, else a reason."""
+def sims(cell: CellSpec, p: Point, r: dict | None) -> int:
+    """Transient (or operating-point) analyses a finished point took."""
     if r is None:
-        return "no results (ngspice aborted before this point)"
-    if p.kind == "leak":
-        miss = [k for k, v in r.items() if v is None]
-        if cell.seq and r.get("leak_method") != 2:
-            return "flip-flop leakage from a DC operating point (superseded by the clocked transient)"
-        return f"missing {miss}" if miss or not r else None
-    if p.kind == "comb":
-        need = ["dl1", "sl1", "dl2", "sl2", "qi1", "qi2", "vf1", "vf2"]
-        miss = [k for k in need if r.get(k) is None]
-        if miss:
-            return f"measurement(s) {', '.join(miss)} failed (output did not switch?)"
-        vo = pin_swing(cell, corner, p.out)
-        hi1 = p.out_first == "rise"
-        for e, want_hi in ((1, hi1), (2, not hi1)):
-            v = r[f"vf{e}"]
-            if abs(v - (vo if want_hi else 0.0)) > 0.02 * vo:
-                return f"output not settled at end of edge {e} window (v={v:.3f} V)"
-        if r["sl1"] <= 0 or r["sl2"] <= 0:
-            return "non-positive transition"
-        return None
-    if p.kind == "seq":
-        from .seq import check_seq
-        why = check_seq(cell, corner, p, r)
-        if why is None and r.get("res") is not None and r.get("lo0") is not None \
-                and r["res"] < r["lo0"] - BRACKET_EPS:
-            # the cycle was too short for this slew: the search bracket came out
-            # inverted (hi < lo), so no run passed at the reported value
-            why = f"{p.extra.get('what')}: search bracket inverted (cycle too short for the slew)"
-        return why
-    return None
+        return 0
+    if p.kind in ("leak", "comb"):
+        return 1
+    w = p.extra.get("what")
+    if w in seq.SEARCHES:
+        return 1 + int(r.get("nsteps") or 0)
+    return {"clkq": 2, "clkpwr": 2, "pinpwr": 1}.get(w, 1)
 
 
-TIMING_LOG = BUILD / "timing.jsonl"     # one line per simulated job (bench/char_time.py reads it)
-_timing_lock = threading.Lock()
+def run_chain(job: Job, st: Settings) -> dict:
+    """Results of a job and of the decks chained after it, in order: each deck's searches start
+    from the predictions the results of the decks before it give (Job.known)."""
+    res = run_job(job, st)
+    known: dict[tuple, dict] = {}
+    for j in job.chain or []:
+        for p in [p for d in [job] + (job.chain or []) for p in d.points if p.pid in res]:
+            fam = _family(p)
+            if fam is not None and res[p.pid].get("res") is not None:
+                known.setdefault(fam, {})[tuple(p.extra["ij"])] = res[p.pid]["res"]
+        j.known = {f: dict(d) for f, d in known.items()}
+        res.update(run_job(j, st))
+    return res
 
 
-def _log_timing(job: Job, seconds: float) -> None:
-    rec = {"cell": job.cell.name, "corner": job.corner.name, "tag": job.tag, "points": len(job.points),
-           "seconds": round(seconds, 2), "at": round(time.time(), 1)}
-    with _timing_lock:
-        TIMING_LOG.parent.mkdir(parents=True, exist_ok=True)
-        with open(TIMING_LOG, "a") as f:
-            f.write(json.dumps(rec) + "\n")
+def run_job(job: Job, st: Settings) -> dict:
+    """Results {pid: {...}} of one job: its deck run (or read from the cache), every point
+    checked; points that fail the check run once more alone with a 4x longer window.  Each
+    simulated deck leaves a line in st.build/timing.jsonl (seconds, analyses run)."""
+    k = sim_corner(job.cell, job.corner)
+    mod = _kind(job.cell, job.points[0])
+    rundir = st.build / "run" / job.corner.name / f"{job.cell.name}_{job.tag}"
+    cache_dir = st.build / "cache" if st.cache else None
+    label = f"{job.cell.name} @ {job.corner.name}"
 
+    def run(j: Job, folder: Path) -> dict:
+        try:
+            res, seconds = runner.run_deck(j.deck(st), folder, cache_dir, label)
+        except runner.DeckError as e:
+            raise SimError(str(e)) from None
+        if seconds is not None:
+            runner.log_timing(st.build / "timing.jsonl", {
+                "cell": j.cell.name, "corner": j.corner.name, "tag": j.tag, "points": len(j.points),
+                "sims": sum(sims(j.cell, p, res.get(p.pid)) for p in j.points),
+                "seconds": round(seconds, 3), "at": round(time.time(), 1)})
+        return res
 
-def _run_job(job: Job, st: Settings) -> dict:
-    key = job.key(st)
-    cache = BUILD / "cache" / f"{key}.json"
-    t_start = time.time()
-    rundir = BUILD / "run" / job.corner.name / f"{job.cell.name}_{job.tag}"
-    if st.cache and cache.exists():
-        # cached results are checked again: a check added since they were made
-        # re-runs only the points it rejects
-        res = json.loads(cache.read_text())
-        bad = [p for p in job.points if _check(job.cell, job.corner, p, res.get(p.pid))]
-        if not bad:
-            return res
-    else:
-        res = run(job.cell, job.corner, job.points, rundir)
-        if job.points and job.points[0].kind == "seq":
-            from .seq import postprocess
-            res = postprocess(job.cell, job.corner, job.points, res, rundir)
-        bad = [p for p in job.points if _check(job.cell, job.corner, p, res.get(p.pid))]
-    if bad:                                    # one retry with a 4x longer window
-        for p in bad:
-            p.settle *= 4
-        res2 = run(job.cell, job.corner, bad, rundir.with_name(rundir.name + "_retry"))
-        for p in bad:
-            res[p.pid] = res2.get(p.pid)
-            why = _check(job.cell, job.corner, p, res[p.pid])
+    res = run(job, rundir)
+    if job.nodes is not None:                  # a prime job: every node's voltage printed
+        for p in job.points:
+            r = res.get(p.pid) or {}
+            miss = [n for n in job.nodes if r.get(n) is None]
+            if miss:
+                raise SimError(f"saved state failed: cell {job.cell.name}, corner {job.corner.name}, "
+                               f"{p.pid}: no voltage for {miss[:3]}; see {rundir}/ngspice.log")
+        return res
+    bad = [p for p in job.points if res.get(p.pid) is None or mod.check(job.cell, k, p, res[p.pid])]
+    if bad:
+        # the retry replays the whole stimulus (no saved state) with a 4x longer window
+        again = [dataclasses.replace(p, settle=p.settle * 4) for p in bad]
+        retry = Job(job.cell, job.corner, again, job.tag + "_retry", share=False)
+        res2 = run(retry, rundir.with_name(rundir.name + "_retry"))
+        for p in again:
+            r = res2.get(p.pid)
+            why = "no results (ngspice aborted before this point)" if r is None else mod.check(job.cell, k, p, r)
             if why:
                 raise SimError(f"simulation failed: cell {job.cell.name}, corner {job.corner.name}, "
                                f"arc {p.arc or p.kind}, point slew={p.slew:g} ns load={p.load:g} pF "
                                f"{p.side or ''}: {why}; see {rundir}_retry/ngspice.log")
-    _log_timing(job, time.time() - t_start)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_text(json.dumps(res))
-    os.replace(tmp, cache)
+            res[p.pid] = r
     return res
 
 
-def job_cost(job: Job) -> int:
-    """Relative cost (transient runs) of a job, for scheduling."""
-    from .seq import NBISECT
-    c = 0
-    for p in job.points:
-        w = p.extra.get("what") if p.kind == "seq" else p.kind
-        c += {"leak": 0, "comb": 1, "clkq": 2, "clkpwr": 2, "pinpwr": 1}.get(w, NBISECT + 1)
-    return c
-
-
-def run_jobs(jobs: list[Job], st: Settings, log=print, on_done=None) -> list[dict]:
-    """Run every job (one ngspice process each) on st.jobs workers.  Within each
-    corner the costliest jobs start first; corners are queued in order, and
-    on_done(index, result) is called as each job finishes."""
-    n = st.jobs or cores()
-    out: list[dict | None] = [None] * len(jobs)
-    t0 = time.time()
-    corner_rank = {k: r for r, k in enumerate(dict.fromkeys(j.corner.name for j in jobs))}
-    order = sorted(range(len(jobs)), key=lambda i: (corner_rank[jobs[i].corner.name], -job_cost(jobs[i])))
-    # identical jobs (same key: e.g. a single-supply cell at the two VDDL points of a corner) run once
-    same: dict[str, list[int]] = {}
-    for i in order:
-        same.setdefault(jobs[i].key(st), []).append(i)
-    with ThreadPoolExecutor(max_workers=n) as ex:   # each job is its own ngspice process
-        futs = {ex.submit(_run_job, jobs[ix[0]], st): ix for ix in same.values()}
-        k = 0
-        for f in as_completed(futs):
-            r = f.result()
-            for i in futs[f]:
-                k += 1
-                out[i] = r
-                log(f"  [{k}/{len(jobs)}] {jobs[i].cell.name} @ {jobs[i].corner.name} "
-                    f"{jobs[i].tag} ({len(jobs[i].points)} pts) {time.time() - t0:.0f}s")
-                if on_done:
-                    on_done(i, r)
-    return out  # type: ignore[return-value]
-
-
 # --------------------------------------------------------------------------
-# Characterization of one cell at one corner -> result dict for liberty.py
+# Plan -> jobs -> tables
 # --------------------------------------------------------------------------
 def plan(cell: CellSpec, corner: Corner, st: Settings) -> tuple[list[Point], dict]:
-    """All points for a cell, plus the plan data needed to assemble tables."""
-    pts: list[Point] = []
-    for k, state in enumerate(cell.states()):
-        pts.append(Point("leak", f"L{k}", arc="leakage", side=state))
-    arcs = comb_arcs(cell) if cell.kind != "seq" else []
-    info = {"arcs": arcs, "slews": st.axis(st.slews), "loads": {}}
-    for a_i, a in enumerate(arcs):
-        loads = load_axis(cell, a.out, st)
-        info["loads"][a.out] = loads
-        for i, s in enumerate(info["slews"]):
-            for j, c in enumerate(loads):
-                pts.append(Point("comb", f"A{a_i}_{i}_{j}", arc=a.name, pin=a.pin, out=a.out,
-                                 side=dict(a.side),
-                                 out_first="rise" if a.sense == "positive_unate" else "fall",
-                                 slew=s, load=c))
-    if cell.kind == "seq" and cell.seq is not None:
-        from .seq import seq_plan
-        sp, sinfo = seq_plan(cell, corner, st)
-        pts += sp
-        info["seq"] = sinfo
-    return pts, info
+    """All points of a cell at a corner, plus what assembling their tables needs."""
+    pts, info = comb.plan(cell, corner, st)
+    if cell.seq is not None:
+        sp, sinfo = seq.plan(cell, corner, st)
+        return pts + sp, {**info, "seq": sinfo}
+    return comb.leak_points(cell) + pts, info
 
 
-def make_jobs(cell: CellSpec, corner: Corner, pts: list[Point], nchunks: int) -> list[Job]:
-    if not pts:
-        return []
-    seq = [p for p in pts if p.kind == "seq"]
-    rest = [p for p in pts if p.kind != "seq"]
-    jobs = []
-    if rest:
-        size = max(8, math.ceil(len(rest) / max(1, nchunks)))
-        jobs += [Job(cell, corner, rest[i:i + size], f"c{i // size}") for i in range(0, len(rest), size)]
-    # sequential points carry their own bisection: one job per point group
-    groups: dict[str, list[Point]] = {}
-    for p in seq:
-        groups.setdefault(p.extra.get("group", p.pid), []).append(p)
-    # Each ngspice process pays the model load (~10-20 s for the sky130 lib),
-    # which dominates a group's simulation time, so the groups are packed into
-    # about nchunks/2 jobs of similar cost (longest first, least loaded bin).
-    def cost(g: list[Point]) -> int:
-        from .seq import NBISECT
-        return sum(2 if p.extra.get("what") in ("clkq", "clkpwr") else 1 if p.extra.get("what") == "pinpwr"
-                   else NBISECT + 1 for p in g)
-    nb = max(1, min(len(groups), nchunks // 2))
-    bins: list[list[Point]] = [[] for _ in range(nb)]
-    load = [0] * nb
-    for g in sorted(groups.values(), key=cost, reverse=True):
-        k = load.index(min(load))
-        bins[k] += g
-        load[k] += cost(g)
-    jobs += [Job(cell, corner, b, f"s{k}") for k, b in enumerate(bins) if b]
+def make_jobs(cell: CellSpec, corner: Corner, pts: list[Point], st: Settings,
+              states: dict[tuple, dict] | None = None) -> list[Job]:
+    """Decks of a cell at a corner: flip-flops one per point group, other cells the leakage
+    states in one and the table points CHUNK to a deck.  states: {pre-state: node voltages}
+    (saved_states); a search group whose pre-state is there starts from it."""
+    share = st.seq.get("share", True)
+    if cell.seq is not None:
+        groups: dict[str, list[Point]] = {}
+        for p in pts:
+            groups.setdefault(p.extra.get("group", p.pid), []).append(p)
+        jobs = []
+        for k, g in enumerate(groups.values()):
+            # one deck per saved state (a search family: one per data slew), chained in order
+            decks: dict[object, list[Point]] = {}
+            for p in g:
+                ps = seq.prestate(cell, p)
+                key = seq.state_key(p, ps) if ps is not None and states else None
+                decks.setdefault(key if key in (states or {}) else None, []).append(p)
+            parts = [Job(cell, corner, d, f"s{k}" + (f"_{n}" if len(decks) > 1 else ""), share,
+                         states.get(key) if key is not None else None)
+                     for n, (key, d) in enumerate(decks.items())]
+            jobs.append(dataclasses.replace(parts[0], chain=parts[1:] or None))
+        return jobs
+    leak = [p for p in pts if p.kind == "leak"]
+    rest = [p for p in pts if p.kind != "leak"]
+    jobs = [Job(cell, corner, leak, "leak")] if leak else []
+    n = max(1, math.ceil(len(rest) / CHUNK))
+    size = math.ceil(len(rest) / n) if rest else 0
+    jobs += [Job(cell, corner, rest[i:i + size], f"c{i // size}") for i in range(0, len(rest), size or 1)]
     return jobs
 
 
 def assemble(cell: CellSpec, corner: Corner, pts: list[Point], info: dict, res: dict) -> dict:
-    sv = supply_voltages(cell, corner)
     out: dict = {"cell": cell, "corner": corner, "leakage": [], "timing": [], "power": [],
-                 "cap": {}, "slews": info["slews"], "loads": info["loads"]}
-    # leakage (nW): power delivered by all supplies
-    for p in pts:
-        if p.kind == "leak":
-            r = res[p.pid]
-            pw = -sum(sv[s] * r[f"i_{s}"] for s in sv) * 1e9
-            out["leakage"].append((dict(p.side), max(pw, 0.0)))
-    if out["leakage"]:
-        out["cell_leakage"] = sum(v for _, v in out["leakage"]) / len(out["leakage"])
-    else:
-        out["cell_leakage"] = 0.0
-    caps: dict[str, dict[str, list[float]]] = {}
-    for a_i, a in enumerate(info["arcs"]):
-        slews, loads = info["slews"], info["loads"][a.out]
-        vo = pin_swing(cell, corner, a.out)
-        vin = pin_swing(cell, corner, a.pin)
-        T = {k: [[0.0] * len(loads) for _ in slews] for k in
-             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        P = {k: [[0.0] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
-        for i, s in enumerate(slews):
-            for j, c in enumerate(loads):
-                r = res[f"A{a_i}_{i}_{j}"]
-                tr, th, t2, tstop = r["window"]
-                win = {1: t2 - 20e-12, 2: tstop - t2}
-                e_of = {}
-                for e in (1, 2):
-                    en = 0.0
-                    for sname in ("VPWR", "VDDL"):
-                        if sname in sv and r.get(f"q{sname}{e}") is not None:
-                            en += -sv[sname] * (r[f"q{sname}{e}"] - r[f"i{sname}{e}"] * win[e])
-                    e_of[e] = en
-                # edge 1 = input rise, edge 2 = input fall
-                rise_e = 1 if a.sense == "positive_unate" else 2
-                fall_e = 3 - rise_e
-                T["cell_rise"][i][j] = r[f"dl{rise_e}"] * 1e9
-                T["cell_fall"][i][j] = r[f"dl{fall_e}"] * 1e9
-                T["rise_transition"][i][j] = r[f"sl{rise_e}"] * 1e9
-                T["fall_transition"][i][j] = r[f"sl{fall_e}"] * 1e9
-                # internal energy (pJ): supply energy minus the energy delivered to the load
-                # (C V^2 on the rising output edge); the tool adds 1/2 C V^2 per toggle.
-                P["rise_power"][i][j] = (e_of[rise_e] - c * 1e-12 * vo * vo) * 1e12
-                P["fall_power"][i][j] = e_of[fall_e] * 1e12
-                if j == 0 and s <= 0.3:
-                    cc = caps.setdefault(a.pin, {"rise": [], "fall": []})
-                    cc["rise"].append(-r["qi1"] / vin * 1e12)
-                    cc["fall"].append(r["qi2"] / vin * 1e12)
-        out["timing"].append({"arc": a, "tables": T, "power": P})
-    for pin, cc in caps.items():
-        out["cap"][pin] = {k: statistics.median(v) for k, v in cc.items()}
+                 "cap": {}, "slews": info["slews"], "loads": {}}
+    comb.assemble_leakage(cell, corner, pts, res, out)
+    comb.assemble(cell, corner, info, res, out)
     if "seq" in info:
-        from .seq import assemble_seq
-        assemble_seq(cell, corner, pts, info["seq"], res, out)
+        seq.assemble(cell, corner, info["seq"], res, out, pts)
+    return out
+
+
+def saved_states(planned: list[tuple], st: Settings, n: int, log=print) -> dict[tuple, dict]:
+    """{(cell, corner): {pre-state: {node: V}}}: the settled states the flip-flop searches start
+    from, each reached once by a prime run (seq.prime_control), all cells and corners in one
+    parallel batch.  Off with Settings.seq["saved"] = False, and for netlists whose nodes a
+    `.ic` cannot name (seq.state_nodes)."""
+    if not st.seq.get("saved", True):
+        return {}
+    primes = []
+    for c, k, pts, _ in planned:
+        if c.seq is None:
+            continue
+        nodes = seq.state_nodes(c)
+        pp = seq.prime_points(c, pts)
+        if nodes and pp:
+            for n in range(0, len(pp), PRIMES_PER_DECK):
+                primes.append(Job(c, k, pp[n:n + PRIMES_PER_DECK], f"prime{n // PRIMES_PER_DECK}",
+                                  False, None, nodes))
+    if not primes:
+        return {}
+    t0 = time.time()
+    texts = [j.deck(st) for j in primes]
+    first: dict[str, int] = {}
+    alias = [first.setdefault(tx, i) for i, tx in enumerate(texts)]
+    unique = sorted(set(alias))
+    res = runner.parallel(lambda j: run_job(j, st), [primes[i] for i in unique], n)
+    by = dict(zip(unique, res))
+    out: dict[tuple, dict] = {}
+    for i, j in enumerate(primes):
+        r = by[alias[i]]
+        out.setdefault((j.cell.name, j.corner.name), {}).update(
+            {p.extra["key"]: {nd: r[p.pid][nd] for nd in j.nodes} for p in j.points})
+    log(f"saved states: {sum(len(j.points) for j in primes)} in {len(unique)} decks, "
+        f"{time.time() - t0:.0f}s")
     return out
 
 
@@ -396,18 +273,29 @@ def characterize(cells: list[CellSpec], corners: list[Corner], st: Settings, log
     on_corner(corner, results) is called as soon as every job of a corner is done
     (the CLI writes that corner's Liberty then, so long runs deliver files early)."""
     n = st.jobs or cores()
-    pairs = [(c, k) for k in corners for c in cells]
-    nchunks = max(1, math.ceil(2 * n / max(1, len(pairs))))
+    planned = [(c, k) + plan(c, k, st) for k in corners for c in cells]
+    states = saved_states(planned, st, n, log)
     plans, jobs = [], []
-    for c, k in pairs:
-        pts, info = plan(c, k, st)
-        js = make_jobs(c, k, pts, nchunks)
+    for c, k, pts, info in planned:
+        js = make_jobs(c, k, pts, st, states.get((c.name, k.name)))
         plans.append((c, k, pts, info, len(jobs), len(js)))
         jobs += js
-    log(f"characterizing {len(cells)} cell(s) x {len(corners)} corner(s): {len(jobs)} ngspice jobs, -j {n}")
-    left = {k.name: sum(1 for j in jobs if j.corner.name == k.name) for k in corners}
+    # identical decks (a single-supply cell at the two VDDL points of a corner) run once
+    texts = [j.deck(st) + "".join(repr(([p.pid for p in c.points], sorted((c.state or {}).items())))
+                                  for c in j.chain or []) for j in jobs]
+    first: dict[str, int] = {}
+    alias = [first.setdefault(t, i) for i, t in enumerate(texts)]
+    unique = sorted(set(alias))
+    rank = {k.name: r for r, k in enumerate(corners)}
+    order = sorted(range(len(unique)), key=lambda u: (rank[jobs[unique[u]].corner.name], -jobs[unique[u]].cost(),
+                                                      unique[u]))
+    log(f"characterizing {len(cells)} cell(s) x {len(corners)} corner(s): {len(jobs)} decks "
+        f"({len(unique)} distinct), -j {n}")
     results: list[dict | None] = [None] * len(jobs)
+    left = {k.name: sum(1 for j in jobs if j.corner.name == k.name) for k in corners}
     out: dict[str, list] = {k.name: [] for k in corners}
+    t0 = time.time()
+    done_n = [0]
 
     def assemble_corner(k: Corner) -> None:
         for c, kk, pts, info, j0, nj in plans:
@@ -420,15 +308,33 @@ def characterize(cells: list[CellSpec], corners: list[Corner], st: Settings, log
         if on_corner:
             on_corner(k, out[k.name])
 
-    def done(i: int, r: dict) -> None:
-        results[i] = r
-        name = jobs[i].corner.name
-        left[name] -= 1
-        if left[name] == 0:
-            assemble_corner(next(k for k in corners if k.name == name))
+    def finished(u: int, r: dict) -> None:
+        for i in (i for i, a in enumerate(alias) if a == unique[u]):
+            results[i] = r
+            done_n[0] += 1
+            j = jobs[i]
+            log(f"  [{done_n[0]}/{len(jobs)}] {j.cell.name} @ {j.corner.name} {j.tag} "
+                f"({len(j.points)} pts) {time.time() - t0:.0f}s")
+            left[j.corner.name] -= 1
+            if left[j.corner.name] == 0:
+                assemble_corner(next(k for k in corners if k.name == j.corner.name))
 
-    run_jobs(jobs, st, log, on_done=done)
+    runner.parallel(lambda job: run_chain(job, st), [jobs[i] for i in unique], n, order, finished)
     for k in corners:                      # corners without any job (no cells)
         if not left[k.name] and not out[k.name] and cells:
             assemble_corner(k)
     return out
+
+
+def timing_records(path: Path) -> list[dict]:
+    """The timing log's records (one per simulated deck)."""
+    import json
+    if not Path(path).is_file():
+        return []
+    recs = []
+    for ln in Path(path).read_text().splitlines():
+        try:
+            recs.append(json.loads(ln))
+        except json.JSONDecodeError:
+            continue
+    return recs

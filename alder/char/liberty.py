@@ -1,4 +1,7 @@
-"""Liberty writer (NLDM, pg_pin aware, dual supply ready)."""
+"""Liberty writer (NLDM, pg_pin aware, dual supply ready).
+
+Layer 3 of alder.char beside comb/seq: it reads the result dicts the engine assembles and
+imports only spec.py and tech.corners (never the job kinds that produce the results)."""
 from __future__ import annotations
 
 import os
@@ -7,6 +10,8 @@ import tempfile
 from pathlib import Path
 
 from tech.corners import Corner, ls_voltage_ranges
+
+from .spec import functional_next_state, q_outputs
 
 HEADER_COMMENT = """/*
  * {name}: alder_sc standard cells characterized with ngspice (alder.char)
@@ -130,8 +135,7 @@ def library(corner: Corner, results: list[dict]) -> str:
                 w(f'index_2 ("{_list(range(1, nl + 1))}");')
                 w.close()
         else:
-            from .seq import write_template
-            write_template(w, name, ns, nl)
+            _seq_template(w, name, ns, nl)
     for r in results:
         _cell(w, r)
     w.close()
@@ -181,8 +185,7 @@ def _cell(w: W, r: dict):
         w(f"output_voltage_range ({_fmt(ol)}, {_fmt(oh)});")
     _pg_pins(w, cell)
     if cell.seq is not None and "ff" in r:
-        from .seq import write_ff
-        write_ff(w, r)
+        _ff_group(w, r)
     pwr_down = "!VPWR + VGND" + (" + !VDDL" if cell.dual_supply else "")
     for p in cell.pins:
         w.open(f'pin ("{p.name}")')
@@ -205,8 +208,7 @@ def _cell(w: W, r: dict):
             if p.signal_type:
                 w(f'signal_type : "{p.signal_type}";')
             if cell.seq is not None:
-                from .seq import write_pin_constraints
-                write_pin_constraints(w, r, p.name)
+                _pin_constraints(w, r, p.name)
         else:
             if p.function is not None:
                 w(f'function : "{p.function}";')
@@ -239,12 +241,134 @@ def _cell(w: W, r: dict):
                     _table(w, k, f"del_{ns}x{nl}", r["slews"], loads, t["tables"][k])
                 w.close()
             if cell.seq is not None:
-                from .seq import write_out_timing
-                write_out_timing(w, r, p.name)
+                _clock_to_q(w, r, p.name)
         w.close()
     if cell.seq is not None and "ff" in r:
-        from .seq import write_test_cell
         write_test_cell(w, r)
+    w.close()
+
+
+# --------------------------------------------------------------------------
+# Flip-flop groups (from the "ff" part of a result: alder.char.seq.assemble)
+# --------------------------------------------------------------------------
+def _seq_template(w: W, name: str, ns: int, nl: int) -> None:
+    if name.startswith("vio_"):
+        w.open(f'lu_table_template ("{name}")')
+        w("variable_1 : related_pin_transition;")
+        w("variable_2 : constrained_pin_transition;")
+        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
+        w(f'index_2 ("{", ".join(str(k) for k in range(1, nl + 1))}");')
+        w.close()
+    elif name.startswith("pwrin_"):
+        w.open(f'power_lut_template ("{name}")')
+        w("variable_1 : input_transition_time;")
+        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
+        w.close()
+    elif name.startswith("mpw_"):
+        w.open(f'lu_table_template ("{name}")')
+        w("variable_1 : related_pin_transition;")
+        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
+        w.close()
+
+
+def _ff_group(w: W, r: dict) -> None:
+    s = r["cell"].seq
+    w.open(f'ff ("{s.iq}", "{s.iqn}")')
+    w(f'clocked_on : "{s.clock}";')
+    w(f'next_state : "{s.next_state}";')
+    w.close()
+
+
+def _pin_constraints(w: W, r: dict, pin: str) -> None:
+    """internal_power of a flip-flop input; min_pulse_width on the clock, setup/hold on data pins."""
+    if "ff" not in r:
+        return
+    s = r["cell"].seq
+    cs = list(r["ff"]["cslews"])
+    n = len(cs)
+    pw = r["ff"]["clk_power"] if pin == s.clock else r["ff"].get("pin_power", {}).get(pin)
+    if pw:
+        # energy drawn from the supplies per input edge with no output change (pJ)
+        ns = len(r["slews"])
+        w.open("internal_power ()")
+        for k in ("rise", "fall"):
+            _table(w, f"{k}_power", f"pwrin_{ns}", r["slews"], None, pw[k])
+        w.close()
+    if pin == s.clock:
+        m = r["ff"]["mpw"]
+        w.open("timing ()")
+        w(f'related_pin : "{s.clock}";')
+        w('timing_type : "min_pulse_width";')
+        _table(w, "rise_constraint", f"mpw_{n}", cs, None, m["mpw_high"])
+        _table(w, "fall_constraint", f"mpw_{n}", cs, None, m["mpw_low"])
+        w.close()
+        return
+    cons = r["ff"]["cons"].get(pin)
+    if not cons:
+        return
+    for what in ("setup", "hold"):
+        w.open("timing ()")
+        w(f'related_pin : "{s.clock}";')
+        w(f'timing_type : "{what}_rising";')
+        for k, d in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            _table(w, k, f"vio_{n}x{n}", cs, cs, cons[what][d])
+        w.close()
+
+
+def _clock_to_q(w: W, r: dict, pin: str) -> None:
+    """max_capacitance, internal power and the rising_edge arc of a flip-flop's Q."""
+    if "ff" not in r:
+        return
+    s = r["cell"].seq
+    if pin != r["ff"].get("q", pin):
+        return
+    T = r["ff"]["clkq"]
+    loads = r["loads"][pin]
+    ns, nl = len(r["slews"]), len(loads)
+    w(f"max_capacitance : {loads[-1]:g};")
+    w.open("internal_power ()")
+    w(f'related_pin : "{s.clock}";')
+    for k in ("rise_power", "fall_power"):
+        _table(w, k, f"pwr_{ns}x{nl}", r["slews"], loads, r["ff"]["q_power"][k])
+    w.close()
+    w.open("timing ()")
+    w(f'related_pin : "{s.clock}";')
+    w('timing_type : "rising_edge";')
+    w('timing_sense : "non_unate";')
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        _table(w, k, f"del_{ns}x{nl}", r["slews"], loads, T[k])
+    w.close()
+
+
+def write_test_cell(w: W, r: dict) -> None:
+    """test_cell group of a scan flop (OpenROAD scan_replace / DFT tools):
+    the functional flop with the scan pins marked by signal_type."""
+    cell = r["cell"]
+    s = cell.seq
+    if s is None or not (s.scan_in and s.scan_enable):
+        return
+    fn = functional_next_state(s)
+    if fn is None:
+        return
+    qs = dict(q_outputs(cell))
+    w.open("test_cell ()")
+    w.open(f'ff ("{s.iq}", "{s.iqn}")')
+    w(f'clocked_on : "{s.clock}";')
+    w(f'next_state : "{fn}";')
+    w.close()
+    for p in cell.pins:
+        w.open(f'pin ("{p.name}")')
+        w(f'direction : "{p.direction}";')
+        if p.direction == "input":
+            st = {s.scan_in: "test_scan_in", s.scan_enable: "test_scan_enable"}.get(p.name)
+            if st:
+                w(f'signal_type : "{st}";')
+        else:
+            if p.function is not None:
+                w(f'function : "{p.function}";')
+            if p.name in qs:
+                w(f'signal_type : "{"test_scan_out" if qs[p.name] else "test_scan_out_inverted"}";')
+        w.close()
     w.close()
 
 

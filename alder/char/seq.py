@@ -1,66 +1,91 @@
-"""Sequential cells (rising-edge flip-flops): clk->Q NLDM, setup/hold by
-search, min_pulse_width, internal power, ff group, test_cell.
+"""Sequential cells (rising-edge flip-flops): clk->Q NLDM, setup/hold by search,
+min_pulse_width, internal power, leakage per settled state.
 
-All stimuli are PWL sources re-programmed with `alter` from the .control
-block; the searches run inside ngspice (while/if), so one ngspice process
-(one model load) serves a whole group of points.
+Layer 3 of alder.char: imports spec and common only.  The Liberty groups of a flip-flop are
+written by liberty.py from the dict `assemble` fills.
 
-Criterion (setup, hold, min pulse width): the cell passes when Q has crossed
-50% towards the new value at t_clk50 + 1.1 * ref_clk->Q (10% push-out) and
-still holds it one reference delay (at least 0.3 ns) later.  The reference
-clk->Q is measured with a generous setup/hold/pulse in the same run.  Where the
-constrained edge must leave the state unchanged (DE going inactive on an enable
-flop), the pass criterion is that Q moves by no more than 20% of its swing after
-the clock edge.  Search: bisection down to a 60 ps bracket, then regula falsi
-(Illinois) on Q's distance from the threshold, until the bracket is under 1 ps
-(at most 12 runs); the reported value is the passing bound (sign kept, hold may
-be < 0).
+All stimuli are PWL sources re-programmed with `alter` from the .control block; the searches
+run inside ngspice (while/if), so one ngspice process serves a whole group of points.
 
-Pins whose effect needs a known internal state (DE: DE=1 loads D, DE=0 keeps
-IQ) get an IQ preset: the first clock edge of every run loads it from a preset
-input state, and the inputs move to their test values early in the first high
-phase.
+Criterion (setup, hold, min pulse width): the cell passes when Q has crossed 50% towards the
+new value at t_clk50 + 1.1 * ref_clk->Q (10% push-out) and still holds it one reference delay
+(at least 0.3 ns) later.  The reference clk->Q is measured with a generous setup/hold/pulse in
+the same run.  Where the constrained edge must leave the state unchanged (DE going inactive on
+an enable flop), the pass criterion is that Q moves by no more than 20% of its swing after the
+clock edge.
 
-Internal power (pJ, supply energy above the settled static current of the new
-state): CLK rise/fall with the data idle (mean of D=0 and D=1); each data pin
-rise/fall with the clock low (master transparent), at the arc's side values;
-Q (related CLK) = the clock-edge energy when Q toggles minus the idle clock
-energy and minus C*V^2 on the rising output.
+Search (secant_loop): the bracket [lo, hi] has hi passing and lo failing; each run goes to a
+prediction, a chord root on y (the time Q crosses 50 % minus the check time: smooth near the
+boundary, where the voltage at the check time saturates), a step towards the boundary or the
+bracket's middle, until the bracket is under SEARCH_TOL (1 ps) or NBISECT runs are spent; the
+reported value is the passing bound (sign kept, hold may be < 0).  "Stay" arcs keep the
+bisection / regula falsi on Q's voltage (bisect_loop).
+
+Shared brackets (Settings.seq["share"], default on): the 9 points of one search family (one
+constraint, pin and data edge: 3 clock slews x 3 data slews) run in order, one deck per data
+slew (3 clock slews each, one after the other on one worker), and a point with solved
+neighbours starts at their prediction (prediction()).
+
+Saved states (Settings.seq["saved"], default on): the runs of a search start from the settled
+state its first clock cycle would reach (`.ic` of every node, from one state-setting run per
+pre-state: prime_control), with the events of each run placed relative to the time under test,
+so a run simulates only its own edges: 0.08 s instead of 0.2-0.3 s on dfxtp_1.  A retry (a point
+whose check fails) replays the whole stimulus from t = 0 with a 4x longer window.
+
+Pins whose effect needs a known internal state (DE: DE=1 loads D, DE=0 keeps IQ) get an IQ
+preset: the first clock edge of every run loads it from a preset input state, and the inputs
+move to their test values early in the first high phase (from a saved state: already loaded).
+
+Internal power (pJ, supply energy above the settled static current of the new state): CLK
+rise/fall with the data idle (mean of D=0 and D=1); each data pin rise/fall with the clock low
+(master transparent), at the arc's side values; Q (related CLK) = the clock-edge energy when Q
+toggles minus the idle clock energy and minus C*V^2 on the rising output.
 """
 from __future__ import annotations
 
-from .sim import Point, pin_swing, _f, SLEW_SPAN, SimError
+import re
+import statistics
+from dataclasses import dataclass
 from typing import NamedTuple
 
-from .spec import BoolFunc, CellSpec
+from tech.corners import Corner
+
+from .common import (SLEW_SPAN, Point, SimError, Settings, dc_source, echo, fmt, load_axis, pin_swing,
+                     settle_time, supply_voltages)
+from .spec import BoolFunc, CellSpec, q_outputs
 
 CSLEWS = [0.01, 0.5, 1.5]          # constraint table axes (ns), as in the kit
 CONSTRAINT_LOAD = 0.005            # pF on Q during constraint searches
-NBISECT = 12                        # at most this many search runs per point (bisection: ~0.7 ps on 3 ns)
+NBISECT = 14                        # at most this many search runs per point (a stay arc bisects 4 ns
+                                    # to 1 ps in 12 after finding its bracket)
 SECANT_SPAN = 60e-12                # s, below this bracket width the search interpolates (Illinois)
 SEARCH_TOL = 1e-12                  # s, the search stops when the pass/fail bracket is this narrow
 SEARCH_TAIL_REF, SEARCH_TAIL_MIN = 1.0, 0.3e-9   # search runs end this long after the check time
+NO_CROSSING = 1.0                   # s, "y" of a run whose Q never crossed (no push-out known)
+PREDICT_STEP = 20e-12               # s, first step from a predicted value towards the boundary
+PREDICT_RAMP = 0.05                 # ... plus this fraction of the ramp change it extrapolates over
+PASS_SLOPE_MIN = 0.1                # two passing runs extrapolate when y moved by this fraction
+CHORD_SPAN = 100e-12                # ... and lie closer than this (y is flat far from the boundary)
+FIRST_GUESS, FIRST_STEP = 100e-12, 50e-12   # s, the first point of a group: setup/hold start at 0,
+                                    # pulse widths at the ramp + FIRST_GUESS; first step FIRST_STEP
 P_MIN = 4e-9                       # s, minimum clock period of the test window
+MPW_SPAN = 2e-9                     # s, pulse-width search window beyond the clock ramp
 TMAX_MIN, TMAX_MAX = 16e-12, 20e-12  # s, bounds of the transient max step (searches; 8 ps moves setup < 3 ps, 2x slower)
-TMAX_MIN_CLKQ = 2e-12
+TMAX_MIN_CLKQ = 2e-12              # s, clk->Q tables (2 transients a point; slews need it)
 PRESET_FRAC = 0.25                  # preset inputs move at this fraction of the first high phase
-STAY_FRAC = 0.2                     # a "hold the state" check fails when Q moves > 20% of swing               # s, clk->Q tables (2 transients a point; slews need it)
+STAY_FRAC = 0.2                     # a "hold the state" check fails when Q moves > 20% of swing
+SEARCHES = ("setup", "hold", "mpw_high", "mpw_low")
+
+LEAK_CLK_EDGE = 0.5e-9      # s: first clock rise of the state-setting sequence
+LEAK_TSTOP = 1e-3           # s: settle time before the leakage current is read (1 us was not
+                            # enough at -40 C: dfxtp_1 ss -40 C, CLK=1 D=0: 20.6 pW at 1 us,
+                            # 5.3 at 10 us, 4.14 at 100 us, 4.12 at 1 ms; same run time)
+LEAK_TMAX = LEAK_TSTOP / 20  # s: max step of that (otherwise idle) transient
 
 
-def _q_outputs(cell: CellSpec):
-    s = cell.seq
-    out = []
-    for o in cell.outputs:
-        f = (o.function or "").replace(" ", "")
-        if f in (s.iq, f"({s.iq})"):
-            out.append((o.name, 1))
-        elif f in (f"!{s.iq}", s.iqn, f"({s.iqn})", f"!({s.iq})"):
-            out.append((o.name, 0))
-    if not out:
-        raise SimError(f"{cell.name}: no output follows {s.iq}")
-    return out
-
-
+# --------------------------------------------------------------------------
+# Arcs
+# --------------------------------------------------------------------------
 class DataArc(NamedTuple):
     """One constrained input: `side` holds the other inputs, `pol` = 1 when the
     next state follows the pin, `preset` the internal state (IQ) the arc needs
@@ -132,11 +157,17 @@ def next_q(cell: CellSpec, arc: DataArc, pin_value: int) -> int:
     return BoolFunc(s.next_state)({**arc.side, arc.pin: pin_value, s.iq: arc.preset or 0})
 
 
-def seq_plan(cell: CellSpec, corner, st):
-    from .engine import load_axis
+# --------------------------------------------------------------------------
+# Plan
+# --------------------------------------------------------------------------
+def plan(cell: CellSpec, corner: Corner, st: Settings) -> tuple[list[Point], dict]:
+    """Every point of a flip-flop: leakage per state, clk->Q and clock power per clock slew,
+    data-pin power, setup and hold per pin and data edge, min pulse width.  Points that share
+    a deck carry the same extra["group"] (in deck order)."""
     s = cell.seq
-    qname, qpol = _q_outputs(cell)[0]
+    qname, qpol = q_outputs(cell)[0]
     cslews = st.seq.get("cslews", CSLEWS)
+    share = st.seq.get("share", True)
     arcs = data_arcs(cell)
     main = next((a for a in arcs if a.preset is None), None)
     if main is None:
@@ -144,7 +175,8 @@ def seq_plan(cell: CellSpec, corner, st):
     dpin, dside, dpol = main.pin, main.side, main.pol
     slews = st.axis(st.slews)
     loads = load_axis(cell, qname, st)
-    pts = []
+    pts = [Point("leak", f"L{k}", arc="leakage", side=state, extra={"group": "leak"})
+           for k, state in enumerate(cell.states())]
     for i, sl in enumerate(slews):
         for j, c in enumerate(loads):
             pts.append(Point("seq", f"Q_{i}_{j}", arc=f"{s.clock}->{qname}", pin=dpin, out=qname,
@@ -155,8 +187,8 @@ def seq_plan(cell: CellSpec, corner, st):
         pts.append(Point("seq", f"CP_{i}", arc=f"{s.clock} internal power", pin=dpin, out=qname,
                          side=dside, slew=sl, load=CONSTRAINT_LOAD,
                          extra={"what": "clkpwr", "dslew": 0.05, "group": f"clkq{i}"}))
-    for a_i, arc in enumerate(arcs):
-        pin, side, pol = arc.pin, arc.side, arc.pol
+    for arc in arcs:
+        pin, side = arc.pin, arc.side
         pre = preset_inputs(cell, arc) if arc.preset is not None else None
         for i, sl in enumerate(slews):              # pin energy with the clock idle (low)
             pts.append(Point("seq", f"DP_{pin}_{i}", arc=f"{pin} internal power", pin=pin, out=qname,
@@ -167,32 +199,125 @@ def seq_plan(cell: CellSpec, corner, st):
                 nq = next_q(cell, arc, dv)
                 qv = nq if qpol else 1 - nq
                 stay = arc.preset is not None and nq == arc.preset
+                group = f"{what}_{pin}_{dv}" if share else None
                 for i, cs in enumerate(cslews):
                     for k, ds in enumerate(cslews):
                         pts.append(Point("seq", f"{what}_{pin}_{dv}_{i}_{k}", arc=f"{what} {pin} vs {s.clock}",
                                          pin=pin, out=qname, side=side, slew=cs, load=CONSTRAINT_LOAD,
                                          extra={"what": what, "dslew": ds, "dv": dv, "qv": qv,
-                                                "stay": stay, "preset": pre,
-                                                "group": f"{what}_{pin}_{dv}_{i}"}))
+                                                "stay": stay, "preset": pre, "ij": (i, k),
+                                                "group": group or f"{what}_{pin}_{dv}_{i}"}))
     for what in ("mpw_high", "mpw_low"):
         for i, cs in enumerate(cslews):
             pts.append(Point("seq", f"{what}_{i}", arc=f"{what} {s.clock}", pin=dpin, out=qname,
                              side=dside, slew=cs, load=CONSTRAINT_LOAD,
-                             extra={"what": what, "dslew": 0.05, "dv": 1,
-                                    "qv": 1 if dpol == qpol else 0, "group": f"mpw{i}"}))
+                             extra={"what": what, "dslew": 0.05, "dv": 1, "ij": (i, 0),
+                                    "qv": 1 if dpol == qpol else 0, "group": what}))
     return pts, {"q": qname, "arcs": arcs, "slews": slews, "loads": loads, "cslews": cslews,
                  "dpin": dpin}
 
 
+def cost(p: Point) -> float:
+    """Transient runs a point costs (scheduling weight)."""
+    if p.kind == "leak":
+        return 1
+    w = p.extra.get("what")
+    return {"clkq": 2, "clkpwr": 2, "pinpwr": 1}.get(w, 8)
+
+
 # --------------------------------------------------------------------------
+# Control lines
+# --------------------------------------------------------------------------
+def leak_control(cell: CellSpec, corner: Corner, pt: Point) -> list[str]:
+    """Leakage of a flip-flop in one input state, read from the settled end of
+    a transient rather than a DC operating point.
+
+    A DC `op` with CLK=1 can settle a holding latch's keeper loop at its
+    metastable point (both inverters half on): measured on the extracted
+    sdfxtp_1, tt, CLK=1: 34 uA from `op` against 0.52 nA after a real clock
+    edge.  Here the data inputs are held at the state, CLK pulses once
+    (0->1->0, so master and slave are both written by a driven value), rises
+    again if the state has CLK=1, and the supply currents are read at
+    LEAK_TSTOP, when the subthreshold settling of the internal nodes is over
+    (tt: 10 nA at 3 ns, 0.66 nA at 100 ns, 0.52 nA at 1 us on that cell; the
+    settling is slower at -40 C, see LEAK_TSTOP).
+    """
+    sv = supply_voltages(cell, corner)
+    clk = cell.seq.clock
+    lines = [f"echo \"@P {pt.pid}\""]
+    lines += [dc_source(cell, corner, pin, val) for pin, val in pt.side.items() if pin != clk]
+    vck = pin_swing(cell, corner, clk)
+    e, r = LEAK_CLK_EDGE, 20e-12
+    wave = [(0, 0), (e, 0), (e + r, vck), (3 * e, vck), (3 * e + r, 0)]
+    if pt.side.get(clk):
+        wave += [(5 * e, 0), (5 * e + r, vck)]
+    wave.append((1, wave[-1][1]))
+    lines.append(f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in wave) + " ]")
+    for o in cell.outputs:
+        lines.append(f"alter CL_{o.name} = 1e-15")
+    lines.append(f"tran 10p {fmt(LEAK_TSTOP)} 0 {fmt(LEAK_TMAX)}")
+    names = []
+    for s in sv:
+        lines.append(f"let i_{s} = vs_{s.lower()}#branch[length(vs_{s.lower()}#branch)-1]")
+        names.append(f"i_{s}")
+    lines += echo(pt.pid, names)
+    lines.append(f'echo "@R {pt.pid} leak_method 2"')
+    lines.append("destroy all")
+    return lines
+
+
+@dataclass
+class Window:
+    """The time line of one flip-flop point (s): first clock edge t0 loads the initial state,
+    the tested edge is at tc (50 % at tc50), the run ends at tend."""
+    trc: float
+    trd: float
+    P: float
+    t0: float
+    tf: float            # the first clock pulse falls here
+    tc: float
+    tc50: float
+    tend: float
+    tp: float            # preset inputs move to their test values here
+    tmax: float          # transient max step
+    vck: float
+    vd: float
+    vq: float
+
+
+def window(cell: CellSpec, corner: Corner, pt: Point) -> Window:
+    what = pt.extra["what"]
+    trc = pt.slew * 1e-9 / SLEW_SPAN
+    trd = pt.extra["dslew"] * 1e-9 / SLEW_SPAN
+    settle = 0.5 * settle_time(cell, corner, pt) + 0.5e-9
+    P = max(P_MIN, 2 * (settle + trc + trd) + 1e-9)
+    if what.startswith("mpw"):
+        P = max(P, 4 * trc + MPW_SPAN)       # the pulse-width window [trc, P/2 - trc] stays open
+    t0 = 0.1e-9
+    tf = t0 + P / 2                          # the first clock pulse (loads the initial state) falls
+    tc = tf + P / 2
+    tend = tc + (P if what in ("clkpwr", "pinpwr") else 0.95 * P)
+    # IQ preset (arcs that need a known state): the first clock edge loads it,
+    # the inputs move to their test values at tp, well inside the first high phase
+    tp = t0 + trc + PRESET_FRAC * (tf - t0 - trc)
+    tmax = min(max(min(trc, trd) / 4, TMAX_MIN_CLKQ if what == "clkq" else TMAX_MIN), TMAX_MAX)
+    return Window(trc, trd, P, t0, tf, tc, tc + trc / 2, tend, tp, tmax,
+                  pin_swing(cell, corner, cell.seq.clock), pin_swing(cell, corner, pt.pin),
+                  pin_swing(cell, corner, pt.out))
+
+
 def _pwl(src: str, pts: list[tuple[str, float]], tag: str) -> list[str]:
     """alter a PWL source; times are control expressions (may use x)."""
     C, vec = [], []
     for k, (t, v) in enumerate(pts):
         C.append(f"let {tag}{k} = {t}")
-        vec += [f"$&{tag}{k}", _f(v)]
+        vec += [f"$&{tag}{k}", fmt(v)]
     C.append(f"alter @{src}[pwl] = [ {' '.join(vec)} ]")
     return C
+
+
+def _clock_line(clk: str, wave: list[tuple[str, float]]) -> str:
+    return f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{t} {fmt(v)}" for t, v in wave) + " ]"
 
 
 def _energy(tag: str, t_from: float, t_to: float, sv: dict) -> list[str]:
@@ -202,249 +327,579 @@ def _energy(tag: str, t_from: float, t_to: float, sv: dict) -> list[str]:
     for s, v in sv.items():
         if s not in ("VPWR", "VDDL"):
             continue
-        C += [f"meas tran q{tag}{s} integ i(VS_{s}) from={_f(t_from)} to={_f(t_to)}",
-              f"meas tran i{tag}{s} find i(VS_{s}) at={_f(t_to * 0.9999)}",
-              f"let e{tag} = e{tag} - {_f(v)} * (q{tag}{s} - i{tag}{s} * {_f(t_to - t_from)})"]
+        C += [f"meas tran q{tag}{s} integ i(VS_{s}) from={fmt(t_from)} to={fmt(t_to)}",
+              f"meas tran i{tag}{s} find i(VS_{s}) at={fmt(t_to * 0.9999)}",
+              f"let e{tag} = e{tag} - {fmt(v)} * (q{tag}{s} - i{tag}{s} * {fmt(t_to - t_from)})"]
     return C
 
 
-def seq_control(cell: CellSpec, corner, pt: Point, sv: dict) -> list[str]:
-    from .sim import _settle_time
-    s = cell.seq
-    clk = s.clock
-    vck = pin_swing(cell, corner, clk)
-    vd = pin_swing(cell, corner, pt.pin)
-    vq = pin_swing(cell, corner, pt.out)
-    trc = pt.slew * 1e-9 / SLEW_SPAN
-    trd = pt.extra["dslew"] * 1e-9 / SLEW_SPAN
-    settle = 0.5 * _settle_time(cell, corner, pt) + 0.5e-9
-    P = max(P_MIN, 2 * (settle + trc + trd) + 1e-9)
-    t0 = 0.1e-9
-    tc = t0 + P
-    tc50 = tc + trc / 2
-    tend = tc + 0.95 * P
-    # IQ preset (arcs that need a known state): the first clock edge loads it,
-    # the inputs move to their test values at tp, well inside the first high phase
-    tp = t0 + trc + PRESET_FRAC * (P / 2 - trc)
-    pre = pt.extra.get("preset")
-    what = pt.extra["what"]
-    if what in ("clkpwr", "pinpwr"):
-        tend = tc + P
-    tmax = min(max(min(trc, trd) / 4, TMAX_MIN_CLKQ if what == "clkq" else TMAX_MIN), TMAX_MAX)
-    C = ["setplot const"]
-    for pin, val in pt.side.items():
-        v = pin_swing(cell, corner, pin) * val
-        if pre is not None and pre[pin] != val:
-            pv = pin_swing(cell, corner, pin) * pre[pin]
-            C.append(f"alter @VIN_{pin}[pwl] = [ 0 {_f(pv)} {_f(tp)} {_f(pv)} {_f(tp + trd)} {_f(v)} 1 {_f(v)} ]")
-        else:
-            C.append(f"alter @VIN_{pin}[pwl] = [ 0 {_f(v)} 1 {_f(v)} ]")
-    for o in cell.outputs:
-        C.append(f"alter CL_{o.name} = {_f(pt.load * 1e-12 if o.name == pt.out else 1e-18)}")
-    tran = f"tran {_f(tmax)} {_f(tend)} 0 {_f(tmax)}"
+class _Stim:
+    """Stimulus helpers of one point: the side inputs, the standard clock, the data PWL."""
 
-    def clock_std():
-        return [("0", 0), (_f(t0), 0), (_f(t0 + trc), vck), (_f(t0 + P / 2), vck),
-                (_f(t0 + P / 2 + trc), 0), (_f(tc), 0), (_f(tc + trc), vck), ("1", vck)]
+    def __init__(self, cell: CellSpec, corner: Corner, pt: Point, w: Window, saved: bool = False):
+        self.cell, self.corner, self.pt, self.w = cell, corner, pt, w
+        # from a saved state the preset is already loaded: the inputs start at their test values
+        self.pre = None if saved else pt.extra.get("preset")
 
-    def data(levels: list[tuple[str, float]]):
-        if pre is not None:                   # first level replaced by the preset value until tp
-            (t_first, v_first), rest = levels[0], levels[1:]
-            pv = vd * pre[pt.pin]
-            levels = [("0", pv), (_f(tp), pv), (_f(tp + trd), v_first)] + rest
-        return _pwl(f"VIN_{pt.pin}", levels, "d")
-
-    def qdir(qv):
-        return "rise" if qv else "fall"
-
-    def echo(names):
-        return [f'echo "@R {pt.pid} {n} $&{n}"' for n in names]
-
-    if what == "clkpwr":
-        ck = clock_std()[:-1] + [(_f(tc + P / 2), vck), (_f(tc + P / 2 + trc), 0), ("1", 0)]
-        C.append(f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{t} {_f(v)}" for t, v in ck) + " ]")
-        for dv in (1, 0):
-            C += data([("0", dv * vd), ("1", dv * vd)])
-            C.append(tran)
-            C += _energy(f"r{dv}", tc, tc + P / 2, sv) + _energy(f"f{dv}", tc + P / 2, tend, sv)
-            C += echo([f"er{dv}", f"ef{dv}"])
-            C.append("destroy all")
+    def side(self) -> list[str]:
+        C, w, pre = [], self.w, self.pre
+        for pin, val in self.pt.side.items():
+            v = pin_swing(self.cell, self.corner, pin) * val
+            if pre is not None and pre[pin] != val:
+                pv = pin_swing(self.cell, self.corner, pin) * pre[pin]
+                C.append(f"alter @VIN_{pin}[pwl] = [ 0 {fmt(pv)} {fmt(w.tp)} {fmt(pv)} {fmt(w.tp + w.trd)} "
+                         f"{fmt(v)} 1 {fmt(v)} ]")
+            else:
+                C.append(f"alter @VIN_{pin}[pwl] = [ 0 {fmt(v)} 1 {fmt(v)} ]")
+        for o in self.cell.outputs:
+            C.append(f"alter CL_{o.name} = {fmt(self.pt.load * 1e-12 if o.name == self.pt.out else 1e-18)}")
         return C
 
-    if what == "pinpwr":
-        # one clock pulse (loads the preset, if any), then the clock stays low:
-        # the master latch is transparent and follows the pin
-        ck = [("0", 0), (_f(t0), 0), (_f(t0 + trc), vck), (_f(t0 + P / 2), vck),
-              (_f(t0 + P / 2 + trc), 0), ("1", 0)]
-        C.append(f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{t} {_f(v)}" for t, v in ck) + " ]")
-        t1, t2 = tc, tc + P / 2
-        C += data([("0", 0.0), (_f(t1), 0.0), (_f(t1 + trd), vd), (_f(t2), vd), (_f(t2 + trd), 0.0),
-                   ("1", 0.0)])
-        C.append(tran)
-        C += _energy("r", t1, t2, sv) + _energy("f", t2, tend, sv)
-        C += [f"meas tran qi1 integ i(VIN_{pt.pin}) from={_f(t1)} to={_f(t1 + trd)}",
-              f"meas tran qi2 integ i(VIN_{pt.pin}) from={_f(t2)} to={_f(t2 + trd)}"]
-        C += echo(["er", "ef", "qi1", "qi2"])
+    def clock_std(self) -> list[tuple[str, float]]:
+        w = self.w
+        return [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), w.vck), (fmt(w.tf), w.vck),
+                (fmt(w.tf + w.trc), 0), (fmt(w.tc), 0), (fmt(w.tc + w.trc), w.vck), ("1", w.vck)]
+
+    def data(self, levels: list[tuple[str, float]]) -> list[str]:
+        if self.pre is not None:              # first level replaced by the preset value until tp
+            (_, v_first), rest = levels[0], levels[1:]
+            pv = self.w.vd * self.pre[self.pt.pin]
+            levels = [("0", pv), (fmt(self.w.tp), pv), (fmt(self.w.tp + self.w.trd), v_first)] + rest
+        return _pwl(f"VIN_{self.pt.pin}", levels, "d")
+
+    def tran(self) -> str:
+        return f"tran {fmt(self.w.tmax)} {fmt(self.w.tend)} 0 {fmt(self.w.tmax)}"
+
+
+def clkpwr_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[str]:
+    """Clock energy per edge with the data idle (Q does not switch), at both data values."""
+    w, sv = x.w, supply_voltages(cell, corner)
+    ck = x.clock_std()[:-1] + [(fmt(w.tc + w.P / 2), w.vck), (fmt(w.tc + w.P / 2 + w.trc), 0), ("1", 0)]
+    C = [_clock_line(cell.seq.clock, ck)]
+    for dv in (1, 0):
+        C += x.data([("0", dv * w.vd), ("1", dv * w.vd)])
+        C.append(x.tran())
+        C += _energy(f"r{dv}", w.tc, w.tc + w.P / 2, sv) + _energy(f"f{dv}", w.tc + w.P / 2, w.tend, sv)
+        C += echo(pt.pid, [f"er{dv}", f"ef{dv}"])
         C.append("destroy all")
+    return C
+
+
+def pinpwr_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[str]:
+    """Energy of a data pin's rise and fall with the clock low (the master latch transparent)."""
+    w, sv = x.w, supply_voltages(cell, corner)
+    # one clock pulse (loads the preset, if any), then the clock stays low
+    ck = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), w.vck), (fmt(w.tf), w.vck),
+          (fmt(w.tf + w.trc), 0), ("1", 0)]
+    C = [_clock_line(cell.seq.clock, ck)]
+    t1, t2 = w.tc, w.tc + w.P / 2
+    C += x.data([("0", 0.0), (fmt(t1), 0.0), (fmt(t1 + w.trd), w.vd), (fmt(t2), w.vd), (fmt(t2 + w.trd), 0.0),
+                 ("1", 0.0)])
+    C.append(x.tran())
+    C += _energy("r", t1, t2, sv) + _energy("f", t2, w.tend, sv)
+    C += [f"meas tran qi1 integ i(VIN_{pt.pin}) from={fmt(t1)} to={fmt(t1 + w.trd)}",
+          f"meas tran qi2 integ i(VIN_{pt.pin}) from={fmt(t2)} to={fmt(t2 + w.trd)}"]
+    C += echo(pt.pid, ["er", "ef", "qi1", "qi2"])
+    C.append("destroy all")
+    return C
+
+
+def clkq_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[str]:
+    """clk->Q delay and transition for Q rising (qv=1) and falling, with clock, data-pin charge
+    and the clock-edge energy."""
+    w, sv, clk = x.w, supply_voltages(cell, corner), cell.seq.clock
+    C = [_clock_line(clk, x.clock_std())]
+    for qv in (1, 0):
+        dv = qv if pt.extra["pol"] else 1 - qv
+        a, b = (0.0, w.vd) if dv else (w.vd, 0.0)
+        td = w.tf + w.trc + 0.1e-9
+        C += x.data([("0", a), (fmt(td), a), (fmt(td + w.trd), b), ("1", b)])
+        C.append(x.tran())
+        lo, hi = (0.2 * w.vq, 0.8 * w.vq) if qv else (0.8 * w.vq, 0.2 * w.vq)
+        qd = "rise" if qv else "fall"
+        C += [f"meas tran dl{qv} trig v({clk}) val={fmt(w.vck / 2)} rise=1 td={fmt(w.tc - 1e-12)} "
+              f"targ v({pt.out}) val={fmt(w.vq / 2)} {qd}=1 td={fmt(w.tc)}",
+              f"meas tran sl{qv} trig v({pt.out}) val={fmt(lo)} {qd}=1 td={fmt(w.tc)} "
+              f"targ v({pt.out}) val={fmt(hi)} {qd}=1 td={fmt(w.tc)}",
+              f"meas tran qc{qv} integ i(VIN_{clk}) from={fmt(w.tc)} to={fmt(w.tc + w.trc)}",
+              f"meas tran qf{qv} integ i(VIN_{clk}) from={fmt(w.tf)} to={fmt(w.tf + w.trc)}",
+              f"meas tran qd{qv} integ i(VIN_{pt.pin}) from={fmt(td)} to={fmt(td + w.trd)}"]
+        C += _energy(f"q{qv}", w.tc, w.tend, sv)
+        C += echo(pt.pid, [f"{n}{qv}" for n in ("dl", "sl", "qc", "qf", "qd", "eq")])
+        C.append("destroy all")
+    return C
+
+
+# --------------------------------------------------------------------------
+# Saved states: a search starts from the settled state its first clock cycle would reach
+# --------------------------------------------------------------------------
+START = 0.1e-9              # s, first event of a run that starts from a saved state
+PRIME_EDGE = 20e-12         # s, edges of the state-setting (prime) run
+PRIME_HIGH = 1.0e-9         # s, its clock pulse
+PRIME_SETTLE = 4e-9        # s, settling after its last input change
+PRIME_CLOCK_SLEW = 0.01    # ns, clock slew of the state-setting run (preset arcs: the point's own)
+_NODE_OK = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
+
+
+def prestate(cell: CellSpec, pt: Point) -> tuple | None:
+    """The settled state a search point starts from, as the input history that reaches it:
+    (clock high?, the inputs at the state-setting clock edge, the inputs from early in its high
+    phase, the inputs after its falling edge); None for points without one.  It follows the full
+    stimulus: a preset arc loads IQ from its preset inputs, then the side inputs take their test
+    values and the pin its first value a inside the high phase (for setup that is the state);
+    for hold and mpw_high the pin then moves to b with the clock low (the master follows b, Q
+    holds a); mpw_low does the same with the clock staying high (the master holds a)."""
+    what = pt.extra.get("what")
+    if pt.kind != "seq" or what not in SEARCHES:
+        return None
+    dv, pre = pt.extra["dv"], pt.extra.get("preset")
+    a, b = (0, 1) if dv else (1, 0)
+    mid = {**pt.side, pt.pin: a}
+    load = dict(pre) if pre is not None else dict(mid)
+    after = mid if what == "setup" else {**pt.side, pt.pin: b}
+    return (what == "mpw_low",) + tuple(tuple(sorted(d.items())) for d in (load, mid, after))
+
+
+def state_nodes(cell: CellSpec) -> list[str] | None:
+    """Every node of the cell's netlist that a saved state sets (ngspice names: the ports the
+    bench does not drive, XDUT's internal nodes), or None when the netlist is not flat or has
+    a node name a `.ic` line cannot carry (the cell is then simulated from t = 0)."""
+    driven = set(cell.supplies) | {p.name for p in cell.inputs}
+    nodes: set[str] = set()
+    for ln in cell.netlist_text.splitlines()[1:]:
+        f = ln.split()
+        if not f or f[0][0] in "*.+":
+            continue
+        if f[0][0] in "rRcC" and len(f) >= 4:
+            nodes.update(f[1:3])
+        elif f[0][0] in "xXmM" and len(f) >= 6 and "fet" in f[5]:
+            nodes.update(f[1:5])
+        elif f[0][0] in "xX":
+            return None                       # a hierarchical instance: its nodes are not listed
+    out = []
+    for n in sorted(nodes):
+        if not _NODE_OK.match(n):
+            return None
+        if n in cell.ports:
+            if n not in driven:
+                out.append(n.lower())
+        else:
+            out.append(f"xdut.{n.lower()}")
+    return out
+
+
+def prime_points(cell: CellSpec, pts: list[Point]) -> list[Point]:
+    """One state-setting point per distinct (pre-state, clock slew, data slew) of the searches:
+    the state-setting run replays the point's own preamble, edge rates included."""
+    seen: dict[tuple, Point] = {}
+    for p in pts:
+        ps = prestate(cell, p)
+        if ps is None:
+            continue
+        key = state_key(p, ps)
+        if key not in seen:
+            seen[key] = Point("prime", f"PS{len(seen)}", arc="saved state", pin=p.pin, out=p.out,
+                              side=p.side, slew=p.slew, load=CONSTRAINT_LOAD,
+                              extra={**p.extra, "ps": ps, "key": key})
+    return list(seen.values())
+
+
+def state_key(p: Point, ps: tuple) -> tuple:
+    """What a saved state depends on: the input history and its edge rates (the data slew; the
+    clock slew too for a preset arc, whose enable-mux node keeps charge from the clock edges:
+    edfxtp_1 DE hold at 0.01 ns DE slew moved 10 ps with a 20 ps prime clock edge instead of
+    its own 0.5 ns one, while D arcs did not move)."""
+    cs = p.slew if p.extra.get("preset") is not None else PRIME_CLOCK_SLEW
+    return ps + (cs, p.extra["dslew"])
+
+
+def prime_control(cell: CellSpec, corner: Corner, pt: Point, nodes: list[str]) -> list[str]:
+    """Reach a pre-state (prestate) by the preamble of the full stimulus, its edge rates and
+    times included (window()): the load inputs at the first clock edge, the test inputs at tp
+    (with the data ramp), then for a clock-low state the clock's falling edge and the pin's
+    move to b at ta, and PRIME_SETTLE of settling; then print every node's final voltage.
+    The history matters beyond the latches: a node that DE = 0 isolates in the enable mux
+    keeps the charge its last edges left (edfxtp_1, DE hold: 2.0 V after a 0.83 ns DE edge,
+    0.87 V after a 20 ps one, and the hold moved by 9 ps)."""
+    clk_high, load, mid, after = pt.extra["ps"]
+    load, mid, after = dict(load), dict(mid), dict(after)
+    w = window(cell, corner, Point(**{**pt.__dict__, "slew": pt.extra["key"][-2]}))
+    ck = [(0, 0), (w.t0, 0), (w.t0 + w.trc, w.vck)]
+    if not clk_high:
+        ck += [(w.tf, w.vck), (w.tf + w.trc, 0)]
+    ta = w.t0 + w.trc + 0.4 * w.P if clk_high else w.tf + w.trc + 0.1e-9
+    tstop = ta + w.trd + PRIME_SETTLE
+    C = [f"echo \"@P {pt.pid}\"", _clock_line(cell.seq.clock, [(fmt(t), v) for t, v in ck] + [("1", ck[-1][1])])]
+    for pin in [q.name for q in cell.inputs if q.name != cell.seq.clock]:
+        v0, v1, v2 = (pin_swing(cell, corner, pin) * d.get(pin, 0) for d in (load, mid, after))
+        C.append(f"alter @VIN_{pin}[pwl] = [ 0 {fmt(v0)} {fmt(w.tp)} {fmt(v0)} {fmt(w.tp + w.trd)} {fmt(v1)} "
+                 f"{fmt(ta)} {fmt(v1)} {fmt(ta + w.trd)} {fmt(v2)} 1 {fmt(v2)} ]")
+    for o in cell.outputs:
+        C.append(f"alter CL_{o.name} = {fmt(CONSTRAINT_LOAD * 1e-12)}")
+    C.append(f"tran {fmt(w.tmax)} {fmt(tstop)} {fmt(tstop - 4 * w.tmax)} {fmt(w.tmax)}")
+    for k, n in enumerate(nodes):
+        C += [f"let n{k} = v({n})[length(v({n})) - 1]", f'echo "@R {pt.pid} {n} $&n{k}"']
+    C.append("destroy all")
+    return C
+
+
+def ic_lines(state: dict[str, float]) -> list[str]:
+    """`.ic` lines setting a saved state (node -> volts)."""
+    return [f".ic v({n})={v:.9g}" for n, v in sorted(state.items())]
+
+
+# --------------------------------------------------------------------------
+# Searches
+# --------------------------------------------------------------------------
+class _Search:
+    """The runs of one setup, hold or pulse-width search.
+
+    Two time lines: "full" replays the whole stimulus from t = 0 (the first clock edge loads
+    the initial state) with fixed event times; "saved" starts every run from the point's
+    pre-state (`.ic` from prime_control) and places the events of each run relative to x, the
+    constrained time under test, so a run lasts only its own events (a few tenths of a ns
+    before the tested clock edge instead of a whole clock cycle).  Both use the same window
+    [lo, hi], clock/data slews and pass criterion."""
+
+    def __init__(self, cell: CellSpec, pt: Point, stim: _Stim, saved: bool):
+        self.cell, self.pt, self.x, self.saved = cell, pt, stim, saved
+        w = stim.w
+        self.w = w
+        self.what = pt.extra["what"]
+        self.qv = pt.extra["qv"]
+        self.stay = bool(pt.extra.get("stay"))
+        dv = pt.extra["dv"]
+        self.a, self.b = (0.0, w.vd) if dv else (w.vd, 0.0)     # data goes a -> b
+        self.lo, self.hi = self.window()
+        self.th = w.vq / 2
+
+    def window(self) -> tuple[float, float]:
+        w = self.w
+        if self.what == "setup":
+            return -w.P / 4, w.P / 2 - w.trc / 2 - w.trd / 2 - 0.15e-9
+        if self.what == "hold":
+            if self.saved:                     # data is at b from the start: no a -> b edge to clear
+                return -w.P / 4, w.P / 2 - w.trc - w.trd
+            ta = w.tf + w.trc + 0.1e-9
+            return max(-w.P / 4, ta + 1.5 * w.trd + 0.05e-9 - w.tc50), w.P / 2 - w.trc - w.trd
+        return w.trc, w.P / 2 - w.trc           # pulse widths: at least the full ramp
+
+    # -- stimulus ----------------------------------------------------------
+    def waves(self) -> list[str]:
+        """Control lines setting the clock and data PWLs for the current x (and, on the saved
+        time line, this run's clock time tcl: the 50 % point of the tested clock edge)."""
+        w, x = self.w, self.x
+        a, b, vck = self.a, self.b, w.vck
+        clk = self.cell.seq.clock
+        if not self.saved:
+            if self.what == "setup":
+                ck = x.clock_std()
+                dl = [("0", a), (f"{fmt(w.tc50 - w.trd / 2)} - x", a), (f"{fmt(w.tc50 + w.trd / 2)} - x", b),
+                      ("1", b)]
+            elif self.what == "hold":
+                ta = w.tf + w.trc + 0.1e-9
+                ck = x.clock_std()
+                dl = [("0", a), (fmt(ta), a), (fmt(ta + w.trd), b),
+                      (f"{fmt(w.tc50 - w.trd / 2)} + x", b), (f"{fmt(w.tc50 + w.trd / 2)} + x", a), ("1", a)]
+            elif self.what == "mpw_high":
+                ck = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), vck), (fmt(w.tf), vck),
+                      (fmt(w.tf + w.trc), 0), (fmt(w.tc), 0), (fmt(w.tc + w.trc), vck),
+                      (f"{fmt(w.tc)} + x", vck), (f"{fmt(w.tc + w.trc)} + x", 0), ("1", 0)]
+                ta = w.tf + w.trc + 0.1e-9
+                dl = [("0", a), (fmt(ta), a), (fmt(ta + w.trd), b), ("1", b)]
+            else:
+                # the low pulse measured 50 %-50 % like the high one (before issue 13 it was
+                # x + the clock ramp, so the reported low pulse width was short by one ramp)
+                ck = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), vck),
+                      (f"{fmt(w.tc)} - x", vck), (f"{fmt(w.tc + w.trc)} - x", 0), (fmt(w.tc), 0),
+                      (fmt(w.tc + w.trc), vck), ("1", vck)]
+                ta = w.t0 + w.trc + 0.4 * w.P          # mpw_low: tf = t0 + P/2
+                dl = [("0", a), (fmt(ta), a), (fmt(ta + w.trd), b), ("1", b)]
+            return [f"let tcl = {fmt(w.tc50)}"] + _pwl(f"VIN_{clk}", ck, "c") + x.data(dl)
+        hc, hd = fmt(w.trc / 2), fmt(w.trd / 2)
+        if self.what == "setup":               # data a -> b, then the clock x later
+            C = ["let off = 0", "if x < 0", "let off = -x", "end",
+                 f"let tdl = {fmt(START + w.trd / 2 + w.trc)} + off", "let tcl = tdl + x"]
+            ck = [("0", 0), (f"tcl - {hc}", 0), (f"tcl + {hc}", vck), ("1", vck)]
+            dl = [("0", a), (f"tdl - {hd}", a), (f"tdl + {hd}", b), ("1", b)]
+        elif self.what == "hold":              # the clock, then data b -> a x later
+            C = ["let off = 0", f"if x < {hd}", f"let off = {hd} - x", "end",
+                 f"let tcl = {fmt(START + w.trc / 2)} + off", "let tdl = tcl + x"]
+            ck = [("0", 0), (f"tcl - {hc}", 0), (f"tcl + {hc}", vck), ("1", vck)]
+            dl = [("0", b), (f"tdl - {hd}", b), (f"tdl + {hd}", a), ("1", a)]
+        elif self.what == "mpw_high":          # a high pulse of width x (50 %-50 %)
+            C = [f"let tcl = {fmt(START + w.trc / 2)}"]
+            ck = [("0", 0), (f"tcl - {hc}", 0), (f"tcl + {hc}", vck), (f"tcl + x - {hc}", vck),
+                  (f"tcl + x + {hc}", 0), ("1", 0)]
+            dl = [("0", b), ("1", b)]
+        else:                                  # a low pulse of width x, then the tested rise
+            C = [f"let tcl = {fmt(START + w.trc / 2)} + x"]
+            ck = [("0", vck), (f"tcl - x - {hc}", vck), (f"tcl - x + {hc}", 0), (f"tcl - {hc}", 0),
+                  (f"tcl + {hc}", vck), ("1", vck)]
+            dl = [("0", b), ("1", b)]
+        return C + _pwl(f"VIN_{clk}", ck, "c") + _pwl(f"VIN_{self.pt.pin}", dl, "d")
+
+    def times(self) -> list[str]:
+        """tchk, tstop, tvend of a search run (after the reference run has set refd)."""
+        if self.stay:
+            return [f"let tchk = tcl", f"let tstop = tcl + {fmt(self.w.tend - self.w.tc50)}",
+                    "let tvend = tstop * 0.999"]
+        return ["let tchk = tcl + 1.1 * refd",
+                f"let tstop = tchk + {SEARCH_TAIL_REF} * refd + {fmt(SEARCH_TAIL_MIN)}",
+                "let tvend = tstop * 0.999"]
+
+    # -- runs --------------------------------------------------------------
+    def reference(self) -> list[str]:
+        """The run at x = hi (generous timing): the reference clk->Q (ref, refd) and, for a
+        "stay" arc, whether Q holds (refok); the full time line fixes tchk/tstop here."""
+        w, pt, qv = self.w, self.pt, self.qv
+        clk = self.cell.seq.clock
+        sgn, cmp, ext = (1, "gt", "min") if qv else (-1, "lt", "max")
+        th_stay = w.vq * (1 - STAY_FRAC) if qv else w.vq * STAY_FRAC
+        C = ["let x = hi"] + self.waves()
+        C.append(f"let tstop = tcl + {fmt(w.tend - w.tc50)}")
+        C.append(f"tran {fmt(w.tmax)} $&tstop 0 {fmt(w.tmax)}")
+        if self.stay:
+            C.append(f"meas tran vext {ext} v({pt.out}) from=$&tcl to=$&tvref")
+            C.insert(-1, "let tvref = tstop * 0.999")
+            C.append(f'echo "@R {pt.pid} ref 0"')
+            C.append(f"let refok = vext {cmp} {fmt(th_stay)}")
+            C.append(f'echo "@R {pt.pid} refok $&refok"')
+            C.append(f"let ghi = {sgn} * (vext - {fmt(th_stay)})")
+            C.append("let refd = 0")
+        else:
+            C.append(f"meas tran ref trig v({clk}) val={fmt(w.vck / 2)} rise=1 td=$&tref "
+                     f"targ v({pt.out}) val={fmt(self.th)} {'rise' if qv else 'fall'}=1 td=$&tref")
+            C.insert(-1, f"let tref = tcl - {fmt(w.trc / 2 + 1e-12)}")
+            C.append(f'echo "@R {pt.pid} ref $&ref"')
+            C.append("let refd = ref")
+            C.append("let tchk = tcl + 1.1 * refd")
+            C.append(f"meas tran vhi find v({pt.out}) at=$&tchk")
+            C.append(f"let ghi = {sgn} * (vhi - {fmt(self.th)})")
+        C += self.times()
+        C.append("destroy all")
+        C += ["if ghi < 1e-6", "let ghi = 1e-6", "end"]
+        if not self.stay:
+            C.append("let yhi = tcl + refd - tchk")
         return C
 
-    if what == "clkq":
-        C.append(f"alter @VIN_{clk}[pwl] = [ " + " ".join(f"{t} {_f(v)}" for t, v in clock_std()) + " ]")
-        for qv in (1, 0):
-            dv = qv if pt.extra["pol"] else 1 - qv
-            a, b = (0.0, vd) if dv else (vd, 0.0)
-            td = t0 + P / 2 + trc + 0.1e-9
-            C += data([("0", a), (_f(td), a), (_f(td + trd), b), ("1", b)])
-            C.append(tran)
-            lo, hi = (0.2 * vq, 0.8 * vq) if qv else (0.8 * vq, 0.2 * vq)
-            C += [f"meas tran dl{qv} trig v({clk}) val={_f(vck / 2)} rise=1 td={_f(tc - 1e-12)} "
-                  f"targ v({pt.out}) val={_f(vq / 2)} {qdir(qv)}=1 td={_f(tc)}",
-                  f"meas tran sl{qv} trig v({pt.out}) val={_f(lo)} {qdir(qv)}=1 td={_f(tc)} "
-                  f"targ v({pt.out}) val={_f(hi)} {qdir(qv)}=1 td={_f(tc)}",
-                  f"meas tran qc{qv} integ i(VIN_{clk}) from={_f(tc)} to={_f(tc + trc)}",
-                  f"meas tran qf{qv} integ i(VIN_{clk}) from={_f(t0 + P / 2)} to={_f(t0 + P / 2 + trc)}",
-                  f"meas tran qd{qv} integ i(VIN_{pt.pin}) from={_f(td)} to={_f(td + trd)}"]
-            C += _energy(f"q{qv}", tc, tend, sv)
-            C += echo([f"{n}{qv}" for n in ("dl", "sl", "qc", "qf", "qd", "eq")])
-            C.append("destroy all")
+    def run(self) -> list[str]:
+        """One search run at the current x: g (signed distance of Q from the threshold at the
+        check), ok (1 = pass) and y (Q's crossing time minus the check time; NO_CROSSING when
+        Q does not cross)."""
+        w, pt, qv = self.w, self.pt, self.qv
+        sgn, cmp, ext = (1, "gt", "min") if qv else (-1, "lt", "max")
+        th_stay = w.vq * (1 - STAY_FRAC) if qv else w.vq * STAY_FRAC
+        C = self.waves()
+        if self.saved:
+            C += self.times()
+        C.append(f"let tx = {fmt(NO_CROSSING)}")
+        C.append(f"tran {fmt(w.tmax)} $&tstop 0 {fmt(w.tmax)}")
+        C.append(f"meas tran vend find v({pt.out}) at=$&tvend")
+        C.append(f"let tfrom = tcl - {fmt(w.trc / 2)}")
+        if self.stay:
+            C.append(f"meas tran vext {ext} v({pt.out}) from=$&tfrom to=$&tstop")
+            C.append(f"let g = {sgn} * (vext - {fmt(th_stay)})")
+            C.append(f"let ok = (vext {cmp} {fmt(th_stay)}) * (vend {cmp} {fmt(self.th)})")
+        else:
+            C.append(f"meas tran vchk find v({pt.out}) at=$&tchk")
+            C.append(f"meas tran tx when v({pt.out})={fmt(self.th)} {'rise' if qv else 'fall'}=1 td=$&tfrom")
+            C.append(f"let g = {sgn} * (vchk - {fmt(self.th)})")
+            C.append(f"let ok = (vchk {cmp} {fmt(self.th)}) * (vend {cmp} {fmt(self.th)})")
+        C.append("let y = tx - tchk")
         return C
 
-    qv = pt.extra["qv"]
-    dv = pt.extra["dv"]
-    a, b = (0.0, vd) if dv else (vd, 0.0)         # data goes a -> b
-    th = vq / 2
-    cmp = "gt" if qv else "lt"
-    stay = bool(pt.extra.get("stay"))
-    ext = "min" if qv else "max"
-    th_stay = vq * (1 - STAY_FRAC) if qv else vq * STAY_FRAC
-    if what == "setup":
-        # data edge 50% at tc50 - x
-        lo = -P / 4
-        hi = P / 2 - trc / 2 - trd / 2 - 0.15e-9
-        ck = clock_std()
-        dl = [("0", a), (f"{_f(tc50 - trd / 2)} - x", a), (f"{_f(tc50 + trd / 2)} - x", b), ("1", b)]
-    elif what == "hold":
-        ta = t0 + P / 2 + trc + 0.1e-9
-        hi = P / 2 - trc - trd
-        lo = max(-P / 4, ta + 1.5 * trd + 0.05e-9 - tc50)
-        ck = clock_std()
-        dl = [("0", a), (_f(ta), a), (_f(ta + trd), b),
-              (f"{_f(tc50 - trd / 2)} + x", b), (f"{_f(tc50 + trd / 2)} + x", a), ("1", a)]
-    elif what == "mpw_high":
-        # the pulse must reach full swing: x >= full ramp time (50%-50% width)
-        lo, hi = trc, P / 2 - trc
-        ck = [("0", 0), (_f(t0), 0), (_f(t0 + trc), vck), (_f(t0 + P / 2), vck),
-              (_f(t0 + P / 2 + trc), 0), (_f(tc), 0), (_f(tc + trc), vck),
-              (f"{_f(tc)} + x", vck), (f"{_f(tc + trc)} + x", 0), ("1", 0)]
-        ta = t0 + P / 2 + trc + 0.1e-9
-        dl = [("0", a), (_f(ta), a), (_f(ta + trd), b), ("1", b)]
-    elif what == "mpw_low":
-        lo, hi = trc, P / 2 - trc
-        ck = [("0", 0), (_f(t0), 0), (_f(t0 + trc), vck),
-              (f"{_f(tc - trc)} - x", vck), (f"{_f(tc)} - x", 0), (_f(tc), 0), (_f(tc + trc), vck), ("1", vck)]
-        ta = t0 + trc + 0.4 * P
-        dl = [("0", a), (_f(ta), a), (_f(ta + trd), b), ("1", b)]
+
+def result_vector(pid: str) -> str:
+    """Name of the const-plot vector that keeps a solved point's passing bound."""
+    return "res_" + "".join(ch if ch.isalnum() else "_" for ch in pid)
+
+
+def prediction(pt: Point, solved: dict[tuple[int, int], str], ramps: list[float]) -> tuple[str, float] | None:
+    """(control expression predicting pt's result, first step size) from points of its search
+    family solved before it ({(clock slew i, data slew k): expression}: a const-plot vector of
+    the same deck, or the number an earlier deck found), or None (start near zero).  ramps: the
+    full ramps (s) of the constraint slew axis.
+
+    With the row above solved: its change between the data slews, added to this row's left
+    neighbour (the two axes add, to first order); else the left neighbour moved along the
+    data-ramp slope of the two before it; else the left neighbour or the one above.  The
+    first step grows with the distance in ramp from the points the prediction stands on."""
+    if pt.extra["what"].startswith("mpw"):
+        return None                            # pulse widths follow the clock ramp, not a neighbour
+    i, k = pt.extra["ij"]
+    v = {ij: f"({e})" for ij, e in solved.items()}
+    if (i, k - 1) in v and (i - 1, k) in v and (i - 1, k - 1) in v:
+        return f"{v[(i, k - 1)]} + {v[(i - 1, k)]} - {v[(i - 1, k - 1)]}", PREDICT_STEP
+    if (i, k - 1) in v and (i, k - 2) in v and ramps[k - 1] != ramps[k - 2]:
+        f = (ramps[k] - ramps[k - 1]) / (ramps[k - 1] - ramps[k - 2])
+        return (f"{v[(i, k - 1)]} + ({v[(i, k - 1)]} - {v[(i, k - 2)]}) * {fmt(f)}",
+                PREDICT_STEP + PREDICT_RAMP * abs(ramps[k] - ramps[k - 1]))
+    if (i, k - 1) in v:
+        return v[(i, k - 1)], PREDICT_STEP + PREDICT_RAMP * abs(ramps[k] - ramps[k - 1])
+    if (i - 1, k) in v:
+        return v[(i - 1, k)], PREDICT_STEP + PREDICT_RAMP * abs(ramps[i] - ramps[i - 1])
+    return None
+
+
+def _take_pass(var: str = "x") -> list[str]:
+    return [f"let hi = {var}", "let ghi = g", "if ghi < 1e-6", "let ghi = 1e-6", "end"]
+
+
+def _take_fail(var: str = "x") -> list[str]:
+    return [f"let lo = {var}", "let glo = g", "if glo > -1e-6", "let glo = -1e-6", "end"]
+
+
+def search_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim,
+                   predict: tuple[str, float] | None = None, method: str = "secant",
+                   saved: bool = False) -> list[str]:
+    """A setup, hold or pulse-width search (module docstring): the reference run, then the
+    search loop (secant_loop; bisect_loop for method "bisect"), then the
+    result lines.  predict: (control expression of the expected result, first step) or None;
+    saved: the runs start from the point's saved pre-state (the deck carries its .ic)."""
+    s = _Search(cell, pt, x, saved)
+    C = ["let x = 0", "let lo = 0", "let hi = 0", "let mid = 0", "let tchk = 0", "let ok = 0",
+         "let refd = 0", "let k = 0", "let tcl = 0", "let tdl = 0", "let off = 0", "let tref = 0",
+         "let tvref = 0", "let tfrom = 0"]
+    C += [f"let lo = {fmt(s.lo)}", f"let hi = {fmt(s.hi)}", "let x = hi", "let side = 0", "let g = 0",
+          "let ghi = 0", f"let glo = {fmt(-x.w.vq / 2)}", "let tstop = 0", "let span = 0", "let tvend = 0",
+          "let y = 0", f"let tx = {fmt(NO_CROSSING)}", "let yhi = 0", f"let ylo = {fmt(NO_CROSSING)}",
+          "let hi2 = 0", f"let yhi2 = {fmt(NO_CROSSING)}", "let c = 0", "let step = 0", "let how = 0",
+          "let wh = 0", "let wl = 0", "let npass = 0", "let nfail = 0"]
+    C += s.reference()
+    if method != "secant":
+        C += bisect_loop(s)
     else:
-        raise SimError(what)
-    C += ["let x = 0", "let lo = 0", "let hi = 0", "let mid = 0", "let tchk = 0", "let ok = 0",
-          "let refd = 0", "let k = 0"]
-    sgn = 1 if qv else -1
-    C += [f"let lo = {_f(lo)}", f"let hi = {_f(hi)}", "let x = hi", "let side = 0", "let g = 0",
-          "let ghi = 0", f"let glo = {_f(-vq / 2)}", "let tstop = 0", "let span = 0", "let tvend = 0"]
-    C += _pwl(f"VIN_{clk}", ck, "c") + data(dl)
-    C.append(tran)
-    if stay:
-        # the pin must leave IQ as it is: no reference clk->Q; Q may not move by
-        # more than STAY_FRAC of its swing anywhere after the clock edge
-        C.append(f"meas tran vext {ext} v({pt.out}) from={_f(tc)} to={_f(tend * 0.999)}")
-        C.append(f'echo "@R {pt.pid} ref 0"')
-        C.append(f"let refok = vext {cmp} {_f(th_stay)}")
-        C.append(f'echo "@R {pt.pid} refok $&refok"')
-        C.append(f"let ghi = {sgn} * (vext - {_f(th_stay)})")
-        C.append("let refd = 0")
-        C.append(f"let tchk = {_f(tc50)}")
-        C.append(f"let tstop = {_f(tend)}")
-    else:
-        C.append(f"meas tran ref trig v({clk}) val={_f(vck / 2)} rise=1 td={_f(tc - 1e-12)} "
-                 f"targ v({pt.out}) val={_f(th)} {qdir(qv)}=1 td={_f(tc)}")
-        C.append(f'echo "@R {pt.pid} ref $&ref"')
-        C.append("let refd = ref")
-        C.append(f"let tchk = {_f(tc50)} + 1.1 * refd")
-        C.append(f"meas tran vhi find v({pt.out}) at=$&tchk")
-        C.append(f"let ghi = {sgn} * (vhi - {_f(th)})")
-        # the search runs stop SEARCH_TAIL_REF reference delays after the check
-        C.append(f"let tstop = tchk + {SEARCH_TAIL_REF} * refd + {_f(SEARCH_TAIL_MIN)}")
-    C.append("let tvend = tstop * 0.999")
-    C.append("destroy all")
-    C.append("if ghi < 1e-6")
-    C.append("let ghi = 1e-6")
-    C.append("end")
-    # regula falsi (Illinois) on g = signed distance of Q from the threshold, each
-    # step kept inside the middle 80% of the bracket; stops at SEARCH_TOL
-    C.append(f"while k < {NBISECT}")
-    C.append("let span = hi - lo")
-    C.append(f"if span < {_f(SEARCH_TOL)}")
-    C.append("break")
-    C.append("end")
-    C.append(f"if span < {_f(SECANT_SPAN)}")
-    C.append("let mid = (lo * ghi - hi * glo) / (ghi - glo)")
-    C.append("else")
-    C.append("let mid = (lo + hi) / 2")
-    C.append("end")
-    C.append("if mid < lo + 0.1 * span")
-    C.append("let mid = lo + 0.1 * span")
-    C.append("end")
-    C.append("if mid > hi - 0.1 * span")
-    C.append("let mid = hi - 0.1 * span")
-    C.append("end")
-    C.append("let x = mid")
-    C += _pwl(f"VIN_{clk}", ck, "c") + data(dl)
-    C.append(f"tran {_f(tmax)} $&tstop 0 {_f(tmax)}")
-    C.append(f"meas tran vend find v({pt.out}) at=$&tvend")
-    if stay:
-        C.append(f"meas tran vext {ext} v({pt.out}) from={_f(tc)} to=$&tstop")
-        C.append(f"let g = {sgn} * (vext - {_f(th_stay)})")
-        C.append(f"let ok = (vext {cmp} {_f(th_stay)}) * (vend {cmp} {_f(th)})")
-    else:
-        C.append(f"meas tran vchk find v({pt.out}) at=$&tchk")
-        C.append(f"let g = {sgn} * (vchk - {_f(th)})")
-        C.append(f"let ok = (vchk {cmp} {_f(th)}) * (vend {cmp} {_f(th)})")
-    C.append("if ok > 0.5")
-    C.append("let hi = mid")
-    C.append("let ghi = g")
-    C.append("if ghi < 1e-6")
-    C.append("let ghi = 1e-6")
-    C.append("end")
-    C.append("if side > 0.5")
-    C.append("let glo = glo / 2")
-    C.append("end")
-    C.append("let side = 1")
-    C.append("else")
-    C.append("let lo = mid")
-    C.append("let glo = g")
-    C.append("if glo > -1e-6")
-    C.append("let glo = -1e-6")
-    C.append("end")
-    C.append("if side < -0.5")
-    C.append("let ghi = ghi / 2")
-    C.append("end")
-    C.append("let side = -1")
-    C.append("end")
-    C.append("destroy all")
-    C.append("let k = k + 1")
-    C.append("end")
+        C += secant_loop(s, predict)
     C.append(f'echo "@R {pt.pid} res $&hi"')
     C.append(f'echo "@R {pt.pid} lo $&lo"')
-    C.append(f'echo "@R {pt.pid} lo0 {_f(lo)}"')
+    C.append(f'echo "@R {pt.pid} lo0 {fmt(s.lo)}"')
     C.append(f'echo "@R {pt.pid} nsteps $&k"')
+    C += ["setplot const", f"let {result_vector(pt.pid)} = hi"]
     return C
 
 
-def postprocess(cell, corner, points, res, rundir):
-    return res
+def bisect_loop(s: _Search, interpolate: bool = True) -> list[str]:
+    """Bisection while the bracket is wider than SECANT_SPAN, then regula falsi (Illinois) on
+    g = signed distance of Q from the threshold at the check time, each step kept inside the
+    middle 80% of the bracket; stops at SEARCH_TOL or NBISECT runs.  interpolate=False: pure
+    bisection (a "stay" arc: Q either holds within a few mV or flips to the other rail, so g
+    carries no distance and regula falsi only crawls; bisection closes 60 ps in 6 runs)."""
+    span = fmt(SECANT_SPAN if interpolate else 0.0)
+    C = [f"while k < {NBISECT}", "let span = hi - lo", f"if span < {fmt(SEARCH_TOL)}", "break", "end",
+         f"if span < {span}", "let mid = (lo * ghi - hi * glo) / (ghi - glo)", "else",
+         "let mid = (lo + hi) / 2", "end",
+         "if mid < lo + 0.1 * span", "let mid = lo + 0.1 * span", "end",
+         "if mid > hi - 0.1 * span", "let mid = hi - 0.1 * span", "end",
+         "let x = mid"]
+    C += s.run()
+    C += ["if ok > 0.5"] + _take_pass("mid") + ["if side > 0.5", "let glo = glo / 2", "end", "let side = 1",
+                                                "else"] + _take_fail("mid") + \
+         ["if side < -0.5", "let ghi = ghi / 2", "end", "let side = -1", "end",
+          "destroy all", "let k = k + 1", "end"]
+    return C
 
 
-def check_seq(cell, corner, p: Point, r: dict):
+def secant_loop(s: _Search, predict: tuple[str, float] | None) -> list[str]:
+    """Root of y(x) = (time Q crosses 50 % after the clock edge) - (check time): y < 0 passes.
+    Near the boundary y is smooth (the clk->Q push-out curve) where the voltage at the check
+    time saturates within a few ps; far on the passing side y is flat (-0.1 ref) and on the
+    failing side Q may not cross at all (no y).  Each run goes to the first that applies of:
+    - the prediction (first run; the first point of a group starts at 0, or a pulse width at
+      the ramp + FIRST_GUESS);
+    - the root of the chord between the bracket's ends when both have a y and the bracket is
+      under CHORD_SPAN (regula falsi, Illinois: an end kept twice has its y halved);
+    - the root of the chord through the two last passing runs, when they lie within CHORD_SPAN
+      and y changed between them by PASS_SLOPE_MIN of its value (it lands on the failing side:
+      the push-out curve is convex);
+    - a step from the last run towards the boundary (doubling), until a pass and a fail are
+      both seen;
+    (a "stay" arc has no y: Q either holds within a few mV or flips to the other rail, so its
+    runs go to the prediction, the steps and the middle of the bracket)
+    - the middle of the bracket;
+    kept 0.45 SEARCH_TOL inside the bracket (a converged estimate closes it to under SEARCH_TOL
+    with one run on each side), until the bracket is under SEARCH_TOL or NBISECT runs."""
+    big = fmt(NO_CROSSING / 2)
+    eps = fmt(0.45 * SEARCH_TOL)
+    if predict is None:                       # the first point of a group: start near zero
+        first = s.w.trc + FIRST_GUESS if s.what.startswith("mpw") else 0.0
+        predict = (fmt(first), FIRST_STEP)
+    c, step = predict
+    C = ["let wh = yhi", f"let wl = {fmt(NO_CROSSING)}", "let npass = 0", "let nfail = 0",
+         f"let c = {c}", f"let step = {fmt(step)}"]
+    C += [f"while k < {NBISECT}", "let span = hi - lo", f"if span < {fmt(SEARCH_TOL)}", "break", "end",
+          "let mid = (lo + hi) / 2", "let how = 0",
+          "if k < 0.5", "let mid = c", "let how = 1", "end",
+          "if how < 0.5",
+          f"if ylo < {big}", f"if span < {fmt(CHORD_SPAN)}", "let mid = hi - wh * (hi - lo) / (wh - wl)",
+          "let how = 2", "end", "end", "end",
+          "if how < 0.5",
+          f"if yhi2 < {big}", f"if hi2 - hi < {fmt(CHORD_SPAN)}", f"if yhi - yhi2 > {PASS_SLOPE_MIN} * abs(yhi2)",
+          "let mid = hi - yhi * (hi - hi2) / (yhi - yhi2)", "let how = 3",
+          "if mid < hi - 2 * (hi2 - hi)", "let mid = hi - 2 * (hi2 - hi)", "end",
+          "end", "end", "end", "end",
+          "if how < 0.5", "if step > 0", "if npass * nfail < 0.5",
+          "if side > 0.5", "let mid = hi - step", "else", "let mid = lo + step", "end",
+          "let step = 2 * step", "let how = 4", "end", "end", "end",
+          "if mid < lo", "let mid = (lo + hi) / 2", "end",
+          "if mid > hi", "let mid = (lo + hi) / 2", "end",
+          f"if mid < lo + {eps}", f"let mid = lo + {eps}", "end",
+          f"if mid > hi - {eps}", f"let mid = hi - {eps}", "end",
+          "let x = mid"]
+    C += s.run()
+    # yhi, yhi2, ylo: y measured at hi, at the passing run before it, at lo; wh, wl: the
+    # values regula falsi uses (halved when their end is kept twice in a row: Illinois)
+    C += ["if ok > 0.5",
+          "let hi2 = hi", "let yhi2 = yhi",
+          "let hi = mid", "let yhi = y", "let npass = npass + 1",
+          "if y > 0", f"let yhi = -{eps}", "end",
+          "let wh = yhi",
+          "if side > 0.5", "let wl = wl / 2", "end",
+          "let side = 1",
+          "else",
+          "let lo = mid", "let ylo = y", "let nfail = nfail + 1",
+          "if y < 0", f"let ylo = {fmt(NO_CROSSING)}", "end",
+          "let wl = ylo",
+          "if side < -0.5", "let wh = wh / 2", "end",
+          "let side = -1",
+          "end",
+          "destroy all", "let k = k + 1", "end"]
+    return C
+
+
+def control(cell: CellSpec, corner: Corner, pt: Point, solved: dict | None = None,
+            ramps: list[float] | None = None, method: str = "secant", saved: bool = False) -> list[str]:
+    """Control lines of one flip-flop point.  solved: {(i, k): expression} of the points of this
+    point's search family solved before it (shared brackets: prediction()); ramps: the data
+    ramps (s) of the constraint axis; saved: the deck starts from the point's saved pre-state."""
+    C = [f"echo \"@P {pt.pid}\""]
+    if pt.kind == "leak":
+        return C[:1] + leak_control(cell, corner, pt)[1:]
+    if pt.kind != "seq":
+        raise SimError(f"seq: unknown point kind {pt.kind}")
+    what = pt.extra["what"]
+    saved = saved and what in SEARCHES
+    x = _Stim(cell, corner, pt, window(cell, corner, pt), saved)
+    C += ["setplot const"] + x.side()
+    if what == "clkpwr":
+        return C + clkpwr_control(cell, corner, pt, x)
+    if what == "pinpwr":
+        return C + pinpwr_control(cell, corner, pt, x)
+    if what == "clkq":
+        return C + clkq_control(cell, corner, pt, x)
+    if what in SEARCHES:
+        pred = prediction(pt, solved or {}, ramps or []) if solved else None
+        return C + search_control(cell, corner, pt, x, pred, method, saved)
+    raise SimError(f"seq: unknown point {what}")
+
+
+def check(cell: CellSpec, corner: Corner, p: Point, r: dict) -> str | None:
+    """None if the point's results are complete, else the reason."""
+    if p.kind == "leak":
+        miss = [k for k, v in r.items() if v is None]
+        if r.get("leak_method") != 2:
+            return "flip-flop leakage from a DC operating point (superseded by the clocked transient)"
+        return f"missing {miss}" if miss or not r else None
     what = p.extra["what"]
     if what == "clkq":
         miss = [k for k in ("dl1", "sl1", "dl0", "sl0", "eq1", "eq0") if r.get(k) is None]
@@ -460,15 +915,18 @@ def check_seq(cell, corner, p: Point, r: dict):
     if p.extra.get("stay") and not r.get("refok"):
         return f"{what}: Q moved with the generous timing (state not held)"
     if r.get("res") is None:
-        return f"{what}: bisection produced no result"
+        return f"{what}: search produced no result"
     if abs(r["res"] - r["lo0"]) < 2e-12 and not what.startswith("mpw"):
         return f"{what}: lower search bound passes (range too small)"
+    if r.get("lo0") is not None and r["res"] < r["lo0"] - 1e-13:
+        # the cycle was too short for this slew: the search bracket came out
+        # inverted (hi < lo), so no run passed at the reported value
+        return f"{what}: search bracket inverted (cycle too short for the slew)"
     return None
 
 
-# --------------------------------------------------------------------------
-def assemble_seq(cell, corner, pts, info, res, out):
-    import statistics as stt
+def assemble(cell: CellSpec, corner: Corner, info: dict, res: dict, out: dict, pts: list[Point]) -> None:
+    """Fill out["ff"] (clk->Q tables, power, constraints, pulse widths) and out["seq_cap"]."""
     s = cell.seq
     q = info["q"]
     slews, loads, cs = info["slews"], info["loads"], info["cslews"]
@@ -480,6 +938,7 @@ def assemble_seq(cell, corner, pts, info, res, out):
     vq = pin_swing(cell, corner, q)
     dpin = info["dpin"]
     vd = pin_swing(cell, corner, dpin)
+    pol_of = {p.pid: p.extra.get("pol") for p in pts if p.kind == "seq"}
     # clock energy with data idle (pJ), mean over the two data values
     clk_pwr = {"rise": [], "fall": []}
     for i in range(len(slews)):
@@ -501,13 +960,12 @@ def assemble_seq(cell, corner, pts, info, res, out):
             if j == 0 and slews[i] <= 0.3:
                 capc["rise"] += [-r["qc1"] / vck * 1e12, -r["qc0"] / vck * 1e12]
                 capc["fall"] += [r["qf1"] / vck * 1e12, r["qf0"] / vck * 1e12]
-                pol = next(p for p in pts if p.pid == f"Q_{i}_{j}").extra["pol"]
                 # data rises for qv == pol
-                qr, qf = (r["qd1"], r["qd0"]) if pol else (r["qd0"], r["qd1"])
+                qr, qf = (r["qd1"], r["qd0"]) if pol_of[f"Q_{i}_{j}"] else (r["qd0"], r["qd1"])
                 capd["rise"].append(-qr / vd * 1e12)
                 capd["fall"].append(qf / vd * 1e12)
-    out["seq_cap"] = {s.clock: {"rise": stt.median(capc["rise"]), "fall": stt.median(capc["fall"])},
-                      dpin: {k: stt.median(v) for k, v in capd.items()}}
+    out["seq_cap"] = {s.clock: {"rise": statistics.median(capc["rise"]), "fall": statistics.median(capc["fall"])},
+                      dpin: {k: statistics.median(v) for k, v in capd.items()}}
     pin_pwr = {}
     for arc in info["arcs"]:
         rows = [res[f"DP_{arc.pin}_{i}"] for i in range(len(slews))]
@@ -515,8 +973,8 @@ def assemble_seq(cell, corner, pts, info, res, out):
         if arc.pin != dpin:
             v = pin_swing(cell, corner, arc.pin)
             small = [r for r, sl in zip(rows, slews) if sl <= 0.3]
-            out["seq_cap"][arc.pin] = {"rise": stt.median(-r["qi1"] / v * 1e12 for r in small),
-                                       "fall": stt.median(r["qi2"] / v * 1e12 for r in small)}
+            out["seq_cap"][arc.pin] = {"rise": statistics.median(-r["qi1"] / v * 1e12 for r in small),
+                                       "fall": statistics.median(r["qi2"] / v * 1e12 for r in small)}
     out["ff"] = {"clkq": T, "q": q, "cslews": cs, "clk_power": clk_pwr, "pin_power": pin_pwr,
                  "q_power": QP}
     cons = {}
@@ -538,192 +996,3 @@ def assemble_seq(cell, corner, pts, info, res, out):
                          {"shape": (len(cs), 0), "template": f"mpw_{len(cs)}"},
                          {"shape": (ns, nl), "template": f"del_{ns}x{nl}"},
                          {"shape": (ns, 0), "template": f"pwrin_{ns}"}]
-
-
-def write_template(w, name, ns, nl):
-    if name.startswith("vio_"):
-        w.open(f'lu_table_template ("{name}")')
-        w("variable_1 : related_pin_transition;")
-        w("variable_2 : constrained_pin_transition;")
-        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
-        w(f'index_2 ("{", ".join(str(k) for k in range(1, nl + 1))}");')
-        w.close()
-    elif name.startswith("pwrin_"):
-        w.open(f'power_lut_template ("{name}")')
-        w("variable_1 : input_transition_time;")
-        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
-        w.close()
-    elif name.startswith("mpw_"):
-        w.open(f'lu_table_template ("{name}")')
-        w("variable_1 : related_pin_transition;")
-        w(f'index_1 ("{", ".join(str(k) for k in range(1, ns + 1))}");')
-        w.close()
-
-
-def write_ff(w, r):
-    s = r["cell"].seq
-    w.open(f'ff ("{s.iq}", "{s.iqn}")')
-    w(f'clocked_on : "{s.clock}";')
-    w(f'next_state : "{s.next_state}";')
-    w.close()
-
-
-def write_pin_constraints(w, r, pin):
-    from .liberty import _table
-    if "ff" not in r:
-        return
-    s = r["cell"].seq
-    cs = r["ff"].get("cslews") or CSLEWS
-    cs = [x for x in cs]
-    n = len(cs)
-    pw = r["ff"]["clk_power"] if pin == s.clock else r["ff"].get("pin_power", {}).get(pin)
-    if pw:
-        # energy drawn from the supplies per input edge with no output change (pJ)
-        ns = len(r["slews"])
-        w.open("internal_power ()")
-        for k in ("rise", "fall"):
-            _table(w, f"{k}_power", f"pwrin_{ns}", r["slews"], None, pw[k])
-        w.close()
-    if pin == s.clock:
-        m = r["ff"]["mpw"]
-        w.open("timing ()")
-        w(f'related_pin : "{s.clock}";')
-        w('timing_type : "min_pulse_width";')
-        _table(w, "rise_constraint", f"mpw_{n}", cs, None, m["mpw_high"])
-        _table(w, "fall_constraint", f"mpw_{n}", cs, None, m["mpw_low"])
-        w.close()
-        return
-    cons = r["ff"]["cons"].get(pin)
-    if not cons:
-        return
-    for what in ("setup", "hold"):
-        w.open("timing ()")
-        w(f'related_pin : "{s.clock}";')
-        w(f'timing_type : "{what}_rising";')
-        for k, d in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            _table(w, k, f"vio_{n}x{n}", cs, cs, cons[what][d])
-        w.close()
-
-
-def write_out_timing(w, r, pin):
-    from .liberty import _table
-    if "ff" not in r:
-        return
-    s = r["cell"].seq
-    if pin != r["ff"].get("q", pin):
-        return
-    T = r["ff"]["clkq"]
-    loads = r["loads"][pin]
-    ns, nl = len(r["slews"]), len(loads)
-    w(f"max_capacitance : {loads[-1]:g};")
-    w.open("internal_power ()")
-    w(f'related_pin : "{s.clock}";')
-    for k in ("rise_power", "fall_power"):
-        _table(w, k, f"pwr_{ns}x{nl}", r["slews"], loads, r["ff"]["q_power"][k])
-    w.close()
-    w.open("timing ()")
-    w(f'related_pin : "{s.clock}";')
-    w('timing_type : "rising_edge";')
-    w('timing_sense : "non_unate";')
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        _table(w, k, f"del_{ns}x{nl}", r["slews"], loads, T[k])
-    w.close()
-
-
-def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, cmp_table, stats):
-    """Validation of the sequential engine on the kit dfxtp_1 (for bench/char_bench.py)."""
-    import time
-    from .engine import Settings, characterize
-    cg = kit_group(kit, cell.name)
-    kt = kit_tables(cg, "Q", "CLK", "rising_edge")
-    slews, loads = kt["cell_rise"][0], kt["cell_rise"][1]
-    st = Settings(slews=slews, loads={"Q": loads}, jobs=jobs)
-    t0 = time.time()
-    r = characterize([cell], [corner], st)[corner.name][0]
-    dt = time.time() - t0
-    T = r["ff"]["clkq"]
-    L = [f"## {cell.name} (clk->Q 7x7, setup/hold 3x3, min_pulse_width; {dt:.0f} s)", "",
-         "| table | mean err % | median abs err % | max abs err % | points within 10 % |",
-         "|---|---|---|---|---|"]
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        m = stats(cmp_table(T[k], kt[k][2]))
-        L.append(f"| clk->Q {k} | {m[0]} | {m[1]} | {m[2]} | {m[3]} % |")
-    L += ["", "Constraints (ns), rows = CLK slew 0.01/0.5/1.5, cols = D slew 0.01/0.5/1.5:", "",
-          "| check | kit | ours |", "|---|---|---|"]
-    for what in ("setup", "hold"):
-        kc = kit_tables(cg, "D", "CLK", f"{what}_rising")
-        for d in ("rise", "fall"):
-            kv = kc[f"{d}_constraint"][2]
-            ov = r["ff"]["cons"]["D"][what][d]
-            fmt = lambda t: " / ".join(" ".join(f"{v:+.3f}" for v in row) for row in t)
-            L.append(f"| {what} {d} | {fmt(kv)} | {fmt(ov)} |")
-    km = kit_tables(cg, "CLK", "CLK", "min_pulse_width")
-    for d, n in (("rise_constraint", "mpw_high"), ("fall_constraint", "mpw_low")):
-        L.append(f"| min_pulse_width {n} | {' '.join(f'{v:.3f}' for v in (km[d][2][0] if isinstance(km[d][2][0], list) else km[d][2]))} | "
-                 f"{' '.join(f'{v:.3f}' for v in r['ff']['mpw'][n])} |")
-    L += ["", "Pin capacitance (pF):", "", "| pin | kit rise/fall | ours rise/fall |", "|---|---|---|"]
-    for pin in ("CLK", "D"):
-        kc = kit_pin_caps(cg, pin)
-        oc = r["seq_cap"][pin]
-        L.append(f"| {pin} | {kc['rise_capacitance']:.5f} / {kc['fall_capacitance']:.5f} | "
-                 f"{oc['rise']:.5f} / {oc['fall']:.5f} |")
-    L.append("")
-    return L
-
-
-def _functional_next_state(s) -> str | None:
-    """next_state with the scan mux in functional mode (scan_enable = 0), as an
-    expression over the data pins; None if it cannot be derived and verified."""
-    import itertools
-    import re
-    se, si = s.scan_enable, s.scan_in
-    e = s.next_state.replace(" ", "")
-    m = re.fullmatch(rf"\((.*)&!{re.escape(se)}\)\|\({re.escape(si)}&{re.escape(se)}\)", e)
-    if not m:
-        return None
-    x = m.group(1)
-    while x.startswith("(") and x.endswith(")"):
-        try:
-            BoolFunc(x[1:-1])
-        except Exception:
-            break
-        x = x[1:-1]
-    f, g = BoolFunc(s.next_state), BoolFunc(x)
-    vs = sorted(set(f.vars()) | set(g.vars()))
-    for bits in itertools.product((0, 1), repeat=len(vs)):
-        v = dict(zip(vs, bits))
-        if f({**v, se: 0}) != g(v):
-            return None
-    return x
-
-
-def write_test_cell(w, r):
-    """test_cell group of a scan flop (OpenROAD scan_replace / DFT tools):
-    the functional flop with the scan pins marked by signal_type."""
-    cell = r["cell"]
-    s = cell.seq
-    if s is None or not (s.scan_in and s.scan_enable):
-        return
-    fn = _functional_next_state(s)
-    if fn is None:
-        return
-    qs = dict(_q_outputs(cell))
-    w.open("test_cell ()")
-    w.open(f'ff ("{s.iq}", "{s.iqn}")')
-    w(f'clocked_on : "{s.clock}";')
-    w(f'next_state : "{fn}";')
-    w.close()
-    for p in cell.pins:
-        w.open(f'pin ("{p.name}")')
-        w(f'direction : "{p.direction}";')
-        if p.direction == "input":
-            st = {s.scan_in: "test_scan_in", s.scan_enable: "test_scan_enable"}.get(p.name)
-            if st:
-                w(f'signal_type : "{st}";')
-        else:
-            if p.function is not None:
-                w(f'function : "{p.function}";')
-            if p.name in qs:
-                w(f'signal_type : "{"test_scan_out" if qs[p.name] else "test_scan_out_inverted"}";')
-        w.close()
-    w.close()

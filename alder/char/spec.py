@@ -198,6 +198,28 @@ def read_subckt(path: Path, subckt: str) -> tuple[list[str], list[Device], str]:
     return ports, devs, "\n".join(body) + "\n"
 
 
+def _resistor_nets(text: str) -> dict[str, set[str]]:
+    """{node: the set of nodes joined to it through R elements} of a subckt body (union-find;
+    a node without a resistor is absent)."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0][0] in "rR":
+            parent[find(f[1])] = find(f[2])
+    groups: dict[str, set[str]] = {}
+    for a in list(parent):
+        groups.setdefault(find(a), set()).add(a)
+    return {a: groups[find(a)] for a in parent}
+
+
 # --------------------------------------------------------------------------
 # Specs
 # --------------------------------------------------------------------------
@@ -273,10 +295,19 @@ class CellSpec:
         return sum(d.w * d.l for d in self.devices if d.g == net)
 
     def drive_width(self, net: str) -> float:
-        """pfet width driving `net` (um), the weaker side: sets the load grid."""
-        wp = sum(d.w for d in self.devices if d.kind == "p" and net in (d.d, d.s))
-        wn = sum(d.w for d in self.devices if d.kind == "n" and net in (d.d, d.s))
+        """Drive width of output `net` (um), the weaker side: the pfet width on it, or 1.5x its
+        nfet width where that is smaller; it sets the load axis and max_capacitance.  Device
+        terminals are matched through the netlist's resistors: Magic's R+C extraction names
+        them like `Y.t1` (a node of net Y behind the wiring resistance), not `Y`."""
+        nodes = self.net_nodes(net)
+        wp = sum(d.w for d in self.devices if d.kind == "p" and (d.d in nodes or d.s in nodes))
+        wn = sum(d.w for d in self.devices if d.kind == "n" and (d.d in nodes or d.s in nodes))
         return max(min(wp, 1.5 * wn), 0.2)
+
+    def net_nodes(self, net: str) -> set[str]:
+        """Every node of `net`: the net itself and the nodes joined to it by resistors of the
+        netlist (extraction splits a net into nodes behind its wiring resistance)."""
+        return _resistor_nets(self.netlist_text).get(net, {net})
 
     def states(self) -> list[dict[str, int]]:
         names = [p.name for p in self.inputs]
@@ -305,7 +336,7 @@ def load_cell(name: str, netlist_dir: Path | None = None) -> CellSpec:
     d = tomllib.loads(toml_path.read_text())
     full = PREFIX + name
     if netlist_dir is not None:
-        netlist = Path(netlist_dir) / f"{full}.spice"
+        netlist = Path(netlist_dir).resolve() / f"{full}.spice"
     else:
         netlist = folder / f"{full}.cdl"
     if not netlist.exists():
@@ -326,8 +357,50 @@ def load_cell(name: str, netlist_dir: Path | None = None) -> CellSpec:
                     ports=ports, devices=devs, seq=seq, level_shifter_type=ls,
                     footprint=d.get("footprint"), netlist_text=text,
                     dont_touch=kind in ("welltap", "spacer"),
-                    dont_use=kind in ("welltap", "spacer"))
+                    # a cell with a VDDL pin (level converter, level-converting flop) belongs
+                    # only where the power intent puts it: synthesis and resizing must not pick
+                    # it for ordinary logic (Yosys/ABC mapped 501 gates onto lsnand2_1 without)
+                    dont_use=kind in ("welltap", "spacer") or dual)
     for p in spec.pins:
         if p.name not in ports:
             raise SpecError(f"{full}: pin {p.name} not a port of {netlist}")
     return spec
+
+
+def q_outputs(cell: CellSpec) -> list[tuple[str, int]]:
+    """[(output, 1 if it follows the flip-flop's state IQ, 0 if its complement)] of a flip-flop."""
+    s = cell.seq
+    out = []
+    for o in cell.outputs:
+        f = (o.function or "").replace(" ", "")
+        if f in (s.iq, f"({s.iq})"):
+            out.append((o.name, 1))
+        elif f in (f"!{s.iq}", s.iqn, f"({s.iqn})", f"!({s.iq})"):
+            out.append((o.name, 0))
+    if not out:
+        raise SpecError(f"{cell.name}: no output follows {s.iq}")
+    return out
+
+
+def functional_next_state(s: SeqSpec) -> str | None:
+    """next_state with the scan mux in functional mode (scan_enable = 0), as an
+    expression over the data pins; None if it cannot be derived and verified."""
+    se, si = s.scan_enable, s.scan_in
+    e = s.next_state.replace(" ", "")
+    m = re.fullmatch(rf"\((.*)&!{re.escape(se)}\)\|\({re.escape(si)}&{re.escape(se)}\)", e)
+    if not m:
+        return None
+    x = m.group(1)
+    while x.startswith("(") and x.endswith(")"):
+        try:
+            BoolFunc(x[1:-1])
+        except (SpecError, IndexError):
+            break
+        x = x[1:-1]
+    f, g = BoolFunc(s.next_state), BoolFunc(x)
+    vs = sorted(set(f.vars()) | set(g.vars()))
+    for bits in itertools.product((0, 1), repeat=len(vs)):
+        v = dict(zip(vs, bits))
+        if f({**v, se: 0}) != g(v):
+            return None
+    return x

@@ -1,9 +1,9 @@
 """ngspice benches for flip-flops (ours and the sky130_fd_sc_hd references).
 
-Reuses alder.char: `sim.deck` (model line, supplies, PWL input
-sources, load caps), `sim.run` (one ngspice process per job, @R parsing) and
-the sequential controls of `alder.char.seq` (clk->Q, setup/hold bisection on
-a 10 % clk->Q push-out, both data edges).  Everything a job needs runs in one
+Reuses alder.char: `common.deck` (model section, supplies, PWL input
+sources, load caps), `runner.parse` (@R lines) and the sequential controls of
+`alder.char.seq` (clk->Q, setup/hold search on a 10 % clk->Q push-out, both
+data edges).  Everything a job needs runs in one
 ngspice process (one model load).  Raw output: build/seqdesign/run/...
 
 Figures (ns, fJ, nW):
@@ -23,8 +23,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from alder import spice
-from alder.char import sim
-from alder.char.sim import Point, _f, SLEW_SPAN
+from alder.char import common as sim
+from alder.char import runner, seq
+from alder.char.common import Point, SLEW_SPAN
+from alder.char.common import fmt as _f
 from alder.char.spec import BoolFunc, CellSpec, PinSpec, SeqSpec, ROOT, read_subckt
 from tech.corners import Corner
 
@@ -274,18 +276,10 @@ def run_job(spec: CellSpec, corner: Corner, points: list[Point], extra: list[str
     """One ngspice process: seq points (alder.char controls) + extra control lines."""
     rundir = BUILD / "run" / tag
     rundir.mkdir(parents=True, exist_ok=True)
-    text = sim.deck(spec, corner, points)
-    text = text.replace("quit\n.endc", "\n".join(extra + ["quit", ".endc"]), 1)
+    controls = [ln for p in points for ln in seq.control(spec, corner, p)]
+    text = sim.deck(spec, corner, controls + extra)
     spice.run(text, rundir)                 # one-thread init file (alder/spice.py)
-    res: dict[str, dict] = {}
-    for ln in (rundir / "ngspice.log").read_text(errors="replace").splitlines():
-        if ln.startswith("@R "):
-            f = ln.split()
-            try:
-                res.setdefault(f[1], {})[f[2]] = float(f[3]) if len(f) > 3 else None
-            except ValueError:
-                res.setdefault(f[1], {})[f[2]] = None
-    return res
+    return runner.parse((rundir / "ngspice.log").read_text(errors="replace"))
 
 
 def measure(spec: CellSpec, corner: Corner, pins=("D",), energy=True, leak=True, tag=None) -> dict:
