@@ -128,6 +128,45 @@ def stats(errs):
             f"{100 * sum(1 for x in a if x <= 10) / len(a):.0f}")
 
 
+
+def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, cmp_table, stats):
+    """Validation of the sequential engine on the kit dfxtp_1 (for bench/char_bench.py)."""
+    cg = kit_group(kit, cell.name)
+    kt = kit_tables(cg, "Q", "CLK", "rising_edge")
+    slews, loads = kt["cell_rise"][0], kt["cell_rise"][1]
+    st = Settings(slews=slews, loads={"Q": loads}, jobs=jobs)
+    t0 = time.time()
+    r = characterize([cell], [corner], st)[corner.name][0]
+    dt = time.time() - t0
+    T = r["ff"]["clkq"]
+    L = [f"## {cell.name} (clk->Q 7x7, setup/hold 3x3, min_pulse_width; {dt:.0f} s)", "",
+         "| table | mean err % | median abs err % | max abs err % | points within 10 % |",
+         "|---|---|---|---|---|"]
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        m = stats(cmp_table(T[k], kt[k][2]))
+        L.append(f"| clk->Q {k} | {m[0]} | {m[1]} | {m[2]} | {m[3]} % |")
+    L += ["", "Constraints (ns), rows = CLK slew 0.01/0.5/1.5, cols = D slew 0.01/0.5/1.5:", "",
+          "| check | kit | ours |", "|---|---|---|"]
+    for what in ("setup", "hold"):
+        kc = kit_tables(cg, "D", "CLK", f"{what}_rising")
+        for d in ("rise", "fall"):
+            kv = kc[f"{d}_constraint"][2]
+            ov = r["ff"]["cons"]["D"][what][d]
+            fmt = lambda t: " / ".join(" ".join(f"{v:+.3f}" for v in row) for row in t)
+            L.append(f"| {what} {d} | {fmt(kv)} | {fmt(ov)} |")
+    km = kit_tables(cg, "CLK", "CLK", "min_pulse_width")
+    for d, n in (("rise_constraint", "mpw_high"), ("fall_constraint", "mpw_low")):
+        L.append(f"| min_pulse_width {n} | {' '.join(f'{v:.3f}' for v in (km[d][2][0] if isinstance(km[d][2][0], list) else km[d][2]))} | "
+                 f"{' '.join(f'{v:.3f}' for v in r['ff']['mpw'][n])} |")
+    L += ["", "Pin capacitance (pF):", "", "| pin | kit rise/fall | ours rise/fall |", "|---|---|---|"]
+    for pin in ("CLK", "D"):
+        kc = kit_pin_caps(cg, pin)
+        oc = r["seq_cap"][pin]
+        L.append(f"| {pin} | {kc['rise_capacitance']:.5f} / {kc['fall_capacitance']:.5f} | "
+                 f"{oc['rise']:.5f} / {oc['fall']:.5f} |")
+    L.append("")
+    return L
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=0)
@@ -179,7 +218,6 @@ def main():
     lines.append("")
     report = {"inv": (ours, kt, oc, kc)}
     if seq_cell is not None:
-        from alder.char.seq import bench_section
         lines += bench_section(kit, seq_cell, CORNER, a.j, kit_tables, kit_pin_caps, kit_group,
                                cmp_table, stats)
     out = ROOT / "reports" / "char_validation.md"

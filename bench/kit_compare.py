@@ -12,9 +12,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from alder.char.engine import Settings, characterize  # noqa: E402
-from alder.char.spec import PinSpec, kit_cell, load_cell  # noqa: E402
+from alder.char.spec import PinSpec, load_cell  # noqa: E402
+from char_bench import kit_cell  # noqa: E402  (bench/char_bench.py)
 from tech.corners import select  # noqa: E402
 from alder.tools import cores  # noqa: E402
 

@@ -7,6 +7,10 @@ must not become a plain sdfxtp_1: its D is at VDDL swing), and `execute_dft_plan
 must connect every SCE to one scan-enable port and thread SCD through all five flops
 from a scan-in port to a scan-out port.
 
+Every VDDL cell is dont_use in our Liberty, and OpenROAD's scan_replace then leaves the LC
+flops alone (checked here too); the DFT step reads the Liberty with that attribute lifted on
+the two LC flops (dft_view), as a flow that keeps its LC flops scannable must.
+
 Liberty: the committed lib/alder_sc__tt_027C_1v80_lv1v20.lib when it has the four flops
 (CI cost: one OpenROAD run, a few seconds); otherwise a small one (grid 3, one corner,
 from the schematic CDL: the mapping needs functions and pins, not parasitic-accurate
@@ -93,12 +97,29 @@ def parse_verilog(text: str) -> tuple[dict, set, set]:
     return inst, ins, outs
 
 
-@pytest.fixture(scope="module")
-def replaced(liberty: Path) -> dict:
+def dft_view(text: str) -> str:
+    """The Liberty as a DFT step that scan-replaces level-converting flops reads it: without
+    `dont_use` on the VDDL flops.  Every VDDL cell is dont_use so that synthesis and resizing
+    never pick one for ordinary logic; OpenROAD's scan_replace honours the Liberty attribute
+    (not `unset_dont_use`, measured: DFT-0002 "No scan equivalent lib cell found" either way),
+    so a flow that keeps its LC flops scannable lifts it for this step only."""
+    out, cell = [], None
+    for ln in text.splitlines():
+        m = re.match(r'\s*cell \("([^"]+)"\)', ln)
+        if m:
+            cell = m.group(1)
+        if ln.strip() == "dont_use : true;" and cell in ("alder_sc__lsdfxtp_1", "alder_sc__lssdfxtp_1"):
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def run_dft(liberty: Path, tag: str) -> dict:
+    """scan_replace + execute_dft_plan on the test netlist with this Liberty (own files per tag)."""
     OUT.mkdir(parents=True, exist_ok=True)
-    v_in, v_rep, v_dft = OUT / "scan_top.v", OUT / "scan_replaced.v", OUT / "scan_stitched.v"
+    v_in, v_rep, v_dft = OUT / "scan_top.v", OUT / f"scan_replaced_{tag}.v", OUT / f"scan_stitched_{tag}.v"
     v_in.write_text(netlist())
-    tcl = OUT / "scan_replace.tcl"
+    tcl = OUT / f"scan_replace_{tag}.tcl"
     tcl.write_text("\n".join([
         f"read_lef {TECH_LEF}", f"read_lef {CELL_LEF}", f"read_liberty {liberty}",
         f"read_verilog {v_in}", "link_design scan_top",
@@ -108,10 +129,28 @@ def replaced(liberty: Path) -> dict:
         "execute_dft_plan", f"write_verilog {v_dft}", ""]))
     require("openroad")
     p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, cwd=OUT)
-    (OUT / "openroad.log").write_text(p.stdout + p.stderr)
-    assert p.returncode == 0 and v_dft.is_file(), f"openroad failed, see {OUT / 'openroad.log'}"
+    (OUT / f"openroad_{tag}.log").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0 and v_dft.is_file(), f"openroad failed, see {OUT / f'openroad_{tag}.log'}"
     return {"replaced": parse_verilog(v_rep.read_text()), "stitched": parse_verilog(v_dft.read_text()),
             "log": p.stdout + p.stderr}
+
+
+@pytest.fixture(scope="module")
+def replaced(liberty: Path) -> dict:
+    view = OUT / "dft_view.lib"
+    OUT.mkdir(parents=True, exist_ok=True)
+    view.write_text(dft_view(liberty.read_text()))
+    return run_dft(view, "dft")
+
+
+def test_dont_use_keeps_lc_flops_from_openroad_scan_replace(liberty):
+    """With the Liberty as committed (every VDDL cell dont_use) OpenROAD leaves the LC flops
+    alone and still scan-replaces the ordinary ones: the attribute is seen by OpenROAD."""
+    r = run_dft(liberty, "lib")
+    inst, _, _ = r["replaced"]
+    assert {n: inst[n][0] for n in INSTANCES} == {n: ("alder_sc__sdfxtp_1" if c == "dfxtp_1" else
+                                                      "alder_sc__lsdfxtp_1") for n, c in INSTANCES.items()}
+    assert r["log"].count("DFT-0002") == 2, r["log"][-2000:]
 
 
 def test_scan_replace_maps_masters(replaced):

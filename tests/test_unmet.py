@@ -23,7 +23,7 @@ REQUIRED_PREFIXES = [
     "conv-missing-lsstr6_1", "conv-missing-lsstr6_2",
     "conv-speed-lsdcvs_1-", "conv-speed-lsdcvs_2-", "conv-speed-lsnand2_1-", "conv-speed-lsnor2_1-",
     "flop-leak-", "flop-clkq-", "flop-area-dfxtp_1",
-    "lib-max-capacitance", "char-time-", "hs-abut-", "lclayout-",
+    "hs-abut-", "lclayout-",
     "block-hold-lclk-clk",
     "lib-side-condition", "lib-flop-dpin-cap", "lib-min-pulse-width", "lib-cell-footprint",
     "lib-transition-dip", "lcflop-setup-ssm40",

@@ -54,6 +54,18 @@ Versions and what CI installs by itself: "What CI needs" below.
   with a measured reason (tests/test_thresholds.py); alder/ imports neither design/ nor bench/
   (tests/test_layering.py); `alder.char --merge` keeps every other cell's lines
   (tests/test_liberty_merge.py).
+- Liberty (issue 13): the whole library, flip-flops included, re-characterized at the four CI
+  corners from the extracted netlists with the cache off (make lib-ci) and compared entry by entry
+  with the committed lib/ (every number within 1 % or its quantity's floor, same groups and
+  strings; a dfxtp_1 clk->Q entry scaled by 1.009 passes, by 1.011 fails, a setup halved, a
+  capacitance doubled, a leakage halved and a timing group removed fail:
+  tests/test_library_liberty.py); max_capacitance grows with drive and reaches the kit's for the
+  same function and drive, every VDDL cell is dont_use (each check shown failing on the old values
+  or a damaged copy); alder.char imports only lower layers (tests/test_layering.py); the flat
+  model section gives what `.lib` gives, results are the same at -j 1 and -j 3, a search from a
+  saved state finds the full stimulus's boundary and a wrong state is rejected, and a committed
+  setup time holds in a deck written in the test (+3 ps captures, -3 ps does not)
+  (tests/test_char_engine.py).
 - Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
   `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
   process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
@@ -99,12 +111,16 @@ build/ci-home, and uses that folder as HOME only when HOME is unset or not writa
 user passes git's ownership check and no git config file is written.
 
 ## Other targets
-`make gds | drc | lvs | pex | lib | lib-seq | corners | lef | views | reports | abut-all | smoke |
-lclayout | bench | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C 1.62 V,
-each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven flip-flops;
-`corners`: the same at all sixteen corners (hours; see below); `lib-seq`: an alias of `lib`;
-`bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`); `abut-all`: every ordered pair of cells abutted between taps; `lclayout`: re-run the
-lclayout attempts in their own venv; `bench-converters`: the converter bench of issue 12 (below).
+`make gds | drc | lvs | pex | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
+smoke | lclayout | bench | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
+1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
+flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
+`corners`: all sixteen corners (see "Characterization cost"); `lib-seq`: an alias of `lib`;
+`bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`, the whole
+library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells abutted
+between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
+converter bench of issue 12 (below). `.venv/bin/python bench/char_equiv.py` re-measures the
+agreement with the engine before issue 13 (reports/char_equivalence.md).
 `python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
 re-characterizes some cells and puts them into the existing corner files (every other cell's lines
 stay as they were; refused, with the file named, if the file is of another corner).
@@ -144,33 +160,63 @@ Liberty comes from our own ngspice runs on the extracted (R+C) netlists, one fil
 (`tech/corners.py`). Delay 50%-50%, slews 20%-80%. Flip-flops: clk->Q 7 x 7, setup/hold 3 x 3
 (CLK slew x pin slew) on D, SCD, SCE and DE for both data edges with the sign as measured
 (criterion: 10% clk->Q push-out; DE going inactive must leave Q within 20% of its swing),
-min_pulse_width, internal power on CLK, every data pin and Q, leakage per input state, test_cell
-on the scan flops. Level converters: `input_voltage_range` / `output_voltage_range` are the
-VDDL / VPWR span of the full corner set (0.81-1.32 V / 1.62-1.98 V), where every converter was
-simulated to full swing. Cells without a VDDL pin are simulated once per (process, temperature,
-VPWR): the two VDDL points of a corner share the run (cache key), since nothing in them sees VDDL.
+min_pulse_width (50%-50% for both the high and the low pulse), internal power on CLK, every data
+pin and Q, leakage per input state, test_cell on the scan flops. The load axis of every output
+runs to its max_capacitance, 0.19 pF per um of the output's weaker-side drive width (read
+through the extraction's resistors: Magic names device terminals `Y.t1`): inv_1 0.185, inv_4
+0.741, dfxtp_1 0.185 pF against the kit's tt 0.181 / 0.563 / 0.162. Every cell with a VDDL pin
+(converters, level-converting flops) is `dont_use`. Level converters: `input_voltage_range` /
+`output_voltage_range` are the VDDL / VPWR span of the full corner set (0.81-1.32 V /
+1.62-1.98 V), where every converter was simulated to full swing. Cells without a VDDL pin are
+simulated once per (process, temperature, VPWR): the two VDDL points of a corner share the run.
 
-### Characterization cost (measured; decides what `make` runs)
-`bench/char_time.py` prints ngspice process seconds per cell per corner from build/char/timing.jsonl.
-Measured on this 8-core machine during the full sixteen-corner run (two runs of -j 4 side by side,
-so process seconds include contention): per (process, temperature, VPWR) pair, i.e. both VDDL points,
-the seven flops take 11-22 kilo-process-seconds (tt 27C 15.6 k, ss 125C 21.5 k, ss -40C 22.2 k);
-the ten combinational cells take 0.1-1.3 k each pair. The longest single jobs are lssdfxtp_1
-(1.9-4.1 k s) and sedfxtp_1 (1.8-3.2 k s): the engine runs all of one flop's constraint searches at
-one corner in one ngspice process when many cells x corners share the pool. The result:
-- `make lib` (CI set, 17 cells, -j 8 with a -j 4 run beside it, flop cache invalidated): 7506 s.
-- `make corners` (16 corners): about 4 h wall at 8 cores in total (two -j 4 runs).
-- The issue's target of the library at one corner in under 10 min on 8 cores is NOT met. The
-  critical path is that one-process flop job, 30-70 min alone; splitting a flop's searches over
-  several processes when one corner is characterized is the next step. `make bench` measures it
-  with the cache off; an idle-machine run was not possible this session.
+The engine is in layers, each importing only those before it (tests/test_layering.py):
+`spec` (cells) -> `common` (points, axes, the circuit half of a deck) -> `comb` | `seq` (plan,
+control lines, check, assembly of one job kind) -> `engine` (cells x corners -> decks -> runs ->
+tables); `runner` (ngspice processes, cache, worker pool; knows no cells), `liberty` (the writer)
+and `compare` (entry-by-entry comparison of two Liberty files) stand beside them.
 
-Results are cached by the deck text ngspice receives (plus seq.py's post-processing for flop
-jobs), the netlist and the corner, so a code change re-runs only the jobs whose decks it changes
-(e.g. the flop-leakage settle-time change re-ran the 72 flop leakage jobs in 80 s, nothing else).
-`make test` stays on the combinational set (build/lib-ci, ~14 min on a loaded machine) and reads
-the committed flop Liberty instead of re-simulating it.
-Status: all sixteen corner files are committed, every one with all 17 characterizable cells.
+### Characterization cost (measured)
+What makes it fast (issue 13), each measured on this 8-core machine:
+- **Model load.** ngspice 45 reads every section of `combined/sky130.lib.spice` on a `.lib`
+  call; the section's own lines as a flat include (alder/spice.py `model_section`, written to
+  build/spice/) load an extracted flip-flop in 0.37 s instead of 4.6 s, with the same operating
+  point to ten digits (tests/test_char_engine.py compares the two).
+- **Saved states.** A setup, hold or pulse-width search used to replay a whole clock cycle before
+  every run. Now one state-setting run per (pre-state, data slew) replays the point's own preamble,
+  edge rates included, and prints every node's settled voltage; the search decks start from it
+  (`.ic`) and place each run's edges relative to the time under test. A dfxtp_1 search run costs
+  0.08 s instead of 0.2-0.3 s. (The history matters beyond the latches: edfxtp_1's enable mux has
+  a node that DE = 0 isolates, 2.0 V after a 0.83 ns DE edge and 0.87 V after a 20 ps one; with a
+  fast-edged state its DE hold moved by 9 ps, with the point's own edges by < 1 ps.)
+- **Fewer runs.** The search solves for the time Q crosses 50 % (smooth near the boundary, where
+  Q's voltage at the check time saturates within a few ps) by chords, starting from the
+  prediction its solved neighbours give (the row above's change added to the left neighbour):
+  7-9 runs a point instead of 10-12.
+- **Decks per search family and data slew**, chained on one worker (each deck predicts from the
+  ones before it), so a flop's searches spread over every core; costliest first.
+- Results do not depend on -j (tests/test_char_engine.py: -j 1 and -j 3 give the same text).
+
+`make bench` prints the cost per cell (bench/char_time.py: seconds, decks, analyses, and the cost
+of one plain 10 ns transient of the same netlist), cache off, extracted netlists. The whole
+library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **148 s wall at -j 8 on this 8-core machine**
+(1155 process-seconds; the target is under 600 s). Before issue 13 the same run took 823 s here
+(one ngspice process per flip-flop: sedfxtp_1 alone 823 s).
+
+Agreement with the engine before issue 13 (`bench/char_equiv.py`, reports/char_equivalence.md):
+the whole library at tt on the old drive widths and axes, against lib/ as committed at 84404fe.
+Of 8923 numbers, every delay, transition, capacitance, internal energy and leakage is within 1 %
+(or its floor); 23 differ: 7 low min_pulse_width entries at the 0.01 ns clock slew by one clock
+ramp (16.7 ps: the low pulse is now measured 50%-50% like the high one, a fix), 6 new `dont_use`
+attributes, and 10 setup/hold entries by 1.9-10.7 ps, all on slow data edges or the enable-mux
+pins, where the old search stopped at 12 runs with its bracket open and the boundary itself moves
+with the simulation window by several ps (measured in the report).
+
+`make test` re-characterizes the whole library, flip-flops included, at the four CI corners with
+the cache off (make lib-ci) and compares every entry of every cell with the committed lib/
+within 1 % or its quantity's floor (1 ps for constraints: the search's resolution; 0.1 ps for
+delays and transitions; 0.01 fF; 1e-5 pJ; 1e-4 nW; alder/char/compare.py,
+tests/test_library_liberty.py, which also shows a damaged copy failing just past the limit).
 
 ## Layout of the tree
 - `tech/template.py` — every rule value of the template; `tech/magic/alder.tcl` — Magic procedures;

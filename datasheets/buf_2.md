@@ -34,13 +34,13 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 1.80 fF.
+Input capacitance: A 1.81 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 103.9 | 127.6 | 27.1 | 22.3 |
-| A -> X | combinational | 0.122 | 4.07 | 119.0 | 141.1 | 38.3 | 30.9 |
-| A -> X | combinational | 0.122 | 33.10 | 210.6 | 206.9 | 164.6 | 96.2 |
+| A -> X | combinational | 0.122 | 0.50 | 103.7 | 127.6 | 26.5 | 22.3 |
+| A -> X | combinational | 0.122 | 13.61 | 150.9 | 166.8 | 78.0 | 53.7 |
+| A -> X | combinational | 0.122 | 370.50 | 1229.5 | 796.9 | 1704.5 | 879.9 |
 
 Leakage (nW): cell 0.6894; !A: 1.145, A: 0.2335.
 
@@ -51,8 +51,8 @@ Input capacitance: A 1.78 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 143.1 | 156.9 | 35.3 | 31.4 |
-| A -> X | combinational | 0.122 | 4.07 | 162.8 | 175.4 | 50.5 | 43.8 |
-| A -> X | combinational | 0.122 | 33.10 | 274.5 | 269.1 | 199.9 | 141.3 |
+| A -> X | combinational | 0.122 | 13.61 | 202.8 | 211.7 | 98.0 | 76.5 |
+| A -> X | combinational | 0.122 | 370.50 | 1491.7 | 1154.4 | 2044.3 | 1336.1 |
 
 Leakage (nW): cell 11.03; !A: 17.49, A: 4.581.
 

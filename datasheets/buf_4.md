@@ -42,9 +42,9 @@ Input capacitance: A 2.38 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 109.8 | 139.7 | 26.1 | 25.5 |
-| A -> X | combinational | 0.122 | 4.07 | 119.6 | 148.6 | 31.2 | 29.6 |
-| A -> X | combinational | 0.122 | 33.10 | 171.0 | 191.6 | 95.2 | 65.4 |
+| A -> X | combinational | 0.122 | 0.50 | 110.0 | 139.7 | 26.2 | 25.5 |
+| A -> X | combinational | 0.122 | 19.25 | 148.2 | 173.9 | 63.7 | 48.6 |
+| A -> X | combinational | 0.122 | 741.00 | 1274.3 | 832.8 | 1758.9 | 907.5 |
 
 Leakage (nW): cell 1.432; !A: 2.291, A: 0.5736.
 
@@ -55,8 +55,8 @@ Input capacitance: A 2.36 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 143.9 | 169.6 | 34.9 | 34.2 |
-| A -> X | combinational | 0.122 | 4.07 | 155.5 | 181.2 | 41.6 | 39.4 |
-| A -> X | combinational | 0.122 | 33.10 | 220.1 | 240.9 | 117.4 | 92.3 |
+| A -> X | combinational | 0.122 | 19.25 | 192.1 | 216.3 | 81.2 | 68.6 |
+| A -> X | combinational | 0.122 | 741.00 | 1533.2 | 1194.2 | 2100.7 | 1367.0 |
 
 Leakage (nW): cell 21.9; !A: 34.98, A: 8.83.
 

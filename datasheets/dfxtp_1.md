@@ -56,16 +56,16 @@ Input capacitance: CLK 1.78 fF, D 3.75 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 241.1 | 226.4 | 43.7 | 39.9 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 273.4 | 257.8 | 71.0 | 60.6 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 457.0 | 394.4 | 317.6 | 187.0 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 312.3 | 292.4 | 116.1 | 88.1 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1369.7 | 928.0 | 1684.2 | 867.6 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 2 / 50 | 25 / 133 | 41 / 111 | 4 / -74 |
+| D | 2 / 50 | 25 / 133 | 42 / 112 | 4 / -74 |
 
-min pulse width CLK: high 112 / 834 ps, low 130 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 113 / 834 ps, low 147 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 0.7319; !CLK&!D: 0.826, !CLK&D: 0.6381, CLK&!D: 0.8433, CLK&D: 0.6204.
 
@@ -76,16 +76,16 @@ Input capacitance: CLK 1.75 fF, D 2.81 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 342.1 | 321.1 | 57.2 | 52.4 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 386.1 | 364.2 | 95.6 | 85.0 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 616.0 | 560.7 | 388.4 | 276.0 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 437.3 | 413.1 | 149.5 | 125.3 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1708.7 | 1360.4 | 2025.0 | 1323.7 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 17 / 44 | 37 / 119 | 67 / 162 | 11 / 24 |
+| D | 16 / 43 | 36 / 119 | 67 / 162 | 11 / 24 |
 
-min pulse width CLK: high 174 / 834 ps, low 204 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 175 / 834 ps, low 220 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 12.83; !CLK&!D: 14.13, !CLK&D: 11.52, CLK&!D: 14.51, CLK&D: 11.15.
 

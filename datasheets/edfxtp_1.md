@@ -63,38 +63,38 @@ Input capacitance: CLK 1.78 fF, D 4.24 fF, DE 3.04 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 257.9 | 238.0 | 49.3 | 42.1 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 291.7 | 268.2 | 82.2 | 62.4 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 501.2 | 407.6 | 374.7 | 195.4 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 335.0 | 302.4 | 134.6 | 90.7 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1557.0 | 958.0 | 1976.5 | 902.0 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 118 / 168 | 88 / 199 | -3 / 52 | -40 / -150 |
-| DE | 140 / 147 | 141 / 257 | -123 / -124 | -132 / -253 |
+| D | 118 / 169 | 88 / 199 | -3 / 51 | -40 / -150 |
+| DE | 139 / 147 | 141 / 257 | -123 / -126 | -133 / -253 |
 
-min pulse width CLK: high 120 / 834 ps, low 203 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 120 / 834 ps, low 220 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 0.7532; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.8562, !CLK&D&!DE: 0.8281, !CLK&D&DE: 0.6642, CLK&!D&!DE: 0.6467, CLK&!D&DE: 0.8736, CLK&D&!DE: 0.8455, CLK&D&DE: 0.6465.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.75 fF, D 3.54 fF, DE 3.04 fF.
+Input capacitance: CLK 1.75 fF, D 3.54 fF, DE 3.05 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 363.8 | 336.8 | 66.0 | 56.5 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 409.4 | 378.3 | 107.7 | 87.0 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 664.5 | 577.7 | 447.1 | 286.4 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 464.6 | 426.3 | 169.6 | 128.6 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1903.4 | 1396.2 | 2326.2 | 1362.6 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 213 / 203 | 143 / 215 | -11 / 28 | -61 / -121 |
-| DE | 245 / 238 | 218 / 293 | -211 / -190 | -193 / -277 |
+| D | 212 / 203 | 143 / 215 | -11 / 26 | -61 / -121 |
+| DE | 245 / 238 | 216 / 293 | -211 / -197 | -193 / -278 |
 
-min pulse width CLK: high 186 / 834 ps, low 315 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 186 / 834 ps, low 331 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 13.96; !CLK&!D&!DE: 14.18, !CLK&!D&DE: 14.88, !CLK&D&!DE: 14.17, !CLK&D&DE: 12.23, CLK&!D&!DE: 14.56, CLK&!D&DE: 15.25, CLK&D&!DE: 14.55, CLK&D&DE: 11.87.
 

@@ -34,9 +34,9 @@ Input capacitance: A 2.62 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 0.122 | 0.50 | 52.5 | 36.1 | 47.9 | 33.5 |
-| A -> Y | combinational | 0.122 | 4.07 | 86.0 | 61.9 | 69.7 | 48.1 |
-| A -> Y | combinational | 0.122 | 33.10 | 261.5 | 171.6 | 311.9 | 162.8 |
+| A -> Y | combinational | 0.122 | 0.50 | 52.5 | 36.0 | 47.9 | 33.1 |
+| A -> Y | combinational | 0.122 | 9.63 | 121.2 | 88.8 | 108.9 | 65.7 |
+| A -> Y | combinational | 0.122 | 185.30 | 1171.2 | 699.2 | 1672.8 | 866.3 |
 
 Leakage (nW): cell 0.2864; !A: 0.0002398, A: 0.5726.
 
@@ -47,8 +47,8 @@ Input capacitance: A 2.52 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 0.122 | 0.50 | 58.2 | 55.2 | 53.4 | 37.8 |
-| A -> Y | combinational | 0.122 | 4.07 | 95.6 | 85.2 | 78.5 | 55.5 |
-| A -> Y | combinational | 0.122 | 33.10 | 304.6 | 240.0 | 376.1 | 247.3 |
+| A -> Y | combinational | 0.122 | 9.63 | 136.3 | 117.0 | 127.8 | 87.0 |
+| A -> Y | combinational | 0.122 | 185.30 | 1393.7 | 1034.0 | 2012.1 | 1322.1 |
 
 Leakage (nW): cell 4.39; !A: 0.02891, A: 8.752.
 

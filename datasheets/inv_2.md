@@ -32,25 +32,25 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.10 fF.
+Input capacitance: A 5.11 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 0.122 | 0.50 | 42.6 | 28.2 | 41.0 | 29.0 |
-| A -> Y | combinational | 0.122 | 4.07 | 65.1 | 46.1 | 54.5 | 36.9 |
-| A -> Y | combinational | 0.122 | 33.10 | 161.3 | 113.2 | 164.5 | 90.9 |
+| A -> Y | combinational | 0.122 | 0.50 | 42.6 | 28.6 | 41.0 | 29.4 |
+| A -> Y | combinational | 0.122 | 13.61 | 102.5 | 74.8 | 85.1 | 56.1 |
+| A -> Y | combinational | 0.122 | 370.50 | 1179.9 | 700.8 | 1703.3 | 876.1 |
 
 Leakage (nW): cell 0.5728; !A: 0.0004773, A: 1.145.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 4.95 fF.
+Input capacitance: A 4.94 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 0.122 | 0.50 | 47.0 | 45.5 | 45.2 | 33.9 |
-| A -> Y | combinational | 0.122 | 4.07 | 71.9 | 66.1 | 61.2 | 42.9 |
-| A -> Y | combinational | 0.122 | 33.10 | 183.6 | 151.3 | 196.5 | 129.6 |
+| A -> Y | combinational | 0.122 | 13.61 | 113.0 | 99.7 | 97.5 | 67.9 |
+| A -> Y | combinational | 0.122 | 370.50 | 1400.6 | 1034.4 | 2042.0 | 1331.4 |
 
 Leakage (nW): cell 8.757; !A: 0.03914, A: 17.47.
 

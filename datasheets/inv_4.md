@@ -40,9 +40,9 @@ Input capacitance: A 9.90 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 0.122 | 0.50 | 42.0 | 28.6 | 40.3 | 28.4 |
-| A -> Y | combinational | 0.122 | 4.07 | 55.6 | 39.4 | 45.8 | 30.6 |
-| A -> Y | combinational | 0.122 | 33.10 | 114.4 | 83.9 | 98.1 | 61.5 |
+| A -> Y | combinational | 0.122 | 0.50 | 42.3 | 29.1 | 38.0 | 28.8 |
+| A -> Y | combinational | 0.122 | 19.25 | 91.6 | 66.5 | 72.7 | 48.8 |
+| A -> Y | combinational | 0.122 | 741.00 | 1216.4 | 717.7 | 1756.8 | 902.1 |
 
 Leakage (nW): cell 1.146; !A: 0.0009466, A: 2.29.
 
@@ -53,8 +53,8 @@ Input capacitance: A 9.59 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 0.122 | 0.50 | 45.8 | 45.2 | 43.5 | 32.3 |
-| A -> Y | combinational | 0.122 | 4.07 | 60.6 | 57.6 | 52.5 | 35.5 |
-| A -> Y | combinational | 0.122 | 33.10 | 126.7 | 109.8 | 114.3 | 77.2 |
+| A -> Y | combinational | 0.122 | 19.25 | 100.7 | 89.6 | 81.9 | 58.0 |
+| A -> Y | combinational | 0.122 | 741.00 | 1438.2 | 1053.3 | 2097.2 | 1360.3 |
 
 Leakage (nW): cell 17.51; !A: 0.07829, A: 34.95.
 

@@ -54,21 +54,21 @@ Input capacitance: A 5.41 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 164.3 | 368.0 | 36.0 | 38.1 |
-| A -> X | combinational | 0.122 | 4.07 | 189.4 | 392.9 | 55.7 | 52.0 |
-| A -> X | combinational | 0.122 | 33.10 | 338.7 | 497.6 | 256.9 | 142.3 |
+| A -> X | combinational | 0.122 | 0.50 | 164.3 | 367.6 | 36.0 | 39.7 |
+| A -> X | combinational | 0.122 | 11.94 | 232.1 | 428.8 | 107.3 | 78.8 |
+| A -> X | combinational | 0.122 | 285.00 | 1593.7 | 1102.6 | 2080.1 | 922.0 |
 
 Leakage (nW): cell 0.02719; !A: 0.006069, A: 0.04832.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.35 fF.
+Input capacitance: A 5.34 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 232.5 | 530.3 | 49.8 | 52.2 |
-| A -> X | combinational | 0.122 | 4.07 | 268.1 | 566.4 | 78.4 | 73.8 |
-| A -> X | combinational | 0.122 | 33.10 | 466.1 | 720.5 | 332.9 | 211.2 |
+| A -> X | combinational | 0.122 | 0.50 | 232.5 | 530.2 | 49.8 | 52.2 |
+| A -> X | combinational | 0.122 | 11.94 | 326.8 | 618.4 | 143.5 | 115.1 |
+| A -> X | combinational | 0.122 | 285.00 | 2092.6 | 1652.2 | 2673.0 | 1429.5 |
 
 Leakage (nW): cell 0.7996; !A: 0.09371, A: 1.505.
 

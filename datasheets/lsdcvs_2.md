@@ -59,21 +59,21 @@ Input capacitance: A 5.40 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 201.4 | 440.1 | 43.1 | 49.6 |
-| A -> X | combinational | 0.122 | 4.07 | 218.6 | 458.2 | 51.8 | 59.9 |
-| A -> X | combinational | 0.122 | 33.10 | 306.2 | 538.3 | 148.8 | 114.6 |
+| A -> X | combinational | 0.122 | 0.50 | 201.4 | 440.1 | 43.1 | 49.7 |
+| A -> X | combinational | 0.122 | 16.88 | 261.1 | 499.9 | 93.9 | 86.7 |
+| A -> X | combinational | 0.122 | 570.00 | 1684.1 | 1237.5 | 2152.1 | 976.7 |
 
 Leakage (nW): cell 0.02997; !A: 0.01137, A: 0.04858.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.35 fF.
+Input capacitance: A 5.34 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 293.7 | 631.6 | 60.7 | 67.6 |
-| A -> X | combinational | 0.122 | 4.07 | 318.2 | 657.4 | 76.6 | 83.1 |
-| A -> X | combinational | 0.122 | 33.10 | 440.0 | 773.1 | 199.4 | 164.5 |
+| A -> X | combinational | 0.122 | 16.88 | 379.1 | 717.3 | 130.3 | 122.6 |
+| A -> X | combinational | 0.122 | 570.00 | 2220.1 | 1832.2 | 2750.8 | 1489.7 |
 
 Leakage (nW): cell 0.8166; !A: 0.1113, A: 1.522.
 

@@ -61,41 +61,41 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.78 fF, D 6.53 fF.
+Input capacitance: CLK 1.77 fF, D 6.53 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 256.9 | 237.3 | 49.1 | 41.8 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 290.7 | 267.5 | 81.8 | 62.4 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 499.9 | 405.8 | 374.3 | 194.1 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 334.0 | 301.7 | 134.9 | 90.1 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1555.5 | 955.7 | 1976.5 | 901.9 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 142 / 282 | 344 / 427 | -64 / -216 | -297 / -395 |
+| D | 142 / 282 | 344 / 427 | -64 / -215 | -297 / -395 |
 
-min pulse width CLK: high 120 / 834 ps, low 171 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 120 / 834 ps, low 188 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 1.022; !CLK&!D: 1.074, !CLK&D: 0.9698, CLK&!D: 1.092, CLK&D: 0.9521.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.74 fF, D 6.40 fF.
+Input capacitance: CLK 1.75 fF, D 6.42 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 362.4 | 335.4 | 65.9 | 56.5 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 407.9 | 376.9 | 107.7 | 87.0 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 662.9 | 574.8 | 446.6 | 284.4 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 463.2 | 425.1 | 169.8 | 128.4 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1901.5 | 1392.8 | 2326.2 | 1362.5 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 238 / 341 | 529 / 570 | -99 / -228 | -450 / -505 |
+| D | 238 / 341 | 529 / 568 | -100 / -228 | -450 / -505 |
 
-min pulse width CLK: high 185 / 834 ps, low 264 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 185 / 834 ps, low 281 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 18.79; !CLK&!D: 19.26, !CLK&D: 18.32, CLK&!D: 19.64, CLK&D: 17.95.
 

@@ -60,27 +60,27 @@ Input capacitance: A 5.74 fF, B 6.25 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 630.8 | 1037.3 | 56.1 | 107.8 |
-| A -> X | combinational | 0.122 | 4.07 | 669.7 | 1090.1 | 84.6 | 136.5 |
-| A -> X | combinational | 0.122 | 33.10 | 869.6 | 1299.0 | 338.5 | 270.5 |
-| B -> X | combinational | 0.122 | 0.50 | 625.2 | 1073.2 | 53.6 | 107.8 |
-| B -> X | combinational | 0.122 | 4.07 | 663.5 | 1125.8 | 83.7 | 136.6 |
-| B -> X | combinational | 0.122 | 33.10 | 860.2 | 1334.9 | 336.6 | 270.5 |
+| A -> X | combinational | 0.122 | 0.50 | 630.4 | 1037.3 | 56.0 | 107.8 |
+| A -> X | combinational | 0.122 | 9.75 | 713.7 | 1147.9 | 130.8 | 169.9 |
+| A -> X | combinational | 0.122 | 190.00 | 1848.0 | 1859.2 | 1775.9 | 809.5 |
+| B -> X | combinational | 0.122 | 0.50 | 624.7 | 1073.2 | 53.7 | 107.8 |
+| B -> X | combinational | 0.122 | 9.75 | 706.5 | 1183.7 | 128.5 | 169.9 |
+| B -> X | combinational | 0.122 | 190.00 | 1840.1 | 1895.2 | 1777.9 | 809.5 |
 
 Leakage (nW): cell 0.1477; !A&!B: 0.002158, !A&B: 0.004175, A&!B: 0.003867, A&B: 0.5804.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.61 fF, B 6.09 fF.
+Input capacitance: A 5.59 fF, B 6.07 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 1032.9 | 1627.5 | 81.1 | 156.9 |
-| A -> X | combinational | 0.122 | 4.07 | 1087.6 | 1703.4 | 122.2 | 200.5 |
-| A -> X | combinational | 0.122 | 33.10 | 1344.2 | 2009.5 | 420.6 | 401.3 |
+| A -> X | combinational | 0.122 | 9.75 | 1148.3 | 1787.5 | 176.8 | 251.0 |
+| A -> X | combinational | 0.122 | 190.00 | 2519.7 | 2837.4 | 2130.6 | 1199.3 |
 | B -> X | combinational | 0.122 | 0.50 | 1023.3 | 1686.3 | 79.8 | 156.8 |
-| B -> X | combinational | 0.122 | 4.07 | 1076.7 | 1762.3 | 117.8 | 200.6 |
-| B -> X | combinational | 0.122 | 33.10 | 1327.4 | 2068.4 | 415.9 | 401.4 |
+| B -> X | combinational | 0.122 | 9.75 | 1135.7 | 1846.3 | 171.8 | 250.9 |
+| B -> X | combinational | 0.122 | 190.00 | 2505.0 | 2896.4 | 2135.1 | 1199.3 |
 
 Leakage (nW): cell 2.372; !A&!B: 0.1108, !A&B: 0.1608, A&!B: 0.1707, A&B: 9.046.
 

@@ -62,26 +62,26 @@ Input capacitance: A 5.60 fF, B 5.77 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 562.9 | 818.8 | 52.5 | 82.1 |
-| A -> X | combinational | 0.122 | 4.07 | 599.6 | 861.6 | 83.7 | 105.4 |
-| A -> X | combinational | 0.122 | 33.10 | 800.9 | 1031.6 | 339.9 | 220.7 |
-| B -> X | combinational | 0.122 | 0.50 | 596.6 | 1347.9 | 53.4 | 95.0 |
-| B -> X | combinational | 0.122 | 4.07 | 636.8 | 1393.1 | 85.5 | 117.7 |
-| B -> X | combinational | 0.122 | 33.10 | 848.7 | 1571.1 | 342.7 | 232.6 |
+| A -> X | combinational | 0.122 | 9.75 | 643.7 | 908.3 | 131.3 | 133.5 |
+| A -> X | combinational | 0.122 | 190.00 | 1779.2 | 1515.8 | 1776.8 | 720.0 |
+| B -> X | combinational | 0.122 | 0.50 | 596.0 | 1347.9 | 53.4 | 95.0 |
+| B -> X | combinational | 0.122 | 9.75 | 681.0 | 1442.4 | 134.2 | 146.0 |
+| B -> X | combinational | 0.122 | 190.00 | 1828.5 | 2066.2 | 1777.1 | 730.6 |
 
 Leakage (nW): cell 0.4359; !A&!B: 0.004006, !A&B: 0.5793, A&!B: 0.58, A&B: 0.5801.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.52 fF, B 5.69 fF.
+Input capacitance: A 5.51 fF, B 5.68 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | A -> X | combinational | 0.122 | 0.50 | 846.6 | 1286.0 | 76.9 | 118.0 |
-| A -> X | combinational | 0.122 | 4.07 | 898.0 | 1347.7 | 116.5 | 153.6 |
-| A -> X | combinational | 0.122 | 33.10 | 1155.5 | 1597.1 | 422.6 | 327.3 |
-| B -> X | combinational | 0.122 | 0.50 | 928.0 | 2049.7 | 77.5 | 133.2 |
-| B -> X | combinational | 0.122 | 4.07 | 984.2 | 2114.9 | 119.0 | 170.2 |
-| B -> X | combinational | 0.122 | 33.10 | 1259.6 | 2376.2 | 427.6 | 345.4 |
+| A -> X | combinational | 0.122 | 9.75 | 957.4 | 1415.6 | 173.9 | 195.9 |
+| A -> X | combinational | 0.122 | 190.00 | 2330.4 | 2316.8 | 2131.1 | 1080.0 |
+| B -> X | combinational | 0.122 | 0.50 | 927.5 | 2049.7 | 77.7 | 133.2 |
+| B -> X | combinational | 0.122 | 9.75 | 1043.6 | 2186.4 | 178.8 | 213.2 |
+| B -> X | combinational | 0.122 | 190.00 | 2437.6 | 3115.2 | 2131.5 | 1099.7 |
 
 Leakage (nW): cell 6.89; !A&!B: 0.1796, !A&B: 9.144, A&!B: 9.103, A&B: 9.134.
 

@@ -69,45 +69,45 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.78 fF, D 6.54 fF, SCD 4.36 fF, SCE 3.42 fF.
+Input capacitance: CLK 1.77 fF, D 6.54 fF, SCD 4.37 fF, SCE 3.44 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 256.7 | 236.9 | 49.1 | 41.6 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 290.5 | 267.1 | 81.8 | 62.4 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 499.8 | 405.4 | 374.3 | 194.0 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 333.8 | 301.4 | 134.7 | 90.1 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1555.2 | 955.3 | 1976.5 | 901.9 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 279 / 419 | 429 / 511 | -120 / -311 | -364 / -475 |
-| SCD | 114 / 164 | 84 / 196 | -3 / 53 | -38 / -148 |
-| SCE | 90 / 140 | 234 / 305 | -43 / -105 | -75 / -189 |
+| D | 279 / 419 | 429 / 511 | -120 / -311 | -365 / -476 |
+| SCD | 113 / 164 | 83 / 196 | -3 / 52 | -38 / -147 |
+| SCE | 89 / 141 | 234 / 306 | -43 / -105 | -76 / -189 |
 
-min pulse width CLK: high 119 / 834 ps, low 232 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 119 / 834 ps, low 249 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.078, !CLK&!D&!SCD&SCE: 1.105, !CLK&!D&SCD&!SCE: 1.076, !CLK&!D&SCD&SCE: 0.9146, !CLK&D&!SCD&!SCE: 0.996, !CLK&D&!SCD&SCE: 1.21, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 0.9959, CLK&!D&!SCD&!SCE: 1.096, CLK&!D&!SCD&SCE: 1.122, CLK&!D&SCD&!SCE: 1.094, CLK&!D&SCD&SCE: 0.8969, CLK&D&!SCD&!SCE: 0.9783, CLK&D&!SCD&SCE: 1.227, CLK&D&SCD&!SCE: 0.9522, CLK&D&SCD&SCE: 0.9782.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.74 fF, D 6.41 fF, SCD 3.68 fF, SCE 3.33 fF.
+Input capacitance: CLK 1.75 fF, D 6.43 fF, SCD 3.69 fF, SCE 3.35 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 362.1 | 335.0 | 65.8 | 56.5 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 407.6 | 376.4 | 107.7 | 87.0 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 662.6 | 574.2 | 446.6 | 284.3 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 462.9 | 424.6 | 169.8 | 128.4 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1901.1 | 1392.2 | 2326.2 | 1362.5 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 465 / 566 | 678 / 711 | -199 / -368 | -559 / -632 |
-| SCD | 205 / 197 | 137 / 211 | -11 / 28 | -57 / -116 |
-| SCE | 148 / 202 | 373 / 371 | -68 / -131 | -108 / -171 |
+| D | 465 / 563 | 678 / 712 | -198 / -368 | -561 / -633 |
+| SCD | 205 / 197 | 137 / 211 | -11 / 29 | -57 / -117 |
+| SCE | 148 / 202 | 371 / 370 | -67 / -132 | -108 / -172 |
 
-min pulse width CLK: high 185 / 834 ps, low 363 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 185 / 834 ps, low 380 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 19.35; !CLK&!D&!SCD&!SCE: 19.31, !CLK&!D&!SCD&SCE: 20, !CLK&!D&SCD&!SCE: 19.3, !CLK&!D&SCD&SCE: 17.36, !CLK&D&!SCD&!SCE: 19.07, !CLK&D&!SCD&SCE: 22.35, !CLK&D&SCD&!SCE: 18.36, !CLK&D&SCD&SCE: 19.01, CLK&!D&!SCD&!SCE: 19.69, CLK&!D&!SCD&SCE: 20.38, CLK&!D&SCD&!SCE: 19.67, CLK&!D&SCD&SCE: 17, CLK&D&!SCD&!SCE: 18.69, CLK&D&!SCD&SCE: 22.73, CLK&D&SCD&!SCE: 17.98, CLK&D&SCD&SCE: 18.65.
 

@@ -64,40 +64,40 @@ Input capacitance: CLK 1.94 fF, D 4.09 fF, SCD 4.60 fF, SCE 3.69 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 244.3 | 227.1 | 43.5 | 39.3 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 276.7 | 258.4 | 70.8 | 60.3 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 460.5 | 394.9 | 318.1 | 187.5 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 315.6 | 293.0 | 116.0 | 88.1 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1373.6 | 929.3 | 1685.7 | 868.4 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 113 / 170 | 92 / 200 | -3 / 44 | -43 / -151 |
-| SCD | 122 / 172 | 90 / 200 | -7 / 38 | -40 / -149 |
-| SCE | 96 / 142 | 166 / 244 | -45 / -104 | -49 / -150 |
+| D | 113 / 170 | 92 / 200 | -3 / 43 | -43 / -151 |
+| SCD | 122 / 173 | 90 / 200 | -8 / 37 | -40 / -150 |
+| SCE | 95 / 142 | 166 / 244 | -46 / -104 | -49 / -150 |
 
-min pulse width CLK: high 114 / 834 ps, low 200 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 115 / 834 ps, low 218 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 0.7471; !CLK&!D&!SCD&!SCE: 0.8302, !CLK&!D&!SCD&SCE: 0.8563, !CLK&!D&SCD&!SCE: 0.8281, !CLK&!D&SCD&SCE: 0.6664, !CLK&D&!SCD&!SCE: 0.6402, !CLK&D&!SCD&SCE: 0.8542, !CLK&D&SCD&!SCE: 0.6381, !CLK&D&SCD&SCE: 0.6642, CLK&!D&!SCD&!SCE: 0.8475, CLK&!D&!SCD&SCE: 0.8736, CLK&!D&SCD&!SCE: 0.8455, CLK&!D&SCD&SCE: 0.6487, CLK&D&!SCD&!SCE: 0.6226, CLK&D&!SCD&SCE: 0.8715, CLK&D&SCD&!SCE: 0.6205, CLK&D&SCD&SCE: 0.6466.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.60 fF.
+Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.59 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 346.9 | 322.1 | 58.2 | 52.2 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 390.9 | 365.3 | 96.0 | 84.9 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 620.9 | 562.4 | 388.9 | 276.9 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 442.1 | 414.2 | 149.7 | 125.6 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1714.1 | 1362.6 | 2026.6 | 1324.7 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 205 / 203 | 147 / 215 | -10 / 22 | -65 / -122 |
-| SCD | 215 / 206 | 142 / 214 | -18 / 16 | -60 / -120 |
-| SCE | 153 / 202 | 258 / 271 | -70 / -130 | -59 / -116 |
+| D | 205 / 203 | 147 / 215 | -11 / 21 | -65 / -122 |
+| SCD | 215 / 206 | 142 / 214 | -18 / 15 | -60 / -120 |
+| SCE | 153 / 202 | 258 / 271 | -70 / -130 | -60 / -116 |
 
-min pulse width CLK: high 177 / 834 ps, low 310 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 177 / 834 ps, low 327 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 13.21; !CLK&!D&!SCD&!SCE: 14.19, !CLK&!D&!SCD&SCE: 14.88, !CLK&!D&SCD&!SCE: 14.17, !CLK&!D&SCD&SCE: 12.24, !CLK&D&!SCD&!SCE: 11.55, !CLK&D&!SCD&SCE: 14.87, !CLK&D&SCD&!SCE: 11.53, !CLK&D&SCD&SCE: 12.22, CLK&!D&!SCD&!SCE: 14.56, CLK&!D&!SCD&SCE: 15.26, CLK&!D&SCD&!SCE: 14.54, CLK&!D&SCD&SCE: 11.87, CLK&D&!SCD&!SCE: 11.18, CLK&D&!SCD&SCE: 15.24, CLK&D&SCD&!SCE: 11.16, CLK&D&SCD&SCE: 11.86.
 

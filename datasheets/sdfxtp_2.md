@@ -66,40 +66,40 @@ Input capacitance: CLK 1.94 fF, D 4.08 fF, SCD 4.60 fF, SCE 3.69 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 256.4 | 260.0 | 39.8 | 43.3 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 278.2 | 281.9 | 55.3 | 54.6 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 385.6 | 378.4 | 179.5 | 129.9 |
+| CLK -> Q | rising_edge | 0.122 | 13.61 | 319.0 | 322.1 | 96.6 | 84.2 |
+| CLK -> Q | rising_edge | 0.122 | 370.50 | 1416.0 | 995.2 | 1733.1 | 881.9 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 116 / 172 | 84 / 195 | -6 / 18 | -42 / -148 |
-| SCD | 124 / 175 | 82 / 194 | -12 / 12 | -39 / -147 |
-| SCE | 87 / 137 | 168 / 246 | -44 / -102 | -52 / -154 |
+| D | 115 / 173 | 83 / 195 | -6 / 17 | -42 / -148 |
+| SCD | 124 / 176 | 81 / 195 | -12 / 12 | -39 / -147 |
+| SCE | 87 / 137 | 168 / 246 | -44 / -102 | -53 / -154 |
 
-min pulse width CLK: high 123 / 834 ps, low 202 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 122 / 834 ps, low 219 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6404, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6644, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6208, CLK&D&SCD&SCE: 0.6468.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.60 fF.
+Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.59 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 363.8 | 367.1 | 55.1 | 54.2 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 395.2 | 397.1 | 79.3 | 74.8 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 538.1 | 532.4 | 228.9 | 185.3 |
+| CLK -> Q | rising_edge | 0.122 | 13.61 | 451.7 | 452.5 | 130.4 | 116.4 |
+| CLK -> Q | rising_edge | 0.122 | 370.50 | 1773.2 | 1447.9 | 2074.7 | 1338.4 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 209 / 207 | 142 / 212 | -12 / 17 | -61 / -108 |
-| SCD | 218 / 211 | 137 / 211 | -20 / 11 | -56 / -104 |
-| SCE | 148 / 199 | 261 / 275 | -66 / -125 | -61 / -116 |
+| D | 208 / 207 | 141 / 212 | -12 / 16 | -61 / -107 |
+| SCD | 218 / 210 | 137 / 211 | -20 / 11 | -56 / -103 |
+| SCE | 148 / 199 | 261 / 275 | -66 / -124 | -61 / -116 |
 
-min pulse width CLK: high 198 / 834 ps, low 313 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 193 / 834 ps, low 330 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 17.57; !CLK&!D&!SCD&!SCE: 22.91, !CLK&!D&!SCD&SCE: 23.6, !CLK&!D&SCD&!SCE: 22.89, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.59, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.27, CLK&!D&SCD&SCE: 11.88, CLK&D&!SCD&!SCE: 11.19, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 11.17, CLK&D&SCD&SCE: 11.87.
 

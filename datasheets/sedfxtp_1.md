@@ -71,42 +71,42 @@ Input capacitance: CLK 1.95 fF, D 4.33 fF, DE 2.93 fF, SCD 4.63 fF, SCE 3.63 fF.
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 246.8 | 228.1 | 42.9 | 38.4 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 279.1 | 258.7 | 70.7 | 59.0 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 463.0 | 396.4 | 319.0 | 189.5 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 317.9 | 292.7 | 115.3 | 87.7 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1376.7 | 931.7 | 1686.1 | 869.2 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 283 / 311 | 180 / 284 | -63 / -69 | -107 / -237 |
-| DE | 301 / 306 | 224 / 342 | -284 / -282 | -212 / -334 |
-| SCD | 126 / 177 | 96 / 203 | -10 / 28 | -42 / -151 |
-| SCE | 101 / 149 | 301 / 365 | -48 / -109 | -93 / -233 |
+| D | 283 / 311 | 180 / 284 | -64 / -70 | -107 / -237 |
+| DE | 301 / 306 | 223 / 340 | -284 / -284 | -212 / -334 |
+| SCD | 126 / 177 | 95 / 203 | -11 / 27 | -43 / -151 |
+| SCE | 101 / 150 | 301 / 365 | -48 / -109 | -92 / -233 |
 
-min pulse width CLK: high 116 / 834 ps, low 257 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 116 / 834 ps, low 274 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 0.78; !CLK&!D&!DE&!SCD&!SCE: 0.8345, !CLK&!D&!DE&!SCD&SCE: 0.8605, !CLK&!D&!DE&SCD&!SCE: 0.6644, !CLK&!D&!DE&SCD&SCE: 0.6905, !CLK&!D&DE&!SCD&!SCE: 0.8605, !CLK&!D&DE&!SCD&SCE: 0.8867, !CLK&!D&DE&SCD&!SCE: 0.8584, !CLK&!D&DE&SCD&SCE: 0.7187, !CLK&D&!DE&!SCD&!SCE: 0.8324, !CLK&D&!DE&!SCD&SCE: 0.8585, !CLK&D&!DE&SCD&!SCE: 0.8304, !CLK&D&!DE&SCD&SCE: 0.6642, !CLK&D&DE&!SCD&!SCE: 0.6664, !CLK&D&DE&!SCD&SCE: 0.8825, !CLK&D&DE&SCD&!SCE: 0.6642, !CLK&D&DE&SCD&SCE: 0.6905, CLK&!D&!DE&!SCD&!SCE: 0.8519, CLK&!D&!DE&!SCD&SCE: 0.8778, CLK&!D&!DE&SCD&!SCE: 0.6469, CLK&!D&!DE&SCD&SCE: 0.6728, CLK&!D&DE&!SCD&!SCE: 0.8779, CLK&!D&DE&!SCD&SCE: 0.9039, CLK&!D&DE&SCD&!SCE: 0.8758, CLK&!D&DE&SCD&SCE: 0.7009, CLK&D&!DE&!SCD&!SCE: 0.8497, CLK&D&!DE&!SCD&SCE: 0.8758, CLK&D&!DE&SCD&!SCE: 0.8476, CLK&D&!DE&SCD&SCE: 0.6466, CLK&D&DE&!SCD&!SCE: 0.6486, CLK&D&DE&!SCD&SCE: 0.8998, CLK&D&DE&SCD&!SCE: 0.6466, CLK&D&DE&SCD&SCE: 0.6727.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.92 fF, D 3.58 fF, DE 2.93 fF, SCD 3.97 fF, SCE 3.54 fF.
+Input capacitance: CLK 1.92 fF, D 3.57 fF, DE 2.94 fF, SCD 3.97 fF, SCE 3.53 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.122 | 0.50 | 350.6 | 323.5 | 59.2 | 51.5 |
-| CLK -> Q | rising_edge | 0.122 | 4.07 | 394.5 | 366.0 | 95.5 | 83.6 |
-| CLK -> Q | rising_edge | 0.122 | 33.10 | 624.4 | 564.4 | 390.0 | 280.2 |
+| CLK -> Q | rising_edge | 0.122 | 9.63 | 445.4 | 414.1 | 149.5 | 124.5 |
+| CLK -> Q | rising_edge | 0.122 | 185.30 | 1718.8 | 1366.3 | 2027.0 | 1325.7 |
 
 Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK and pin slew 0.01 ns / 0.5 ns):
 
 | pin | setup rise | setup fall | hold rise | hold fall |
 |---|---|---|---|---|
-| D | 484 / 428 | 299 / 342 | -127 / -160 | -167 / -245 |
-| DE | 510 / 497 | 369 / 443 | -475 / -452 | -324 / -414 |
-| SCD | 223 / 214 | 152 / 219 | -23 / 6 | -62 / -118 |
-| SCE | 162 / 212 | 483 / 472 | -73 / -136 | -140 / -235 |
+| D | 483 / 428 | 299 / 342 | -127 / -160 | -167 / -245 |
+| DE | 510 / 497 | 364 / 439 | -477 / -453 | -324 / -414 |
+| SCD | 222 / 213 | 151 / 219 | -23 / 6 | -62 / -118 |
+| SCE | 162 / 212 | 483 / 472 | -73 / -136 | -141 / -235 |
 
-min pulse width CLK: high 184 / 834 ps, low 404 / 834 ps (CLK slew 0.01 / 0.5 ns).
+min pulse width CLK: high 184 / 834 ps, low 420 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
 Leakage (nW): cell 13.91; !CLK&!D&!DE&!SCD&!SCE: 14.23, !CLK&!D&!DE&!SCD&SCE: 14.93, !CLK&!D&!DE&SCD&!SCE: 12.31, !CLK&!D&!DE&SCD&SCE: 12.97, !CLK&!D&DE&!SCD&!SCE: 14.93, !CLK&!D&DE&!SCD&SCE: 15.62, !CLK&!D&DE&SCD&!SCE: 14.9, !CLK&!D&DE&SCD&SCE: 13.67, !CLK&D&!DE&!SCD&!SCE: 14.22, !CLK&D&!DE&!SCD&SCE: 14.91, !CLK&D&!DE&SCD&!SCE: 14.2, !CLK&D&!DE&SCD&SCE: 12.26, !CLK&D&DE&!SCD&!SCE: 12.27, !CLK&D&DE&!SCD&SCE: 15.59, !CLK&D&DE&SCD&!SCE: 12.24, !CLK&D&DE&SCD&SCE: 12.94, CLK&!D&!DE&!SCD&!SCE: 14.61, CLK&!D&!DE&!SCD&SCE: 15.3, CLK&!D&!DE&SCD&!SCE: 11.93, CLK&!D&!DE&SCD&SCE: 12.61, CLK&!D&DE&!SCD&!SCE: 15.3, CLK&!D&DE&!SCD&SCE: 16, CLK&!D&DE&SCD&!SCE: 15.28, CLK&!D&DE&SCD&SCE: 13.3, CLK&D&!DE&!SCD&!SCE: 14.59, CLK&D&!DE&!SCD&SCE: 15.29, CLK&D&!DE&SCD&!SCE: 14.57, CLK&D&!DE&SCD&SCE: 11.9, CLK&D&DE&!SCD&!SCE: 11.9, CLK&D&DE&!SCD&SCE: 15.96, CLK&D&DE&SCD&!SCE: 11.88, CLK&D&DE&SCD&SCE: 12.57.
 

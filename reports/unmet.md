@@ -93,31 +93,16 @@ kit cell. Hold (issue 21): <= 0 on both D edges at every CI corner.
 | flop-dcap-dfxtp_1 | D pin capacitance within 20 % between CLK states | 5.5 fF CLK low vs 1.5 fF CLK high; the D driver pays +8.7 fJ/cycle | dfxtp_1, issue-21 bench | issue 21; issue 18 |
 | flop-dcap-sedfxtp_1 | D pin capacitance within 20 % between CLK states | 12.7 fF CLK low vs 8.4 fF CLK high | sedfxtp_1, issue-21 bench | issue 21; issue 18 |
 
-## Liberty (issues 13, 18)
+## Liberty (issue 18)
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| lib-max-capacitance | max_capacitance from the real drive, growing with drive, reaching the kit's for the same function (kit tt: buf_4 0.561, inv_4 0.563, dfxtp_1 0.162 pF) | 0.0331 pF on every output of every cell (256 entries in the 16 lib/ files; drive width falls to its floor on extracted pin names like Y.t1); OpenROAD's resizer buffered 101 of 381 cells of a test block | lib/*.lib (extracted netlists) | issue 13 item 4; issue 18 (load axis from the same drive); lib/*.lib |
-| lib-dont-use | dont_use on every converter and LC flop | 0 dont_use attributes in lib/; Yosys/ABC mapped ordinary logic onto 501 lsnand2_1 instances in a test synthesis | lib/*.lib | issue 13 item 4; lib/*.lib |
 | lib-side-condition | worst-case side condition for single-sense pins (or one when-arc per condition) | an a21oi-type B1 rise 26 % optimistic (A1=A2=0 chosen; worst is A1=1, A2=0) | alder.char arc selection, independent ngspice decks | issue 18 |
 | lib-flop-dpin-cap | flop data-pin capacitance at the worst CLK state (or per state with when) | one value, 0.33-0.68x the worst (dfxtp_1 D 3.75 fF vs 5.5 fF CLK low; sedfxtp_1 D 4.33 fF vs 12.7 fF) | lib/alder_sc__tt_027C_1v80_lv1v20.lib vs issue-21 bench | issue 18; lib tt file |
 | lib-min-pulse-width | min_pulse_width as the cell's own limit | equals slew/0.6, the input ramp: dfxtp_1 0.834 / 2.500 ns at 0.5 / 1.5 ns CLK slew | lib/alder_sc__tt_027C_1v80_lv1v20.lib | issue 18; reports/char_validation.md notes |
 | lib-cell-footprint | cell_footprint per family (as the kit gives) | 0 cell_footprint attributes in the 16 lib/ files | lib/*.lib | issue 18; lib/*.lib |
 | lib-transition-dip | clk->Q output transition non-decreasing with load | fall_transition dips up to 0.9 ps between the two smallest loads on the 1.5 ns CLK-slew row (e.g. 35.4 -> 34.7 ps) at ff 125C, ff -40C and tt -40C | flop clk->Q tables in the committed full-corner lib/ files | stop 9 (full-corner findings) |
-| lib-ci-damage | every planted Liberty damage caught by make test; every entry within 1 % of the regenerated value | committed-vs-regenerated compares one value per file: 5 of 7 damages tried passed CI | tests on lib/ | issue 18 |
-| lib-ci-flop-regen | make test regenerates the flop Liberty at the CI corners and compares every entry within 1 % | 0 of 7 flops regenerated in make test (it reads the committed files); a halved flop entry passes CI | make test | issue 13 |
-
-## Characterization time (issue 13, README)
-
-Target: the whole characterizable library at one corner from extracted netlists in under 10 min
-(600 s) wall on 8 cores, cache off.
-
-| id | target | measured | netlist / bench | source |
-|---|---|---|---|---|
-| char-time-one-corner | library at one corner < 600 s wall on 8 cores, cache off | 1178 s wall for the 17 cells at tt 27C/1.2, -j 7 (each ngspice ran 2 threads) | extracted netlists, fresh clone, measured outside the project | issue 13 |
-| char-time-make-lib | library at one corner < 600 s on 8 cores (make lib builds the 4 CI corner files) | 7506 s for make lib (17 cells, CI corners, -j 8 with a -j 4 run beside it, flop cache invalidated) | extracted netlists, this 8-core machine | README; issue 13 |
-| char-time-flop-job | library at one corner < 600 s on 8 cores (this job is the critical path) | one ngspice process runs all of a flop's searches: lssdfxtp_1 1.9-4.1 k process-s per pair (30-70 min alone); one extracted flop at one corner 5-11 min wall at -j 3 | build/char/timing.jsonl via bench/char_time.py | README; stop 9 (issue 3); issue 13 |
-| char-time-fresh-make | a make a newcomer can wait for, its time stated in README | a fresh clone's make did not finish in 90 min on an 8-core machine | fresh clone | issue 13 |
+| lib-ci-damage | every planted Liberty damage caught by make test; every entry within 1 % of the regenerated value | make test regenerates the 4 CI corner files and compares every entry (1.011x on one entry fails); the 12 other corner files are not regenerated in make test, so a damage in one of those 12 of 16 files passes | tests/test_library_liberty.py on lib/ | issue 18; issue 13 |
 
 ## Layout, generators, abutment (issues 14, 17)
 
