@@ -245,8 +245,8 @@ def saved_states(planned: list[tuple], st: Settings, n: int, log=print) -> dict[
         nodes = seq.state_nodes(c)
         pp = seq.prime_points(c, pts)
         if nodes and pp:
-            for n in range(0, len(pp), PRIMES_PER_DECK):
-                primes.append(Job(c, k, pp[n:n + PRIMES_PER_DECK], f"prime{n // PRIMES_PER_DECK}",
+            for m in range(0, len(pp), PRIMES_PER_DECK):
+                primes.append(Job(c, k, pp[m:m + PRIMES_PER_DECK], f"prime{m // PRIMES_PER_DECK}",
                                   False, None, nodes))
     if not primes:
         return {}

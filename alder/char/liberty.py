@@ -136,7 +136,7 @@ def library(corner: Corner, results: list[dict]) -> str:
                 w.close()
         else:
             _seq_template(w, name, ns, nl)
-    for r in results:
+    for r in sorted(results, key=lambda r: r["cell"].name):     # one order, whatever the command line's
         _cell(w, r)
     w.close()
     return w.text()
