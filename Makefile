@@ -85,7 +85,7 @@ test: $(VENV) lib-ci
 # flow and kit comparisons, then the characterization cost: the whole library at one corner,
 # cache off, -j nproc (bench/char_time.py; target under 600 s on 8 cores)
 bench: pex
-	$(PY) bench/flow_bench.py
+	$(PY) bench/flow_bench.py --no-char
 	$(PY) bench/kit_compare.py
 	$(PY) bench/char_time.py -j $(JOBS)
 

@@ -13,16 +13,17 @@ out are listed there too.
     make          # the library: layout, DRC, LVS, LEF, CDL, Verilog, datasheets, reports
     make test     # the tests (also what .ci/run runs)
 
-What they cost, measured:
+What they cost, measured (issue 13):
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
-  folder (it stayed empty), at commit ff4b907: 706 s wall — venv from PyPI, characterization of
-  the ten combinational cells at the CI corners from extracted netlists into build/lib-ci 408 s,
-  then 364 tests in 270 s; exit 0, unmet list printed. On 8 cores (commit ab947ff): 474 s. (At b8c7df5,
-  before issue 12: 845 s on 2 cores.)
-  (Before ngspice was held to one thread the 2-core run took 27 min.)
-- `make` (every cell including the seven flip-flops characterized at the CI corners from scratch):
-  7506 s on 8 cores with another -j 4 run beside it (the previous session's measurement; see
-  "Characterization cost" below; not re-measured).
+  folder (it stayed empty; git status clean afterwards): CI_TIME_FINAL. It builds the venv from
+  PyPI, the layouts and their extraction, re-characterizes the whole library (seven flip-flops
+  included) at the four CI corners with the cache off into build/lib-ci, and runs the tests, which
+  compare every entry with lib/. A first run at 1956d81, with a `make` on the other six cores for
+  its first 14 minutes: 46 min 11 s (characterization 2339 s, 392 tests in 407 s). Before issue 13
+  make test characterized only the ten combinational cells (706 s at ff4b907).
+- `make` on a clean clone (layout, DRC, LVS, LEF, extraction, the whole library at the four CI
+  corners from scratch, views, reports): MAKE_TIME_FINAL. Before issue 13 a clean clone's `make`
+  had not finished after 90 min on 8 cores (7506 s for `make lib` alone).
 
 Needs on PATH: Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA (`sta`), Yosys, Icarus
 (`iverilog`, `vvp`), python3.11 and GNU make; and `PDK_ROOT` (default /opt/pdk) with sky130A.
@@ -199,9 +200,10 @@ What makes it fast (issue 13), each measured on this 8-core machine:
 
 `make bench` prints the cost per cell (bench/char_time.py: seconds, decks, analyses, and the cost
 of one plain 10 ns transient of the same netlist), cache off, extracted netlists. The whole
-library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **148 s wall at -j 8 on this 8-core machine**
-(1155 process-seconds; the target is under 600 s). Before issue 13 the same run took 823 s here
-(one ngspice process per flip-flop: sedfxtp_1 alone 823 s).
+library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **172 s wall at -j 8 on this 8-core machine**
+(1363 process-seconds, 7451 analyses; the target is under 600 s). Before issue 13 the same run
+took 823 s here (one ngspice process per flip-flop, sedfxtp_1's the longest). All sixteen corners
+(`make corners`): 36 min 54 s at -j 8 (was about 4 h).
 
 Agreement with the engine before issue 13 (`bench/char_equiv.py`, reports/char_equivalence.md):
 the whole library at tt on the old drive widths and axes, against lib/ as committed at 84404fe.
