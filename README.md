@@ -15,15 +15,20 @@ out are listed there too.
 
 What they cost, measured (issue 13):
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
-  folder (it stayed empty; git status clean afterwards): CI_TIME_FINAL. It builds the venv from
+  folder (it stayed empty; git status clean afterwards), at 348e436: **45 min 23 s** wall, exit 0
+  (characterization 2320 s, then 392 tests in 377 s; the unmet list printed). It builds the venv from
   PyPI, the layouts and their extraction, re-characterizes the whole library (seven flip-flops
   included) at the four CI corners with the cache off into build/lib-ci, and runs the tests, which
   compare every entry with lib/. A first run at 1956d81, with a `make` on the other six cores for
   its first 14 minutes: 46 min 11 s (characterization 2339 s, 392 tests in 407 s). Before issue 13
   make test characterized only the ten combinational cells (706 s at ff4b907).
 - `make` on a clean clone (layout, DRC, LVS, LEF, extraction, the whole library at the four CI
-  corners from scratch, views, reports): MAKE_TIME_FINAL. Before issue 13 a clean clone's `make`
-  had not finished after 90 min on 8 cores (7506 s for `make lib` alone).
+  corners from scratch, views, reports), at 348e436 on 8 cores: **11 min 1 s** wall
+  (characterization 601 s); it rewrote nothing but the four CI corner files (65 lines, every
+  number within 0.08 % of the committed one: Magic's extraction is not repeatable to the last
+  digit, see below) and reports/generators.md (its generator times). An earlier run on 6 cores
+  beside a CI run: 14 min 22 s. Before issue 13 a clean clone's `make` had not finished after
+  90 min on 8 cores (7506 s for `make lib` alone).
 
 Needs on PATH: Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA (`sta`), Yosys, Icarus
 (`iverilog`, `vvp`), python3.11 and GNU make; and `PDK_ROOT` (default /opt/pdk) with sky130A.
@@ -213,6 +218,17 @@ ramp (16.7 ps: the low pulse is now measured 50%-50% like the high one, a fix), 
 attributes, and 10 setup/hold entries by 1.9-10.7 ps, all on slow data edges or the enable-mux
 pins, where the old search stopped at 12 runs with its bracket open and the boundary itself moves
 with the simulation window by several ps (measured in the report).
+
+Reproducibility: results are the same for any -j, but Magic's R+C extraction is not repeatable run
+to run (its capacitor lists and values differ in the 5th digit), so a fresh clone's `make lib`
+reproduces the committed Liberty within 0.1-0.25 % (two clean-clone runs), not bit for bit, and
+`make` may rewrite a datasheet figure in its 4th digit.
+
+`dont_use` and scan insertion: synthesis and the resizer never pick a VDDL cell. OpenROAD's
+`scan_replace` also honours the Liberty attribute and leaves a dont_use flop alone (at either end
+of the mapping; `unset_dont_use` does not change that, measured: DFT-0002), so a DFT step that
+scan-replaces level-converting flops reads a copy of the Liberty without `dont_use` on lsdfxtp_1
+and lssdfxtp_1 (tests/test_scan_replace.py `dft_view` does exactly that).
 
 `make test` re-characterizes the whole library, flip-flops included, at the four CI corners with
 the cache off (make lib-ci) and compares every entry of every cell with the committed lib/
