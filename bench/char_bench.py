@@ -128,9 +128,21 @@ def stats(errs):
             f"{100 * sum(1 for x in a if x <= 10) / len(a):.0f}")
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, cmp_table, stats):
-    """Validation of the sequential engine on the kit dfxtp_1 (for bench/char_bench.py)."""
+
+def error_rows(ours: dict, kt: dict, prefix: str = "") -> list[str]:
+    """Markdown table: error statistics of our four delay tables against the kit's."""
+    L = ["| table | mean err % | median abs err % | max abs err % | points within 10 % |",
+         "|---|---|---|---|---|"]
+    for k in DELAY_TABLES:
+        m = stats(cmp_table(ours[k], kt[k][2]))
+        L.append(f"| {prefix}{k} | {m[0]} | {m[1]} | {m[2]} | {m[3]} % |")
+    return L
+
+
+def bench_section(kit, cell, corner, jobs):
+    """Validation of the sequential engine on the kit dfxtp_1."""
     cg = kit_group(kit, cell.name)
     kt = kit_tables(cg, "Q", "CLK", "rising_edge")
     slews, loads = kt["cell_rise"][0], kt["cell_rise"][1]
@@ -139,12 +151,8 @@ def bench_section(kit, cell, corner, jobs, kit_tables, kit_pin_caps, kit_group, 
     r = characterize([cell], [corner], st)[corner.name][0]
     dt = time.time() - t0
     T = r["ff"]["clkq"]
-    L = [f"## {cell.name} (clk->Q 7x7, setup/hold 3x3, min_pulse_width; {dt:.0f} s)", "",
-         "| table | mean err % | median abs err % | max abs err % | points within 10 % |",
-         "|---|---|---|---|---|"]
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        m = stats(cmp_table(T[k], kt[k][2]))
-        L.append(f"| clk->Q {k} | {m[0]} | {m[1]} | {m[2]} | {m[3]} % |")
+    L = [f"## {cell.name} (clk->Q 7x7, setup/hold 3x3, min_pulse_width; {dt:.0f} s)", ""]
+    L += error_rows(T, kt, "clk->Q ")
     L += ["", "Constraints (ns), rows = CLK slew 0.01/0.5/1.5, cols = D slew 0.01/0.5/1.5:", "",
           "| check | kit | ours |", "|---|---|---|"]
     for what in ("setup", "hold"):
@@ -199,12 +207,8 @@ def main():
     t_inv = time.time() - t0
     ours = res["timing"][0]["tables"]
     lines += ["## sky130_fd_sc_hd__inv_2 (7x7 NLDM; run time %.0f s, 0 = from cache)" % t_inv, "",
-              "Relative error ours vs kit over the 49 points (points with |kit| < 5 ps skipped):", "",
-              "| table | mean err % | median abs err % | max abs err % | points within 10 % |",
-              "|---|---|---|---|---|"]
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        m = stats(cmp_table(ours[k], kt[k][2]))
-        lines.append(f"| {k} | {m[0]} | {m[1]} | {m[2]} | {m[3]} % |")
+              "Relative error ours vs kit over the 49 points (points with |kit| < 5 ps skipped):", ""]
+    lines += error_rows(ours, kt)
     lines += ["", "Selected points (ns): slew index i, load index j", "",
               "| table | (i,j) | kit | ours |", "|---|---|---|---|"]
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -218,8 +222,7 @@ def main():
     lines.append("")
     report = {"inv": (ours, kt, oc, kc)}
     if seq_cell is not None:
-        lines += bench_section(kit, seq_cell, CORNER, a.j, kit_tables, kit_pin_caps, kit_group,
-                               cmp_table, stats)
+        lines += bench_section(kit, seq_cell, CORNER, a.j)
     out = ROOT / "reports" / "char_validation.md"
     lines += ["", NOTES]
     out.write_text("\n".join(lines) + "\n")
