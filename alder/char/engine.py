@@ -1,8 +1,8 @@
 """Characterization engine: cells x corners -> points (comb.py, seq.py) -> decks -> parallel
 ngspice runs (runner.py) -> checked results -> assembled tables (for liberty.py).
 
-Layer 4 of alder.char: imports common, comb, seq and runner; nothing imports it but cli.py
-(and benches).  The layers, each importing only those before it:
+Layer 4 of alder.char: imports common, comb, seq and runner; imported by cli.py,
+alder.extraction_report, benches and tests.  The layers, each importing only those before it:
     spec (cells) -> common (points, axes, deck circuit) -> comb | seq (plan, controls, check,
     assembly of one job kind) -> engine;  runner (ngspice, cache, pool) and liberty (writer)
     stand beside them and import neither comb nor seq.
@@ -16,6 +16,7 @@ results are collected by job index, so they do not depend on -j.
 from __future__ import annotations
 
 import dataclasses
+import json
 import math
 import time
 from dataclasses import dataclass
@@ -45,8 +46,8 @@ def sim_corner(cell: CellSpec, corner: Corner) -> Corner:
     return dataclasses.replace(corner, vddl=round(corner.vddh * VDDL_KEY_RATIO, 2))
 
 
-def _kind(cell: CellSpec, p: Point):
-    """The module that simulates a point: seq for every point of a flip-flop, else comb."""
+def _kind(cell: CellSpec):
+    """The module that simulates a cell's points: seq for a flip-flop, else comb."""
     return seq if cell.seq is not None else comb
 
 
@@ -134,7 +135,7 @@ def run_job(job: Job, st: Settings) -> dict:
     checked; points that fail the check run once more alone with a 4x longer window.  Each
     simulated deck leaves a line in st.build/timing.jsonl (seconds, analyses run)."""
     k = sim_corner(job.cell, job.corner)
-    mod = _kind(job.cell, job.points[0])
+    mod = _kind(job.cell)
     rundir = st.build / "run" / job.corner.name / f"{job.cell.name}_{job.tag}"
     cache_dir = st.build / "cache" if st.cache else None
     label = f"{job.cell.name} @ {job.corner.name}"
@@ -328,7 +329,6 @@ def characterize(cells: list[CellSpec], corners: list[Corner], st: Settings, log
 
 def timing_records(path: Path) -> list[dict]:
     """The timing log's records (one per simulated deck)."""
-    import json
     if not Path(path).is_file():
         return []
     recs = []
