@@ -93,6 +93,16 @@ kit cell. Hold (issue 21): <= 0 on both D edges at every CI corner.
 | flop-dcap-dfxtp_1 | D pin capacitance within 20 % between CLK states | 5.5 fF CLK low vs 1.5 fF CLK high; the D driver pays +8.7 fJ/cycle | dfxtp_1, issue-21 bench | issue 21; issue 18 |
 | flop-dcap-sedfxtp_1 | D pin capacitance within 20 % between CLK states | 12.7 fF CLK low vs 8.4 fF CLK high | sedfxtp_1, issue-21 bench | issue 21; issue 18 |
 
+## Threshold policy (brief; issues 21, 24)
+
+Every pfet hvt unless a measured delay needs otherwise, and then listed in its cell.toml
+[thresholds] with the measured reason (tests/test_thresholds.py checks the cells that carry the
+table).
+
+| id | target | measured | netlist / bench | source |
+|---|---|---|---|---|
+| vt-unlisted-pfets | every non-hvt pfet listed in its cell.toml with a measured reason | 130 of 150 pfets are svt or lvt without a [thresholds] entry, in 15 cells (the 7 flops, the 6 support cells with devices, lsnand2_1, lsnor2_1); the 2 listed are lsdcvs_1/2's lvt input pfet; 18 pfets are hvt | cells/*/*.cdl (schematic), counted by model name | brief (thresholds); issue 21 (flops, all-hvt variant measured); issue 24 (template v2) |
+
 ## Liberty (issue 18)
 
 | id | target | measured | netlist / bench | source |
