@@ -19,7 +19,8 @@ What they cost, measured (issue 13):
   (characterization 2320 s, then 392 tests in 377 s; the unmet list printed). It builds the venv from
   PyPI, the layouts and their extraction, re-characterizes the whole library (seven flip-flops
   included) at the four CI corners with the cache off into build/lib-ci, and runs the tests, which
-  compare every entry with lib/. A first run at 1956d81, with a `make` on the other six cores for
+  compare every entry with lib/. Again at 23bb7c3: 43 min 40 s (characterization 2249 s, 392 tests
+  in 346 s). A first run at 1956d81, with a `make` on the other six cores for
   its first 14 minutes: 46 min 11 s (characterization 2339 s, 392 tests in 407 s). Before issue 13
   make test characterized only the ten combinational cells (706 s at ff4b907).
 - `make` on a clean clone (layout, DRC, LVS, LEF, extraction, the whole library at the four CI
