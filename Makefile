@@ -79,7 +79,8 @@ corners: pex
 smoke: lef
 	$(PY) -m alder.smoke
 
-test: $(VENV) lib-ci
+# the tests also sign the block off (tests/test_block.py): its VDDL register's Liberty (block-lib)
+test: $(VENV) lib-ci block-lib
 	$(PY) -m pytest -q tests
 
 # flow and kit comparisons, then the characterization cost: the whole library at one corner,
@@ -112,15 +113,20 @@ lclayout: .venv-lclayout/.installed
 # ---- block (issue 6): 16-bit scan chain fed from a VDDL register, OpenROAD P&R + sign-off ----
 # block-lib: the VDDL register's cells at the VDDL-domain corners (VPWR = VDDL), into
 # build/block/lib_lv; every other cell comes from lib/ (make lib).
-BLOCK_LV_CELLS = dfxtp_1 inv_1
+# the VDDL register's cells (alder.block.netlist.lv_masters), read from the block's netlist
+BLOCK_LV_CELLS = $(shell $(PY) -c "from alder.block.netlist import lv_masters; print(' '.join(lv_masters()))" 2>/dev/null)
 block-lib: pex
+	@test -n "$(BLOCK_LV_CELLS)" || { echo "Makefile: alder.block.netlist.lv_masters() gave no cell (see: $(PY) -c 'from alder.block.netlist import lv_masters; print(lv_masters())')"; exit 1; }
 	$(PY) -m alder.char --cells $(BLOCK_LV_CELLS) --grid 3 --corners vddl_domain --netlist-dir $(CURDIR)/build/pex --out build/block/lib_lv -j $(JOBS)
 
+# each step exits 1 on a fault (router violations, DRC errors, an LVS mismatch, negative slack, a
+# limit violation, an SDC or RC corner off flow/block/spec.toml, a simulation mismatch): make stops
 block: lef lib block-lib
 	$(PY) -m alder.block.flow
 	$(PY) -m alder.block.signoff
 	$(PY) -m alder.block.report
 
-# what CI runs of the block (also part of `make test`): through global route, VDDL connectivity
-block-ci: $(VENV)
-	$(PY) -m pytest -q tests/test_block.py
+# what CI runs of the block (also part of `make test`): the block routed and signed off in its own
+# folders, the spec comparison, and the damaged copy of ../shared/cases/c-06-block-signoff
+block-ci: $(VENV) block-lib
+	$(PY) -m pytest -q tests/test_block.py tests/test_block_spec.py tests/test_block_cases.py

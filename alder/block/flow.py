@@ -261,7 +261,24 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     r = run(a.out.resolve(), a.stop, threads=a.threads)
     print(json.dumps({k: v for k, v in r.items() if k != "rows"}, indent=2))
-    return 0 if r["returncode"] == 0 and not r["errors"] else 1
+    bad = faults(r)
+    for f in bad:
+        print(f"alder.block.flow: FAIL {f}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def faults(r: dict) -> list[str]:
+    """What keeps a flow run from being a routed block (the sign-off's route step says more)."""
+    f = []
+    if r["returncode"] != 0:
+        f.append(f"openroad exited {r['returncode']} (see openroad.log in the run folder)")
+    f += [f"pin access: {e}" for e in r["errors"][:3]]
+    if r["stop"] == "end":
+        if r.get("violations") != 0:
+            f.append(f"detailed route: {r.get('violations')} violations")
+        if r.get("unrouted_nets") != 0:
+            f.append(f"detailed route: {r.get('unrouted_nets')} unrouted nets")
+    return f
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 The design (every name below is a port or instance of module `alder_block`):
 - VDDL register (instances `lv_*`, powered from VDDL, placed in the VDDL row pair):
-  `lv_reg<i>` = dfxtp_1, D = din[i], CLK = lclk, Q = r[i]; `lv_ctlinv` = inv_1 (ctl -> ctl_n).
+  `lv_reg<i>` = dfxtp_1, D = din[i], CLK = lclk, Q = r[i]; `lv_ctlinv` = VDDL_INV_CELL (ctl -> ctl_n).
   Ports din, lclk, clk, en, ctl swing to VDDL.
 - Crossings into VDDH: each of the 16 bits goes either through a level converter (every
   levelshifter cell of the library in turn; two-input converters combine the bit with a
@@ -37,11 +37,20 @@ LC_BITS = (3, 8, 13)         # bits entering lssdfxtp_1 directly (no converter)
 LQ_BIT = 5                   # bit captured by lsdfxtp_1 -> port lq
 LV_PREFIX = "lv_"            # instances of the VDDL register (VDDL voltage area)
 VDDL_REG_CELL = "dfxtp_1"
-VDDL_INV_CELL = "inv_1"
+# ctl_n drives the B pins of the OR-type converters spread over the block (29 fF with the wire).
+# inv_1 at VDDL gave a 2.22 ns transition at tt / 0.9 V and 2.40 ns at ss 125C / 0.81 V there,
+# past the Liberty's 1.5 ns slew axis (max_transition, flow/block/spec.toml): inv_4 drives it.
+VDDL_INV_CELL = "inv_4"
 
 
 class BlockError(Exception):
     pass
+
+
+def lv_masters(cells: list[Cell] | None = None) -> list[str]:
+    """Cells of the VDDL register (instances LV_PREFIX*), short names: the cells whose Liberty
+    at VPWR = VDDL the block's STA needs (Makefile block-lib)."""
+    return sorted({m.removeprefix(PREFIX) for name, m, _ in netlist(cells).insts if name.startswith(LV_PREFIX)})
 
 
 @dataclass

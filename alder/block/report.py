@@ -34,7 +34,7 @@ def _ns(v) -> str:
 
 def build() -> str:
     pnr = _load(F.OUT_DIR / "result.json")
-    sg = {k: _load(S.SIGN / f"{k}.json") for k in ("gds", "wells", "drc", "lvs", "sta", "sim", "png")}
+    sg = {k: _load(S.SIGN / f"{k}.json") for k in STEPS}
     insts = smoke.read_instances(F.OUT_DIR / "instances.tsv")
     x0, y0, x1, y1 = F.core_box()
     dx0, dy0, dx1, dy1 = F.die_box()
@@ -51,7 +51,7 @@ def build() -> str:
          "`alder/block/netlist.py` from the library (converters = every `kind = \"levelshifter\"` cell).",
          "",
          "## Design",
-         "- VDDL register: 16 x dfxtp_1 (`lv_reg*`, CLK = lclk) and inv_1 (ctl -> ctl_n) with VPWR/VPB on VDDL,",
+         f"- VDDL register: 16 x {NL.VDDL_REG_CELL} (`lv_reg*`, CLK = lclk) and {NL.VDDL_INV_CELL} (ctl -> ctl_n) with VPWR/VPB on VDDL,",
          f"  placed by hand in rows {F.LV_ROWS[0]} (R0) and {F.LV_ROWS[1]} (MX), which share one VPWR rail, here a VDDL",
          "  met1 rail; the pair has its own taps and is filled completely.",
          "- 16 crossings: " + ", ".join(f"bit {b.index} {b.converter or 'direct'} -> {b.flop}" for b in NL.plan()) + ".",
@@ -100,20 +100,27 @@ def build() -> str:
           f"- netgen LVS, Magic extraction vs the flow's netlist with power pins (VDDL included): "
           f"{'match' if sg['lvs'].get('match') else 'NO MATCH'}.",
           "",
-          "STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sky130 BEOL rules of"
-          " ORFS's sky130hd platform; every chain cell from the committed lib/ file of the corner; the VDDL register's"
-          " dfxtp_1/inv_1 at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN), bound under an alias name). Clocks clk, lclk 20 ns (flow/block/block.sdc).",
+          "STA (OpenROAD's OpenSTA) per CI corner, each on OpenRCX parasitics of the routed block with the kit's"
+          " rules of the corner's RC corner (rules.openrcx.sky130A.<rc>.calibre); every chain cell from the committed"
+          " lib/ file of the corner; the VDDL register's cells (" + ", ".join(NL.lv_masters()) + ") at VPWR = VDDL"
+          " (grid 3, tech/corners.py VDDL_DOMAIN, `make block-lib`), bound under an alias name. Constraints:"
+          " flow/block/block.sdc, held to flow/block/spec.toml (clocks clk, lclk 20 ns; uncertainty 0.2 ns setup,"
+          " 0.05 ns hold; derate 0.95 early / 1.05 late; max_transition 1.5 ns; max_capacitance from the Liberty).",
           "",
-          "| corner | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |",
-          "|---|---|---|---|---|---|"]
+          "| corner | RC | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |"
+          " max slew / cap violations |",
+          "|---|---|---|---|---|---|---|---|"]
     for c, r in sg["sta"].get("corners", {}).items():
         if "missing" in r:
-            L.append(f"| {c} | not run: {r['missing'].replace(str(ROOT) + '/', '')} | | | | |")
+            L.append(f"| {c} | | not run: {r['missing'].replace(str(ROOT) + '/', '')} | | | | | |")
             continue
-        L.append(f"| {c} | {r.get('vddl_lib')} | {r.get('setup_ws')} | {r.get('setup_tns')} | {r.get('hold_ws')} | {r.get('hold_tns')} |")
+        L.append(f"| {c} | {r.get('rc')} | {r.get('vddl_lib')} | {r.get('setup_ws')} | {r.get('setup_tns')} |"
+                 f" {r.get('hold_ws')} | {r.get('hold_tns')} | {r.get('max_slew_violations')} /"
+                 f" {r.get('max_capacitance_violations')} |")
+    se = sg["sta"].get("same_edge_hold") or {}
     L += ["", "The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register",
-          "loads while the chain clock is idle). Checked on the same edge at tt (both exceptions removed), hold fails by 0.45 ns",
-          "(TNS -4.11 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns)."]
+          "loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at"
+          f" {se.get('corner')} / RC {se.get('rc')}: hold WNS {se.get('hold_ws')} ns, TNS {se.get('hold_tns')} ns."]
     pw = sg["sta"].get("corners", {}).get(S.TT_CORNER, {}).get("power_W")
     if pw:
         L += ["", f"Power at {S.TT_CORNER} (report_power, default activity): total {pw['total'] * 1e6:.1f} uW"
@@ -122,8 +129,8 @@ def build() -> str:
     sim = sg["sim"]
     L += ["",
           f"Gate-level simulation (Icarus, routed netlist, SDF of {S.SIM_CORNER} with IOPATH and INTERCONNECT"
-          f" annotated; {sim.get('sdf', {}).get('sdf_errors')} SDF errors, on the VOLTAGE/TEMPERATURE header"
-          f" triplets): {sim.get('sdf', {}).get('checks')} checks, {sim.get('sdf', {}).get('errors')} errors; zero-delay "
+          f" annotated; {sim.get('sdf', {}).get('sdf_header_errors')} SDF errors on the VOLTAGE/TEMPERATURE header"
+          f" triplets, {len(sim.get('sdf', {}).get('sdf_other_errors', []))} others): {sim.get('sdf', {}).get('checks')} checks, {sim.get('sdf', {}).get('errors')} errors; zero-delay "
           f"{sim.get('zero_delay', {}).get('checks')} checks, {sim.get('zero_delay', {}).get('errors')} errors. Sequence: load"
           f" 0x{S.PATTERN_A:04X} into the VDDL register, capture, load 0x{S.PATTERN_B:04X} and clock 3x with en low (hold),"
           f" shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x{S.SCAN_IN:04X} in and back out.",
@@ -131,11 +138,16 @@ def build() -> str:
           "Icarus does not run $setuphold checks (it warns 'Timing checks are not supported'), so the SDF run"
           " checks function with annotated delays; setup/hold are covered by the STA above.",
           "",
+          "## Verdict",
+          *verdict_lines(sg),
+          "",
           "## CI",
-          "`tests/test_block.py` (part of `make test`; `make block-ci` runs it alone): netlist derivation, the VDDL",
-          "row-pair placement, the flow through global route with psm check_power_grid on VDDL/VPWR/VGND and no",
-          "VPWR/VGND via stack at a VDDL pin, and the same run with one pin via left out, which the check must",
-          "catch. Two global-route runs at 2 threads: the seven tests took 0.9 s here (8 shared cores, loaded).",
+          "`make test` runs the block as `make block` does, in its own run folders: the flow to the end, then every",
+          "sign-off step but the picture (tests/test_block.py), which must pass; the global-route run with one VDDL pin",
+          "via left out must fail the power-grid check; a copy of the project with the LEF's cell met1 left out of",
+          "OBS (../shared/cases/c-06-block-signoff) must fail in DRC or LVS while the same commands pass on an",
+          "undamaged copy (tests/test_block_cases.py); the SDC, derates, limits and corner/RC pairs are held to",
+          "flow/block/spec.toml (tests/test_block_spec.py).",
           "",
           "## Notes",
           "- pdngen draws follow-pin rails on every row, so the VDDL pair's shared rail first comes out as VPWR; the",
@@ -149,10 +161,35 @@ def build() -> str:
     return "\n".join(L)
 
 
+STEPS = ("route", "gds", "wells", "drc", "lvs", "sta", "sim", "png")
+
+
+def faults(sg: dict) -> list[str]:
+    """Every sign-off step's faults, and a line for each step with no result."""
+    out = []
+    for k in STEPS:
+        if not sg.get(k):
+            out.append(f"{k}: no result ({S.SIGN / (k + '.json')} missing: run python -m alder.block.signoff)")
+        else:
+            out += [f"{k}: {f}" for f in sg[k].get("faults", ["result written before faults were recorded"])]
+    return out
+
+
+def verdict_lines(sg: dict) -> list[str]:
+    bad = faults(sg)
+    if not bad:
+        return [f"Signed off: every step ({', '.join(STEPS)}) ran and found no fault."]
+    return [f"NOT SIGNED OFF: {len(bad)} faults."] + [f"- {f}" for f in bad]
+
+
 def main() -> int:
+    sg = {k: _load(S.SIGN / f"{k}.json") for k in STEPS}
     write_atomic(REPORT, build())
     print(f"wrote {REPORT}")
-    return 0
+    bad = faults(sg)
+    for f in bad:
+        print(f"alder.block.report: FAIL {f}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ module alder_block (din, lclk, clk, en, ctl, se, si, so, so_r, lq, hi, lo);
   alder_sc__dfxtp_1 lv_reg13 (.CLK(lclk), .D(din[13]), .Q(r[13]));
   alder_sc__dfxtp_1 lv_reg14 (.CLK(lclk), .D(din[14]), .Q(r[14]));
   alder_sc__dfxtp_1 lv_reg15 (.CLK(lclk), .D(din[15]), .Q(r[15]));
-  alder_sc__inv_1 lv_ctlinv (.A(ctl), .Y(ctl_n));
+  alder_sc__inv_4 lv_ctlinv (.A(ctl), .Y(ctl_n));
   alder_sc__lsnand2_1 cg_nand (.A(clk), .B(en), .X(gclk_n));
   alder_sc__inv_4 cg_inv (.A(gclk_n), .Y(gclk));
   alder_sc__lsdcvs_2 en_ls (.A(en), .X(en_h0));

@@ -7,7 +7,7 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 `alder/block/netlist.py` from the library (converters = every `kind = "levelshifter"` cell).
 
 ## Design
-- VDDL register: 16 x dfxtp_1 (`lv_reg*`, CLK = lclk) and inv_1 (ctl -> ctl_n) with VPWR/VPB on VDDL,
+- VDDL register: 16 x dfxtp_1 (`lv_reg*`, CLK = lclk) and inv_4 (ctl -> ctl_n) with VPWR/VPB on VDDL,
   placed by hand in rows 2 (R0) and 3 (MX), which share one VPWR rail, here a VDDL
   met1 rail; the pair has its own taps and is filled completely.
 - 16 crossings: bit 0 lsdcvs_1 -> sdfxtp_1, bit 1 lsdcvs_2 -> sdfxtp_2, bit 2 lsnand2_1 -> sedfxtp_1, bit 3 direct -> lssdfxtp_1, bit 4 lsnor2_1 -> sdfxtp_1, bit 5 lsdcvs_1 -> sdfxtp_2, bit 6 lsdcvs_2 -> sedfxtp_1, bit 7 lsnand2_1 -> sdfxtp_1, bit 8 direct -> lssdfxtp_1, bit 9 lsnor2_1 -> sdfxtp_2, bit 10 lsdcvs_1 -> sedfxtp_1, bit 11 lsdcvs_2 -> sdfxtp_1, bit 12 lsnand2_1 -> sdfxtp_2, bit 13 direct -> lssdfxtp_1, bit 14 lsnor2_1 -> sedfxtp_1, bit 15 lsdcvs_1 -> sdfxtp_1.
@@ -21,10 +21,10 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 
 ## Physical
 - Die 83.52 x 59.94 um = 5006 um^2; core 67.20 x 39.96 um = 2685 um^2, 12 rows.
-- Utilization (all cells but fillers / core): 58.1 %.
+- Utilization (all cells but fillers / core): 58.2 %.
 - Instances: 301 (35 in the VDDL rows).
 - Wirelength: global route 2995.0 um, detailed route 1766.0 um.
-- Detailed-route violations: 0 (per iteration [36, 3, 4, 0]), unrouted nets 0. Flow run time 16.4 s at 2 threads.
+- Detailed-route violations: 0 (per iteration [36, 3, 4, 0]), unrouted nets 0. Flow run time 25.8 s at 2 threads.
 
 Cell counts (all 21 laid-out cells; missing: none):
 
@@ -32,8 +32,8 @@ Cell counts (all 21 laid-out cells; missing: none):
 |---|---|---|---|---|---|
 | buf_2 | 1 | buf_4 | 2 | conb_1 | 1 |
 | dfxtp_1 | 16 | edfxtp_1 | 1 | fill_1 | 30 |
-| fill_2 | 23 | fill_4 | 157 | inv_1 | 2 |
-| inv_2 | 1 | inv_4 | 1 | lsdcvs_1 | 4 |
+| fill_2 | 24 | fill_4 | 156 | inv_1 | 1 |
+| inv_2 | 1 | inv_4 | 2 | lsdcvs_1 | 4 |
 | lsdcvs_2 | 4 | lsdfxtp_1 | 1 | lsnand2_1 | 4 |
 | lsnor2_1 | 3 | lssdfxtp_1 | 3 | sdfxtp_1 | 5 |
 | sdfxtp_2 | 4 | sedfxtp_1 | 4 | tap_1 | 34 |
@@ -48,30 +48,34 @@ Cell counts (all 21 laid-out cells; missing: none):
 - Magic drc(full) on the merged GDS: 0 ({}); KLayout sky130A_mr (feol, beol, offgrid): 0 ({}).
 - netgen LVS, Magic extraction vs the flow's netlist with power pins (VDDL included): match.
 
-STA (OpenROAD's OpenSTA; parasitics by OpenRCX from the routed block with the sky130 BEOL rules of ORFS's sky130hd platform; every chain cell from the committed lib/ file of the corner; the VDDL register's dfxtp_1/inv_1 at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN), bound under an alias name). Clocks clk, lclk 20 ns (flow/block/block.sdc).
+STA (OpenROAD's OpenSTA) per CI corner, each on OpenRCX parasitics of the routed block with the kit's rules of the corner's RC corner (rules.openrcx.sky130A.<rc>.calibre); every chain cell from the committed lib/ file of the corner; the VDDL register's cells (dfxtp_1, inv_4) at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN, `make block-lib`), bound under an alias name. Constraints: flow/block/block.sdc, held to flow/block/spec.toml (clocks clk, lclk 20 ns; uncertainty 0.2 ns setup, 0.05 ns hold; derate 0.95 early / 1.05 late; max_transition 1.5 ns; max_capacitance from the Liberty).
 
-| corner | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS |
-|---|---|---|---|---|---|
-| alder_sc__tt_027C_1v80_lv1v20 | alder_sc__tt_027C_1v20_lv1v20 | 6.8668 | 0.0 | 0.2652 | 0.0 |
-| alder_sc__tt_027C_1v80_lv0v90 | alder_sc__tt_027C_0v90_lv0v90 | 5.012 | 0.0 | 0.2652 | 0.0 |
-| alder_sc__ss_125C_1v62_lv1v08 | alder_sc__ss_125C_1v08_lv1v08 | 6.5933 | 0.0 | 0.3893 | 0.0 |
-| alder_sc__ss_125C_1v62_lv0v81 | alder_sc__ss_125C_0v81_lv0v81 | 4.1543 | 0.0 | 0.3899 | 0.0 |
+| corner | RC | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS | max slew / cap violations |
+|---|---|---|---|---|---|---|---|
+| alder_sc__tt_027C_1v80_lv1v20 | nom | alder_sc__tt_027C_1v20_lv1v20 | 7.0998 | 0.0 | 0.199 | 0.0 | 0 / 0 |
+| alder_sc__tt_027C_1v80_lv0v90 | nom | alder_sc__tt_027C_0v90_lv0v90 | 6.5876 | 0.0 | 0.1987 | 0.0 | 0 / 0 |
+| alder_sc__ss_125C_1v62_lv1v08 | max | alder_sc__ss_125C_1v08_lv1v08 | 6.849 | 0.0 | 0.3153 | 0.0 | 0 / 0 |
+| alder_sc__ss_125C_1v62_lv0v81 | max | alder_sc__ss_125C_0v81_lv0v81 | 5.7945 | 0.0 | 0.3153 | 0.0 | 0 / 0 |
 
 The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register
-loads while the chain clock is idle). Checked on the same edge at tt (both exceptions removed), hold fails by 0.45 ns
-(TNS -4.11 ns), about the gated clock's insertion delay through lsnand2_1 + inv_4 (1.37 ns).
+loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at alder_sc__tt_027C_1v80_lv1v20 / RC nom: hold WNS -0.617 ns, TNS -6.6613 ns.
 
-Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 52.9 uW (internal 41.8, switching 11.1, leakage 26.5 nW).
+Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 52.7 uW (internal 41.7, switching 11.0, leakage 26.6 nW).
 
-Gate-level simulation (Icarus, routed netlist, SDF of alder_sc__tt_027C_1v80_lv1v20 with IOPATH and INTERCONNECT annotated; 2 SDF errors, on the VOLTAGE/TEMPERATURE header triplets): 52 checks, 0 errors; zero-delay 52 checks, 0 errors. Sequence: load 0xA5C3 into the VDDL register, capture, load 0x5A3C and clock 3x with en low (hold), shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x9E61 in and back out.
+Gate-level simulation (Icarus, routed netlist, SDF of alder_sc__tt_027C_1v80_lv1v20 with IOPATH and INTERCONNECT annotated; 2 SDF errors on the VOLTAGE/TEMPERATURE header triplets, 0 others): 52 checks, 0 errors; zero-delay 52 checks, 0 errors. Sequence: load 0xA5C3 into the VDDL register, capture, load 0x5A3C and clock 3x with en low (hold), shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x9E61 in and back out.
 
 Icarus does not run $setuphold checks (it warns 'Timing checks are not supported'), so the SDF run checks function with annotated delays; setup/hold are covered by the STA above.
 
+## Verdict
+Signed off: every step (route, gds, wells, drc, lvs, sta, sim, png) ran and found no fault.
+
 ## CI
-`tests/test_block.py` (part of `make test`; `make block-ci` runs it alone): netlist derivation, the VDDL
-row-pair placement, the flow through global route with psm check_power_grid on VDDL/VPWR/VGND and no
-VPWR/VGND via stack at a VDDL pin, and the same run with one pin via left out, which the check must
-catch. Two global-route runs at 2 threads: the seven tests took 0.9 s here (8 shared cores, loaded).
+`make test` runs the block as `make block` does, in its own run folders: the flow to the end, then every
+sign-off step but the picture (tests/test_block.py), which must pass; the global-route run with one VDDL pin
+via left out must fail the power-grid check; a copy of the project with the LEF's cell met1 left out of
+OBS (../shared/cases/c-06-block-signoff) must fail in DRC or LVS while the same commands pass on an
+undamaged copy (tests/test_block_cases.py); the SDC, derates, limits and corner/RC pairs are held to
+flow/block/spec.toml (tests/test_block_spec.py).
 
 ## Notes
 - pdngen draws follow-pin rails on every row, so the VDDL pair's shared rail first comes out as VPWR; the

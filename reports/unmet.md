@@ -127,7 +127,7 @@ table).
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | fails by 0.44 ns at tt (TNS -3.86 ns), about the gated clock's insertion delay (1.37 ns); block.sdc declares the crossing 2-cycle instead | flow/block routed block, OpenSTA on OpenRCX parasitics, committed lib/ | reports/block.md; stop 9 (issue 6) |
+| block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | hold WNS -0.617 ns, TNS -6.661 ns at tt 27C / 1.8 V / VDDL 1.2 V, RC nom, with the derate and uncertainty of flow/block/spec.toml (block.sdc declares the crossing 2-cycle with no same-edge hold check instead) | flow/block routed block, OpenSTA on OpenRCX (kit nom rules) parasitics, committed lib/ and build/block/lib_lv | reports/block.md; alder.block.signoff sta.json same_edge_hold; stop 9 (issue 6) |
 | block-converter-types | every converter type of the customer's list in the block | 4 of 9 types present (PG, STR1, STR5, STR6 x1, STR6 x2 missing) | flow/block/block.v | reports/block.md; stop 9 (issue 6 blocked) |
 
 ## CI contract (issue 19)
@@ -136,4 +136,3 @@ table).
 |---|---|---|---|---|
 | ci-extracted-vs-verilog | every cell's extracted netlist simulated against its Verilog at tt and ss 125C | 0 of 21 cells | make test | issue 19 |
 | ci-kit-xor | KLayout XOR of every alder cell against every same-width hd/hs cell: no cell equal | 0 cells checked | make test | issue 19 |
-| ci-block-signoff | the block placed, routed and signed off inside make test (merged DRC, LVS, STA) | make test stops the block at global route: 0 of 3 sign-off checks run | tests/test_block.py | issue 19 |
