@@ -323,8 +323,8 @@ def sta(pnr: Path = PNR, sign: Path = SIGN) -> dict:
         if m:
             r["power_W"] = {"internal": float(m.group(1)), "switching": float(m.group(2)),
                             "leakage": float(m.group(3)), "total": float(m.group(4))}
-        n = NL.netlist()
-        r["spec_differences"] = SP.sdc_differences(Path(r["sdc_read"]), n.inputs, n.outputs)
+        net = NL.netlist()
+        r["spec_differences"] = SP.sdc_differences(Path(r["sdc_read"]), net.inputs, net.outputs)
         res["corners"][c.name] = r
         if c.name == TT_CORNER:
             text = SDC.read_text()

@@ -123,16 +123,17 @@ def read(text: str) -> dict[str, object]:
     return got
 
 
-def diff(want: dict[str, object], got: dict[str, object]) -> list[str]:
-    """One line per constraint the two do not share with the same value."""
+def diff(want: dict, got: dict, missing: str = "{k}: missing (spec {w})",
+         extra: str = "{k}: not in the spec (SDC {g})", other: str = "{k}: SDC {g}, spec {w}") -> list[str]:
+    """One line per key the two do not share with the same value (formats: k key, w want, g got)."""
     out = []
     for k in sorted(set(want) | set(got)):
         if k not in got:
-            out.append(f"{k}: missing (spec {want[k]})")
+            out.append(missing.format(k=k, w=want[k]))
         elif k not in want:
-            out.append(f"{k}: not in the spec (SDC {got[k]})")
+            out.append(extra.format(k=k, g=got[k]))
         elif want[k] != got[k]:
-            out.append(f"{k}: SDC {got[k]}, spec {want[k]}")
+            out.append(other.format(k=k, w=want[k], g=got[k]))
     return out
 
 
@@ -142,16 +143,8 @@ def sdc_differences(sdc_read: Path, inputs: list[str], outputs: list[str], spec:
 
 def rc_differences(pairs: dict[str, str], spec: dict | None = None) -> list[str]:
     """pairs: {corner name: RC corner} as timed; both ways against the spec's [corners]."""
-    want = (spec or load())["corners"]
-    out = []
-    for k in sorted(set(want) | set(pairs)):
-        if k not in pairs:
-            out.append(f"{k}: not timed (spec RC {want[k]})")
-        elif k not in want:
-            out.append(f"{k}: timed with RC {pairs[k]}, not in the spec")
-        elif want[k] != pairs[k]:
-            out.append(f"{k}: timed with RC {pairs[k]}, spec {want[k]}")
-    return out
+    return diff((spec or load())["corners"], pairs, missing="{k}: not timed (spec RC {w})",
+                extra="{k}: timed with RC {g}, not in the spec", other="{k}: timed with RC {g}, spec {w}")
 
 
 def signoff_limits(spec: dict | None = None) -> dict:

@@ -73,6 +73,13 @@ Versions and what CI installs by itself: "What CI needs" below.
   saved state finds the full stimulus's boundary and a wrong state is rejected, and a committed
   setup time holds in a deck written in the test (+3 ps captures, -3 ps does not)
   (tests/test_char_engine.py).
+- The block (issue 30): placed, routed and signed off as `make block` does it: router result,
+  merged-GDS Magic and KLayout DRC, netgen LVS, STA at the four CI corners each on its own RC
+  corner's parasitics with the SDC, derates, limits and corner/RC pairs held to
+  flow/block/spec.toml, gate-level simulation; every verdict shown failing just past its limit;
+  the damaged copy of ../shared/cases/c-06-block-signoff fails in DRC or LVS and an undamaged copy
+  passes the same commands (tests/test_block.py, test_block_spec.py, test_block_cases.py; "The
+  block" below).
 - Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
   `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
   process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
@@ -119,7 +126,7 @@ user passes git's ownership check and no git config file is written.
 
 ## Other targets
 `make gds | drc | lvs | pex | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
-smoke | lclayout | bench | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
+smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
 `corners`: all sixteen corners (see "Characterization cost"); `lib-seq`: an alias of `lib`;
@@ -146,13 +153,43 @@ both ways). The lsdcvs cells are the v2 DCVS (series hvt pfet in each cross-coup
 and findings in design/dcvs_v2/FINDINGS.md): extracted, tt/1.2 lsdcvs_1 0.30 / 0.42 ns against the
 kit's 0.38 / 0.55, C_in 6.4 vs 6.5 fF, about half the kit's energy per cycle and VDDH leakage.
 
-## The block (issue 6)
+## The block (issue 6; sign-off issue 30)
 `make block` builds the proof block (alder/block, flow/block): a 16-bit VDDL register on its own
 VDDL row pair feeding a 16-bit scan chain through every level-converter cell, placed and routed
 with our own OpenROAD Tcl, VDDL strapped on met3 with M2M3 vias dropped on each converter's met2
-VDDL pin, then signed off (Magic and KLayout DRC on the merged GDS, netgen LVS with power pins,
-OpenSTA per CI corner on OpenRCX parasitics, Icarus gate-level simulation with SDF). Results:
-reports/block.md. `make test` runs it through global route with the VDDL power-grid check.
+VDDL pin, then signed off (`python -m alder.block.signoff`): the router's own result (0
+violations, 0 unrouted nets, every cell, power grid connected), the merged GDS's n-wells, Magic
+drc(full) and KLayout sky130A_mr on the merged GDS, netgen LVS with power pins (a match is the top
+cell's final "Circuits match uniquely." with no subcircuit mismatch, port or property error), STA
+at each CI corner on OpenRCX parasitics of the RC corner the spec pairs it with (the kit's
+rules.openrcx.sky130A.{nom,max}.calibre: tt with nom, ss 125C with max), with setup and hold slack
+at least 0, no max_transition or max_capacitance violation and the SDC as OpenSTA read it equal to
+flow/block/spec.toml, then Icarus gate-level simulation with SDF. Every step writes its faults
+into build/block/signoff/<step>.json; the command prints one line per fault and exits 1 if there is
+any, so `make block` stops there (alder.block.flow and alder.block.report exit 1 on a fault too).
+Results: reports/block.md.
+
+flow/block/spec.toml states the block's timing spec: clocks (20 ns, propagated, uncertainty 0.2 ns
+setup / 0.05 ns hold), input and output delays, input transitions, output loads, the two lclk ->
+clk exceptions, a flat derate (0.95 early / 1.05 late), max_transition 1.5 ns (the top of the
+Liberty slew axis; max_capacitance from the Liberty), the sign-off's slack and violation limits,
+and the corner/RC pairs. With these limits inv_1 could no longer drive the VDDL control ctl_n
+(2.22 ns transition at tt / 0.9 V, 2.40 ns at ss 125C / 0.81 V into 29 fF): the VDDL register
+drives it with inv_4.
+
+`make test` (issue 30) signs the block off as `make block` does, in its own run folders
+(tests/test_block.py: flow to the end, then every sign-off step but the picture; all must pass,
+and the unmet row of the crossing's same-edge hold must carry the figure this run measured), holds
+the SDC (read back through OpenSTA's write_sdc), the derates, the limits and the corner/RC pairs
+to the spec with sixteen damaged SDCs and a swapped pairing each failing
+(tests/test_block_spec.py), shows every sign-off verdict failing just past its limit (a DRC error
+in either tool, each kind of LVS fault, slack -0.1 ps, one limit violation, a missing corner, a
+simulation error), and runs ../shared/cases/c-06-block-signoff (tests/test_block_cases.py): a copy
+of the project with the case's patch (the LEF writer leaves every cell's met1 out of OBS) builds
+its GDS, routes the block (0 router violations) and must fail the sign-off in DRC or LVS with exit
+status 1, while the same commands on an undamaged copy pass. The block's STA needs the VDDL
+register's cells characterized at VPWR = VDDL (`make block-lib`, a prerequisite of `make test`).
+`make block-ci` runs these three test files alone.
 
 ## Flip-flop leakage (fixed defect, kept for the record)
 Flip-flop `leakage_power` per state used to come from a DC operating point; with CLK high the
