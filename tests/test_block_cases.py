@@ -14,9 +14,12 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from alder.tools import cores
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT.parent / "shared" / "cases"
@@ -77,8 +80,11 @@ def c06(tmp_path_factory):
     patch = case / "damage.patch"
     if not patch.is_file():
         raise FileNotFoundError(f"{patch}: missing")
-    damaged = block_signoff(project_copy(tmp_path_factory.mktemp("c06_damaged"), [patch]))
-    clean = block_signoff(project_copy(tmp_path_factory.mktemp("c06_undamaged"), []))
+    copies = [project_copy(tmp_path_factory.mktemp("c06_damaged"), [patch]),
+              project_copy(tmp_path_factory.mktemp("c06_undamaged"), [])]
+    # the two copies side by side (their tools are mostly single-threaded), on the cores we may use
+    with ThreadPoolExecutor(max(1, min(2, cores()))) as ex:
+        damaged, clean = ex.map(block_signoff, copies)
     return damaged, clean
 
 
