@@ -13,16 +13,23 @@ out are listed there too.
     make          # the library: layout, DRC, LVS, LEF, CDL, Verilog, datasheets, reports
     make test     # the tests (also what .ci/run runs)
 
-What they cost, measured (issue 13):
+What they cost, measured:
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
-  folder (it stayed empty; git status clean afterwards), at 348e436: **45 min 23 s** wall, exit 0
-  (characterization 2320 s, then 392 tests in 377 s; the unmet list printed). It builds the venv from
-  PyPI, the layouts and their extraction, re-characterizes the whole library (seven flip-flops
-  included) at the four CI corners with the cache off into build/lib-ci, and runs the tests, which
-  compare every entry with lib/. Again at 23bb7c3: 43 min 40 s (characterization 2249 s, 392 tests
-  in 346 s). A first run at 1956d81, with a `make` on the other six cores for
-  its first 14 minutes: 46 min 11 s (characterization 2339 s, 392 tests in 407 s). Before issue 13
-  make test characterized only the ten combinational cells (706 s at ff4b907).
+  folder (it stayed empty; git status clean afterwards), at 056c584 (issue 30; the commits after it
+  change tests/test_block_cases.py to run its two copies side by side, spec.py and this README):
+  **81 min 10 s** wall, exit 0, 445 tests passed, the unmet list printed. Of that: the
+  characterization of the whole library at the four CI corners with the cache off (build/lib-ci)
+  3686 s, the block's VDDL-register Liberty (`make block-lib`) 273 s, the tests 855 s (the three
+  block test files alone, at 0ec76b9 on the same 2 cores: 139 s, of it the c-06 copies 92 s and the
+  signed-off block 41 s). It builds the venv from PyPI, the layouts and their extraction, the two characterizations, and runs the
+  tests (every Liberty entry compared with lib/, the block signed off). **Over the 60-minute
+  target** (row ci-time-2core of reports/unmet.md): the characterization alone takes 61 min on
+  this machine today. Its decks ran 1.40x slower today than when the earlier figures below were
+  recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
+  today, against 172 s and 1363 recorded at issue 13).
+- Earlier (issue 13, before the block's sign-off was in `make test`): at 348e436
+  45 min 23 s (characterization 2320 s, 392 tests in 377 s); at 23bb7c3 43 min 40 s
+  (characterization 2249 s, 392 tests in 346 s).
 - `make` on a clean clone (layout, DRC, LVS, LEF, extraction, the whole library at the four CI
   corners from scratch, views, reports), at 348e436 on 8 cores: **11 min 1 s** wall
   (characterization 601 s); it rewrote nothing but the four CI corner files (65 lines, every
