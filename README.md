@@ -27,6 +27,8 @@ What they cost, measured:
   this machine today. Its decks ran 1.40x slower today than when the earlier figures below were
   recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
   today, against 172 s and 1363 recorded at issue 13).
+- The same on all 8 cores of this machine (no taskset), at 17e2f68: 27 min 32 s wall, exit 0
+  (characterization 929 s, block-lib 77 s, 445 tests in 601 s); HOME stayed empty, git status clean.
 - Earlier (issue 13, before the block's sign-off was in `make test`): at 348e436
   45 min 23 s (characterization 2320 s, 392 tests in 377 s); at 23bb7c3 43 min 40 s
   (characterization 2249 s, 392 tests in 346 s).
