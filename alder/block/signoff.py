@@ -165,7 +165,7 @@ def rc_corner(c) -> str:
 
 def lv_cells() -> list[str]:
     """Signal cells the VDDL register uses (their Liberty at VDDL gets the alias name)."""
-    return sorted({m for name, m, _ in NL.netlist().insts if name.startswith(NL.LV_PREFIX)})
+    return [NL.PREFIX + m for m in NL.lv_masters()]
 
 
 def used_masters() -> set[str]:
@@ -505,12 +505,10 @@ def faults(step: str, r: dict) -> list[str]:
     """What keeps a step's result from signing the block off; [] when it passes. One line each."""
     f: list[str] = []
     if step == "route":
-        if r.get("stop") != "end" or r.get("returncode") != 0:
-            f.append(f"the flow did not run to the end (stop {r.get('stop')}, return code {r.get('returncode')})")
-        if r.get("violations") != 0:
-            f.append(f"detailed route: {r.get('violations')} violations")
-        if r.get("unrouted_nets") != 0:
-            f.append(f"detailed route: {r.get('unrouted_nets')} unrouted nets")
+        if r.get("stop") != "end":
+            f.append(f"the flow did not run to the end (stopped at {r.get('stop')})")
+        f += F.faults({"returncode": r.get("returncode"), "errors": r.get("errors") or [], "stop": "end",
+                       "violations": r.get("violations"), "unrouted_nets": r.get("unrouted_nets")})
         if r.get("cells_missing"):
             f.append(f"cells missing from the block: {', '.join(r['cells_missing'])}")
         bad = sorted(n for n, st in (r.get("power_grid") or {}).items() if st.get("routed") is not True)
@@ -520,8 +518,6 @@ def faults(step: str, r: dict) -> list[str]:
             f.append(f"VDDL pin vias {r.get('vddl_pin_vias')} of {r.get('vddl_pins')} pins")
         if r.get("vddl_pin_conflicts") != 0:
             f.append(f"{r.get('vddl_pin_conflicts')} VPWR/VGND via stacks on a VDDL pin")
-        if r.get("errors"):
-            f.append(f"flow errors: {r['errors'][0]}")
     elif step == "wells":
         if not r.get("ok"):
             f.append(f"VDDL n-well {r.get('vddl_regions')} not one strip {r.get('nwell_spacing_rule_um')} um or more "
