@@ -27,6 +27,9 @@ What they cost, measured:
   this machine today. Its decks ran 1.40x slower today than when the earlier figures below were
   recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
   today, against 172 s and 1363 recorded at issue 13).
+- Again at 9d7369f (the final code of issue 30), 2 cores, clean clone, empty HOME: **71 min 51 s**
+  wall, exit 0, 445 passed (characterization 3166 s, block-lib 259 s, tests 842 s); HOME stayed
+  empty, git status clean. The same command on the same machine varies by 10 % between runs.
 - The same on all 8 cores of this machine (no taskset), at 17e2f68: 27 min 32 s wall, exit 0
   (characterization 929 s, block-lib 77 s, 445 tests in 601 s); HOME stayed empty, git status clean.
 - Earlier (issue 13, before the block's sign-off was in `make test`): at 348e436
