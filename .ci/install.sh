@@ -23,6 +23,7 @@ TOOLS=(
   "git:git"              # tests/test_zz_tracked.py (git ls-files)
   "python3.11:-"         # the venv (pyenv on the image; trixie has no python3.11)
   "magic:-"              # layout, DRC, extraction (trixie has no magic package)
+  "setarch:util-linux"   # extraction with a fixed address layout (alder/tools.py magic_pinned)
   "netgen:netgen-lvs"    # LVS (Debian names the binary netgen-lvs: shim below)
   "klayout:klayout"      # DRC (sky130A_mr), block render
   "ngspice:ngspice"      # characterization

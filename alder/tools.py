@@ -31,6 +31,7 @@ REQUIRED_TOOLS: dict[str, str] = {
     "iverilog": "Verilog model simulation (tests/test_views.py, alder.block.signoff)",
     "vvp": "Verilog model simulation (tests/test_views.py, alder.block.signoff)",
     "git": "the tracked-file check (tests/test_zz_tracked.py)",
+    "setarch": "Magic R+C extraction with a fixed address layout (alder.pex, util-linux)",
 }
 
 
@@ -67,6 +68,29 @@ def run(cmd: list[str], cwd: Path, log: Path) -> str:
 
 def magic(script: Path, cwd: Path, log: Path) -> str:
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd, log)
+
+
+# The fixed environment of a pinned Magic run (magic_pinned): no variable of the caller's.
+PINNED_HOME = "/nonexistent"
+
+
+def magic_pinned(script: str, cwd: Path, log: Path) -> str:
+    """Run Magic on `script` (a file name in cwd) so that its heap addresses repeat from run to
+    run: address randomization off (`setarch -R`) and an environment of fixed strings (PDK_ROOT,
+    PATH, HOME; Magic's Tcl copies the environment onto its heap).  The caller chooses a cwd of
+    fixed length and names every file relative to it.  Magic's extraction walks hash tables keyed
+    by node addresses and sums floats in that order (alder/pex.py), so this is what makes its
+    output repeat; on another build of Magic, another libc or kernel it may differ."""
+    require("setarch", "magic")
+    exe = shutil.which("magic")
+    env = {"PDK_ROOT": str(PDK_ROOT), "HOME": PINNED_HOME,
+           "PATH": os.pathsep.join([os.path.dirname(exe), "/usr/bin", "/bin"])}
+    cmd = ["setarch", "-R", exe, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script]
+    p = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(p.stdout)
+    if p.returncode != 0:
+        raise ToolError(f"magic (pinned: setarch -R) failed ({p.returncode}) in {cwd}; see {log}")
+    return p.stdout
 
 
 def write_atomic(path: Path, text: str) -> None:

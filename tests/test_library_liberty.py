@@ -238,6 +238,34 @@ def test_fresh_ci_build_reproduces_every_committed_entry(corner):
     assert r.ok, f"{len(r.problems)} entries differ:\n" + "\n".join(r.problems[:30])
 
 
+def _difference(fresh: Path, committed: Path) -> str | None:
+    """None if the two files are equal byte for byte, else what differs: the numbers not equal
+    as written, per quantity, and the first differing line."""
+    from alder.char.compare import compare_files
+    a, b = fresh.read_bytes(), committed.read_bytes()
+    if a == b:
+        return None
+    r = compare_files(fresh, committed)
+    la, lb = a.decode().splitlines(), b.decode().splitlines()
+    k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
+    per = "; ".join(f"{q}: {c} numbers, largest {rel:.3%} ({at})" for q, (c, rel, at) in sorted(r.changed.items()))
+    return (f"{fresh} differs from {committed}: {per or 'no number'}; {len(r.problems)} outside 1 %; "
+            f"first at line {k + 1}: {la[k] if k < len(la) else '<end>'!r} vs {lb[k] if k < len(lb) else '<end>'!r}")
+
+
+@pytest.mark.parametrize("corner", corners.CI, ids=lambda k: k.name)
+def test_fresh_ci_build_equals_the_committed_file(corner):
+    """Issue 31: the fresh characterization (make lib-ci: cache off, from `make pex`'s canonical,
+    pinned extraction) writes the committed file again, byte for byte: every number to its last
+    written digit.  On this project's machine this holds (README, Reproducibility); on a host
+    whose Magic, libc or CPU rounds otherwise it can fail while the 1 % comparison above passes,
+    and the message says by how much."""
+    fresh = FRESH / f"{corner.name}.lib"
+    assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
+    d = _difference(fresh, ROOT / "lib" / f"{corner.name}.lib")
+    assert d is None, d
+
+
 _NUM = re.compile(r"-?\d+\.\d*(?:e-?\d+)?")
 
 
@@ -272,8 +300,15 @@ def test_entry_comparison_fails_just_past_its_limit(tmp_path):
         return compare_files(p, ref).ok
 
     same = compare_files(ref, ref)
-    assert same.ok and same.worst == 0 and same.compared > 8000
+    assert same.ok and same.identical and same.worst == 0 and same.compared > 8000
+    assert _difference(ref, ref) is None
     flop = "alder_sc__dfxtp_1"
+    # one internal energy off by 1e-5 (a unit or two in its 6th digit): inside 1 %, not the same file
+    e = tmp_path / "e.lib"
+    e.write_text(_scaled(text, flop, "rise_power", 1 + 1e-5))
+    r = compare_files(e, ref)
+    assert r.ok and not r.identical and list(r.changed) == ["energy"] and r.changed["energy"][0] == 1
+    assert "energy: 1 numbers" in _difference(e, ref)
     assert ok(_scaled(text, flop, "cell_rise", 1.009))
     assert not ok(_scaled(text, flop, "cell_rise", 1.011))
     assert not ok(_scaled(text, flop, "cell_rise", 0.5))

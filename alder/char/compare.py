@@ -17,7 +17,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 REL_TOL = 0.01
@@ -99,6 +99,13 @@ class Result:
     worst: float                   # largest |a - b| / |b| among numbers above their floor
     worst_at: str
     problems: list[str]            # empty when every entry agrees
+    # numbers not equal to the last written digit, per quantity: [count, largest |a-b|/|b|, where]
+    changed: dict = field(default_factory=dict)
+
+    @property
+    def identical(self) -> bool:
+        """Every number equal as written and nothing missing (the reproducibility check)."""
+        return self.ok and not self.changed
 
     @property
     def ok(self) -> bool:
@@ -108,6 +115,7 @@ class Result:
 def compare_groups(fresh, committed, where: str = "") -> Result:
     a, b = entries(fresh), entries(committed)
     problems: list[str] = []
+    changed: dict[str, list] = {}
     n, worst, worst_at = 0, 0.0, ""
     for k in sorted(set(a) | set(b)):
         name = f"{where}{'/'.join(k)}"
@@ -122,16 +130,23 @@ def compare_groups(fresh, committed, where: str = "") -> Result:
         if len(x) != len(y):
             problems.append(f"{name}: {len(x)} numbers vs committed {len(y)}")
             continue
-        floor = FLOORS[quantity(k[:-1], k[-1])]
+        q = quantity(k[:-1], k[-1])
+        floor = FLOORS[q]
         for i, (u, v) in enumerate(zip(x, y)):
             n += 1
             d = abs(u - v)
+            if u != v:
+                c = changed.setdefault(q, [0, 0.0, ""])
+                c[0] += 1
+                rel = d / abs(v) if v else math.inf
+                if rel > c[1]:
+                    c[1], c[2] = rel, f"{name}[{i}]: {u:.6g} vs {v:.6g}"
             if not (math.isfinite(u) and d <= REL_TOL * abs(v) + floor):
                 problems.append(f"{name}[{i}]: {u:.6g} vs committed {v:.6g} "
                                 f"(off by {d:.3g}, allowed {REL_TOL * abs(v) + floor:.3g})")
             elif abs(v) > floor and d / abs(v) > worst:
                 worst, worst_at = d / abs(v), f"{name}[{i}]"
-    return Result(n, worst, worst_at, problems)
+    return Result(n, worst, worst_at, problems, changed)
 
 
 def cells_of(path: Path) -> dict:
@@ -155,6 +170,11 @@ def compare_files(fresh: Path, committed: Path, cells: list[str] | None = None) 
         r = compare_groups(a[c], b[c], f"{c}/")
         total.compared += r.compared
         total.problems += r.problems
+        for q, (cnt, rel, at) in r.changed.items():
+            c = total.changed.setdefault(q, [0, 0.0, ""])
+            c[0] += cnt
+            if rel > c[1]:
+                c[1], c[2] = rel, at
         if r.worst > total.worst:
             total.worst, total.worst_at = r.worst, r.worst_at
     return total
@@ -176,6 +196,8 @@ def main(argv: list[str] | None = None) -> int:
         print(p)
     print(f"{r.compared} numbers compared, {len(r.problems)} outside {REL_TOL:.0%} (+ floor); "
           f"largest relative difference {r.worst:.3%} at {r.worst_at or '-'}")
+    for q, (cnt, rel, at) in sorted(r.changed.items()):
+        print(f"  {q}: {cnt} numbers not equal as written, largest {rel:.3%} ({at})")
     return 0 if r.ok else 1
 
 

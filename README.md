@@ -92,6 +92,14 @@ Versions and what CI installs by itself: "What CI needs" below.
   the damaged copy of ../shared/cases/c-06-block-signoff fails in DRC or LVS and an undamaged copy
   passes the same commands (tests/test_block.py, test_block_spec.py, test_block_cases.py; "The
   block" below).
+- Reproducibility (issue 31): the fresh characterization of `make test` equals the committed
+  lib/ byte for byte at the four CI corners (a changed 6th digit fails, with the quantity and the
+  size of the change named: tests/test_library_liberty.py); three flip-flops extracted three times
+  each from folders of different path lengths give identical netlists, equal to build/pex; the
+  canonical netlist is unchanged by reordering, renumbering and R/C terminal swaps and changed by
+  a capacitor 1e-5 fF larger, a moved terminal, a device's drain and source exchanged, an element
+  removed or doubled; a missing, empty or wrong GDS stops the extraction with one line naming it
+  (tests/test_reproducible.py). "Reproducibility" below.
 - Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
   `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
   process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
@@ -124,6 +132,7 @@ three things and exits with the status of the second:
 | `yosys` | Liberty read check | Yosys 0.69 | installs `yosys` 0.52 |
 | `iverilog`, `vvp` | Verilog view and block gate-level simulation | Icarus Verilog 13.0 | installs `iverilog` 12.0 |
 | `nproc` | Makefile `JOBS` | coreutils | installs `coreutils` |
+| `setarch` | Magic R+C extraction with a fixed address layout (alder.pex) | util-linux 2.41.5 | installs `util-linux` |
 | `git` | tests: nothing tracked is written (`git ls-files`) | git 2.47.3 | installs `git` |
 | `$PDK_ROOT/sky130A` | rule decks, models, setup files, sky130_fd_sc_hd | sky130A in /opt/pdk | stops |
 
@@ -269,10 +278,38 @@ attributes, and 10 setup/hold entries by 1.9-10.7 ps, all on slow data edges or 
 pins, where the old search stopped at 12 runs with its bracket open and the boundary itself moves
 with the simulation window by several ps (measured in the report).
 
-Reproducibility: results are the same for any -j, but Magic's R+C extraction is not repeatable run
-to run (its capacitor lists and values differ in the 5th digit), so a fresh clone's `make lib`
-reproduces the committed Liberty within 0.1-0.25 % (two clean-clone runs), not bit for bit, and
-`make` may rewrite a datasheet figure in its 4th digit.
+Reproducibility (issue 31): a fresh clone's `make` writes every committed file again byte for
+byte, Liberty included, and `make test` checks it for the four CI corners (the fresh
+characterization equals lib/ to the last written digit: tests/test_library_liberty.py
+`test_fresh_ci_build_equals_the_committed_file`, beside the 1 % comparison). Measured: CLEANMAKE.
+Before issue 31 it did not, and the cause was the extraction (bench/repro.py,
+reports/reproducibility.md): Magic walks hash tables keyed by node addresses, so with address
+randomization each run wrote its capacitors in another order (4 runs of the 17 cells: every cell
+in another order each time), and a sum it forms in that order now and then rounds to the other side
+of the last digit it writes (in those runs 2 of 2474 capacitors: dfxtp_1's VNB-a_39_66.n4 0.31455f
+or 0.31456f, sedfxtp_1's VNB-a_229_66.n1 1.07438f or 1.07439f).
+Same values, other order, is enough to change results: ngspice's sums then run in another order
+and its adaptive time step takes other steps, which moves an internal-energy entry (a small
+difference of two large integrals): inv_4, lsnand2_1 and lssdfxtp_1 at tt 27 C / VDDL 0.9 V from
+their netlist with the capacitor lines reversed changed 8 of 1885 numbers, all internal energies, by
+up to 0.43 % (lssdfxtp_1's Q rise_power 0.0217369 vs 0.0218304 pJ, the entry issue 31 reports),
+and 17 leakages (up to 0.68 % of inv_4's 0.00095 nW), no delay or transition; a capacitor 1e-5 fF
+larger changed no number of the three cells. Between lib/ before and after issue 31 (other order,
+two capacitor values; `python -m alder.char.compare` against the files at c3a52b2), at the four
+CI corners: delays and transitions by at most 0.0005 %,
+setup/hold by at most 0.04 % (0.02 ps), internal energies by at most 0.47 %, leakages by at most
+0.19 % above the 1e-4 nW floor (below it, conb_1's 7.8e-8 nW, an operating point's noise, by 7.5 %). alder.pex now runs Magic
+pinned (`setarch -R`, an environment of fixed strings, a folder of fixed length under /tmp with
+every file named relative to it: 4 runs of the 17 cells byte-identical) and writes the netlist in canonical order
+(alder.pex.canonical_netlist: elements sorted, renumbered, R and C terminals ordered), so what the
+characterizer reads no longer depends on the order Magic chose; tests/test_reproducible.py
+extracts three flip-flops three times each from folders of different path lengths and requires
+identical bytes, and shows the canonical form unchanged by reordering and changed by any edit.
+Its limit: the pinning repeats Magic's heap layout for this Magic build, libc and kernel. On
+another host a capacitor may round otherwise, and then internal-energy entries can move by up to
+the figure above; the 1 % comparison still passes there, the byte comparison fails and says by
+how much. The LVS extraction (alder/lvs.py) is not pinned: its verdict does not depend on order.
+Results are the same for any -j (a deck's points never depend on the worker count).
 
 `dont_use` and scan insertion: synthesis and the resizer never pick a VDDL cell. OpenROAD's
 `scan_replace` also honours the Liberty attribute and leaves a dont_use flop alone (at either end

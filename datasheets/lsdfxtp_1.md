@@ -77,7 +77,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 188 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.022; !CLK&!D: 1.074, !CLK&D: 0.9698, CLK&!D: 1.092, CLK&D: 0.9521.
+Leakage (nW): cell 1.022; !CLK&!D: 1.074, !CLK&D: 0.9697, CLK&!D: 1.092, CLK&D: 0.952.
 
 ### ss_125C_1v62_lv1v08
 

@@ -79,7 +79,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 122 / 834 ps, low 219 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6404, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6644, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6208, CLK&D&SCD&SCE: 0.6468.
+Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6404, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6644, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6207, CLK&D&SCD&SCE: 0.6467.
 
 ### ss_125C_1v62_lv1v08
 
