@@ -36,29 +36,41 @@ class NetlistError(ValueError):
     """An extracted netlist that canonical_netlist cannot read (the message names the file)."""
 
 
-def _elements(body: list[str], source: str) -> list[list[str]]:
-    """The element lines of a subcircuit body as token lists, continuation lines joined."""
+def _elements(body: list[tuple[int, str]], source: str) -> tuple[list[list[str]], list[str]]:
+    """The element lines of a subcircuit body as token lists (continuation lines joined, an
+    inline `$` comment kept as the last token, e.g. Magic's `$ **FLOATING`), and its comment
+    lines."""
     out: list[list[str]] = []
+    notes: list[str] = []
     for n, line in body:
-        t = line.split()
+        code, sep, note = line.partition("$")
+        t = code.split()
         if not t:
+            if sep or line.strip().startswith("*"):
+                notes.append(line.strip())
+            continue
+        if t[0].startswith("*"):
+            notes.append(line.strip())
             continue
         if t[0] == "+":
             if not out:
                 raise NetlistError(f"{source}:{n}: continuation line with no element before it")
-            out[-1] += t[1:]
+            prev = out[-1]
+            tail = [prev.pop()] if prev[-1].startswith("$") else []
+            prev += t[1:] + tail + ([f"$ {note.strip()}"] if sep else [])
         elif t[0][0].upper() in "XRC" and len(t[0]) > 1:
-            out.append(t)
+            out.append(t + ([f"$ {note.strip()}"] if sep else []))
         else:
             raise NetlistError(f"{source}:{n}: unexpected line in an extracted subcircuit: {line.strip()[:60]}")
-    return out
+    return out, notes
 
 
 def canonical_netlist(text: str, source: str = "<netlist>") -> str:
     """The netlist with its elements in one order that depends only on the set of elements:
     devices (X), then resistors (R), then capacitors (C), each group sorted by its terminals and
     values (a resistor's or capacitor's two terminals in sorted order: both are symmetric) and
-    renumbered from 0.  Comment lines before the subcircuit and its .subckt/.ends lines are kept.
+    renumbered from 0.  Comment lines before the subcircuit and its .subckt/.ends lines are kept;
+    comment lines inside it come first, sorted; an element's inline `$` comment stays on its line.
     Any permutation of a netlist's element lines, any renumbering and any terminal swap of an R
     or C gives the same text; a changed node, value or device does not."""
     lines = text.splitlines()
@@ -72,17 +84,19 @@ def canonical_netlist(text: str, source: str = "<netlist>") -> str:
         raise NetlistError(f"{source}: lines other than comments outside the subcircuit")
     body = list(enumerate(lines[starts[0] + 1:ends[0]], starts[0] + 2))
     groups: dict[str, list[tuple[str, ...]]] = {"X": [], "R": [], "C": []}
-    for t in _elements(body, source):
+    elements, notes = _elements(body, source)
+    for t in elements:
         kind = t[0][0].upper()
+        note = (t.pop(),) if t[-1].startswith("$") else ()
         if kind in "RC":
             if len(t) != 4:
                 raise NetlistError(f"{source}: {t[0]}: a {kind} element needs two terminals and a value, "
                                    f"has {len(t) - 1} fields")
             a, b = sorted(t[1:3])
-            groups[kind].append((a, b, t[3]))
+            groups[kind].append((a, b, t[3]) + note)
         else:
-            groups[kind].append(tuple(t[1:]))
-    out = list(head)
+            groups[kind].append(tuple(t[1:]) + note)
+    out = list(head) + sorted(notes)
     for kind in "XRC":
         out += [f"{kind}{k} " + " ".join(e) for k, e in enumerate(sorted(groups[kind]))]
     return "\n".join(out + tail) + "\n"

@@ -92,6 +92,21 @@ def test_canonical_netlist_keeps_every_difference():
         assert pex.canonical_netlist(d) != ref, what
 
 
+def test_canonical_netlist_keeps_comments():
+    """Magic marks a capacitor to a floating well with an inline `$ **FLOATING` (the kit's lsbuf,
+    bench/converters.py); such a comment stays on its element, and comment lines inside the
+    subcircuit are kept (first, sorted), whatever the order they came in."""
+    a = ("* header\n.subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+         "* a note\nR0 A A.t0 12.5\nC0 w_n38_261# VNB 0.28526f $ **FLOATING\nC1 A Y 0.1f\n.ends\n")
+    b = ("* header\n.subckt x A Y\nC7 Y A 0.1f\nR3 A.t0 A 12.5\n* a note\nC9 VNB w_n38_261# 0.28526f $ **FLOATING\n"
+         "X5 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    ca = pex.canonical_netlist(a)
+    assert ca == pex.canonical_netlist(b)
+    assert "C1 VNB w_n38_261# 0.28526f $ **FLOATING" in ca.splitlines()
+    assert ca.splitlines()[2] == "* a note"
+    assert pex.canonical_netlist(a.replace(" $ **FLOATING", "")) != ca
+
+
 @pytest.mark.parametrize("bad, said", [
     ("* no subcircuit\nC0 a b 1f\n", "expected one .subckt"),
     (".subckt x a\nV1 a 0 1\n.ends\n", "unexpected line"),
