@@ -27,6 +27,17 @@ What they cost, measured:
   this machine today. Its decks ran 1.40x slower today than when the earlier figures below were
   recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
   today, against 172 s and 1363 recorded at issue 13).
+- At bc30999 (issue 31), 2 cores, clean clone, empty HOME, while a clean-clone `make` ran on the
+  other six cores for its first 36 min: **90 min 5 s** wall, exit 2: 448 passed, 11 errors, all in
+  tests/test_converter_targets.py (the kit lsbuf's extracted netlist carries Magic's inline
+  `$ **FLOATING` comment, which the new canonical ordering refused; fixed in 4764466);
+  characterization 4489 s, block-lib 266 s, tests 610 s. Its four regenerated CI Liberty files
+  equal lib/ byte for byte (test_fresh_ci_build_equals_the_committed_file passed).
+- At 4764466 (the final code of issue 31), clean clone, empty HOME, 6 cores (`taskset -c 2-7`):
+  **34 min 52 s** wall, exit 0, 460 tests passed in 585 s (characterization 1344 s, block-lib
+  126 s), the unmet list printed; HOME stayed empty, git status clean. No 2-core run of this
+  commit was made; it differs from bc30999 by the comment handling of the canonical netlist and
+  its test.
 - Again at 9d7369f (the final code of issue 30), 2 cores, clean clone, empty HOME: **71 min 51 s**
   wall, exit 0, 445 passed (characterization 3166 s, block-lib 259 s, tests 842 s); HOME stayed
   empty, git status clean. The same command on the same machine varies by 10 % between runs.
