@@ -106,196 +106,228 @@ Versions and what CI installs by itself: "What CI needs" below.
   the damaged copy of ../shared/cases/c-06-block-signoff fails in DRC or LVS and an undamaged copy
   passes the same commands (tests/test_block.py, test_block_spec.py, test_block_cases.py; "The
   block" below).
-- Reproducibility (issue 31): the fresh characterization of `make test` equals the committed lib/ byte
-for byte at the four CI corners (a changed 6th digit fails, with the quantity and the size of the
-change named: tests/test_library_liberty.py); three flip-flops extracted three times each from
-folders of different path lengths give identical netlists, equal to build/pex; the canonical netlist
-is unchanged by reordering, renumbering and R/C terminal swaps and changed by a capacitor 1e-5 fF
-larger, a moved terminal, a device's drain and source exchanged, an element removed or doubled; a
-missing, empty or wrong GDS stops the extraction with one line naming it
-(tests/test_reproducible.py). "Reproducibility" below. - Determinism: every ngspice runs one thread
-(alder/spice.py writes `set num_threads=1` in its `.spiceinit`; a /proc probe in
-tests/test_determinism.py counts them), workers come from the process's CPU affinity
-(alder.tools.cores), tool runs are bounded by counts (router iterations), not seconds, and no test
-writes a tracked file (tests/test_zz_tracked.py). No test is skipped or expected to fail; a missing
-tool errors every test with one line naming it. ## What CI needs `bash .ci/run` (as CI runs it:
-root, fresh clone, no stdin, HOME possibly an empty folder) does three things and exits with the
-status of the second: 1. `.ci/install.sh` checks every command the run uses and prints one line per
-tool (found at PATH, or installed). A missing command that Debian 13 packages is installed with
-`apt-get install -y` (after one `apt-get update`, only when something is missing); anything else
-stops the run with one line naming what is missing. `ALDER_CI_DRYRUN=1 bash .ci/install.sh` prints
-the apt-get command instead of running it. 2. `make test`, which builds .venv from requirements.txt
-(every transitive package pinned, installed with `--no-deps`, then `pip check`) and runs the tests.
+- Reproducibility (issue 31): the fresh characterization of `make test` equals the committed
+  lib/ byte for byte at the four CI corners (a changed 6th digit fails, with the quantity and the
+  size of the change named: tests/test_library_liberty.py); three flip-flops extracted three times
+  each from folders of different path lengths give identical netlists, equal to build/pex; the
+  canonical netlist is unchanged by reordering, renumbering and R/C terminal swaps and changed by
+  a capacitor 1e-5 fF larger, a moved terminal, a device's drain and source exchanged, an element
+  removed or doubled; a missing, empty or wrong GDS stops the extraction with one line naming it
+  (tests/test_reproducible.py). "Reproducibility" below.
+- Determinism: every ngspice runs one thread (alder/spice.py writes `set num_threads=1` in its
+  `.spiceinit`; a /proc probe in tests/test_determinism.py counts them), workers come from the
+  process's CPU affinity (alder.tools.cores), tool runs are bounded by counts (router iterations),
+  not seconds, and no test writes a tracked file (tests/test_zz_tracked.py). No test is skipped or
+  expected to fail; a missing tool errors every test with one line naming it.
+
+## What CI needs
+`bash .ci/run` (as CI runs it: root, fresh clone, no stdin, HOME possibly an empty folder) does
+three things and exits with the status of the second:
+1. `.ci/install.sh` checks every command the run uses and prints one line per tool (found at PATH,
+   or installed). A missing command that Debian 13 packages is installed with `apt-get install -y`
+   (after one `apt-get update`, only when something is missing); anything else stops the run with
+   one line naming what is missing. `ALDER_CI_DRYRUN=1 bash .ci/install.sh` prints the apt-get
+   command instead of running it.
+2. `make test`, which builds .venv from requirements.txt (every transitive package pinned,
+   installed with `--no-deps`, then `pip check`) and runs the tests.
 3. The unmet list (reports/unmet.md) under a first line beginning `Unmet figures`, one row a line,
-whatever the tests gave. | command | used for | version on the image (tested) | if missing, .ci/run
-| | --- | --- | --- | --- | | `python3.11` | .venv (pytest, gdstk, liberty-parser, ...) | 3.11.7
-(pyenv) | stops: no Debian 13 package | | `make` | the Makefile | GNU Make 4.4.1 | installs `make` |
-| `magic` | layout, DRC, extraction | Magic 8.3.629 | stops: no Debian 13 package | | `netgen` | LVS
-| Netgen 1.5.321 | installs `netgen-lvs` 1.5.133, shim `build/ci-bin/netgen` | | `klayout` | DRC
-(sky130A_mr), block picture | KLayout 0.30.8 | installs `klayout` 0.30.8 | | `ngspice` |
-characterization, design benches | ngspice 45 | installs `ngspice` 44.2 | | `openroad` | views
-check, scan replace, smoke and block P&R, OpenRCX, block STA | OpenROAD 26Q2 | stops: not packaged |
-| `sta` | OpenSTA read checks of the Liberty files | OpenSTA 3.1.0 | stops (Debian's `opensta` is a
-2019 snapshot) | | `yosys` | Liberty read check | Yosys 0.69 | installs `yosys` 0.52 | | `iverilog`,
-`vvp` | Verilog view and block gate-level simulation | Icarus Verilog 13.0 | installs `iverilog`
-12.0 | | `nproc` | Makefile `JOBS` | coreutils | installs `coreutils` | | `setarch` | Magic R+C
-extraction with a fixed address layout (alder.pex) | util-linux 2.41.5 | installs `util-linux` | |
-`git` | tests: nothing tracked is written (`git ls-files`) | git 2.47.3 | installs `git` | |
-`$PDK_ROOT/sky130A` | rule decks, models, setup files, sky130_fd_sc_hd | sky130A in /opt/pdk | stops
-| The tests are run and measured with the image's versions; the older Debian fallbacks are a way to
-get a run going, not a tested configuration (ngspice 44 may move characterized numbers). Nothing the
-run needs is in HOME and nothing is written there: .ci/run points pip's cache, the XDG folders
-(Yosys history), `KLAYOUT_HOME` and `RUSTUP_HOME` (pip runs `rustc --version`) at build/ci-home, and
-uses that folder as HOME only when HOME is unset or not writable. The tests run `git ls-files` on
-the checkout; .ci/run trusts that one folder through
+   whatever the tests gave.
+
+| command | used for | version on the image (tested) | if missing, .ci/run |
+| --- | --- | --- | --- |
+| `python3.11` | .venv (pytest, gdstk, liberty-parser, ...) | 3.11.7 (pyenv) | stops: no Debian 13 package |
+| `make` | the Makefile | GNU Make 4.4.1 | installs `make` |
+| `magic` | layout, DRC, extraction | Magic 8.3.629 | stops: no Debian 13 package |
+| `netgen` | LVS | Netgen 1.5.321 | installs `netgen-lvs` 1.5.133, shim `build/ci-bin/netgen` |
+| `klayout` | DRC (sky130A_mr), block picture | KLayout 0.30.8 | installs `klayout` 0.30.8 |
+| `ngspice` | characterization, design benches | ngspice 45 | installs `ngspice` 44.2 |
+| `openroad` | views check, scan replace, smoke and block P&R, OpenRCX, block STA | OpenROAD 26Q2 | stops: not packaged |
+| `sta` | OpenSTA read checks of the Liberty files | OpenSTA 3.1.0 | stops (Debian's `opensta` is a 2019 snapshot) |
+| `yosys` | Liberty read check | Yosys 0.69 | installs `yosys` 0.52 |
+| `iverilog`, `vvp` | Verilog view and block gate-level simulation | Icarus Verilog 13.0 | installs `iverilog` 12.0 |
+| `nproc` | Makefile `JOBS` | coreutils | installs `coreutils` |
+| `setarch` | Magic R+C extraction with a fixed address layout (alder.pex) | util-linux 2.41.5 | installs `util-linux` |
+| `git` | tests: nothing tracked is written (`git ls-files`) | git 2.47.3 | installs `git` |
+| `$PDK_ROOT/sky130A` | rule decks, models, setup files, sky130_fd_sc_hd | sky130A in /opt/pdk | stops |
+
+The tests are run and measured with the image's versions; the older Debian fallbacks are a way to
+get a run going, not a tested configuration (ngspice 44 may move characterized numbers).
+Nothing the run needs is in HOME and nothing is written there: .ci/run points pip's cache, the XDG
+folders (Yosys history), `KLAYOUT_HOME` and `RUSTUP_HOME` (pip runs `rustc --version`) at
+build/ci-home, and uses that folder as HOME only when HOME is unset or not writable. The tests run
+`git ls-files` on the checkout; .ci/run trusts that one folder through
 `GIT_CONFIG_COUNT`/`GIT_CONFIG_KEY_0=safe.directory` in its environment, so a clone owned by another
-user passes git's ownership check and no git config file is written. ## Other targets `make gds |
-drc | lvs | pex | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all | smoke |
-lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt
-27C 1.80 V and ss 125C 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell
-including the seven flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make
-test` compares); `corners`: all sixteen corners (see "Characterization cost"); `lib-seq`: an alias
-of `lib`; `bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`,
-the whole library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells
-abutted between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-
-converters`: the converter bench of issue 12 (below). `.venv/bin/python bench/char_equiv.py` re-
-measures the agreement with the engine before issue 13 (reports/char_equivalence.md). `python -m
-alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge` re-characterizes
-some cells and puts them into the existing corner files (every other cell's lines stay as they were;
-refused, with the file named, if the file is of another corner). ## Level converters and their bench
-(issue 12) `make bench-converters` (after `make pex`; about 100 s at -j 3) runs the converter bench
+user passes git's ownership check and no git config file is written.
+
+## Other targets
+`make gds | drc | lvs | pex | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
+smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
+1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
+flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
+`corners`: all sixteen corners (see "Characterization cost"); `lib-seq`: an alias of `lib`;
+`bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`, the whole
+library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells abutted
+between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
+converter bench of issue 12 (below). `.venv/bin/python bench/char_equiv.py` re-measures the
+agreement with the engine before issue 13 (reports/char_equivalence.md).
+`python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
+re-characterizes some cells and puts them into the existing corner files (every other cell's lines
+stay as they were; refused, with the file named, if the file is of another corner).
+
+## Level converters and their bench (issue 12)
+`make bench-converters` (after `make pex`; about 100 s at -j 3) runs the converter bench
 (bench/converters.py) and writes reports/converters.md: ideal source -> kit inv_2 on VDDL -> cell ->
 4 x kit inv_2 at VDDH + 5 fF at tt 27C, ss 125C, ff -40C and ss -40C (both VDDL points; ss -40C also
 with an ideal input), our lsdcvs_1 / lsdcvs_2 extracted (R+C) and schematic beside the kit's
 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 as schematic (its floating node a_424_82# tied to VGND)
-and extracted from its GDS with our Magic recipe (both read in place). It reports single-edge delays
-and FO4 units, energy per cycle per supply, static currents, VOH/VOL, input capacitance, the lowest
-working VDDL, a fanout-of-4 load and 4x the load, and the issue-12 targets met or not (the ones not
-met are rows of reports/unmet.md; tests/test_converter_targets.py re-measures and checks both ways).
-The lsdcvs cells are the v2 DCVS (series hvt pfet in each cross-coupled pull-up; design and findings
-in design/dcvs_v2/FINDINGS.md): extracted, tt/1.2 lsdcvs_1 0.30 / 0.42 ns against the kit's 0.38 /
-0.55, C_in 6.4 vs 6.5 fF, about half the kit's energy per cycle and VDDH leakage. ## The block
-(issue 6; sign-off issue 30) `make block` builds the proof block (alder/block, flow/block): a 16-bit
-VDDL register on its own VDDL row pair feeding a 16-bit scan chain through every level-converter
-cell, placed and routed with our own OpenROAD Tcl, VDDL strapped on met3 with M2M3 vias dropped on
-each converter's met2 VDDL pin, then signed off (`python -m alder.block.signoff`): the router's own
-result (0 violations, 0 unrouted nets, every cell, power grid connected), the merged GDS's n-wells,
-Magic drc(full) and KLayout sky130A_mr on the merged GDS, netgen LVS with power pins (a match is the
-top cell's final "Circuits match uniquely." with no subcircuit mismatch, port or property error),
-STA at each CI corner on OpenRCX parasitics of the RC corner the spec pairs it with (the kit's
+and extracted from its GDS with our Magic recipe (both read in place). It reports single-edge
+delays and FO4 units, energy per cycle per supply, static currents, VOH/VOL, input capacitance, the
+lowest working VDDL, a fanout-of-4 load and 4x the load, and the issue-12 targets met or not (the
+ones not met are rows of reports/unmet.md; tests/test_converter_targets.py re-measures and checks
+both ways). The lsdcvs cells are the v2 DCVS (series hvt pfet in each cross-coupled pull-up; design
+and findings in design/dcvs_v2/FINDINGS.md): extracted, tt/1.2 lsdcvs_1 0.30 / 0.42 ns against the
+kit's 0.38 / 0.55, C_in 6.4 vs 6.5 fF, about half the kit's energy per cycle and VDDH leakage.
+
+## The block (issue 6; sign-off issue 30)
+`make block` builds the proof block (alder/block, flow/block): a 16-bit VDDL register on its own
+VDDL row pair feeding a 16-bit scan chain through every level-converter cell, placed and routed
+with our own OpenROAD Tcl, VDDL strapped on met3 with M2M3 vias dropped on each converter's met2
+VDDL pin, then signed off (`python -m alder.block.signoff`): the router's own result (0
+violations, 0 unrouted nets, every cell, power grid connected), the merged GDS's n-wells, Magic
+drc(full) and KLayout sky130A_mr on the merged GDS, netgen LVS with power pins (a match is the top
+cell's final "Circuits match uniquely." with no subcircuit mismatch, port or property error), STA
+at each CI corner on OpenRCX parasitics of the RC corner the spec pairs it with (the kit's
 rules.openrcx.sky130A.{nom,max}.calibre: tt with nom, ss 125C with max), with setup and hold slack
 at least 0, no max_transition or max_capacitance violation and the SDC as OpenSTA read it equal to
-flow/block/spec.toml, then Icarus gate-level simulation with SDF. Every step writes its faults into
-build/block/signoff/<step>.json; the command prints one line per fault and exits 1 if there is any,
-so `make block` stops there (alder.block.flow and alder.block.report exit 1 on a fault too).
-Results: reports/block.md. flow/block/spec.toml states the block's timing spec: clocks (20 ns,
-propagated, uncertainty 0.2 ns setup / 0.05 ns hold), input and output delays, input transitions,
-output loads, the two lclk -> clk exceptions, a flat derate (0.95 early / 1.05 late), max_transition
-1.5 ns (the top of the Liberty slew axis; max_capacitance from the Liberty), the sign-off's slack
-and violation limits, and the corner/RC pairs. With these limits inv_1 could no longer drive the
-VDDL control ctl_n (2.22 ns transition at tt / 0.9 V, 2.40 ns at ss 125C / 0.81 V into 29 fF): the
-VDDL register drives it with inv_4. `make test` (issue 30) signs the block off as `make block` does,
-in its own run folders (tests/test_block.py: flow to the end, then every sign-off step but the
-picture; all must pass, and the unmet row of the crossing's same-edge hold must carry the figure
-this run measured), holds the SDC (read back through OpenSTA's write_sdc), the derates, the limits
-and the corner/RC pairs to the spec with sixteen damaged SDCs and a swapped pairing each failing
-(tests/test_block_spec.py), shows every sign-off verdict failing just past its limit (a DRC error in
-either tool, each kind of LVS fault, slack -0.1 ps, one limit violation, a missing corner, a
+flow/block/spec.toml, then Icarus gate-level simulation with SDF. Every step writes its faults
+into build/block/signoff/<step>.json; the command prints one line per fault and exits 1 if there is
+any, so `make block` stops there (alder.block.flow and alder.block.report exit 1 on a fault too).
+Results: reports/block.md.
+
+flow/block/spec.toml states the block's timing spec: clocks (20 ns, propagated, uncertainty 0.2 ns
+setup / 0.05 ns hold), input and output delays, input transitions, output loads, the two lclk ->
+clk exceptions, a flat derate (0.95 early / 1.05 late), max_transition 1.5 ns (the top of the
+Liberty slew axis; max_capacitance from the Liberty), the sign-off's slack and violation limits,
+and the corner/RC pairs. With these limits inv_1 could no longer drive the VDDL control ctl_n
+(2.22 ns transition at tt / 0.9 V, 2.40 ns at ss 125C / 0.81 V into 29 fF): the VDDL register
+drives it with inv_4.
+
+`make test` (issue 30) signs the block off as `make block` does, in its own run folders
+(tests/test_block.py: flow to the end, then every sign-off step but the picture; all must pass,
+and the unmet row of the crossing's same-edge hold must carry the figure this run measured), holds
+the SDC (read back through OpenSTA's write_sdc), the derates, the limits and the corner/RC pairs
+to the spec with sixteen damaged SDCs and a swapped pairing each failing
+(tests/test_block_spec.py), shows every sign-off verdict failing just past its limit (a DRC error
+in either tool, each kind of LVS fault, slack -0.1 ps, one limit violation, a missing corner, a
 simulation error), and runs ../shared/cases/c-06-block-signoff (tests/test_block_cases.py): a copy
-of the project with the case's patch (the LEF writer leaves every cell's met1 out of OBS) builds its
-GDS, routes the block (0 router violations) and must fail the sign-off in DRC or LVS with exit
+of the project with the case's patch (the LEF writer leaves every cell's met1 out of OBS) builds
+its GDS, routes the block (0 router violations) and must fail the sign-off in DRC or LVS with exit
 status 1, while the same commands on an undamaged copy pass. The block's STA needs the VDDL
 register's cells characterized at VPWR = VDDL (`make block-lib`, a prerequisite of `make test`).
-`make block-ci` runs these three test files alone. ## Flip-flop leakage (fixed defect, kept for the
-record) Flip-flop `leakage_power` per state used to come from a DC operating point; with CLK high
-the master's keeper loop has no driver and ngspice could settle at its metastable point (extracted
+`make block-ci` runs these three test files alone.
+
+## Flip-flop leakage (fixed defect, kept for the record)
+Flip-flop `leakage_power` per state used to come from a DC operating point; with CLK high the
+master's keeper loop has no driver and ngspice could settle at its metastable point (extracted
 sdfxtp_1, CLK=1 D=1 SCD=0 SCE=1, tt: 34 uA from VPWR). The engine now reaches each state with a
-clock pulse (and a second rising edge for CLK=1 states) and reads the supply currents at the end of
-a transient settled for 1 ms (alder/char/sim.py `_seq_leak`); tt 1.2 V flops: 0.62-1.46 nW per
-state. A test bounds the per-state spread of every committed file. ## Characterization (alder/char)
+clock pulse (and a second rising edge for CLK=1 states) and reads the supply currents at the end
+of a transient settled for 1 ms (alder/char/sim.py `_seq_leak`); tt 1.2 V flops: 0.62-1.46 nW per state.
+A test bounds the per-state spread of every committed file.
+
+## Characterization (alder/char)
 Liberty comes from our own ngspice runs on the extracted (R+C) netlists, one file per corner
-(`tech/corners.py`). Delay 50%-50%, slews 20%-80%. Flip-flops: clk->Q 7 x 7, setup/hold 3 x 3 (CLK
-slew x pin slew) on D, SCD, SCE and DE for both data edges with the sign as measured (criterion: 10%
-clk->Q push-out; DE going inactive must leave Q within 20% of its swing), min_pulse_width (50%-50%
-for both the high and the low pulse), internal power on CLK, every data pin and Q, leakage per input
-state, test_cell on the scan flops. The load axis of every output runs to its max_capacitance, 0.19
-pF per um of the output's weaker-side drive width (read through the extraction's resistors: Magic
-names device terminals `Y.t1`): inv_1 0.185, inv_4 0.741, dfxtp_1 0.185 pF against the kit's tt
-0.181 / 0.563 / 0.162. Every cell with a VDDL pin (converters, level-converting flops) is
-`dont_use`. Level converters: `input_voltage_range` / `output_voltage_range` are the VDDL / VPWR
-span of the full corner set (0.81-1.32 V / 1.62-1.98 V), where every converter was simulated to full
-swing. Cells without a VDDL pin are simulated once per (process, temperature, VPWR): the two VDDL
-points of a corner share the run. The engine is in layers, each importing only those before it
-(tests/test_layering.py): `spec` (cells) -> `common` (points, axes, the circuit half of a deck) ->
-`comb` | `seq` (plan, control lines, check, assembly of one job kind) -> `engine` (cells x corners
--> decks -> runs -> tables); `runner` (ngspice processes, cache, worker pool; knows no cells),
-`liberty` (the writer) and `compare` (entry-by-entry comparison of two Liberty files) stand beside
-them. ### Characterization cost (measured) What makes it fast (issue 13), each measured on this
-8-core machine: - **Model load.** ngspice 45 reads every section of `combined/sky130.lib.spice` on a
-`.lib` call; the section's own lines as a flat include (alder/spice.py `model_section`, written to
-build/spice/) load an extracted flip-flop in 0.37 s instead of 4.6 s, with the same operating point
-to ten digits (tests/test_char_engine.py compares the two). - **Saved states.** A setup, hold or
-pulse-width search used to replay a whole clock cycle before every run. Now one state-setting run
-per (pre-state, data slew) replays the point's own preamble, edge rates included, and prints every
-node's settled voltage; the search decks start from it (`.ic`) and place each run's edges relative
-to the time under test. A dfxtp_1 search run costs 0.08 s instead of 0.2-0.3 s. (The history matters
-beyond the latches: edfxtp_1's enable mux has a node that DE = 0 isolates, 2.0 V after a 0.83 ns DE
-edge and 0.87 V after a 20 ps one; with a fast-edged state its DE hold moved by 9 ps, with the
-point's own edges by < 1 ps.) - **Fewer runs.** The search solves for the time Q crosses 50 %
-(smooth near the boundary, where Q's voltage at the check time saturates within a few ps) by chords,
-starting from the prediction its solved neighbours give (the row above's change added to the left
-neighbour): 7-9 runs a point instead of 10-12. - **Decks per search family and data slew**, chained
-on one worker (each deck predicts from the ones before it), so a flop's searches spread over every
-core; costliest first. - Results do not depend on -j (tests/test_char_engine.py: -j 1 and -j 3 give
-the same text). `make bench` prints the cost per cell (bench/char_time.py: seconds, decks, analyses,
-and the cost of one plain 10 ns transient of the same netlist), cache off, extracted netlists. The
-whole library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **172 s wall at -j 8 on this 8-core
-machine** (1363 process-seconds, 7451 analyses; the target is under 600 s). Before issue 13 the same
-run took 823 s here (one ngspice process per flip-flop, sedfxtp_1's the longest). All sixteen
-corners (`make corners`): 36 min 54 s at -j 8 at issue 13 (was about 4 h); at issue 31, every deck
-new (the canonical netlists), -j 7 beside a one-worker bench: 100 min 21 s (6009 s in alder.char).
-Agreement with the engine before issue 13 (`bench/char_equiv.py`, reports/char_equivalence.md): the
-whole library at tt on the old drive widths and axes, against lib/ as committed at 84404fe. Of 8923
-numbers, every delay, transition, capacitance, internal energy and leakage is within 1 % (or its
-floor); 23 differ: 7 low min_pulse_width entries at the 0.01 ns clock slew by one clock ramp (16.7
-ps: the low pulse is now measured 50%-50% like the high one, a fix), 6 new `dont_use` attributes,
-and 10 setup/hold entries by 1.9-10.7 ps, all on slow data edges or the enable-mux pins, where the
-old search stopped at 12 runs with its bracket open and the boundary itself moves with the
-simulation window by several ps (measured in the report). Reproducibility (issue 31): a fresh
-clone's `make` writes every committed file again byte for byte, Liberty included, and `make test`
-checks it for the four CI corners (the fresh characterization equals lib/ to the last written digit:
-tests/test_library_liberty.py `test_fresh_ci_build_equals_the_committed_file`, beside the 1 %
-comparison). Measured: a clean clone's `make` at bc30999 left `git status` clean (above), its 17
-extracted netlists equal to those of the working checkout and of a CI clone (other path, TMPDIR and
-HOME) byte for byte. Before issue 31 it did not, and the cause was the extraction (bench/repro.py,
+(`tech/corners.py`). Delay 50%-50%, slews 20%-80%. Flip-flops: clk->Q 7 x 7, setup/hold 3 x 3
+(CLK slew x pin slew) on D, SCD, SCE and DE for both data edges with the sign as measured
+(criterion: 10% clk->Q push-out; DE going inactive must leave Q within 20% of its swing),
+min_pulse_width (50%-50% for both the high and the low pulse), internal power on CLK, every data
+pin and Q, leakage per input state, test_cell on the scan flops. The load axis of every output
+runs to its max_capacitance, 0.19 pF per um of the output's weaker-side drive width (read
+through the extraction's resistors: Magic names device terminals `Y.t1`): inv_1 0.185, inv_4
+0.741, dfxtp_1 0.185 pF against the kit's tt 0.181 / 0.563 / 0.162. Every cell with a VDDL pin
+(converters, level-converting flops) is `dont_use`. Level converters: `input_voltage_range` /
+`output_voltage_range` are the VDDL / VPWR span of the full corner set (0.81-1.32 V /
+1.62-1.98 V), where every converter was simulated to full swing. Cells without a VDDL pin are
+simulated once per (process, temperature, VPWR): the two VDDL points of a corner share the run.
+
+The engine is in layers, each importing only those before it (tests/test_layering.py):
+`spec` (cells) -> `common` (points, axes, the circuit half of a deck) -> `comb` | `seq` (plan,
+control lines, check, assembly of one job kind) -> `engine` (cells x corners -> decks -> runs ->
+tables); `runner` (ngspice processes, cache, worker pool; knows no cells), `liberty` (the writer)
+and `compare` (entry-by-entry comparison of two Liberty files) stand beside them.
+
+### Characterization cost (measured)
+What makes it fast (issue 13), each measured on this 8-core machine:
+- **Model load.** ngspice 45 reads every section of `combined/sky130.lib.spice` on a `.lib`
+  call; the section's own lines as a flat include (alder/spice.py `model_section`, written to
+  build/spice/) load an extracted flip-flop in 0.37 s instead of 4.6 s, with the same operating
+  point to ten digits (tests/test_char_engine.py compares the two).
+- **Saved states.** A setup, hold or pulse-width search used to replay a whole clock cycle before
+  every run. Now one state-setting run per (pre-state, data slew) replays the point's own preamble,
+  edge rates included, and prints every node's settled voltage; the search decks start from it
+  (`.ic`) and place each run's edges relative to the time under test. A dfxtp_1 search run costs
+  0.08 s instead of 0.2-0.3 s. (The history matters beyond the latches: edfxtp_1's enable mux has
+  a node that DE = 0 isolates, 2.0 V after a 0.83 ns DE edge and 0.87 V after a 20 ps one; with a
+  fast-edged state its DE hold moved by 9 ps, with the point's own edges by < 1 ps.)
+- **Fewer runs.** The search solves for the time Q crosses 50 % (smooth near the boundary, where
+  Q's voltage at the check time saturates within a few ps) by chords, starting from the
+  prediction its solved neighbours give (the row above's change added to the left neighbour):
+  7-9 runs a point instead of 10-12.
+- **Decks per search family and data slew**, chained on one worker (each deck predicts from the
+  ones before it), so a flop's searches spread over every core; costliest first.
+- Results do not depend on -j (tests/test_char_engine.py: -j 1 and -j 3 give the same text).
+
+`make bench` prints the cost per cell (bench/char_time.py: seconds, decks, analyses, and the cost
+of one plain 10 ns transient of the same netlist), cache off, extracted netlists. The whole
+library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **172 s wall at -j 8 on this 8-core machine**
+(1363 process-seconds, 7451 analyses; the target is under 600 s). Before issue 13 the same run
+took 823 s here (one ngspice process per flip-flop, sedfxtp_1's the longest). All sixteen corners
+(`make corners`): 36 min 54 s at -j 8 at issue 13 (was about 4 h); at issue 31, every deck new
+(the canonical netlists), -j 7 beside a one-worker bench: 100 min 21 s (6009 s in alder.char).
+
+Agreement with the engine before issue 13 (`bench/char_equiv.py`, reports/char_equivalence.md):
+the whole library at tt on the old drive widths and axes, against lib/ as committed at 84404fe.
+Of 8923 numbers, every delay, transition, capacitance, internal energy and leakage is within 1 %
+(or its floor); 23 differ: 7 low min_pulse_width entries at the 0.01 ns clock slew by one clock
+ramp (16.7 ps: the low pulse is now measured 50%-50% like the high one, a fix), 6 new `dont_use`
+attributes, and 10 setup/hold entries by 1.9-10.7 ps, all on slow data edges or the enable-mux
+pins, where the old search stopped at 12 runs with its bracket open and the boundary itself moves
+with the simulation window by several ps (measured in the report).
+
+Reproducibility (issue 31): a fresh clone's `make` writes every committed file again byte for
+byte, Liberty included, and `make test` checks it for the four CI corners (the fresh
+characterization equals lib/ to the last written digit: tests/test_library_liberty.py
+`test_fresh_ci_build_equals_the_committed_file`, beside the 1 % comparison). Measured: a clean clone's `make` at bc30999 left `git status` clean
+(above), its 17 extracted netlists equal to those of the working checkout and of a CI clone (other
+path, TMPDIR and HOME) byte for byte.
+Before issue 31 it did not, and the cause was the extraction (bench/repro.py,
 reports/reproducibility.md): Magic walks hash tables keyed by node addresses, so with address
-randomization each run wrote its capacitors in another order (4 runs of the 17 cells: every cell in
-another order each time), and a sum it forms in that order now and then rounds to the other side of
-the last digit it writes (in those runs 2 of 2474 capacitors: dfxtp_1's VNB-a_39_66.n4 0.31455f or
-0.31456f, sedfxtp_1's VNB-a_229_66.n1 1.07438f or 1.07439f). Same values, other order, is enough to
-change results: ngspice's sums then run in another order and its adaptive time step takes other
-steps, which moves an internal-energy entry (a small difference of two large integrals): inv_4,
-lsnand2_1 and lssdfxtp_1 at tt 27 C / VDDL 0.9 V from their netlist with the capacitor lines
-reversed changed 8 of 1885 numbers, all internal energies, by up to 0.43 % (lssdfxtp_1's Q
-rise_power 0.0217369 vs 0.0218304 pJ, the entry issue 31 reports), and 17 leakages (up to 0.68 % of
-inv_4's 0.00095 nW), no delay or transition; a capacitor 1e-5 fF larger changed no number of the
-three cells. Between lib/ before and after issue 31 (other order, two capacitor values; `python -m
-alder.char.compare` against the files at c3a52b2), at the four CI corners: delays and transitions by
-at most 0.0005 %, setup/hold by at most 0.04 % (0.02 ps), internal energies by at most 0.47 %,
-leakages by at most 0.19 % above the 1e-4 nW floor (below it, conb_1's 7.8e-8 nW, an operating
-point's noise, by 7.5 %). alder.pex now runs Magic pinned (`setarch -R`, an environment of fixed
-strings, a folder of fixed length under /tmp with every file named relative to it: 4 runs of the 17
-cells byte-identical) and writes the netlist in canonical order (alder.pex.canonical_netlist:
-elements sorted, renumbered, R and C terminals ordered), so what the characterizer reads no longer
-depends on the order Magic chose; tests/test_reproducible.py extracts three flip-flops three times
-each from folders of different path lengths and requires identical bytes, and shows the canonical
-form unchanged by reordering and changed by any edit. Its limit: the pinning repeats Magic's heap
-layout for this Magic build, libc and kernel. On another host a capacitor may round otherwise, and
-then internal-energy entries can move by up to the figure above; the 1 % comparison still passes
-there, the byte comparison fails and says by how much. The LVS extraction (alder/lvs.py) is not
-pinned: its verdict does not depend on order. Results are the same for any -j (a deck's points never
-depend on the worker count; bench/repro.py's -j 1 run of its three cells equals lib/, written at -j
-7, to the last digit).
+randomization each run wrote its capacitors in another order (4 runs of the 17 cells: every cell
+in another order each time), and a sum it forms in that order now and then rounds to the other side
+of the last digit it writes (in those runs 2 of 2474 capacitors: dfxtp_1's VNB-a_39_66.n4 0.31455f
+or 0.31456f, sedfxtp_1's VNB-a_229_66.n1 1.07438f or 1.07439f).
+Same values, other order, is enough to change results: ngspice's sums then run in another order
+and its adaptive time step takes other steps, which moves an internal-energy entry (a small
+difference of two large integrals): inv_4, lsnand2_1 and lssdfxtp_1 at tt 27 C / VDDL 0.9 V from
+their netlist with the capacitor lines reversed changed 8 of 1885 numbers, all internal energies, by
+up to 0.43 % (lssdfxtp_1's Q rise_power 0.0217369 vs 0.0218304 pJ, the entry issue 31 reports),
+and 17 leakages (up to 0.68 % of inv_4's 0.00095 nW), no delay or transition; a capacitor 1e-5 fF
+larger changed no number of the three cells. Between lib/ before and after issue 31 (other order,
+two capacitor values; `python -m alder.char.compare` against the files at c3a52b2), at the four
+CI corners: delays and transitions by at most 0.0005 %,
+setup/hold by at most 0.04 % (0.02 ps), internal energies by at most 0.47 %, leakages by at most
+0.19 % above the 1e-4 nW floor (below it, conb_1's 7.8e-8 nW, an operating point's noise, by 7.5 %). alder.pex now runs Magic
+pinned (`setarch -R`, an environment of fixed strings, a folder of fixed length under /tmp with
+every file named relative to it: 4 runs of the 17 cells byte-identical) and writes the netlist in canonical order
+(alder.pex.canonical_netlist: elements sorted, renumbered, R and C terminals ordered), so what the
+characterizer reads no longer depends on the order Magic chose; tests/test_reproducible.py
+extracts three flip-flops three times each from folders of different path lengths and requires
+identical bytes, and shows the canonical form unchanged by reordering and changed by any edit.
+Its limit: the pinning repeats Magic's heap layout for this Magic build, libc and kernel. On
+another host a capacitor may round otherwise, and then internal-energy entries can move by up to
+the figure above; the 1 % comparison still passes there, the byte comparison fails and says by
+how much. The LVS extraction (alder/lvs.py) is not pinned: its verdict does not depend on order.
+Results are the same for any -j (a deck's points never depend on the worker count;
+bench/repro.py's -j 1 run of its three cells equals lib/, written at -j 7, to the last digit).
 
 `dont_use` and scan insertion: synthesis and the resizer never pick a VDDL cell. OpenROAD's
 `scan_replace` also honours the Liberty attribute and leaves a dont_use flop alone (at either end
