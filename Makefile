@@ -72,9 +72,13 @@ lib-seq: lib
 lib-ci: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out build/lib-ci -j $(JOBS) --no-cache
 
-# all sixteen corners, flip-flops included (hours: run in the background)
+# All sixteen corners, flip-flops included, into build/lib-corners (not committed: make test can
+# hold only the four CI corners it regenerates, issue 32; 100 min at -j 7 here, run it in the
+# background). Its CI-corner files must equal the committed lib/ byte for byte.
 corners: pex
-	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
+	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners full --netlist-dir $(CURDIR)/build/pex --out build/lib-corners -j $(JOBS)
+	for f in lib/*.lib; do cmp "$$f" "build/lib-corners/$$(basename "$$f")" || { echo "Makefile: build/lib-corners/$$(basename "$$f") differs from the committed $$f"; exit 1; }; done
+	@echo "build/lib-corners: 16 corner files; the $$(ls lib/*.lib | wc -l) committed ones equal lib/ byte for byte"
 
 smoke: lef
 	$(PY) -m alder.smoke

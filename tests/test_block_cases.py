@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,17 +19,10 @@ from pathlib import Path
 import pytest
 
 from alder.tools import cores
+from casecopy import case, project_copy
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT.parent / "shared" / "cases"
 SIGNOFF_STEPS = ["route", "gds", "wells", "drc", "lvs"]
-
-
-def _case(name: str) -> Path:
-    d = CASES / name
-    if not d.is_dir():
-        raise FileNotFoundError(f"{d}: missing (the issue's case folder, read only, beside the project)")
-    return d
 
 
 def _sh(cmd: list[str], cwd: Path, log: Path) -> int:
@@ -38,25 +30,6 @@ def _sh(cmd: list[str], cwd: Path, log: Path) -> int:
     env["PYTHONHASHSEED"] = "0"
     with log.open("w") as f:
         return subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
-
-
-def project_copy(dest: Path, patches: list[Path]) -> Path:
-    """Every file of the work tree git does not ignore (tracked, or new and not yet added), copied
-    as it is, then the patches."""
-    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
-                           capture_output=True, check=True).stdout
-    for rel in (x.decode() for x in files.split(b"\0") if x):
-        src = ROOT / rel
-        if src.is_file():
-            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dest / rel)
-    # a repository of its own, so that git apply resolves the patch's paths in the copy
-    subprocess.run(["git", "init", "-q"], cwd=dest, check=True)
-    for p in patches:
-        r = subprocess.run(["git", "apply", str(p)], cwd=dest, capture_output=True, text=True)
-        if r.returncode != 0:
-            raise RuntimeError(f"{p}: does not apply to this checkout: {r.stderr.strip().splitlines()[0]}")
-    return dest
 
 
 def block_signoff(copy: Path) -> dict:
@@ -76,8 +49,7 @@ def block_signoff(copy: Path) -> dict:
 
 @pytest.fixture(scope="module")
 def c06(tmp_path_factory):
-    case = _case("c-06-block-signoff")
-    patch = case / "damage.patch"
+    patch = case("c-06-block-signoff") / "damage.patch"
     if not patch.is_file():
         raise FileNotFoundError(f"{patch}: missing")
     copies = [project_copy(tmp_path_factory.mktemp("c06_damaged"), [patch]),

@@ -1,8 +1,10 @@
-"""The committed Liberty files (lib/alder_sc__<corner>.lib: `make lib` for the four CI
-corners, `make corners` for all sixteen).
+"""The committed Liberty files (lib/alder_sc__<corner>.lib): exactly the four CI corners, which
+`make lib` writes and `make test` regenerates (make lib-ci) and holds entry by entry and byte for
+byte.  The twelve other corners of tech/corners.py FULL are built by `make corners` into
+build/lib-corners and are not committed: no check of `make test` could hold them (issue 32).
 
 CI cost: every committed file is parsed once by liberty-parser and read by OpenSTA and
-Yosys (about 5 s per file on one core); no simulation.
+Yosys (about 5 s per file on one core); the regenerated files come from make lib-ci.
 """
 from __future__ import annotations
 
@@ -25,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 from tech import corners  # noqa: E402
 
 CI_FILES = [ROOT / "lib" / f"{c.name}.lib" for c in corners.CI]
-ALL_FILES = sorted((ROOT / "lib").glob("*.lib"))
+COMMITTED = sorted((ROOT / "lib").glob("*.lib"))
 FLOPS = [c for c in cells.layout_cells() if c.kind == "seq"]
 CONSTRAINT_MAX_NS = 2.0          # |setup| and |hold| beyond the data ramp (below) above this would mean a failed search
 # A setup time is measured from the data pin's 50 % crossing, but the data must be near its rail
@@ -42,7 +44,7 @@ def libfile(request):
 
 def test_combinational_cells_in_every_committed_file():
     want = {c.full for c in cells.layout_cells() if not c.physical_only and c.kind != "seq"}
-    for path in ALL_FILES:
+    for path in COMMITTED:
         have = set(_cells(path))
         assert want <= have, (path.name, want - have)
 
@@ -64,14 +66,14 @@ def _timings(pin, ttype):
     return [t for t in pin.get_groups("timing") if _s(t.get("timing_type", "combinational")) == ttype]
 
 
-def test_committed_files_are_the_corner_sets():
-    names = {p.stem for p in ALL_FILES}
-    # make corners writes all sixteen; the four CI corners are among them (make lib)
-    assert {c.name for c in corners.CI} <= names
-    assert names == {c.name for c in corners.FULL}, names ^ {c.name for c in corners.FULL}
+def test_committed_files_are_the_ci_corners():
+    """lib/ holds the files make test regenerates and nothing else (issue 32: the other twelve
+    corners are built by make corners, not committed)."""
+    names = {p.stem for p in COMMITTED}
+    assert names == {c.name for c in corners.CI}, names ^ {c.name for c in corners.CI}
 
 
-@pytest.mark.parametrize("libfile", ALL_FILES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("libfile", COMMITTED, ids=lambda p: p.stem)
 def test_every_characterizable_cell_is_in_every_corner(libfile):
     have = set(_cells(libfile))
     want = {c.full for c in cells.layout_cells() if not c.physical_only}
@@ -85,7 +87,7 @@ def test_area_matches_layout(libfile):
         assert abs(float(c["area"]) - cell.sites * T.SITE_WIDTH * T.ROW_HEIGHT) < 1e-3, name
 
 
-@pytest.mark.parametrize("path", ALL_FILES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda p: p.stem)
 def test_tools_read_every_committed_file_without_warnings(path, tmp_path):
     cs = _cells(path)                                       # liberty-parser
     assert cs, path
@@ -105,8 +107,8 @@ def test_tools_read_every_committed_file_without_warnings(path, tmp_path):
 @pytest.mark.parametrize("libfile", CI_FILES, ids=lambda p: p.stem)
 @pytest.mark.parametrize("flop", FLOPS, ids=lambda c: c.name)
 def test_flop_groups(flop, libfile):
-    """Issue 3's list for sequential cells, on every flop in every CI corner.  (Over all sixteen
-    files two checks here fail: clk->Q fall_transition dips by up to 0.9 ps between the two
+    """Issue 3's list for sequential cells, on every flop in every CI corner.  (Over the sixteen
+    files of make corners, as committed until c17da4e, two checks here fail: clk->Q fall_transition dips by up to 0.9 ps between the two
     smallest loads on the 1.5 ns CLK-slew row at ff and -40 C corners, and the LC flops' D setup
     at ss -40 C / 0.81 V is 2.2-3.7 ns, above CONSTRAINT_MAX_NS + half ramp; open findings.)"""
     from alder.char.seq import data_arcs
@@ -220,50 +222,123 @@ def test_slow_corner_is_slower_and_drive_strengths_order():
 FRESH = ROOT / "build" / "lib-ci"      # make lib-ci (part of make test): cache off, every cell
 
 
-@pytest.mark.parametrize("corner", corners.CI, ids=lambda k: k.name)
-def test_fresh_ci_build_reproduces_every_committed_entry(corner):
+@pytest.mark.parametrize("committed", COMMITTED, ids=lambda p: p.stem)
+def test_fresh_build_holds_every_cell_of_the_committed_file(committed):
     """make test re-characterizes the whole library (flip-flops included) at the CI corners from
-    the extracted netlists with the cache off (make lib-ci); every number of every cell must
-    agree with the committed lib/ within 1 % (or its quantity's floor: alder/char/compare.py),
-    and both files must have the same groups, attributes and strings."""
+    the extracted netlists with the cache off (make lib-ci); every committed file has its fresh
+    counterpart with every characterizable cell, and every number of every cell agrees within
+    1 % (or its quantity's floor: alder/char/compare.py), with the same groups and strings."""
     from alder.char.compare import compare_files
-    fresh = FRESH / f"{corner.name}.lib"
-    assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
+    fresh = FRESH / committed.name
+    assert fresh.is_file(), f"{committed}: committed, but {fresh} is missing (make lib-ci regenerates it)"
     have = set(_cells(fresh))
     want = {c.full for c in cells.layout_cells() if not c.physical_only}
     assert want <= have, f"not regenerated: {sorted(want - have)}"
     assert {f.full for f in FLOPS} <= have
-    r = compare_files(fresh, ROOT / "lib" / f"{corner.name}.lib", sorted(want))
+    r = compare_files(fresh, committed, sorted(want))
     assert r.compared > 8000, r.compared
     assert r.ok, f"{len(r.problems)} entries differ:\n" + "\n".join(r.problems[:30])
 
 
-def _difference(fresh: Path, committed: Path) -> str | None:
-    """None if the two files are equal byte for byte, else what differs: the numbers not equal
-    as written, per quantity, and the first differing line."""
-    from alder.char.compare import compare_files
-    a, b = fresh.read_bytes(), committed.read_bytes()
-    if a == b:
-        return None
-    r = compare_files(fresh, committed)
-    la, lb = a.decode().splitlines(), b.decode().splitlines()
-    k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
-    per = "; ".join(f"{q}: {c} numbers, largest {rel:.3%} ({at})" for q, (c, rel, at) in sorted(r.changed.items()))
-    return (f"{fresh} differs from {committed}: {per or 'no number'}; {len(r.problems)} outside 1 %; "
-            f"first at line {k + 1}: {la[k] if k < len(la) else '<end>'!r} vs {lb[k] if k < len(lb) else '<end>'!r}")
+def test_every_committed_file_equals_its_regeneration():
+    """Issues 31 and 32: every file in lib/ is written again by the fresh characterization (make
+    lib-ci: cache off, from `make pex`'s canonical, pinned extraction) byte for byte, and lib/ holds
+    no file make test does not regenerate (alder.char.compare.compare_dirs).  On this project's
+    machine this holds (README, Reproducibility); on a host whose Magic, libc or CPU rounds
+    otherwise it can fail while the 1 % comparison above passes, and the message says by how much."""
+    from alder.char.compare import compare_dirs
+    assert COMMITTED
+    probs = compare_dirs(FRESH, ROOT / "lib")
+    assert not probs, f"{len(probs)} problems:\n" + "\n".join(probs[:30])
 
 
-@pytest.mark.parametrize("corner", corners.CI, ids=lambda k: k.name)
-def test_fresh_ci_build_equals_the_committed_file(corner):
-    """Issue 31: the fresh characterization (make lib-ci: cache off, from `make pex`'s canonical,
-    pinned extraction) writes the committed file again, byte for byte: every number to its last
-    written digit.  On this project's machine this holds (README, Reproducibility); on a host
-    whose Magic, libc or CPU rounds otherwise it can fail while the 1 % comparison above passes,
-    and the message says by how much."""
-    fresh = FRESH / f"{corner.name}.lib"
-    assert fresh.is_file(), f"{fresh} missing: run make lib-ci"
-    d = _difference(fresh, ROOT / "lib" / f"{corner.name}.lib")
-    assert d is None, d
+# ---- issue 32: ../shared/cases/c-01-liberty-every-corner and its kind on every committed file ----
+C01 = "c-01-liberty-every-corner"
+
+
+def liberty_verdict(copy: Path) -> list[str]:
+    """What make test says of a copy's lib/: every committed file against this checkout's fresh
+    regeneration (build/lib-ci), one line per problem naming the file (compare_dirs)."""
+    from alder.char.compare import compare_dirs
+    return compare_dirs(FRESH, copy / "lib")
+
+
+def _patched_files(patch: Path) -> list[str]:
+    return sorted({ln[6:].strip() for ln in patch.read_text().splitlines() if ln.startswith("+++ b/")})
+
+
+def _table_entry(text: str, cell: str, timing_type: str, table: str, row: int, col: int) -> tuple[int, int]:
+    """(start, end) of one number of a 2-D table: cell's timing group of that type, its table
+    `table`, values row `row`, column `col` (0-based)."""
+    a = text.index(f'cell ("{cell}")')
+    t = text.index(f'timing_type : "{timing_type}"', a)
+    k = text.index(f"{table} (", t)
+    v = text.index("values (", k)
+    for _ in range(row + 1):             # `values ( \` stands on a line of its own
+        v = text.index("\n", v) + 1
+    line_end = text.index("\n", v)
+    nums = list(_NUM.finditer(text, v, line_end))
+    return nums[col].start(), nums[col].end()
+
+
+def _write_patch(dest: Path, rel: str, old: str, new: str) -> Path:
+    import difflib
+    diff = difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
+                                f"a/{rel}", f"b/{rel}")
+    p = dest / (rel.replace("/", "_") + ".patch")
+    p.write_text(f"diff --git a/{rel} b/{rel}\n" + "".join(diff))
+    return p
+
+
+def test_case_c01_liberty_every_corner(tmp_path):
+    """Issue 32's case, as CI runs it: a copy of lib/ with the case's patch.  The patch halves
+    dfxtp_1's CLK->Q cell_rise (row 4, column 4) in the ff -40 C / VDDL 1.32 V file, a corner this
+    library no longer commits (make corners builds it; no check of make test could hold it):
+    git apply must refuse it naming that file, and that file, committed, must fail make test by
+    name.  The undamaged copy passes."""
+    from casecopy import apply, case, copy_tree
+    patch = case(C01) / "damage.patch"
+    targets = _patched_files(patch)
+    assert targets == ["lib/alder_sc__ff_n40C_1v98_lv1v32.lib"], targets
+    assert liberty_verdict(copy_tree(tmp_path / "undamaged", "lib")) == []
+    damaged = copy_tree(tmp_path / "damaged", "lib")
+    err = apply(damaged, patch)
+    if err is None:                      # the file is committed again: the damage must be named
+        v = liberty_verdict(damaged)
+        assert any(targets[0] in ln and "alder_sc__dfxtp_1" in ln and "cell_rise" in ln for ln in v), v
+    else:
+        assert targets[0] in err and not (ROOT / targets[0]).exists(), err
+        # the case's file committed (any content: here a CI file under its name) fails by name
+        (damaged / targets[0]).write_bytes(COMMITTED[0].read_bytes())
+        v = liberty_verdict(damaged)
+        assert v == [f"{damaged / targets[0]}: committed, but not regenerated "
+                     f"({FRESH / Path(targets[0]).name} missing): no check holds its entries"], v
+
+
+@pytest.mark.parametrize("committed", COMMITTED, ids=lambda p: p.stem)
+def test_case_c01_damage_in_every_committed_file_is_named(committed, tmp_path):
+    """The case's damage where it can reach users: in each committed file, dfxtp_1's CLK->Q
+    cell_rise at row 4 (CLK slew) / column 4 (load) halved, written as a patch and applied to a
+    copy of lib/ with git apply, fails naming the file, the cell and the entry; doubled, the same;
+    one internal energy of another cell off by 1e-5 (inside 1 %) fails as not equal byte for byte."""
+    from casecopy import apply, copy_tree
+    rel = f"lib/{committed.name}"
+    text = committed.read_text()
+    s, e = _table_entry(text, "alder_sc__dfxtp_1", "rising_edge", "cell_rise", 3, 3)
+    val = float(text[s:e])
+    for k, factor in enumerate((0.5, 2.0)):
+        damaged = copy_tree(tmp_path / f"d{k}", "lib")
+        assert apply(damaged, _write_patch(tmp_path, rel, text, text[:s] + f"{val * factor:.6g}" + text[e:])) is None
+        v = liberty_verdict(damaged)
+        named = [ln for ln in v if ln.startswith(f"{damaged / rel}: alder_sc__dfxtp_1/")
+                 and "rising_edge" in ln and "/cell_rise (del_7x7)/values[24]" in ln]
+        assert named and f"{val:.6g} regenerated vs committed {val * factor:.6g}" in named[0], v
+        assert all(ln.startswith(f"{damaged / rel}:") for ln in v), v
+    small = _scaled(text, "alder_sc__inv_4", "rise_power", 1 + 1e-5)
+    damaged = copy_tree(tmp_path / "small", "lib")
+    assert apply(damaged, _write_patch(tmp_path, rel, text, small)) is None
+    v = liberty_verdict(damaged)
+    assert len(v) == 1 and "not equal to its regeneration byte for byte" in v[0] and "energy: 1 numbers" in v[0], v
 
 
 _NUM = re.compile(r"-?\d+\.\d*(?:e-?\d+)?")
@@ -290,7 +365,7 @@ def test_entry_comparison_fails_just_past_its_limit(tmp_path):
     dfxtp_1's clk->Q cell_rise entry scaled by 1.009 passes, by 1.011 or 0.5 fails; a setup
     entry halved, a pin capacitance doubled, a leakage value halved fail; its clk->Q timing
     group removed fails; an untouched copy passes with every difference 0."""
-    from alder.char.compare import compare_files
+    from alder.char.compare import compare_files, difference
     ref = ROOT / "lib" / f"{corners.CI[0].name}.lib"
     text = ref.read_text()
 
@@ -301,14 +376,14 @@ def test_entry_comparison_fails_just_past_its_limit(tmp_path):
 
     same = compare_files(ref, ref)
     assert same.ok and same.identical and same.worst == 0 and same.compared > 8000
-    assert _difference(ref, ref) is None
+    assert difference(ref, ref) is None
     flop = "alder_sc__dfxtp_1"
     # one internal energy off by 1e-5 (a unit or two in its 6th digit): inside 1 %, not the same file
     e = tmp_path / "e.lib"
     e.write_text(_scaled(text, flop, "rise_power", 1 + 1e-5))
     r = compare_files(e, ref)
     assert r.ok and not r.identical and list(r.changed) == ["energy"] and r.changed["energy"][0] == 1
-    assert "energy: 1 numbers" in _difference(e, ref)
+    assert "energy: 1 numbers" in difference(e, ref)
     assert ok(_scaled(text, flop, "cell_rise", 1.009))
     assert not ok(_scaled(text, flop, "cell_rise", 1.011))
     assert not ok(_scaled(text, flop, "cell_rise", 0.5))
@@ -327,7 +402,7 @@ TT_FLOP_LEAK_MAX_NW = 10.0  # tt 27 C, 1.8 V: measured 0.63-1.46 nW per state; a
                            # at its metastable point by a DC op drew 34 uA (61 uW)
 
 
-@pytest.mark.parametrize("path", ALL_FILES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda p: p.stem)
 def test_flop_leakage_is_from_settled_states(path):
     """Flip-flop leakage per state comes from a clocked, settled transient: no state may
     stand out from the others by a metastable keeper's crowbar current."""
@@ -427,7 +502,7 @@ def dont_use_problems(text: str) -> list[str]:
     return bad
 
 
-@pytest.mark.parametrize("path", ALL_FILES, ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda p: p.stem)
 def test_dual_supply_cells_are_dont_use(path):
     text = path.read_text()
     assert dont_use_problems(text) == []

@@ -10,6 +10,8 @@ that changes sign with the slew) are each quantity's resolution:
     capacitance                  0.01 fF
     internal energy              1e-5 pJ
     leakage                      1e-4 nW
+Two folders (`python -m alder.char.compare build/lib-ci lib`): every committed file against its
+regeneration (compare_dirs), byte for byte and entry by entry.
 Layer 3 of alder.char beside liberty.py: imports only the Liberty parser.
 """
 from __future__ import annotations
@@ -180,13 +182,64 @@ def compare_files(fresh: Path, committed: Path, cells: list[str] | None = None) 
     return total
 
 
+def difference(fresh: Path, committed: Path) -> str | None:
+    """None if the two files are equal byte for byte, else what differs: the numbers not equal
+    as written, per quantity, how many are outside 1 %, and the first differing line."""
+    a, b = Path(fresh).read_bytes(), Path(committed).read_bytes()
+    if a == b:
+        return None
+    r = compare_files(fresh, committed)
+    la, lb = a.decode().splitlines(), b.decode().splitlines()
+    k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
+    per = "; ".join(f"{q}: {c} numbers, largest {rel:.3%} ({at})" for q, (c, rel, at) in sorted(r.changed.items()))
+    return (f"{fresh} differs from {committed}: {per or 'no number'}; {len(r.problems)} outside 1 %; "
+            f"first at line {k + 1}: {la[k] if k < len(la) else '<end>'!r} vs {lb[k] if k < len(lb) else '<end>'!r}")
+
+
+def compare_dirs(fresh_dir: Path, committed_dir: Path) -> list[str]:
+    """Every committed Liberty file (committed_dir/*.lib) against its regeneration in fresh_dir,
+    one line per problem, each starting with the committed file's path: a committed file with
+    no regenerated counterpart (nothing would hold it), every entry outside 1 % (naming the
+    cell and the entry), a file not equal byte for byte, and a regenerated file that is not
+    committed.  Empty when the two folders hold the same files, equal byte for byte."""
+    fresh_dir, committed_dir = Path(fresh_dir), Path(committed_dir)
+    committed = sorted(committed_dir.glob("*.lib"))
+    out: list[str] = []
+    for c in committed:
+        f = fresh_dir / c.name
+        if not f.is_file():
+            out.append(f"{c}: committed, but not regenerated ({f} missing): no check holds its entries")
+            continue
+        r = compare_files(f, c)
+        out += [f"{c}: {p.replace('vs committed', 'regenerated vs committed')}" for p in r.problems]
+        d = difference(f, c)
+        if d is not None:
+            out.append(f"{c}: not equal to its regeneration byte for byte: {d}")
+    names = {c.name for c in committed}
+    out += [f"{committed_dir / p.name}: not committed, but regenerated as {p}"
+            for p in sorted(fresh_dir.glob("*.lib")) if p.name not in names]
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m alder.char.compare", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("fresh", type=Path)
-    ap.add_argument("committed", type=Path)
+    ap.add_argument("fresh", type=Path, help="a regenerated .lib, or a folder of them")
+    ap.add_argument("committed", type=Path, help="the committed .lib, or the folder (lib/)")
     ap.add_argument("--cells", nargs="*", help="full cell names (default: every cell of the fresh file)")
     a = ap.parse_args(argv)
+    if a.fresh.is_dir() and a.committed.is_dir():       # every committed file vs its regeneration
+        try:
+            probs = compare_dirs(a.fresh, a.committed)
+        except (OSError, ValueError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        for p in probs[:50]:
+            print(p)
+        n = len(list(a.committed.glob("*.lib")))
+        print(f"{n} committed files in {a.committed}: "
+              + ("each equal to its regeneration byte for byte" if not probs else f"{len(probs)} problems"))
+        return 0 if not probs else 1
     try:
         r = compare_files(a.fresh, a.committed, a.cells)
     except (OSError, ValueError) as e:

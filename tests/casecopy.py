@@ -1,0 +1,49 @@
+"""Copies of the project for the issues' cases (../shared/cases, read only): every file of the
+work tree git does not ignore, copied into a folder of the test's own, then a case's patches
+applied with git apply.  Used by tests/test_block_cases.py and tests/test_library_liberty.py."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT.parent / "shared" / "cases"
+
+
+def case(name: str) -> Path:
+    d = CASES / name
+    if not d.is_dir():
+        raise FileNotFoundError(f"{d}: missing (the issue's case folder, read only, beside the project)")
+    return d
+
+
+def copy_tree(dest: Path, under: str = "") -> Path:
+    """Every file of the work tree (or of its folder `under`) git does not ignore (tracked, or new
+    and not yet added), copied as it is; dest becomes a git repository of its own, so that git
+    apply resolves a patch's paths in the copy."""
+    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard",
+                            *([under] if under else [])], cwd=ROOT, capture_output=True, check=True).stdout
+    for rel in (x.decode() for x in files.split(b"\0") if x):
+        src = ROOT / rel
+        if src.is_file():
+            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dest / rel)
+    subprocess.run(["git", "init", "-q"], cwd=dest, check=True)
+    return dest
+
+
+def apply(dest: Path, patch: Path) -> str | None:
+    """git apply the patch in dest: None when it applied, else git's first error line."""
+    r = subprocess.run(["git", "apply", str(patch)], cwd=dest, capture_output=True, text=True)
+    return None if r.returncode == 0 else (r.stderr.strip().splitlines() or ["git apply failed"])[0]
+
+
+def project_copy(dest: Path, patches: list[Path]) -> Path:
+    """The whole work tree copied, then the patches; a patch that does not apply is an error."""
+    copy_tree(dest)
+    for p in patches:
+        err = apply(dest, p)
+        if err is not None:
+            raise RuntimeError(f"{p}: does not apply to this checkout: {err}")
+    return dest

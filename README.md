@@ -99,6 +99,23 @@ Versions and what CI installs by itself: "What CI needs" below.
   saved state finds the full stimulus's boundary and a wrong state is rejected, and a committed
   setup time holds in a deck written in the test (+3 ps captures, -3 ps does not)
   (tests/test_char_engine.py).
+- Which Liberty files are committed (issue 32): lib/ holds the four CI-corner files (tt 27C 1.80 V
+  and ss 125C 1.62 V, each at VDDL 2/3 and 1/2 of VDDH) and nothing else, because those are the
+  files `make test` regenerates: every file in lib/ must equal its regeneration in build/lib-ci
+  entry by entry and byte for byte, and a file in lib/ that make test does not regenerate fails by
+  name (alder.char.compare.compare_dirs; tests/test_library_liberty.py). The twelve other corners
+  of tech/corners.py (tt -40C, ss -40C, ff -40C, ff 125C, sf 27C, fs 27C, both VDDL points) are
+  built by `make corners` into build/lib-corners and are not committed: their characterization
+  took 31129 of the 42110 process-seconds of issue 31's full run at -j 7 (2.8x the four CI files),
+  more than `make test` can add on 2 cores (it is already over 60 min: row ci-time-2core of
+  reports/unmet.md; the twelve missing files are row lib-corners-committed). Until issue 32 they
+  were committed and held by nothing: a halved dfxtp_1 clk->Q in the ff -40C file passed CI. The
+  case of ../shared/cases/c-01-liberty-every-corner (that halving, as a patch) is run as CI runs
+  it: git apply refuses it on a copy of lib/ because that file is not committed, and the file,
+  committed under that name, fails make test by name; the same halving and a doubling of the same
+  entry (dfxtp_1 CLK->Q cell_rise, CLK slew row 4, load column 4), applied as patches to each
+  committed file, fail naming the file, the cell and the entry, and an internal energy off by
+  1e-5 fails as not equal byte for byte; an undamaged copy passes.
 - The block (issue 30): placed, routed and signed off as `make block` does it: router result,
   merged-GDS Magic and KLayout DRC, netgen LVS, STA at the four CI corners each on its own RC
   corner's parasitics with the SDC, derates, limits and corner/RC pairs held to
@@ -164,7 +181,8 @@ user passes git's ownership check and no git config file is written.
 smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
-`corners`: all sixteen corners (see "Characterization cost"); `lib-seq`: an alias of `lib`;
+`corners`: all sixteen corners into build/lib-corners, not committed, then a byte comparison of
+its four CI-corner files with lib/ (see "Characterization cost"); `lib-seq`: an alias of `lib`;
 `bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`, the whole
 library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells abutted
 between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
@@ -236,7 +254,8 @@ A test bounds the per-state spread of every committed file.
 
 ## Characterization (alder/char)
 Liberty comes from our own ngspice runs on the extracted (R+C) netlists, one file per corner
-(`tech/corners.py`). Delay 50%-50%, slews 20%-80%. Flip-flops: clk->Q 7 x 7, setup/hold 3 x 3
+(`tech/corners.py`): the four CI corners committed in lib/ (`make`), all sixteen built by `make
+corners` into build/lib-corners (issue 32: only what `make test` regenerates is committed). Delay 50%-50%, slews 20%-80%. Flip-flops: clk->Q 7 x 7, setup/hold 3 x 3
 (CLK slew x pin slew) on D, SCD, SCE and DE for both data edges with the sign as measured
 (criterion: 10% clk->Q push-out; DE going inactive must leave Q within 20% of its swing),
 min_pulse_width (50%-50% for both the high and the low pulse), internal power on CLK, every data
@@ -282,7 +301,10 @@ library (17 cells) at tt 27C / 1.8 V / VDDL 1.2 V: **172 s wall at -j 8 on this 
 (1363 process-seconds, 7451 analyses; the target is under 600 s). Before issue 13 the same run
 took 823 s here (one ngspice process per flip-flop, sedfxtp_1's the longest). All sixteen corners
 (`make corners`): 36 min 54 s at -j 8 at issue 13 (was about 4 h); at issue 31, every deck new
-(the canonical netlists), -j 7 beside a one-worker bench: 100 min 21 s (6009 s in alder.char).
+(the canonical netlists), -j 7 beside a one-worker bench: 100 min 21 s (6009 s in alder.char). The simulator's
+tolerance is not what sets the cost: sdfxtp_1 and inv_2 at tt 27C / VDDL 1.2 V, cache off, -j 2
+each on its own two cores, took 59 s for the first ten decks with `reltol=1e-3` and 62 s with the
+engine's `reltol=1e-4` (issue 32; the engine keeps 1e-4).
 
 Agreement with the engine before issue 13 (`bench/char_equiv.py`, reports/char_equivalence.md):
 the whole library at tt on the old drive widths and axes, against lib/ as committed at 84404fe.
@@ -352,5 +374,5 @@ tests/test_library_liberty.py, which also shows a damaged copy failing just past
   `alder/lsdesign/` in issue 12), `design/dcvs_v2/` the issue-12 DCVS cells.
 - `bench/` — comparisons and benchmarks (the converter bench, kit comparisons, characterization
   time); speed targets live here, never in timed tests. `alder/` never imports `design/` or `bench/` (tests/test_layering.py).
-- Committed views: `lef/alder_sc.lef`, `cdl/alder_sc.cdl`, `verilog/alder_sc.v`, `datasheets/`,
-  `reports/`. Built, not committed: everything under `build/` (GDS, extraction, simulation).
+- Committed views: `lef/alder_sc.lef`, `cdl/alder_sc.cdl`, `verilog/alder_sc.v`, `lib/` (Liberty at
+  the four CI corners), `datasheets/`, `reports/`. Built, not committed: everything under `build/` (GDS, extraction, simulation).
