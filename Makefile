@@ -85,7 +85,7 @@ smoke: lef
 
 # the tests also sign the block off (tests/test_block.py): its VDDL register's Liberty (block-lib)
 test: $(VENV) lib-ci block-lib
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=40 tests
 
 # flow and kit comparisons, then the characterization cost: the whole library at one corner,
 # cache off, -j nproc (bench/char_time.py; target under 600 s on 8 cores)
