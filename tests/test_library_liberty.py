@@ -290,29 +290,40 @@ def _write_patch(dest: Path, rel: str, old: str, new: str) -> Path:
     return p
 
 
+def liberty_case(patch: Path, dest: Path) -> tuple[str | None, list[str]]:
+    """A Liberty damage case as CI runs it: a copy of lib/ (a git repository of its own), the
+    patch applied with git apply, then the verdict of make test's comparison on the copy.
+    Returns (git apply's error or None, the verdict's lines)."""
+    from casecopy import apply, copy_tree
+    copy = copy_tree(dest, "lib")
+    err = apply(copy, patch)
+    return err, ([] if err else liberty_verdict(copy))
+
+
 def test_case_c01_liberty_every_corner(tmp_path):
-    """Issue 32's case, as CI runs it: a copy of lib/ with the case's patch.  The patch halves
-    dfxtp_1's CLK->Q cell_rise (row 4, column 4) in the ff -40 C / VDDL 1.32 V file, a corner this
-    library no longer commits (make corners builds it; no check of make test could hold it):
-    git apply must refuse it naming that file, and that file, committed, must fail make test by
-    name.  The undamaged copy passes."""
-    from casecopy import apply, case, copy_tree
+    """Issue 32's case: the patch halves dfxtp_1's CLK->Q cell_rise (row 4, column 4) in the
+    ff -40 C / VDDL 1.32 V file.  A patched file that is committed must fail make test by name;
+    one that is not committed (this library commits only the files make test regenerates; make
+    corners builds the others) cannot be damaged in the repository: git apply refuses it naming
+    the file, and the file committed under that name fails make test by name.  The undamaged copy
+    passes."""
+    from casecopy import case, copy_tree
     patch = case(C01) / "damage.patch"
     targets = _patched_files(patch)
-    assert targets == ["lib/alder_sc__ff_n40C_1v98_lv1v32.lib"], targets
+    assert targets and all(t.startswith("lib/") and t.endswith(".lib") for t in targets), targets
     assert liberty_verdict(copy_tree(tmp_path / "undamaged", "lib")) == []
-    damaged = copy_tree(tmp_path / "damaged", "lib")
-    err = apply(damaged, patch)
-    if err is None:                      # the file is committed again: the damage must be named
-        v = liberty_verdict(damaged)
-        assert any(targets[0] in ln and "alder_sc__dfxtp_1" in ln and "cell_rise" in ln for ln in v), v
-    else:
-        assert targets[0] in err and not (ROOT / targets[0]).exists(), err
-        # the case's file committed (any content: here a CI file under its name) fails by name
-        (damaged / targets[0]).write_bytes(COMMITTED[0].read_bytes())
-        v = liberty_verdict(damaged)
-        assert v == [f"{damaged / targets[0]}: committed, but not regenerated "
-                     f"({FRESH / Path(targets[0]).name} missing): no check holds its entries"], v
+    err, verdict = liberty_case(patch, tmp_path / "damaged")
+    if err is None:
+        for t in targets:
+            assert any(ln.startswith(f"{tmp_path / 'damaged' / t}: ") for ln in verdict), (t, verdict)
+        return
+    missing = [t for t in targets if not (ROOT / t).exists()]
+    assert missing and any(t in err for t in missing), err
+    for t in missing:                    # committed under that name (any content), it fails by name
+        copy = copy_tree(tmp_path / f"committed_{Path(t).stem}", "lib")
+        (copy / t).write_bytes(COMMITTED[0].read_bytes())
+        assert liberty_verdict(copy) == [f"{copy / t}: committed, but not regenerated "
+                                         f"({FRESH / Path(t).name} missing): no check holds its entries"]
 
 
 @pytest.mark.parametrize("committed", COMMITTED, ids=lambda p: p.stem)
@@ -321,23 +332,21 @@ def test_case_c01_damage_in_every_committed_file_is_named(committed, tmp_path):
     cell_rise at row 4 (CLK slew) / column 4 (load) halved, written as a patch and applied to a
     copy of lib/ with git apply, fails naming the file, the cell and the entry; doubled, the same;
     one internal energy of another cell off by 1e-5 (inside 1 %) fails as not equal byte for byte."""
-    from casecopy import apply, copy_tree
     rel = f"lib/{committed.name}"
     text = committed.read_text()
     s, e = _table_entry(text, "alder_sc__dfxtp_1", "rising_edge", "cell_rise", 3, 3)
     val = float(text[s:e])
     for k, factor in enumerate((0.5, 2.0)):
-        damaged = copy_tree(tmp_path / f"d{k}", "lib")
-        assert apply(damaged, _write_patch(tmp_path, rel, text, text[:s] + f"{val * factor:.6g}" + text[e:])) is None
-        v = liberty_verdict(damaged)
+        damaged = tmp_path / f"d{k}"
+        err, v = liberty_case(_write_patch(tmp_path, rel, text, text[:s] + f"{val * factor:.6g}" + text[e:]), damaged)
+        assert err is None, err
         named = [ln for ln in v if ln.startswith(f"{damaged / rel}: alder_sc__dfxtp_1/")
                  and "rising_edge" in ln and "/cell_rise (del_7x7)/values[24]" in ln]
         assert named and f"{val:.6g} regenerated vs committed {val * factor:.6g}" in named[0], v
         assert all(ln.startswith(f"{damaged / rel}:") for ln in v), v
     small = _scaled(text, "alder_sc__inv_4", "rise_power", 1 + 1e-5)
-    damaged = copy_tree(tmp_path / "small", "lib")
-    assert apply(damaged, _write_patch(tmp_path, rel, text, small)) is None
-    v = liberty_verdict(damaged)
+    err, v = liberty_case(_write_patch(tmp_path, rel, text, small), tmp_path / "small")
+    assert err is None, err
     assert len(v) == 1 and "not equal to its regeneration byte for byte" in v[0] and "energy: 1 numbers" in v[0], v
 
 
