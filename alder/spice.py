@@ -121,12 +121,22 @@ def ngspice_env() -> dict:
 def run(deck: str, rundir: Path, log_name: str = "ngspice.log",
         deck_name: str = "deck.sp") -> subprocess.CompletedProcess:
     """Run `ngspice -b deck_name` in rundir on `deck` (text, written to rundir/deck_name) with
-    the one-thread init file and environment; stdout+stderr go to rundir/log_name.
+    the one-thread init file and environment; stdout goes to rundir/log_name, then stderr is
+    appended under a line `* ngspice stderr:`.  (One file for both streams interleaved them:
+    ngspice's stdout is block-buffered into a file, its stderr is not, so a note such as "Note:
+    Starting dynamic gmin stepping" could land inside an `echo` line and cut a result in two.)
     Returns the finished process (its returncode; the output is in the log)."""
     require(NGSPICE)
     rundir = Path(rundir)
     write_spiceinit(rundir)
     (rundir / deck_name).write_text(deck)
-    with open(rundir / log_name, "w") as log:
-        return subprocess.run([NGSPICE, "-b", deck_name], cwd=rundir, stdout=log,
-                              stderr=subprocess.STDOUT, env=ngspice_env())
+    err_path = rundir / f"{log_name}.stderr"
+    with open(rundir / log_name, "w") as log, open(err_path, "w") as err:
+        p = subprocess.run([NGSPICE, "-b", deck_name], cwd=rundir, stdout=log, stderr=err,
+                           env=ngspice_env())
+    err_text = err_path.read_text(errors="replace")
+    err_path.unlink()
+    if err_text:
+        with open(rundir / log_name, "a") as log:
+            log.write("\n* ngspice stderr:\n" + err_text)
+    return p

@@ -173,3 +173,41 @@ def test_committed_setup_holds_in_an_independent_deck(tmp_path):
     assert ref is not None and 0.1 < ref < 1.0, ref
     assert more is not None and more <= 1.1 * ref, (s, more, ref)
     assert less is None or less > 1.1 * ref, (s, less, ref)
+
+
+STDERR_PROBE = """* stderr probe: node b has no DC path, so the operating point needs gmin stepping
+V1 a 0 1
+R1 a 0 1k
+C1 a b 1p
+.control
+let i = 0
+while i < 2000
+echo "@R p n$&i $&i"
+let i = i + 1
+end
+op
+echo "@R p after 1"
+quit
+.endc
+.end
+"""
+
+
+def test_ngspice_stderr_cannot_cut_a_result_line(tmp_path):
+    """ngspice writes its notes ("Warning: singular matrix", "Note: Starting dynamic gmin
+    stepping") to stderr unbuffered and its results to a block-buffered stdout: with both in one
+    file a note landed inside an `@R` line (measured: '@R p n1Warning: singular matrix: ...',
+    one of 2000 results lost; the engine with KLU met it in edfxtp_1's saved state).  alder.spice.run
+    keeps the streams apart and appends stderr after the results: every line parses, the notes
+    are kept under '* ngspice stderr:'.  (The old way, both streams in one file, on this deck:
+    1999 of the 2000 results parsed; ngspice is started only through alder.spice, so the test
+    checks the contract, which the old way fails.)"""
+    from alder.char.runner import parse
+    require("ngspice")
+    r = spice.run(STDERR_PROBE, tmp_path / "a")
+    log = (tmp_path / "a" / "ngspice.log").read_text()
+    res = parse(log)["p"]
+    assert r.returncode == 0 and len(res) == 2001 and res["after"] == 1.0
+    assert all(res[f"n{i}"] == float(i) for i in range(2000))
+    head, _, tail = log.partition("\n* ngspice stderr:\n")
+    assert "Starting dynamic gmin stepping" in tail and "Starting dynamic gmin" not in head

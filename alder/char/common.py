@@ -127,7 +127,7 @@ def circuit(cell: CellSpec, corner: Corner) -> list[str]:
          model_line(corner),
          f".include {cell.netlist}" if cell.netlist.stat().st_size < 2_000_000 else cell.netlist_text,
          f".temp {corner.temp:g}",
-         ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15"]
+         ".options klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15"]
     for s, v in sv.items():
         L.append(f"VS_{s} {s} 0 {fmt(v)}")
     for p in cell.inputs:

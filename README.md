@@ -293,6 +293,22 @@ What makes it fast (issue 13), each measured on this 8-core machine:
   7-9 runs a point instead of 10-12.
 - **Decks per search family and data slew**, chained on one worker (each deck predicts from the
   ones before it), so a flop's searches spread over every core; costliest first.
+- **Solver (issue 32).** The decks ask for ngspice's KLU solver (`.options klu`) instead of its
+  default Sparse 1.3. One lssdfxtp_1 search deck at ss 125C / VDDL 0.81 V: 8.9 s instead of 15.1 s
+  (9.8 vs 14.8 s with the CPUs swapped), every printed result the same; two KLU runs print the
+  same. The whole library at the four CI corners, cache off, -j 6 on six cores: 1160 s wall,
+  6865 process-seconds (the Sparse run of the 2-core CI of e6dfe82: 3829 s wall, 7640
+  process-seconds, -j 2). Against the Sparse-built lib/ it changes no delay, transition or
+  constraint by more than 0.0002 %, internal energies by up to 0.47 % (lsdfxtp_1's Q fall_power
+  0.018395 -> 0.0183093 pJ at tt / VDDL 0.9 V: the adaptive time step's noise on a small
+  difference of integrals, as in "Reproducibility"), leakages above 1e-3 nW by up to 0.25 %, and
+  conb_1's 3e-8 to 8e-8 nW (an operating point's noise); lib/ and the datasheets were written
+  again with it. KLU needs gmin stepping for some operating points where Sparse did not, and its
+  "Note: Starting dynamic gmin stepping" on stderr cut a result line of edfxtp_1's saved state
+  in two: ngspice's stdout and stderr went to one file, stdout block-buffered, stderr not.
+  alder.spice.run now writes stderr after the results, under `* ngspice stderr:`
+  (tests/test_char_engine.py: 2000 results echoed before a gmin-stepped operating point all
+  parse; one file for both streams lost one of them).
 - Results do not depend on -j (tests/test_char_engine.py: -j 1 and -j 3 give the same text).
 
 `make bench` prints the cost per cell (bench/char_time.py: seconds, decks, analyses, and the cost

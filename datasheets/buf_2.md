@@ -42,7 +42,7 @@ Input capacitance: A 1.81 fF.
 | A -> X | combinational | 0.122 | 13.61 | 150.9 | 166.8 | 78.0 | 53.7 |
 | A -> X | combinational | 0.122 | 370.50 | 1229.5 | 796.9 | 1704.5 | 879.9 |
 
-Leakage (nW): cell 0.6894; !A: 1.145, A: 0.2335.
+Leakage (nW): cell 0.6893; !A: 1.145, A: 0.2334.
 
 ### ss_125C_1v62_lv1v08
 

@@ -46,7 +46,7 @@ Input capacitance: A 2.38 fF.
 | A -> X | combinational | 0.122 | 19.25 | 148.2 | 173.9 | 63.7 | 48.6 |
 | A -> X | combinational | 0.122 | 741.00 | 1274.3 | 832.8 | 1758.9 | 907.5 |
 
-Leakage (nW): cell 1.432; !A: 2.291, A: 0.5736.
+Leakage (nW): cell 1.432; !A: 2.291, A: 0.5735.
 
 ### ss_125C_1v62_lv1v08
 

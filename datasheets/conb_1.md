@@ -30,9 +30,9 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Leakage (nW): cell 7.806e-08.
+Leakage (nW): cell 2.888e-08.
 
 ### ss_125C_1v62_lv1v08
 
-Leakage (nW): cell 6.674e-08.
+Leakage (nW): cell 5.129e-08.
 

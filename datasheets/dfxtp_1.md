@@ -67,7 +67,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 113 / 834 ps, low 147 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.7319; !CLK&!D: 0.826, !CLK&D: 0.638, CLK&!D: 0.8432, CLK&D: 0.6203.
+Leakage (nW): cell 0.7319; !CLK&!D: 0.826, !CLK&D: 0.638, CLK&!D: 0.8433, CLK&D: 0.6204.
 
 ### ss_125C_1v62_lv1v08
 

@@ -75,7 +75,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 120 / 834 ps, low 220 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 0.7532; !CLK&!D&!DE: 0.6644, !CLK&!D&DE: 0.8562, !CLK&D&!DE: 0.8281, !CLK&D&DE: 0.6642, CLK&!D&!DE: 0.6467, CLK&!D&DE: 0.8736, CLK&D&!DE: 0.8455, CLK&D&DE: 0.6465.
+Leakage (nW): cell 0.7532; !CLK&!D&!DE: 0.6643, !CLK&!D&DE: 0.8563, !CLK&D&!DE: 0.8282, !CLK&D&DE: 0.6642, CLK&!D&!DE: 0.6467, CLK&!D&DE: 0.8736, CLK&D&!DE: 0.8455, CLK&D&DE: 0.6465.
 
 ### ss_125C_1v62_lv1v08
 

@@ -40,7 +40,7 @@ Input capacitance: A 5.11 fF.
 | A -> Y | combinational | 0.122 | 13.61 | 102.5 | 74.8 | 85.1 | 56.1 |
 | A -> Y | combinational | 0.122 | 370.50 | 1179.9 | 700.8 | 1703.3 | 876.1 |
 
-Leakage (nW): cell 0.5728; !A: 0.0004773, A: 1.145.
+Leakage (nW): cell 0.5728; !A: 0.0004779, A: 1.145.
 
 ### ss_125C_1v62_lv1v08
 

@@ -44,7 +44,7 @@ Input capacitance: A 9.90 fF.
 | A -> Y | combinational | 0.122 | 19.25 | 91.6 | 66.5 | 72.7 | 48.8 |
 | A -> Y | combinational | 0.122 | 741.00 | 1216.4 | 717.7 | 1756.8 | 902.1 |
 
-Leakage (nW): cell 1.146; !A: 0.0009466, A: 2.29.
+Leakage (nW): cell 1.146; !A: 0.0009329, A: 2.29.
 
 ### ss_125C_1v62_lv1v08
 
@@ -56,5 +56,5 @@ Input capacitance: A 9.59 fF.
 | A -> Y | combinational | 0.122 | 19.25 | 100.7 | 89.6 | 81.9 | 58.0 |
 | A -> Y | combinational | 0.122 | 741.00 | 1438.2 | 1053.3 | 2097.2 | 1360.3 |
 
-Leakage (nW): cell 17.51; !A: 0.07829, A: 34.95.
+Leakage (nW): cell 17.51; !A: 0.07827, A: 34.95.
 

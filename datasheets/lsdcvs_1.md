@@ -58,7 +58,7 @@ Input capacitance: A 5.41 fF.
 | A -> X | combinational | 0.122 | 11.94 | 232.1 | 428.8 | 107.3 | 78.8 |
 | A -> X | combinational | 0.122 | 285.00 | 1593.7 | 1102.6 | 2080.1 | 922.0 |
 
-Leakage (nW): cell 0.02718; !A: 0.006063, A: 0.0483.
+Leakage (nW): cell 0.0272; !A: 0.006076, A: 0.04831.
 
 ### ss_125C_1v62_lv1v08
 

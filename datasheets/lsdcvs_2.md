@@ -63,7 +63,7 @@ Input capacitance: A 5.40 fF.
 | A -> X | combinational | 0.122 | 16.88 | 261.1 | 499.9 | 93.9 | 86.7 |
 | A -> X | combinational | 0.122 | 570.00 | 1684.1 | 1237.5 | 2152.1 | 976.7 |
 
-Leakage (nW): cell 0.02998; !A: 0.01138, A: 0.04858.
+Leakage (nW): cell 0.02997; !A: 0.01136, A: 0.04857.
 
 ### ss_125C_1v62_lv1v08
 

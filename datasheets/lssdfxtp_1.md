@@ -87,7 +87,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 119 / 834 ps, low 249 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.079, !CLK&!D&!SCD&SCE: 1.105, !CLK&!D&SCD&!SCE: 1.076, !CLK&!D&SCD&SCE: 0.9146, !CLK&D&!SCD&!SCE: 0.996, !CLK&D&!SCD&SCE: 1.21, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 0.9959, CLK&!D&!SCD&!SCE: 1.096, CLK&!D&!SCD&SCE: 1.122, CLK&!D&SCD&!SCE: 1.094, CLK&!D&SCD&SCE: 0.897, CLK&D&!SCD&!SCE: 0.9783, CLK&D&!SCD&SCE: 1.227, CLK&D&SCD&!SCE: 0.9521, CLK&D&SCD&SCE: 0.9782.
+Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.078, !CLK&!D&!SCD&SCE: 1.105, !CLK&!D&SCD&!SCE: 1.076, !CLK&!D&SCD&SCE: 0.9147, !CLK&D&!SCD&!SCE: 0.9961, !CLK&D&!SCD&SCE: 1.21, !CLK&D&SCD&!SCE: 0.9698, !CLK&D&SCD&SCE: 0.996, CLK&!D&!SCD&!SCE: 1.096, CLK&!D&!SCD&SCE: 1.122, CLK&!D&SCD&!SCE: 1.094, CLK&!D&SCD&SCE: 0.8969, CLK&D&!SCD&!SCE: 0.9783, CLK&D&!SCD&SCE: 1.227, CLK&D&SCD&!SCE: 0.9521, CLK&D&SCD&SCE: 0.9782.
 
 ### ss_125C_1v62_lv1v08
 

@@ -79,7 +79,7 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 122 / 834 ps, low 219 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6404, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6644, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6207, CLK&D&SCD&SCE: 0.6467.
+Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CLK&!D&SCD&!SCE: 1.401, !CLK&!D&SCD&SCE: 0.6665, !CLK&D&!SCD&!SCE: 0.6405, !CLK&D&!SCD&SCE: 1.427, !CLK&D&SCD&!SCE: 0.6384, !CLK&D&SCD&SCE: 0.6645, CLK&!D&!SCD&!SCE: 1.42, CLK&!D&!SCD&SCE: 1.446, CLK&!D&SCD&!SCE: 1.418, CLK&!D&SCD&SCE: 0.6489, CLK&D&!SCD&!SCE: 0.6229, CLK&D&!SCD&SCE: 1.444, CLK&D&SCD&!SCE: 0.6207, CLK&D&SCD&SCE: 0.6467.
 
 ### ss_125C_1v62_lv1v08
 
@@ -101,5 +101,5 @@ Constraints vs CLK rising (ps; rise/fall = the constrained pin's edge; at CLK an
 
 min pulse width CLK: high 193 / 834 ps, low 330 / 834 ps (CLK slew 0.01 / 0.5 ns).
 
-Leakage (nW): cell 17.57; !CLK&!D&!SCD&!SCE: 22.91, !CLK&!D&!SCD&SCE: 23.6, !CLK&!D&SCD&!SCE: 22.89, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.59, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.27, CLK&!D&SCD&SCE: 11.88, CLK&D&!SCD&!SCE: 11.19, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 11.17, CLK&D&SCD&SCE: 11.87.
+Leakage (nW): cell 17.57; !CLK&!D&!SCD&!SCE: 22.91, !CLK&!D&!SCD&SCE: 23.6, !CLK&!D&SCD&!SCE: 22.89, !CLK&!D&SCD&SCE: 12.25, !CLK&D&!SCD&!SCE: 11.56, !CLK&D&!SCD&SCE: 23.59, !CLK&D&SCD&!SCE: 11.54, !CLK&D&SCD&SCE: 12.23, CLK&!D&!SCD&!SCE: 23.29, CLK&!D&!SCD&SCE: 23.98, CLK&!D&SCD&!SCE: 23.26, CLK&!D&SCD&SCE: 11.88, CLK&D&!SCD&!SCE: 11.19, CLK&D&!SCD&SCE: 23.97, CLK&D&SCD&!SCE: 11.17, CLK&D&SCD&SCE: 11.87.
 
