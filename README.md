@@ -14,7 +14,20 @@ out are listed there too.
     make test     # the tests (also what .ci/run runs)
 
 What they cost, measured:
-- `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
+- `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty folder,
+  at b25bd5e (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
+  the characterizer), nothing else running on the machine but a one-process experiment on another
+  core for 3 of its minutes: **62 min 3 s** wall (3723 s), exit 0,
+  415 tests passed in 848 s, the unmet list printed; HOME stayed empty, git status clean. Of that:
+  the characterization at the four CI corners with the cache off 2609 s (5203 process-seconds),
+  `make block-lib` 221 s. It builds the venv from PyPI, the layouts and their extraction, the two
+  characterizations, and runs the tests. **Still over the 60-minute target, by 2 min 3 s** (row
+  ci-time-2core of reports/unmet.md). The same command at e6dfe82 (the same tests, the Sparse 1.3
+  solver; a six-core characterization ran beside it for the last 15 min of its tests): 85 min 38 s,
+  exit 0, 414 passed in 980 s, characterization 3829 s (7640 process-seconds), block-lib 285 s.
+  The slowest setups of the tests: the DRC of every cell in tap context 134 s, the converter
+  targets' bench 133 s, the c-06 copies 84 s, the block's flow 50 s.
+- Earlier, `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
   folder (it stayed empty; git status clean afterwards), at 056c584 (issue 30; the commits after it
   change tests/test_block_cases.py to run its two copies side by side, spec.py and this README):
   **81 min 10 s** wall, exit 0, 445 tests passed, the unmet list printed. Of that: the
@@ -23,10 +36,10 @@ What they cost, measured:
   block test files alone, at 0ec76b9 on the same 2 cores: 139 s, of it the c-06 copies 92 s and the
   signed-off block 41 s). It builds the venv from PyPI, the layouts and their extraction, the two characterizations, and runs the
   tests (every Liberty entry compared with lib/, the block signed off). **Over the 60-minute
-  target** (row ci-time-2core of reports/unmet.md): the characterization alone takes 61 min on
-  this machine today. Its decks ran 1.40x slower today than when the earlier figures below were
+  target** (row ci-time-2core of reports/unmet.md): the characterization alone took 61 min on
+  this machine then. Its decks ran 1.40x slower that day than when the earlier figures below were
   recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
-  today, against 172 s and 1363 recorded at issue 13).
+  then, against 172 s and 1363 recorded at issue 13).
 - At bc30999 (issue 31), 2 cores, clean clone, empty HOME, while a clean-clone `make` ran on the
   other six cores for its first 36 min: **90 min 5 s** wall, exit 2: 448 passed, 11 errors, all in
   tests/test_converter_targets.py (the kit lsbuf's extracted netlist carries Magic's inline
@@ -297,8 +310,9 @@ What makes it fast (issue 13), each measured on this 8-core machine:
   default Sparse 1.3. One lssdfxtp_1 search deck at ss 125C / VDDL 0.81 V: 8.9 s instead of 15.1 s
   (9.8 vs 14.8 s with the CPUs swapped), every printed result the same; two KLU runs print the
   same. The whole library at the four CI corners, cache off, -j 6 on six cores: 1160 s wall,
-  6865 process-seconds (the Sparse run of the 2-core CI of e6dfe82: 3829 s wall, 7640
-  process-seconds, -j 2). Against the Sparse-built lib/ it changes no delay, transition or
+  6865 process-seconds; in the 2-core CI of b25bd5e, -j 2: 2609 s wall, 5203 process-seconds, against
+  3829 s and 7640 with Sparse in the 2-core CI of e6dfe82 (1.47x). That CI's four files, written at -j 2, equal
+  lib/ (written at -j 6) byte for byte. Against the Sparse-built lib/ it changes no delay, transition or
   constraint by more than 0.0002 %, internal energies by up to 0.47 % (lsdfxtp_1's Q fall_power
   0.018395 -> 0.0183093 pJ at tt / VDDL 0.9 V: the adaptive time step's noise on a small
   difference of integrals, as in "Reproducibility"), leakages above 1e-3 nW by up to 0.25 %, and

@@ -136,4 +136,4 @@ table).
 |---|---|---|---|---|
 | ci-extracted-vs-verilog | every cell's extracted netlist simulated against its Verilog at tt and ss 125C | 0 of 21 cells | make test | issue 19 |
 | ci-kit-xor | KLayout XOR of every alder cell against every same-width hd/hs cell: no cell equal | 0 cells checked | make test | issue 19 |
-| ci-time-2core | `.ci/run` (make test) within 60 min on 2 cores | 71 min 51 s (4311 s) at 9d7369f: characterization at the four CI corners 3166 s, block-lib 259 s, 445 tests 842 s (81 min 10 s at 056c584); at bc30999 (issue 31) 90 min 5 s (5405 s) while a clean-clone make ran on the other 6 cores for its first 36 min: characterization 4489 s, block-lib 266 s, 459 tests 610 s (11 of them errored, fixed in 4764466); bench/char_time.py on this machine 1.40x the process-seconds recorded at issue 13 | clean clone, taskset -c 0,1, empty HOME | README (Two commands); issue 30 and issue 31 runs |
+| ci-time-2core | `.ci/run` (make test) within 60 min on 2 cores | 62 min 3 s (3723 s) at b25bd5e (issue 32), nothing else running but a one-core experiment for 3 min: characterization at the four CI corners 2609 s with ngspice's KLU solver (3829 s with Sparse 1.3 at e6dfe82, whose run took 85 min 38 s), block-lib 221 s, 415 tests 848 s; earlier 71 min 51 s (4311 s) at 9d7369f (characterization 3166 s, block-lib 259 s, 445 tests 842 s), 81 min 10 s at 056c584, 90 min 5 s at bc30999 beside a six-core make; bench/char_time.py on this machine 1.40x the process-seconds recorded at issue 13 | clean clone, taskset -c 0,1, empty HOME | README (Two commands); issue 30, 31 and 32 runs |
