@@ -60,6 +60,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alder import spice  # noqa: E402
+from alder.char.common import model_line as model_include  # noqa: E402
 from alder.cells import CellError, load_cell  # noqa: E402
 from alder.pex import rc_recipe  # noqa: E402
 from alder.tools import cores, write_atomic  # noqa: E402
@@ -425,7 +426,9 @@ def _f(v: float) -> str:
 
 def _head(cond_or_corner, rows: list[Row], title: str) -> list[str]:
     c = cond_or_corner
-    L = [f"* {title}", c.corner.model_line() if isinstance(c, Condition) else c.model_line(),
+    # the corner's model section as a flat include: the same models as `.lib <section>`, loaded
+    # in a fraction of the time (tests/test_char_engine.py compares the two)
+    L = [f"* {title}", model_include(c.corner if isinstance(c, Condition) else c),
          f".temp {c.temp:g}",
          f".options method=gear reltol=1e-4 gmin={GMIN:g}", kit_inv_text()]
     L += [r.sub for r in rows]
@@ -1094,7 +1097,7 @@ def report(res: dict, argv: list[str]) -> str:
          "VDDL / LOWLVPWR = *DUT VDDL*, each its own source; VGND = VNB = 0) → X → 4 × kit inv_2 on VDDH (own supply) "
          "+ 5 fF. *Ideal A* conditions: the 50 ps source straight on A (the kit inv_2 feeder itself stalls at ss −40C "
          "0.81 V). Side inputs of multi-input converters: the non-controlling value from their own kit inv_2 feeder.",
-         f"- Models: `combined/sky130.lib.spice` by `tech/corners.py` Corner.model_line() (sf/fs mapping there); "
+         f"- Models: the section of `combined/sky130.lib.spice` that `tech/corners.py` names (sf/fs mapping there), as a flat include (alder.char.common.model_line); "
          f"ngspice through alder/spice.py (one thread); gear, reltol 1e-4, gmin {GMIN:g}; one ngspice process per "
          "condition with every row as a copy.",
          f"- Delays: single edges, A at VDDL/2 → X at VDDH/2; tpLH = X rising, tpHL = X falling. A rises after a "

@@ -61,7 +61,7 @@ def cell_benches(cell: str, vl: float) -> list[Bench]:
 
 def ref_inv_leak(corner: Corner, sizes: dict) -> dict:
     """Leakage (A, drawn from VDDH) of same-size standard-Vt inverters, both input states."""
-    L = ["* same-size inverter leakage", corner.model_line(), f".temp {corner.temp:g}",
+    L = ["* same-size inverter leakage", bench.model_include(corner), f".temp {corner.temp:g}",
          ".options gmin=1e-15 abstol=1e-15"]
     names = list(sizes)
     for i, n in enumerate(names):

@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from tech.corners import Corner  # noqa: E402
 from alder import spice  # noqa: E402
+from alder.char.common import model_line as model_include  # noqa: E402  (flat `.lib` section)
 
 from .topo import Topo, subckt, LOAD_MULT  # noqa: E402
 
@@ -195,7 +196,7 @@ def run_deck(text: str, rundir: Path) -> dict[int, dict]:
 def simulate(corner: Corner, vddls: list[float], benches: list[Bench], hold: float, rundir: Path,
              dc_only: bool = False) -> dict[str, dict]:
     """Run the benches at (proc, temp, vddh) of `corner`; returns {bench.key: metrics}."""
-    text = deck(corner.vddh, corner.temp, corner.model_line(), benches, hold, dc_only)
+    text = deck(corner.vddh, corner.temp, model_include(corner), benches, hold, dc_only)
     raw = run_deck(text, rundir)
     out = {}
     for k, b in enumerate(benches):

@@ -54,7 +54,7 @@ def _f(v: float) -> str:
 
 # ------------------------------------------------------------------ FO4
 def fo4_deck(vls) -> str:
-    L = ["* FO4 of alder_sc__inv_2 at VDDL", TT.model_line(), f".include {INV2}", f".temp {TT.temp:g}",
+    L = ["* FO4 of alder_sc__inv_2 at VDDL", bench.model_include(TT), f".include {INV2}", f".temp {TT.temp:g}",
          ".options method=gear reltol=1e-4"]
     for i, vl in enumerate(vls):
         L += [f"VS{i} s{i} 0 {_f(vl)}",
@@ -128,7 +128,7 @@ def cases(fo: dict) -> list[dict]:
 
 def glitch_deck(cs: list[dict], amps: list[float]) -> str:
     dd = {d["name"]: d for d in duts()}
-    L = ["* alder lsdesign input-noise bench", TT.model_line(), f".include {INV2}", f".temp {TT.temp:g}",
+    L = ["* alder lsdesign input-noise bench", bench.model_include(TT), f".include {INV2}", f".temp {TT.temp:g}",
          ".options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-15"]
     for d in dd.values():
         if d["text"]:
