@@ -15,18 +15,22 @@ out are listed there too.
 
 What they cost, measured:
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty folder,
-  at b25bd5e (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
-  the characterizer), nothing else running on the machine but a one-process experiment on another
-  core for 3 of its minutes: **62 min 3 s** wall (3723 s), exit 0,
-  415 tests passed in 848 s, the unmet list printed; HOME stayed empty, git status clean. Of that:
-  the characterization at the four CI corners with the cache off 2609 s (5203 process-seconds),
-  `make block-lib` 221 s. It builds the venv from PyPI, the layouts and their extraction, the two
-  characterizations, and runs the tests. **Still over the 60-minute target, by 2 min 3 s** (row
-  ci-time-2core of reports/unmet.md). The same command at e6dfe82 (the same tests, the Sparse 1.3
+  at 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
+  the characterizer, the benches of the tests on flat model sections), nothing else running on the
+  machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
+  printed; HOME stayed empty, git status clean. Of that: the characterization at the four CI
+  corners with the cache off 2586 s, `make block-lib` 192 s. It builds the venv from PyPI, the
+  layouts and their extraction, the two characterizations, and runs the tests. Within the
+  60-minute target by 2 min 4 s, which is less than the 10 % this machine varies between runs of
+  the same command (below): a slower day can put it over.
+- At b25bd5e (KLU, the benches still on `.lib`), the same way but for a one-process experiment on
+  another core for 3 of its minutes: 62 min 3 s (3723 s), exit 0, 415 passed in 848 s,
+  characterization 2609 s (5203 process-seconds), block-lib 221 s. At e6dfe82 (the Sparse 1.3
   solver; a six-core characterization ran beside it for the last 15 min of its tests): 85 min 38 s,
   exit 0, 414 passed in 980 s, characterization 3829 s (7640 process-seconds), block-lib 285 s.
-  The slowest setups of the tests: the DRC of every cell in tap context 134 s, the converter
-  targets' bench 133 s, the c-06 copies 84 s, the block's flow 50 s.
+  The slowest setups of the tests at 661cc7b: the DRC of every cell in tap context 104 s, the c-06
+  copies 84 s, the converter targets' bench 78 s (133 s with `.lib` at b25bd5e), the block's flow
+  56 s.
 - Earlier, `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty
   folder (it stayed empty; git status clean afterwards), at 056c584 (issue 30; the commits after it
   change tests/test_block_cases.py to run its two copies side by side, spec.py and this README):
@@ -36,7 +40,7 @@ What they cost, measured:
   block test files alone, at 0ec76b9 on the same 2 cores: 139 s, of it the c-06 copies 92 s and the
   signed-off block 41 s). It builds the venv from PyPI, the layouts and their extraction, the two characterizations, and runs the
   tests (every Liberty entry compared with lib/, the block signed off). **Over the 60-minute
-  target** (row ci-time-2core of reports/unmet.md): the characterization alone took 61 min on
+  target** (then row ci-time-2core of reports/unmet.md): the characterization alone took 61 min on
   this machine then. Its decks ran 1.40x slower that day than when the earlier figures below were
   recorded (`bench/char_time.py -j 8`, tt corner, same decks: 241 s wall, 1902 process-seconds
   then, against 172 s and 1363 recorded at issue 13).
@@ -120,8 +124,8 @@ Versions and what CI installs by itself: "What CI needs" below.
   of tech/corners.py (tt -40C, ss -40C, ff -40C, ff 125C, sf 27C, fs 27C, both VDDL points) are
   built by `make corners` into build/lib-corners and are not committed: their characterization
   took 31129 of the 42110 process-seconds of issue 31's full run at -j 7 (2.8x the four CI files),
-  more than `make test` can add on 2 cores (it is already over 60 min: row ci-time-2core of
-  reports/unmet.md; the twelve missing files are row lib-corners-committed). Until issue 32 they
+  more than `make test` can add on 2 cores (it takes 58 of its 60 minutes with the four; the
+  twelve missing files are row lib-corners-committed of reports/unmet.md). Until issue 32 they
   were committed and held by nothing: a halved dfxtp_1 clk->Q in the ff -40C file passed CI. The
   case of ../shared/cases/c-01-liberty-every-corner (that halving, as a patch) is run as CI runs
   it: git apply refuses it on a copy of lib/ because that file is not committed, and the file,
