@@ -100,8 +100,10 @@ Versions and what CI installs by itself: "What CI needs" below.
   extracted lsdcvs_1/2 beside the kit lsbuf extracted, and reports/unmet.md held to them both ways
   (a met target has no row, a missed one has its row with delays within 10 %), each check flipping
   just past its limit (tests/test_converter_targets.py); full swing and static current at tt and
-  ss 125C on the schematic (tests/test_lsdesign.py); every non-hvt pfet listed in its cell.toml
-  with a measured reason (tests/test_thresholds.py); alder/ imports neither design/ nor bench/
+  ss 125C on the schematic (tests/test_lsdesign.py); in the cells that carry a [thresholds] table
+  (lsdcvs_1, lsdcvs_2), every non-hvt pfet listed in it with a measured reason
+  (tests/test_thresholds.py); the other 130 non-hvt pfets, in 15 cells, are not listed (row
+  vt-unlisted-pfets of reports/unmet.md); alder/ imports neither design/ nor bench/
   (tests/test_layering.py); `alder.char --merge` keeps every other cell's lines
   (tests/test_liberty_merge.py).
 - Liberty (issue 13): the whole library, flip-flops included, re-characterized at the four CI
