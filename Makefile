@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc lvs lef views reports abut-all pex lib lib-ci lib-seq corners smoke test bench bench-converters clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq corners smoke test bench bench-converters clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -54,6 +54,12 @@ reports: $(VENV)
 # parasitic extraction (R and C) of every laid-out cell, for characterization
 pex: gds
 	$(PY) -m alder.pex -j $(JOBS)
+
+# the extracted cells against their Verilog models (issue 33): every cell with logic in ngspice on
+# build/pex at tt 27C and ss 125C (each VDDL value) against Icarus on verilog/alder_sc.v, full
+# swing on every output; tap and fill a DC test. make test runs it too (tests/test_funcsim.py).
+funcsim: pex
+	$(PY) -m alder.funcsim -j $(JOBS) --no-cache
 
 CHAR_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if not c.physical_only and c.kind != 'seq'))" 2>/dev/null)
 SEQ_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for c in cells.layout_cells() if c.kind == 'seq'))" 2>/dev/null)

@@ -94,6 +94,36 @@ Versions and what CI installs by itself: "What CI needs" below.
   tests/test_gates_lvs.py: SCE exchanged with D in sdfxtp_1 (layout, LEF regenerated), the only
   VDDL via of lsdcvs_1's input inverter removed, the cross-coupled node of lsdcvs_1 cut (STR1's
   split-keeper node once lsstr1_1 exists).
+- The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
+  tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
+  simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
+  1.62 V, at both VDDL values of each (1.20 and 0.90 V; 1.08 and 0.81 V) for the five cells with a
+  VDDL pin (a cell without one runs once per corner: 46 runs), and Icarus runs the same stimulus
+  on verilog/alder_sc.v, functional and USE_POWER_PINS. Stimulus, written by the check itself
+  (not by the characterizer): inputs at their own supply (VDDL-domain pins at VDDL), 0.1 ns ramps,
+  5 fF on every output; every input vector of a combinational cell or converter, each held 6 ns;
+  for a flip-flop every combination of its data and select inputs twice (at least 24 clocked
+  vectors, 8 ns cycles, random order seeded by the cell's name, the first one loading a known
+  state), Q read before each rising edge and before each falling one, with the inputs changed
+  while CLK is high; conb_1 after a 1 ns power-up ramp. At each sample the extracted output must
+  give the model's bit, and full swing: a 1 within 5 % of VPWR below VPWR, a 0 within 5 % of VPWR
+  above 0 V. Measured (tests/test_funcsim.py at this commit, 976 samples): every bit agrees; the
+  worst 1 is 0.21 mV below VPWR (buf_4, ss 125C), the worst 0 0.14 mV above 0 V (sdfxtp_2, tt).
+  Tap and fill: a stated DC test on their Magic extraction (capacitance, no R: Magic's extresist
+  stops on a cell with no device): the nets must be the cell's (tap: VPWR with VPB, VGND with VNB;
+  fill: four apart) and no supply source may carry more than 1 pA at the operating point (all
+  four: 0 A). Each verdict fails on a damaged copy: lsnand2_1's model made an AND; dfxtp_1's model
+  capturing x; D and SCD exchanged on every element of sdfxtp_1's extraction (simulated: it
+  captures 0 from D=1 SCD=0 SCE=0); buf_2's output pfets removed; a 1 at 0.95 VPWR - 1 mV and a 0
+  at 0.05 VPWR + 1 mV fail where +-1 mV inside pass; tap_1 without its contacts and fill_1 with a
+  met1 bridge between its rails; 1.01 pA fails, 0.99 pA passes. The case of
+  ../shared/cases/c-02-verilog-vs-extracted (the Verilog writer inverts the scan select) runs as
+  CI runs it: in a copy of the project with the patch applied, the project's commands build the
+  GDS, extract, and run the check on the copy's own Verilog; it exits 1 naming sdfxtp_1,
+  sdfxtp_2, sedfxtp_1 and lssdfxtp_1 (and no other cell) at every corner, sdfxtp_1 with the
+  issue's vector (D=1 SCD=0 SCE=0: extracted 1, model 0) at tt and ss; an undamaged copy passes.
+  The copies read the simulation results the full run kept, where a deck (stimulus, netlist text,
+  model section) is the same text; any other deck is simulated.
 - Level converters (issue 12): the converter bench against the test's own ngspice deck (delays,
   FO4 units, static currents, VOH/VOL, C_in, energy; a converter skewed by construction catches a
   swapped edge or state; tests/test_converter_bench.py); the issue-12 targets re-measured on the
@@ -196,7 +226,7 @@ build/ci-home, and uses that folder as HOME only when HOME is unset or not writa
 user passes git's ownership check and no git config file is written.
 
 ## Other targets
-`make gds | drc | lvs | pex | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
+`make gds | drc | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
 smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
@@ -205,7 +235,8 @@ its four CI-corner files with lib/ (see "Characterization cost"); `lib-seq`: an 
 `bench`: flow and kit comparisons plus the characterization cost (`bench/char_time.py`, the whole
 library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells abutted
 between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
-converter bench of issue 12 (below). `.venv/bin/python bench/char_equiv.py` re-measures the
+converter bench of issue 12 (below); `funcsim`: the extracted cells against their Verilog models
+(issue 33, above), cache off. `.venv/bin/python bench/char_equiv.py` re-measures the
 agreement with the engine before issue 13 (reports/char_equivalence.md).
 `python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
 re-characterizes some cells and puts them into the existing corner files (every other cell's lines

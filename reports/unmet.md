@@ -134,5 +134,4 @@ table).
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| ci-extracted-vs-verilog | every cell's extracted netlist simulated against its Verilog at tt and ss 125C | 0 of 21 cells | make test | issue 19 |
 | ci-kit-xor | KLayout XOR of every alder cell against every same-width hd/hs cell: no cell equal | 0 cells checked | make test | issue 19 |
