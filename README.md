@@ -15,9 +15,16 @@ out are listed there too.
 
 What they cost, measured:
 - `make test` through `.ci/run` on a clean clone, `taskset -c 0,1` (2 cores), HOME an empty folder,
-  at 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
-  the characterizer, the benches of the tests on flat model sections), nothing else running on the
-  machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
+  at 5545e68 (issue 33: the extracted-vs-Verilog check added), nothing else running: **65 min 14 s**
+  wall (3914 s), exit 0, 430 tests passed in 817 s (tests/test_funcsim.py's two fixtures 54 s of
+  it), the unmet list printed; HOME stayed empty, git status clean. Characterization at the four CI
+  corners 2843 s (5672 process-seconds; both cores busy all but 4 s of it), `make block-lib` 216 s.
+  **Over the 60-minute target** (row ci-time-2core of reports/unmet.md): the same characterization
+  took 2586 s the day before (below), so most of the 7 min 18 s over that run is this machine's
+  run-to-run variation, 54 s the new check. The project's own CI took 1294 s for e453fac (stop 39).
+- At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
+  the characterizer, the benches of the tests on flat model sections), the same way, nothing else
+  running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
   printed; HOME stayed empty, git status clean. Of that: the characterization at the four CI
   corners with the cache off 2586 s, `make block-lib` 192 s. It builds the venv from PyPI, the
   layouts and their extraction, the two characterizations, and runs the tests. Within the
@@ -156,7 +163,7 @@ Versions and what CI installs by itself: "What CI needs" below.
   of tech/corners.py (tt -40C, ss -40C, ff -40C, ff 125C, sf 27C, fs 27C, both VDDL points) are
   built by `make corners` into build/lib-corners and are not committed: their characterization
   took 31129 of the 42110 process-seconds of issue 31's full run at -j 7 (2.8x the four CI files),
-  more than `make test` can add on 2 cores (it takes 58 of its 60 minutes with the four; the
+  more than `make test` can add on 2 cores (it took 58 and 65 min with the four, row ci-time-2core; the
   twelve missing files are row lib-corners-committed of reports/unmet.md). Until issue 32 they
   were committed and held by nothing: a halved dfxtp_1 clk->Q in the ff -40C file passed CI. The
   case of ../shared/cases/c-01-liberty-every-corner (that halving, as a patch) is run as CI runs
