@@ -28,8 +28,8 @@ What it runs, for every laid-out cell:
     CLK is high). Q before the first rising edge is not compared (the model holds x there).
   - tie cells: the supplies ramp up from 0 V over TIE_RAMP ns (a power-up transient), the
     outputs are sampled at TIE_SAMPLE ns.
-- Cells with no logic (tap, fill): a stated DC test on their Magic extraction (the LVS recipe,
-  with capacitance): each supply pin driven by its own source at a distinct voltage; the nets
+- Cells with no logic (tap, fill): a stated DC test on their Magic extraction (alder.lvs.extract,
+  the LVS recipe; Magic's R extraction stops on a cell with no device): each supply pin driven by its own source at a distinct voltage; the nets
   must be what the cell is (tap: VPWR with VPB, VGND with VNB; fill: four separate nets, Magic's
   "Ports ... are electrically shorted" names a merge) and no source may carry more than
   DC_LEAK_A at the operating point.
@@ -58,7 +58,7 @@ from pathlib import Path
 
 from . import cells as C
 from . import spice
-from .tools import cores, magic, require, write_atomic
+from .tools import cores, require, write_atomic
 
 sys.path.insert(0, str(C.ROOT))
 from tech import corners as K  # noqa: E402
@@ -444,8 +444,8 @@ DC_VOLTS = {"VPWR": 1.8, "VPB": 1.7, "VGND": 0.0, "VNB": 0.1}
 
 
 def physical_dc(cell: C.Cell, gds: Path, out: Path) -> dict:
-    """The stated DC test of a cell with no logic: Magic extraction (LVS recipe plus
-    capacitance), merged ports read from Magic's warnings, the nets checked against the
+    """The stated DC test of a cell with no logic: Magic extraction (alder.lvs.extract, the LVS
+    recipe), merged ports read from Magic's warnings, the nets checked against the
     cell's kind, then an ngspice operating point with every remaining port on its own source
     (DC_VOLTS; a merged net at its first member's value): no source may carry more than
     DC_LEAK_A."""
@@ -455,19 +455,9 @@ def physical_dc(cell: C.Cell, gds: Path, out: Path) -> dict:
     work.mkdir(parents=True)
     if not gds.is_file():
         raise FuncsimError(f"{gds}: no GDS for {cell.full} (run make gds)")
-    (work / "extract.tcl").write_text(f"""
-gds read {gds}
-load {cell.full}
-select top cell
-extract path {work}
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o {work / (cell.full + '.spice')}
-quit -noprompt
-""")
-    log = magic(work / "extract.tcl", work, work / "extract.log")
-    net = work / f"{cell.full}.spice"
+    from .lvs import extract           # the LVS recipe, as `make lvs` runs it
+    net = extract(gds, cell.full, work)
+    log = (work / "extract.log").read_text(errors="replace")
     ports = subckt_ports(net, cell.full)
     groups = [{p} for p in ports]
     for a, b in re.findall(r'Ports "(\w+)" and "(\w+)" are electrically shorted', log):
