@@ -119,7 +119,7 @@ Versions and what CI installs by itself: "What CI needs" below.
   give the model's bit, and full swing: a 1 within 5 % of VPWR below VPWR, a 0 within 5 % of VPWR
   above 0 V. Measured (tests/test_funcsim.py at this commit, 976 samples): every bit agrees; the
   worst 1 is 0.21 mV below VPWR (buf_4, ss 125C), the worst 0 0.14 mV above 0 V (sdfxtp_2, tt).
-  Tap and fill: a stated DC test on their Magic extraction (capacitance, no R: Magic's extresist
+  Tap and fill: a stated DC test on their Magic extraction (the LVS recipe, no R: Magic's extresist
   stops on a cell with no device): the nets must be the cell's (tap: VPWR with VPB, VGND with VNB;
   fill: four apart) and no supply source may carry more than 1 pA at the operating point (all
   four: 0 A). Each verdict fails on a damaged copy: lsnand2_1's model made an AND; dfxtp_1's model
@@ -141,9 +141,14 @@ Versions and what CI installs by itself: "What CI needs" below.
   (a met target has no row, a missed one has its row with delays within 10 %), each check flipping
   just past its limit (tests/test_converter_targets.py); full swing and static current at tt and
   ss 125C on the schematic (tests/test_lsdesign.py); in the cells that carry a [thresholds] table
-  (lsdcvs_1, lsdcvs_2), every non-hvt pfet listed in it with a measured reason
-  (tests/test_thresholds.py); the other 130 non-hvt pfets, in 15 cells, are not listed (row
-  vt-unlisted-pfets of reports/unmet.md); alder/ imports neither design/ nor bench/
+  (lsdcvs_1, lsdcvs_2, and since issue 33's stop buf_2, inv_1, inv_2, inv_4, lsnand2_1, lsnor2_1),
+  every non-hvt pfet listed in it with a measured reason (tests/test_thresholds.py). The reasons
+  come from `bench/pfet_vt.py` (reports/pfet_vt.md): each non-hvt pfet made hvt alone in the
+  schematic, the cell's delays (flip-flops: CLK->Q only) re-measured at tt 27C; delay-critical when
+  a figure gets worse by >= 2 % of max(|figure|, 100 ps). The other 114 non-hvt pfets, in the 7
+  flops, buf_4 and conb_1, are not listed: 30 of the flops' 108 are critical on CLK->Q, the rest
+  are not or are unmeasured (setup), and are neither hvt nor justified (row vt-unlisted-pfets of
+  reports/unmet.md); alder/ imports neither design/ nor bench/
   (tests/test_layering.py); `alder.char --merge` keeps every other cell's lines
   (tests/test_liberty_merge.py).
 - Liberty (issue 13): the whole library, flip-flops included, re-characterized at the four CI

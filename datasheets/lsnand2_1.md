@@ -45,6 +45,7 @@ Level-converting NAND2 (Fig. 8c/9), inputs at VDDL, X = !(A&B) at VDDH.
 
 - Works from VDDL 0.81-1.32 V into VPWR 1.62-1.98 V (Liberty input_voltage_range / output_voltage_range): full VPWR swing and static current under a same-size inverter's leakage at every characterization corner.
 - Beside the kit's lpflow_lsbuf_lh_isowell_4 level shifter (both extracted) in one bench: reports/converters.md (`make bench-converters`).
+- Devices not at the default threshold (pfets hvt), with the measured reason: PIA lvt: delay-critical: as hvt A->X rise (input fall): no output switch (as drawn 449.9 ps), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py); PIB lvt: delay-critical: as hvt B->X rise (input fall): no output switch (as drawn 442.6 ps), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py); PO svt: delay-critical: as hvt A->X rise (input fall) 449.9 -> 480.8 ps (+6.9 %), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py).
 - Targets not met (reports/unmet.md):
   - conv-speed-lsnand2_1-tt1v2: both edges < 1 ns at every tt and ss point (2 ns period): worst edge 1.22 ns (lsnand2_1 extracted R+C, issue-12 chain bench)
   - conv-speed-lsnand2_1-tt0v9: both edges < 1 ns at tt/0.9: worst edge 2.2-2.4 ns (range given for lsnand2_1 and lsnor2_1 together) (lsnand2_1 extracted R+C, issue-12 chain bench)

@@ -47,6 +47,7 @@ Level-converting NOR2, inputs at VDDL, X = !(A|B) at VDDH.
 
 - Works from VDDL 0.81-1.32 V into VPWR 1.62-1.98 V (Liberty input_voltage_range / output_voltage_range): full VPWR swing and static current under a same-size inverter's leakage at every characterization corner.
 - Beside the kit's lpflow_lsbuf_lh_isowell_4 level shifter (both extracted) in one bench: reports/converters.md (`make bench-converters`).
+- Devices not at the default threshold (pfets hvt), with the measured reason: PIA lvt: delay-critical: as hvt A->X rise (input fall): no output switch (as drawn 429.9 ps), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py); PIB lvt: delay-critical: as hvt B->X rise (input fall): no output switch (as drawn 491.2 ps), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py); PO svt: delay-critical: as hvt B->X rise (input fall) 491.2 -> 524.4 ps (+6.8 %), schematic, tt 27C / 1.8 V / VDDL 1.2 V, 10 fF (bench/pfet_vt.py).
 - Targets not met (reports/unmet.md):
   - conv-speed-lsnor2_1-tt0v9: both edges < 1 ns at tt/0.9: worst edge 2.2-2.4 ns (range given for lsnand2_1 and lsnor2_1 together) (lsnor2_1 extracted R+C, issue-12 chain bench)
   - conv-speed-lsnor2_1-ss125-0v81: both edges < 1 ns at ss 125C/0.81: worst edge 3.4-3.8 ns (range given for lsnand2_1 and lsnor2_1 together) (lsnor2_1 extracted R+C, issue-12 chain bench)

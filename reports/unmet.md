@@ -101,7 +101,7 @@ table).
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| vt-unlisted-pfets | every non-hvt pfet listed in its cell.toml with a measured reason | 130 of 150 pfets are svt or lvt without a [thresholds] entry, in 15 cells (the 7 flops, the 6 support cells with devices, lsnand2_1, lsnor2_1); the 2 listed are lsdcvs_1/2's lvt input pfet; 18 pfets are hvt | cells/*/*.cdl (schematic), counted by model name | brief (thresholds); issue 21 (flops, all-hvt variant measured); issue 24 (template v2) |
+| vt-unlisted-pfets | every non-hvt pfet listed in its cell.toml with a measured reason (hvt unless delay-critical) | 114 of the 132 non-hvt pfets (of 150) unlisted, in 9 cells: the 7 flops (108), buf_4 (5), conb_1 (1). Measured device by device as hvt (bench/pfet_vt.py, reports/pfet_vt.md; critical = a figure worse by >= 2 % of max(abs figure, 100 ps)): flops on CLK->Q only, 30 of 108 critical, the other 78 change CLK->Q by <= 0.2 ps, their setup times not measured (the bench's setup search was not reliable: the capture boundary moved by more than its 9 ps bracket between passes at a 20 ps step); buf_4 P00 critical (A->X fall 110.7 -> 135.9 ps), P10-P13 not (each alone +1.4 ps, 1.6 %; together not measured); conb_1 P0 has no timing figure. Those found not critical would have to become hvt (a layout, LVS and characterization change), or be shown critical on setup. 18 listed: lsdcvs_1/2 PIA, and buf_2, inv_1, inv_2, inv_4, lsnand2_1, lsnor2_1 (every non-hvt pfet of theirs critical); 18 pfets are hvt | cells/*/*.cdl (schematic), tt 27C / 1.8 V / VDDL 1.2 V, 10 fF | brief (thresholds); reports/pfet_vt.md; issue 21 (flops, all-hvt variant measured); issue 24 (template v2) |
 
 ## Liberty (issue 18)
 
