@@ -1,7 +1,11 @@
 """DCVS v2 sizing study (issue 12): DCVS level converter with a series hvt pfet in each
 cross-coupled pull-up, gated by A / AB (contention limited), schematic level.
 
-    .venv/bin/python design/dcvs_v2/size.py [--grid NAME] [-j N]
+    .venv/bin/python bench/dcvs_v2_size.py [--grid NAME] [-j N]
+
+(A bench: it instances the kit's sky130_fd_sc_hd__inv_2, read in place from the PDK's SPICE, as
+the chain's feeder and load; moved here from design/dcvs_v2/ so that no file outside tests/ and
+bench/ names a kit cell. Its findings stay in design/dcvs_v2/FINDINGS.md.)
 
 Bench (the issue-12 chain, schematic): ideal 50 ps source -> kit sky130_fd_sc_hd__inv_2 on VDDL
 -> DUT A; DUT X -> 4 x kit inv_2 at VDDH + 5 fF. Kit cells read in place from the PDK (reference
@@ -20,7 +24,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alder import spice  # noqa: E402

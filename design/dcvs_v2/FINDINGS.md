@@ -9,7 +9,7 @@ than v1's (0.8 / 0.15 instead of 0.42 / 0.6) and the slow edge (P rising) is no 
 All pfets are hvt except PIA (VDDL-sourced, see below). Netlists: `cells/lsdcvs_*/*.cdl`; layout:
 `tech/magic/alder_dcvs.tcl`.
 
-## Studies (schematic unless said; `design/dcvs_v2/size.py`)
+## Studies (schematic unless said; `bench/dcvs_v2_size.py`)
 
 Bench: the issue-12 chain (ideal 50 ps source -> kit sky130_fd_sc_hd__inv_2 on VDDL -> DUT ->
 4 x kit inv_2 at VDDH + 5 fF, kit cells read in place), delays from the DUT's pin A (VDDL/2) to
