@@ -25,6 +25,9 @@ What they cost, measured:
   Again at d125473 (README and unmet list only after 5545e68), the same way: **62 min 37 s** (3757
   s), exit 0, 430 passed in 814 s (tests/test_funcsim.py's fixtures 22 s and 22 s),
   characterization 2646 s, block-lib 252 s; HOME stayed empty, git status clean. Still over.
+  At 705b1ed (the threshold tables of six cells, funcsim on alder.lvs.extract), the same way:
+  **62 min 51 s** (3771 s), exit 0, 436 passed in 782 s, characterization 2731 s, block-lib
+  201 s; HOME stayed empty, git status clean. Still over.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
