@@ -34,7 +34,7 @@ gds: $(VENV)
 drc: gds
 	$(PY) -m alder.drc -j $(JOBS)
 
-# LVS: Magic extraction vs CDL with netgen
+# LVS: Magic extraction vs the cell CDL with netgen, by name and by position, and the CDLs' port order
 lvs: gds
 	$(PY) -m alder.lvs -j $(JOBS)
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
 BUILD = ROOT / "build"
 PREFIX = "alder_sc__"
+KIT_SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")   # in the kit's CDL port order
 
 
 class CellError(Exception):
@@ -69,6 +70,17 @@ class Cell:
     @property
     def physical_only(self) -> bool:
         return self.kind in ("welltap", "spacer")
+
+    @property
+    def cdl_ports(self) -> list[str]:
+        """The library's .SUBCKT port order, the one a netlist that calls the cell by position
+        relies on. It is the kit's convention (sky130_fd_sc_hd's CDL, e.g. "CLK D SCD SCE VGND
+        VNB VPB VPWR Q"): signal inputs by name, the kit's four supplies VGND VNB VPB VPWR, the
+        cell's other supplies (VDDL) in cell.toml's order, outputs by name."""
+        kit = [s for s in KIT_SUPPLIES if s in self.supplies]
+        return (sorted(p.name for p in self.inputs) + kit
+                + [s for s in self.supplies if s not in KIT_SUPPLIES]
+                + sorted(p.name for p in self.outputs))
 
 
 _VALID_KIND = {"comb", "tie", "welltap", "spacer", "levelshifter", "seq"}

@@ -14,6 +14,16 @@ def _json(path):
     return json.loads(path.read_text()) if path.is_file() else {}
 
 
+def _lvs_cell(r: dict | None) -> str:
+    if not r:
+        return "not run"
+    if r["match"]:
+        return "match"
+    why = [w for w, bad in (("by name", r.get("by_name") is False), ("port order", r.get("port_order")),
+                            ("by position", not r.get("by_position", {}).get("match", True))) if bad]
+    return "MISMATCH" + (f" ({', '.join(why)})" if why else "")
+
+
 def signoff_md() -> str:
     drc = _json(C.BUILD / "drc" / "results.json")
     lvs = _json(C.BUILD / "lvs" / "results.json")
@@ -23,8 +33,11 @@ def signoff_md() -> str:
          "- Magic: `drc(full)` with the kit's sky130A tech, the cell placed between two "
          "`alder_sc__tap_1` cells (its use context), counted with `drc listall count total`.",
          "- KLayout: `sky130A_mr.drc` with feol, beol and offgrid, in the same tap context and on the lone cell.",
-         "- LVS: Magic `ext2spice lvs` vs the cell CDL, netgen with `sky130A_setup.tcl` "
-         "(pass = netgen's final result 'Circuits match uniquely', no property errors). Device-free "
+         "- LVS: Magic `ext2spice lvs` vs the cell CDL, netgen with `sky130A_setup.tcl`; pass = all "
+         "three of: by name (netgen's final result 'Circuits match uniquely', no property, port or pin "
+         "error), port order (the .SUBCKT line of the cell CDL and of cdl/alder_sc.cdl in the library's "
+         "order, alder/cells.py Cell.cdl_ports) and by position (netgen on the cell CDL called by "
+         "position in that order against the extraction). Device-free "
          "cells (tap, fill): extracted netlist must have no devices and exactly the expected nets, "
          "and the GDS only the stated layers (alder/lvs.py PHYSICAL_LAYERS; a tap: one contacted "
          "n+ tap in the n-well and one contacted p+ tap outside it).", "",
@@ -36,7 +49,7 @@ def signoff_md() -> str:
         W = c.sites * T.SITE_WIDTH
         kl = f"{d.get('klayout_ctx', 'not run')} / {d['klayout']}" if d else "not run"
         L.append(f"| {c.full} | {d['magic'] if d else 'not run'} | {kl} | "
-                 f"{('match' if l['match'] else 'MISMATCH') if l else 'not run'} | {W:.2f} | "
+                 f"{_lvs_cell(l)} | {W:.2f} | "
                  f"{W * T.ROW_HEIGHT:.4f} |")
     pend = C.pending_cells()
     if pend:

@@ -1,8 +1,10 @@
 """Copies of the project for the issues' cases (../shared/cases, read only): every file of the
 work tree git does not ignore, copied into a folder of the test's own, then a case's patches
-applied with git apply.  Used by tests/test_block_cases.py and tests/test_library_liberty.py."""
+applied with git apply.  Used by tests/test_block_cases.py, tests/test_library_liberty.py,
+tests/test_funcsim.py and tests/test_lvs_ports.py."""
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -47,3 +49,12 @@ def project_copy(dest: Path, patches: list[Path]) -> Path:
         if err is not None:
             raise RuntimeError(f"{p}: does not apply to this checkout: {err}")
     return dest
+
+
+def run(cmd: list[str], cwd: Path, log: Path) -> int:
+    """A project command in a copy (cwd), its output to log; the copy's own alder is imported
+    (no PYTHONPATH from the caller), with a fixed hash seed."""
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+    env["PYTHONHASHSEED"] = "0"
+    with log.open("w") as f:
+        return subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode

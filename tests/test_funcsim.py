@@ -7,9 +7,7 @@ runs it: the project's commands in a copy of the project, damaged and undamaged.
 from __future__ import annotations
 
 import json
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +17,7 @@ import pytest
 
 from alder import cells, funcsim as F
 from alder.tools import cores, write_atomic
-from casecopy import case, project_copy
+from casecopy import case, project_copy, run as _run
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "funcsim"
@@ -228,13 +226,6 @@ def test_bad_input_names_the_file(fresh, tmp_path):
 
 
 # ------------------------------------------------- the issue's case, as CI --
-def _run(cmd: list[str], cwd: Path, log: Path) -> int:
-    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
-    env["PYTHONHASHSEED"] = "0"
-    with log.open("w") as f:
-        return subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
-
-
 def _funcsim_in(copy: Path) -> tuple[int, str]:
     """The project's commands in the copy: its cells' GDS and extraction, then the check on its
     own Verilog; the simulation results kept by `fresh` are read where a deck (netlist, models,

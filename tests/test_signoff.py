@@ -44,8 +44,14 @@ def test_klayout_drc_lone_cell_is_zero(drc_results, name):
 
 @pytest.mark.parametrize("name", DEVICES)
 def test_lvs_matches(lvs_results, name):
+    """By name (the extraction against the cell CDL), port order (both CDL files) and by
+    position (the library CDL called in the library's order): all three (alder/lvs.py)."""
     r = lvs_results[name]
-    assert r["match"] and r["final"] == "Final result: Circuits match uniquely.", r["report"]
+    assert r["by_name"] and r["final"] == "Final result: Circuits match uniquely.", r["report"]
+    assert r["port_order"] == []
+    pos = r["by_position"]
+    assert pos["match"] and pos["final"] == "Final result: Circuits match uniquely.", pos["report"]
+    assert r["match"]
 
 
 @pytest.mark.parametrize("name", PHYSICAL)
@@ -54,6 +60,7 @@ def test_tap_and_fill_nets_and_layers(lvs_results, name):
     n-well, VGND on the substrate; fill: four separate nets), only the stated layers."""
     r = lvs_results[name]
     assert r["match"] and not r["layer_problems"], (r["report"], r["layer_problems"])
+    assert r["port_order"] == [] and "by_position" not in r     # netgen cannot compare a cell without devices
 
 
 @pytest.fixture(scope="module")

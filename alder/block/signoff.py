@@ -98,17 +98,10 @@ def drc(pnr: Path = PNR, sign: Path = SIGN) -> dict:
 
 
 # ------------------------------------------------------------------- LVS --
-LVS_FAULT_TEXT = ("Netlists do not match", "Circuits do not match", "Property errors were found",
-                  "with port errors", "failed pin matching")
-
-
-def lvs_verdict(text: str) -> dict:
-    """netgen's report of the block: a match is the top cell's (last) final result "Circuits
-    match uniquely." with no subcircuit mismatch, port or property error anywhere."""
-    finals = re.findall(r"(?m)^Final result:\s*(.*)$", text)
-    final = finals[-1].strip() if finals else "(no final result)"
-    bad = sorted({t for t in LVS_FAULT_TEXT if t in text})
-    return {"match": final == "Circuits match uniquely." and not bad, "final": final, "fault_text": bad}
+# netgen's verdict on a report: alder.lvs's, the cells' own (a match is the top cell's last final
+# result "Circuits match uniquely." with no mismatch, port, pin or property error anywhere)
+LVS_FAULT_TEXT = LVS.LVS_FAULT_TEXT
+lvs_verdict = LVS.lvs_verdict
 
 
 def lvs(pnr: Path = PNR, sign: Path = SIGN) -> dict:

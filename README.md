@@ -93,10 +93,27 @@ Versions and what CI installs by itself: "What CI needs" below.
 
 ## What `make test` proves
 - Every cell the flow builds (read from cells/*/cell.toml, never a hand list): Magic drc(full)
-  and KLayout sky130A_mr 0 between tap cells (KLayout also on the lone cell), netgen LVS against
-  the cell's CDL (netgen's final result "Circuits match uniquely"), and for tap and fill cells a
-  stated check of nets and layers (alder/lvs.py PHYSICAL_LAYERS); one abutment array with every
-  cell in R0, MX and MY rows is 0 in both tools (tests/test_signoff.py).
+  and KLayout sky130A_mr 0 between tap cells (KLayout also on the lone cell), LVS (alder/lvs.py,
+  `make lvs`), and for tap and fill cells a stated check of nets and layers (alder/lvs.py
+  PHYSICAL_LAYERS); one abutment array with every cell in R0, MX and MY rows is 0 in both tools
+  (tests/test_signoff.py). LVS passes a cell only when all three of these hold:
+  - by name: netgen (the kit's sky130A_setup.tcl) on the Magic extraction against the cell's CDL
+    gives the final result "Circuits match uniquely." with no property, port or pin error;
+  - port order: the .SUBCKT line of the cell's CDL and of cdl/alder_sc.cdl lists the ports in the
+    library's order (alder/cells.py Cell.cdl_ports): signal inputs by name, VGND VNB VPB VPWR,
+    VDDL, outputs by name. It is the kit's order: it gives the hd CDL's own .SUBCKT line for all
+    400 hd cells whose only supplies are those four (measured once on the PDK's hd CDL and tt
+    Liberty; tests/test_lvs_ports.py holds six of them). The kit has no one place for an extra
+    supply (KAPWR and LOWLVPWR come among the four by name, VPWRIN before VPWR); VDDL comes after
+    VPWR, as the library has shipped it;
+  - by position: netgen, the same way, on two wrappers: one calls the cell CDL's subcircuit by
+    position in that order, as a block netlist, a SPICE bench or a kit flow does; the other
+    connects each extracted port to the net of its pin label's name (cdl/alder_sc.cdl is the cell
+    CDLs joined, held to them by tests/test_views.py).
+  netgen matches a cell's top-level pins by name, so by name alone passes two ports exchanged in a
+  .SUBCKT line (issue 34): the port-order check names the file and the two positions, and netgen
+  by position ends in "Top level cell failed pin matching." (tests/test_lvs_ports.py). Tap and fill
+  cells have the port-order check and no netgen run (no device).
 - Every gate fails on a damaged copy built in a temporary folder: poly.2 and met1.2 spacings at
   the rule pass and 0.005 / 0.01 um under fail in both tools; the abutment array with a rail edge
   moved 0.05 um inward fails in both (tests/test_gates_drc.py); the only contact of a node
@@ -107,6 +124,15 @@ Versions and what CI installs by itself: "What CI needs" below.
   tests/test_gates_lvs.py: SCE exchanged with D in sdfxtp_1 (layout, LEF regenerated), the only
   VDDL via of lsdcvs_1's input inverter removed, the cross-coupled node of lsdcvs_1 cut (STR1's
   split-keeper node once lsstr1_1 exists).
+- The port order of LVS fails just past it (tests/test_lvs_ports.py): every two neighbouring ports
+  of every cell exchanged in a CDL fail the port-order check (122 swaps), a port dropped or added
+  fails, the same order over a continuation line passes; netgen by position fails on a swap in
+  every device cell (its first two inputs, else input and output, conb_1 HI and LO) and on
+  supplies exchanged (VPB-VPWR, VGND-VNB, VPWR-VDDL, VGND-VPWR). ../shared/cases/c-03-cdl-port-order
+  runs as CI runs it: in copies of the project, `python -m alder.gds` then `python -m alder.lvs`
+  exit 1 with exactly sdfxtp_1 (D and SCD exchanged) or exactly lsnand2_1 (A and B) failing, by
+  port order and by position, while netgen by name still says "match uniquely"; a copy with both
+  patches and inv_1's A and Y exchanged fails exactly those three cells; an undamaged copy passes.
 - The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
   tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
   simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
