@@ -28,6 +28,10 @@ What they cost, measured:
   At 705b1ed (the threshold tables of six cells, funcsim on alder.lvs.extract), the same way:
   **62 min 51 s** (3771 s), exit 0, 436 passed in 782 s, characterization 2731 s, block-lib
   201 s; HOME stayed empty, git status clean. Still over.
+  At ae7890c (issue 34: LVS by port order and by position, tests/test_lvs_ports.py), the same
+  way: **62 min 26 s** (3746 s), exit 0, 465 passed in 723 s (the c-03 copies 47 s of it),
+  characterization 2786 s, block-lib 198 s, the unmet list printed; HOME stayed empty, git status
+  clean. Still over.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
