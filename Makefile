@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq corners smoke test bench bench-converters clean lclayout
+.PHONY: all setup gds drc lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
 
 all: gds drc lvs lef lib views reports
 
@@ -69,6 +69,13 @@ SEQ_CELLS = $(shell $(PY) -c "from alder import cells; print(' '.join(c.name for
 lib: pex
 	$(PY) -m alder.char --cells $(CHAR_CELLS) $(SEQ_CELLS) --corners ci --netlist-dir $(CURDIR)/build/pex --out lib -j $(JOBS)
 	$(PY) -m alder.extraction_report -j $(JOBS)
+
+# the independent check of the committed Liberty files (issue 35): every cell re-simulated at the
+# typical and the slow corner with decks of alder/libcheck (nothing of alder.char), every entry
+# type compared; writes reports/lib_check.md.  Exit 1 lists each disagreement (the listed misses
+# of reports/unmet.md among them: tests/test_libcheck.py holds that list).
+libcheck: pex
+	$(PY) -m alder.libcheck lib/alder_sc__tt_027C_1v80_lv1v20.lib lib/alder_sc__ss_125C_1v62_lv0v81.lib --quiet -j $(JOBS) --report reports/lib_check.md
 
 # kept for old scripts: the flip-flops are part of make lib now
 lib-seq: lib

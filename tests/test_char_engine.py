@@ -7,6 +7,8 @@
   1 ps search resolution), and a wrong saved state does not;
 - a committed setup time holds in a deck written here from scratch: 3 ps more setup captures
   within the 10 % push-out, 3 ps less does not.
+- the committed D capacitance of dfxtp_1 is the worse clock state's settled charge, measured in a
+  deck written here: CLK low (master transparent) and CLK high, within 2 %.
 About 1 min on 2 cores.
 """
 from __future__ import annotations
@@ -173,6 +175,56 @@ def test_committed_setup_holds_in_an_independent_deck(tmp_path):
     assert ref is not None and 0.1 < ref < 1.0, ref
     assert more is not None and more <= 1.1 * ref, (s, more, ref)
     assert less is None or less > 1.1 * ref, (s, less, ref)
+
+
+def _d_charge(clk_high: bool, tmp: Path) -> tuple[float, float]:
+    """Capacitance (fF) of dfxtp_1's D on a rise and on a fall (0.05 ns, 20-80): the charge from
+    the edge over 3 ns / 1.8 V, after one clock pulse with CLK then held low, or held high after
+    its second rise; a deck written here, not by alder.char."""
+    r = 0.05 / 0.6
+    ck = "0 0 0.5n 0 0.52n 1.8 1.5n 1.8 1.52n 0" + (" 3n 0 3.02n 1.8 20n 1.8" if clk_high else " 20n 0")
+    deck = f"""* independent D capacitance check
+.include {spice.model_section('tt', tmp)}
+.include {PEX / 'alder_sc__dfxtp_1.spice'}
+.temp 27
+.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-15
+VP VPWR 0 1.8
+VB VPB 0 1.8
+VG VGND 0 0
+VN VNB 0 0
+VC CLK 0 pwl({ck})
+VD D 0 pwl(0 0 5n 0 {5 + r}n 1.8 10n 1.8 {10 + r}n 0 20n 0)
+CL Q 0 5f
+X1 VGND VPWR VPB VNB CLK D Q alder_sc__dfxtp_1
+.control
+tran 2p 14n 0 2p
+meas tran qr integ i(VD) from=5n to=8n
+meas tran qf integ i(VD) from=10n to=13n
+quit
+.endc
+.end
+"""
+    spice.run(deck, tmp)
+    log = (tmp / "ngspice.log").read_text()
+    q = {k: float(re.search(rf"^{k}\s*=\s*(\S+)", log, re.M).group(1)) for k in ("qr", "qf")}
+    return -q["qr"] / 1.8 * 1e15, q["qf"] / 1.8 * 1e15
+
+
+def test_committed_flop_d_capacitance_is_the_worse_clock_state(tmp_path):
+    """lib/ at tt: dfxtp_1 D rise_capacitance, fall_capacitance and capacitance are the larger
+    clock state's settled charge (CLK low: 5.7 fF, CLK high: 1.5 fF), within 2 %; the charge
+    over the ramp alone (3.75 fF written before) fails."""
+    require("ngspice")
+    from liberty.parser import parse_liberty
+    lo, hi = _d_charge(False, tmp_path / "low"), _d_charge(True, tmp_path / "high")
+    assert lo[0] > 2 * hi[0] and lo[1] > 2 * hi[1], (lo, hi)      # the states differ
+    lib = parse_liberty((ROOT / "lib" / f"{TT.name}.lib").read_text())
+    c = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "alder_sc__dfxtp_1")
+    d = next(p for p in c.get_groups("pin") if str(p.args[0]).strip('"') == "D")
+    want = {"rise_capacitance": max(lo[0], hi[0]), "fall_capacitance": max(lo[1], hi[1]),
+            "capacitance": max(sum(lo), sum(hi)) / 2}
+    for k, v in want.items():
+        assert abs(float(d[k]) * 1e3 - v) < 0.02 * v, (k, float(d[k]) * 1e3, v)
 
 
 STDERR_PROBE = """* stderr probe: node b has no DC path, so the operating point needs gmin stepping

@@ -25,7 +25,8 @@ REQUIRED_PREFIXES = [
     "flop-leak-", "flop-clkq-", "flop-area-dfxtp_1",
     "hs-abut-", "lclayout-",
     "block-hold-lclk-clk",
-    "lib-side-condition", "lib-flop-dpin-cap", "lib-min-pulse-width", "lib-cell-footprint",
+    "lib-side-condition", "lib-min-pulse-width", "lib-cell-footprint", "lib-max-cap-slew",
+    "lib-flop-pin-condition",
     "lib-transition-dip", "lcflop-setup-ssm40",
 ]
 

@@ -4,7 +4,8 @@
 
 The design (every name below is a port or instance of module `alder_block`):
 - VDDL register (instances `lv_*`, powered from VDDL, placed in the VDDL row pair):
-  `lv_reg<i>` = dfxtp_1, D = din[i], CLK = lclk, Q = r[i]; `lv_ctlinv` = VDDL_INV_CELL (ctl -> ctl_n).
+  `lv_reg<i>` = dfxtp_1, D = din[i], CLK = lclk, Q = r[i]; `lv_ctlinv` = VDDL_INV_CELL (ctl -> ctl_n);
+  `lv_lqbuf` = VDDL_BUF_CELL (r[LQ_BIT] -> r_lq).
   Ports din, lclk, clk, en, ctl swing to VDDL.
 - Crossings into VDDH: each of the 16 bits goes either through a level converter (every
   levelshifter cell of the library in turn; two-input converters combine the bit with a
@@ -16,7 +17,7 @@ The design (every name below is a port or instance of module `alder_block`):
 - Scan chain (VDDH): 16 scan flops (the scan flops without VDDL input in turn, and lssdfxtp_1),
   si -> inv_2 -> inv_1 -> SCD of bit 0, Q of bit i -> SCD of bit i+1, se buffered (buf_4) to every
   SCE; so = buf_2(q[15]); so_r = edfxtp_1 (D = q[15], DE = en_h) one gclk later.
-- lsdfxtp_1 captures r[LQ_BIT] directly on gclk -> port lq. conb_1 drives ports hi, lo.
+- lsdfxtp_1 captures r[LQ_BIT] (through lv_lqbuf) on gclk -> port lq. conb_1 drives ports hi, lo.
 """
 from __future__ import annotations
 
@@ -41,6 +42,10 @@ VDDL_REG_CELL = "dfxtp_1"
 # inv_1 at VDDL gave a 2.22 ns transition at tt / 0.9 V and 2.40 ns at ss 125C / 0.81 V there,
 # past the Liberty's 1.5 ns slew axis (max_transition, flow/block/spec.toml): inv_4 drives it.
 VDDL_INV_CELL = "inv_4"
+# r[LQ_BIT] feeds its converter and lq_ff's D: a dfxtp_1 at VDDL driving both gave a 1.68 ns slew at
+# ss 125C / 0.81 V (limit 1.5 ns) once the Liberty input capacitances became the settled charge
+# (issue 35: converter A 6.0 fF, lsdfxtp_1 D 7.3 fF at that corner); a VDDL buffer drives lq_ff.
+VDDL_BUF_CELL = "buf_2"
 
 
 class BlockError(Exception):
@@ -166,6 +171,7 @@ def netlist(cells: list[Cell] | None = None) -> Netlist:
     for i in range(NBITS):
         n.add(f"{LV_PREFIX}reg{i}", VDDL_REG_CELL, {"CLK": "lclk", "D": f"din[{i}]", "Q": n.wire(f"r[{i}]")})
     n.add(f"{LV_PREFIX}ctlinv", VDDL_INV_CELL, {"A": "ctl", "Y": n.wire("ctl_n")})
+    n.add(f"{LV_PREFIX}lqbuf", VDDL_BUF_CELL, {"A": f"r[{LQ_BIT}]", "X": n.wire("r_lq")})
     convs = converters(cells)
     nand = next((c for c in convs if len(c.inputs) == 2 and _fn(c).replace(" ", "") == "!(A&B)"), None)
     if nand is None:
@@ -203,7 +209,7 @@ def netlist(cells: list[Cell] | None = None) -> Netlist:
     last = f"q[{NBITS - 1}]"
     n.add("so_buf", "buf_2", {"A": last, "X": "so"})
     n.add("so_ff", "edfxtp_1", {"CLK": "gclk", "D": last, "DE": "en_h", "Q": "so_r"})
-    n.add("lq_ff", "lsdfxtp_1", {"CLK": "gclk", "D": f"r[{LQ_BIT}]", "Q": "lq"})
+    n.add("lq_ff", "lsdfxtp_1", {"CLK": "gclk", "D": "r_lq", "Q": "lq"})
     n.add("tie", "conb_1", {"HI": "hi", "LO": "lo"})
     used = {m.removeprefix(PREFIX) for _, m, _ in n.insts}
     for c in cells:

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 from tech.corners import Corner
 
-from .common import (DELAY_TH, SLEW_HI, SLEW_LO, SLEW_SPAN, Point, SimError, Settings, dc_source, echo,
+from .common import (DELAY_TH, ENERGY_SUPPLIES, SLEW_HI, SLEW_LO, SLEW_SPAN, Point, SimError, Settings, dc_source, echo,
                      fmt, load_axis, pin_swing, settle_time, supply_voltages)
 from .spec import BoolFunc, CellSpec
 
@@ -128,15 +128,17 @@ def arc_control(cell: CellSpec, corner: Corner, pt: Point) -> list[str]:
         C += [
             f"meas tran dl{e} trig {a} val={fmt(DELAY_TH * vin)} {idir}=1 targ {q} val={fmt(mid)} {odir}=1",
             f"meas tran sl{e} trig {q} val={fmt(a0)} {odir}=1 targ {q} val={fmt(a1)} {odir}=1",
-            f"meas tran qi{e} integ i(VIN_{pt.pin}) from={fmt(t0)} to={fmt(t0 + tr)}",
+            # the pin's charge until the cell has settled (t1), not over the ramp alone: the
+            # Miller charge of the switching gates arrives after a fast ramp has ended
+            f"meas tran qi{e} integ i(VIN_{pt.pin}) from={fmt(t0)} to={fmt(t1)}",
             f"meas tran vf{e} find {q} at={fmt(t1 * 0.9999)}",
         ]
         for s in sv:
-            if s in ("VPWR", "VDDL"):
+            if s in ENERGY_SUPPLIES:
                 C += [f"meas tran q{s}{e} integ i(VS_{s}) from={fmt(t0)} to={fmt(t1)}",
                       f"meas tran i{s}{e} find i(VS_{s}) at={fmt(t0 * 0.999 if e == 2 else t0 * 0.5)}"]
     names = [f"{k}{e}" for e in (1, 2) for k in ("dl", "sl", "qi", "vf")]
-    names += [f"{k}{s}{e}" for e in (1, 2) for s in sv if s in ("VPWR", "VDDL") for k in ("q", "i")]
+    names += [f"{k}{s}{e}" for e in (1, 2) for s in sv if s in ENERGY_SUPPLIES for k in ("q", "i")]
     C += echo(pt.pid, names)
     C.append(f'echo "@R {pt.pid} window {fmt(tr)} {fmt(th)} {fmt(t2)} {fmt(tstop)}"')
     C.append("destroy all")
@@ -205,7 +207,7 @@ def assemble(cell: CellSpec, corner: Corner, info: dict, res: dict, out: dict) -
                 e_of = {}
                 for e in (1, 2):
                     en = 0.0
-                    for sname in ("VPWR", "VDDL"):
+                    for sname in ENERGY_SUPPLIES:
                         if sname in sv and r.get(f"q{sname}{e}") is not None:
                             en += -sv[sname] * (r[f"q{sname}{e}"] - r[f"i{sname}{e}"] * win[e])
                     e_of[e] = en

@@ -18,6 +18,11 @@ from tech.corners import Corner
 
 from .spec import ROOT, CellSpec
 
+# Supplies whose charge is the cell's energy (internal power): VPB too, the n-well tied to VPWR in
+# every placement: the drain-to-well junctions of the pfets draw their charge through it (issue 35:
+# sdfxtp_1 D fall_power at tt 0.0148 pJ from VPWR alone, 0.0173 pJ with VPB; inv_1 A->Y fall -0.0016
+# vs -0.0009 pJ).  VGND and VNB are at 0 V and carry no energy.
+ENERGY_SUPPLIES = ("VPWR", "VPB", "VDDL")
 SLEW_LO, SLEW_HI = 0.2, 0.8            # slew thresholds (fraction of swing)
 SLEW_SPAN = SLEW_HI - SLEW_LO          # full ramp = slew / 0.6
 DELAY_TH = 0.5

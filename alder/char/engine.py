@@ -112,7 +112,7 @@ def sims(cell: CellSpec, p: Point, r: dict | None) -> int:
     w = p.extra.get("what")
     if w in seq.SEARCHES:
         return 1 + int(r.get("nsteps") or 0)
-    return {"clkq": 2, "clkpwr": 2, "pinpwr": 1}.get(w, 1)
+    return {"clkq": 2, "clkpwr": 2, "pinpwr": 2}.get(w, 1)
 
 
 def run_chain(job: Job, st: Settings) -> dict:

@@ -20,6 +20,11 @@ HEADER_COMMENT = """/*
  *             slew (index and transition tables) 20% - 80%.
  * Units: time ns, capacitance pF, voltage V, current mA, leakage nW, energy pJ.
  * internal_power: supply energy per event minus C*V^2 on rising outputs.
+ * internal_power energy: from VPWR, VPB and VDDL (the n-well's charge counts).
+ * Input capacitance: charge into the pin from the start of its edge until the cell has settled,
+ *   over the pin's own swing.  Flip-flop data pins (every non-clock input): the larger of CLK
+ *   low and CLK high (capacitance: the larger state's (rise + fall) / 2); clock pins: the
+ *   larger of the two data values with the data idle.
  * Generated file: do not edit.
  */
 """
@@ -195,7 +200,7 @@ def _cell(w: W, r: dict):
         if p.direction == "input":
             cap = r["cap"].get(p.name) or r.get("seq_cap", {}).get(p.name)
             if cap:
-                w(f"capacitance : {_fmt((cap['rise'] + cap['fall']) / 2)};")
+                w(f"capacitance : {_fmt(cap.get('cap', (cap['rise'] + cap['fall']) / 2))};")
                 w(f"rise_capacitance : {_fmt(cap['rise'])};")
                 w(f"fall_capacitance : {_fmt(cap['fall'])};")
             w("max_transition : 1.5;")

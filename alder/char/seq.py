@@ -40,6 +40,24 @@ Internal power (pJ, supply energy above the settled static current of the new st
 rise/fall with the data idle (mean of D=0 and D=1); each data pin rise/fall with the clock low
 (master transparent), at the arc's side values; Q (related CLK) = the clock-edge energy when Q
 toggles minus the idle clock energy and minus C*V^2 on the rising output.
+
+Data-pin capacitance (every non-clock input, the pinpwr points): the charge into the pin from
+the start of its edge until the cell has settled (the half period after the edge, >= 2 ns,
+less the settled static current over that window), divided by the pin's own swing (VDDL for a
+VDDL pin), with the clock held low (master transparent) and held high (after the edge that
+loads the state), at the arc's side values; the median over every row (slew) for each clock
+state, and the larger state is written: rise_capacitance and fall_capacitance each the maximum
+over the two clock states, capacitance the maximum of the states' (rise + fall) / 2.  The
+settled charge does not depend on the ramp (every row against the rows <= 0.3 ns: within 0.2 %
+with a 4 ps step, all flops at the CI corners); at these decks' 16 ps step the fastest rows
+read up to 4.3 % low (dfxtp_1 D falling, tt), the median of all rows at most 1 % (a 4 ps step
+would cost 3x the deck time).
+Over the input ramp alone the charge is short: the master latch's nodes charge through the
+input transmission gate after the ramp has ended (dfxtp_1 extracted, tt, D, CLK low: 3.8 / 4.0
+fF rise / fall over a 0.083 ns ramp, 5.72 / 5.69 fF settled; CLK high 1.53 fF; sedfxtp_1 D
+12.98 fF CLK low, 8.73 fF CLK high; bench/flop_pin_cap.py).  The clock pin's charge is taken
+until settled too (the idle-clock clkpwr points, the larger of the two data values), as the
+inputs of combinational cells (comb.py) since issue 35.
 """
 from __future__ import annotations
 
@@ -50,7 +68,7 @@ from typing import NamedTuple
 
 from tech.corners import Corner
 
-from .common import (SLEW_SPAN, Point, SimError, Settings, dc_source, echo, fmt, load_axis, pin_swing,
+from .common import (ENERGY_SUPPLIES, SLEW_SPAN, Point, SimError, Settings, dc_source, echo, fmt, load_axis, pin_swing,
                      settle_time, supply_voltages)
 from .spec import BoolFunc, CellSpec, q_outputs
 
@@ -222,7 +240,7 @@ def cost(p: Point) -> float:
     if p.kind == "leak":
         return 1
     w = p.extra.get("what")
-    return {"clkq": 2, "clkpwr": 2, "pinpwr": 1}.get(w, 8)
+    return {"clkq": 2, "clkpwr": 2, "pinpwr": 2}.get(w, 8)
 
 
 # --------------------------------------------------------------------------
@@ -321,11 +339,11 @@ def _clock_line(clk: str, wave: list[tuple[str, float]]) -> str:
 
 
 def _energy(tag: str, t_from: float, t_to: float, sv: dict) -> list[str]:
-    """Energy (J) drawn from VPWR/VDDL in [t_from, t_to] above the settled static
+    """Energy (J) drawn from VPWR, VPB and VDDL (ENERGY_SUPPLIES) in [t_from, t_to] above the settled static
     current at t_to (leakage of the new state), into vector e<tag>."""
     C = [f"let e{tag} = 0"]
     for s, v in sv.items():
-        if s not in ("VPWR", "VDDL"):
+        if s not in ENERGY_SUPPLIES:
             continue
         C += [f"meas tran q{tag}{s} integ i(VS_{s}) from={fmt(t_from)} to={fmt(t_to)}",
               f"meas tran i{tag}{s} find i(VS_{s}) at={fmt(t_to * 0.9999)}",
@@ -380,32 +398,50 @@ def clkpwr_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[
         C += x.data([("0", dv * w.vd), ("1", dv * w.vd)])
         C.append(x.tran())
         C += _energy(f"r{dv}", w.tc, w.tc + w.P / 2, sv) + _energy(f"f{dv}", w.tc + w.P / 2, w.tend, sv)
-        C += echo(pt.pid, [f"er{dv}", f"ef{dv}"])
+        # the clock pin's charge over each edge until the cell has settled (its capacitance)
+        C += [f"meas tran qcr{dv} integ i(VIN_{cell.seq.clock}) from={fmt(w.tc)} to={fmt(w.tc + w.P / 2)}",
+              f"meas tran qcf{dv} integ i(VIN_{cell.seq.clock}) from={fmt(w.tc + w.P / 2)} to={fmt(w.tend)}"]
+        C += echo(pt.pid, [f"er{dv}", f"ef{dv}", f"qcr{dv}", f"qcf{dv}"])
         C.append("destroy all")
     return C
 
 
+def _pin_charge(tag: str, pin: str, t_from: float, t_to: float) -> list[str]:
+    """Charge (C) into input `pin` in [t_from, t_to] less the settled static current at t_to
+    over the window, into vector q<tag>."""
+    return [f"meas tran q{tag}a integ i(VIN_{pin}) from={fmt(t_from)} to={fmt(t_to)}",
+            f"meas tran q{tag}b find i(VIN_{pin}) at={fmt(t_to * 0.9999)}",
+            f"let q{tag} = q{tag}a - q{tag}b * {fmt(t_to - t_from)}"]
+
+
 def pinpwr_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[str]:
-    """Energy of a data pin's rise and fall with the clock low (the master latch transparent)."""
+    """Energy of a data pin's rise and fall with the clock low (the master latch transparent),
+    and the pin's charge on each edge until settled with the clock low (ql1 rise, ql2 fall) and
+    with the clock high (qh1, qh2): the data-pin capacitance (module docstring)."""
     w, sv = x.w, supply_voltages(cell, corner)
-    # one clock pulse (loads the preset, if any), then the clock stays low
-    ck = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), w.vck), (fmt(w.tf), w.vck),
-          (fmt(w.tf + w.trc), 0), ("1", 0)]
-    C = [_clock_line(cell.seq.clock, ck)]
     t1, t2 = w.tc, w.tc + w.P / 2
-    C += x.data([("0", 0.0), (fmt(t1), 0.0), (fmt(t1 + w.trd), w.vd), (fmt(t2), w.vd), (fmt(t2 + w.trd), 0.0),
-                 ("1", 0.0)])
-    C.append(x.tran())
-    C += _energy("r", t1, t2, sv) + _energy("f", t2, w.tend, sv)
-    C += [f"meas tran qi1 integ i(VIN_{pt.pin}) from={fmt(t1)} to={fmt(t1 + w.trd)}",
-          f"meas tran qi2 integ i(VIN_{pt.pin}) from={fmt(t2)} to={fmt(t2 + w.trd)}"]
-    C += echo(pt.pid, ["er", "ef", "qi1", "qi2"])
-    C.append("destroy all")
+    # low: one clock pulse (loads the preset, if any), then the clock stays low;
+    # high: the first clock edge loads it and the clock stays high
+    low = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), w.vck), (fmt(w.tf), w.vck),
+           (fmt(w.tf + w.trc), 0), ("1", 0)]
+    high = [("0", 0), (fmt(w.t0), 0), (fmt(w.t0 + w.trc), w.vck), ("1", w.vck)]
+    C = []
+    for k, ck in (("l", low), ("h", high)):
+        C.append(_clock_line(cell.seq.clock, ck))
+        C += x.data([("0", 0.0), (fmt(t1), 0.0), (fmt(t1 + w.trd), w.vd), (fmt(t2), w.vd),
+                     (fmt(t2 + w.trd), 0.0), ("1", 0.0)])
+        C.append(x.tran())
+        if k == "l":
+            C += _energy("r", t1, t2, sv) + _energy("f", t2, w.tend, sv)
+            C += echo(pt.pid, ["er", "ef"])
+        C += _pin_charge(f"{k}1", pt.pin, t1, t2) + _pin_charge(f"{k}2", pt.pin, t2, w.tend)
+        C += echo(pt.pid, [f"q{k}1", f"q{k}2"])
+        C.append("destroy all")
     return C
 
 
 def clkq_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[str]:
-    """clk->Q delay and transition for Q rising (qv=1) and falling, with clock, data-pin charge
+    """clk->Q delay and transition for Q rising (qv=1) and falling, with the clock-pin charge
     and the clock-edge energy."""
     w, sv, clk = x.w, supply_voltages(cell, corner), cell.seq.clock
     C = [_clock_line(clk, x.clock_std())]
@@ -421,11 +457,9 @@ def clkq_control(cell: CellSpec, corner: Corner, pt: Point, x: _Stim) -> list[st
               f"targ v({pt.out}) val={fmt(w.vq / 2)} {qd}=1 td={fmt(w.tc)}",
               f"meas tran sl{qv} trig v({pt.out}) val={fmt(lo)} {qd}=1 td={fmt(w.tc)} "
               f"targ v({pt.out}) val={fmt(hi)} {qd}=1 td={fmt(w.tc)}",
-              f"meas tran qc{qv} integ i(VIN_{clk}) from={fmt(w.tc)} to={fmt(w.tc + w.trc)}",
-              f"meas tran qf{qv} integ i(VIN_{clk}) from={fmt(w.tf)} to={fmt(w.tf + w.trc)}",
-              f"meas tran qd{qv} integ i(VIN_{pt.pin}) from={fmt(td)} to={fmt(td + w.trd)}"]
+              ]
         C += _energy(f"q{qv}", w.tc, w.tend, sv)
-        C += echo(pt.pid, [f"{n}{qv}" for n in ("dl", "sl", "qc", "qf", "qd", "eq")])
+        C += echo(pt.pid, [f"{n}{qv}" for n in ("dl", "sl", "eq")])
         C.append("destroy all")
     return C
 
@@ -905,10 +939,10 @@ def check(cell: CellSpec, corner: Corner, p: Point, r: dict) -> str | None:
         miss = [k for k in ("dl1", "sl1", "dl0", "sl0", "eq1", "eq0") if r.get(k) is None]
         return f"clk->Q measurement(s) {miss} failed" if miss else None
     if what == "clkpwr":
-        miss = [k for k in ("er1", "ef1", "er0", "ef0") if r.get(k) is None]
+        miss = [k for k in ("er1", "ef1", "er0", "ef0", "qcr0", "qcr1", "qcf0", "qcf1") if r.get(k) is None]
         return f"clock energy measurement(s) {miss} failed" if miss else None
     if what == "pinpwr":
-        miss = [k for k in ("er", "ef", "qi1", "qi2") if r.get(k) is None]
+        miss = [k for k in ("er", "ef", "ql1", "ql2", "qh1", "qh2") if r.get(k) is None]
         return f"pin energy measurement(s) {miss} failed" if miss else None
     if r.get("ref") is None:
         return f"{what}: reference clk->Q not measured (flop did not capture)"
@@ -933,18 +967,19 @@ def assemble(cell: CellSpec, corner: Corner, info: dict, res: dict, out: dict, p
     out["loads"][q] = loads
     T = {k: [[0.0] * len(loads) for _ in slews] for k in
          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    capc, capd = {"rise": [], "fall": []}, {"rise": [], "fall": []}
+    capc = {"rise": [], "fall": []}
     vck = pin_swing(cell, corner, s.clock)
     vq = pin_swing(cell, corner, q)
-    dpin = info["dpin"]
-    vd = pin_swing(cell, corner, dpin)
-    pol_of = {p.pid: p.extra.get("pol") for p in pts if p.kind == "seq"}
     # clock energy with data idle (pJ), mean over the two data values
     clk_pwr = {"rise": [], "fall": []}
     for i in range(len(slews)):
         r = res[f"CP_{i}"]
         clk_pwr["rise"].append((r["er0"] + r["er1"]) / 2 * 1e12)
         clk_pwr["fall"].append((r["ef0"] + r["ef1"]) / 2 * 1e12)
+        if slews[i] <= 0.3:
+            # clock capacitance: settled charge of an idle clock edge, the larger of the two data values
+            capc["rise"].append(max(-r["qcr0"], -r["qcr1"]) / vck * 1e12)
+            capc["fall"].append(max(r["qcf0"], r["qcf1"]) / vck * 1e12)
     QP = {k: [[0.0] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
     for i in range(len(slews)):
         for j in range(len(loads)):
@@ -957,24 +992,21 @@ def assemble(cell: CellSpec, corner: Corner, info: dict, res: dict, out: dict, p
             # CLK pin carries), minus C*V^2 delivered to the load on the rising output
             QP["rise_power"][i][j] = (r["eq1"] - loads[j] * 1e-12 * vq * vq) * 1e12 - clk_pwr["rise"][i]
             QP["fall_power"][i][j] = r["eq0"] * 1e12 - clk_pwr["rise"][i]
-            if j == 0 and slews[i] <= 0.3:
-                capc["rise"] += [-r["qc1"] / vck * 1e12, -r["qc0"] / vck * 1e12]
-                capc["fall"] += [r["qf1"] / vck * 1e12, r["qf0"] / vck * 1e12]
-                # data rises for qv == pol
-                qr, qf = (r["qd1"], r["qd0"]) if pol_of[f"Q_{i}_{j}"] else (r["qd0"], r["qd1"])
-                capd["rise"].append(-qr / vd * 1e12)
-                capd["fall"].append(qf / vd * 1e12)
-    out["seq_cap"] = {s.clock: {"rise": statistics.median(capc["rise"]), "fall": statistics.median(capc["fall"])},
-                      dpin: {k: statistics.median(v) for k, v in capd.items()}}
+    out["seq_cap"] = {s.clock: {"rise": statistics.median(capc["rise"]), "fall": statistics.median(capc["fall"])}}
     pin_pwr = {}
     for arc in info["arcs"]:
         rows = [res[f"DP_{arc.pin}_{i}"] for i in range(len(slews))]
         pin_pwr[arc.pin] = {"rise": [r["er"] * 1e12 for r in rows], "fall": [r["ef"] * 1e12 for r in rows]}
-        if arc.pin != dpin:
-            v = pin_swing(cell, corner, arc.pin)
-            small = [r for r, sl in zip(rows, slews) if sl <= 0.3]
-            out["seq_cap"][arc.pin] = {"rise": statistics.median(-r["qi1"] / v * 1e12 for r in small),
-                                       "fall": statistics.median(r["qi2"] / v * 1e12 for r in small)}
+        # data-pin capacitance (module docstring): settled charge / own swing per clock state
+        # (l: CLK low, h: CLK high), median over the rows; the worst state is written
+        v = pin_swing(cell, corner, arc.pin)
+        st = [{"rise": statistics.median(-r[f"q{k}1"] / v * 1e12 for r in rows),
+               "fall": statistics.median(r[f"q{k}2"] / v * 1e12 for r in rows)} for k in "lh"]
+        out["seq_cap"][arc.pin] = {"rise": max(c["rise"] for c in st), "fall": max(c["fall"] for c in st),
+                                   "cap": max((c["rise"] + c["fall"]) / 2 for c in st)}
+    missing = [p.name for p in cell.inputs if p.name not in out["seq_cap"]]
+    if missing:
+        raise SimError(f"{cell.name}: no capacitance measured for input(s) {missing}")
     out["ff"] = {"clkq": T, "q": q, "cslews": cs, "clk_power": clk_pwr, "pin_power": pin_pwr,
                  "q_power": QP}
     cons = {}

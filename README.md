@@ -196,6 +196,34 @@ Versions and what CI installs by itself: "What CI needs" below.
   saved state finds the full stimulus's boundary and a wrong state is rejected, and a committed
   setup time holds in a deck written in the test (+3 ps captures, -3 ps does not)
   (tests/test_char_engine.py).
+- Liberty against an independent simulation (issue 35, tests/test_libcheck.py, `make libcheck`):
+  alder/libcheck re-simulates every cell of the committed tt 27C / VDDL 1.2 V and ss 125C / VDDL
+  0.81 V files on its extracted netlist (build/pex, Magic R+C) with decks it writes itself from
+  what the file claims (voltage_map, temperature, process, functions, table axes); it imports
+  nothing from alder.char. Compared, each with its own tolerance (|file - simulated| <= rel *
+  simulated + abs): cell_rise/cell_fall (3 % + 2 ps) and rise/fall_transition (5 % + 2 ps) of every
+  combinational arc and every clk->Q arc at two table points (the middle (3, 4) and the slowest
+  input at max_capacitance (7, 7), 1-based), timing_sense, internal power of outputs, of the clock
+  and of every data pin (10 % + 0.3 fJ), rise/fall/capacitance of every input (10 % + 0.05 fF;
+  a flip-flop's data pin at the worse of CLK low and high), leakage per `when` state and
+  cell_leakage_power as their mean (5 % + 1 pW), max_capacitance (the tables' largest load, and the
+  worst transition there within default_max_transition), max_transition, and setup, hold and
+  min_pulse_width by bracket runs at the file's value +- max(5 ps, 3 %) (every condition the
+  entry covers must capture at + and one must not at -). Thresholds are the file's: 50 % of each
+  pin's own swing, 20-80 % slews, a linear ramp of slew/0.6. What fails is exactly the listed
+  misses lib-max-cap-slew and lib-flop-pin-condition of reports/unmet.md, and each still
+  fails. ../shared/cases/c-04-arc-per-cell (lsdcvs_1's A->X cell_rise and cell_fall exchanged in
+  the tt file) runs in a project copy: the arc check exits 1 on exactly lsdcvs_1 (file 0.398624 ns,
+  simulated 0.1995 ns at the case's point) and passes the undamaged copy. Each comparison is shown
+  failing on a damaged copy: a factor of 2 (a delay, a transition, internal power of an output and
+  of the clock, a capacitance, a leakage state, cell_leakage_power, a clk->Q delay), half a
+  delay, swapped edges (cell_rise/cell_fall, the transitions, rise/fall power, two leakage states),
+  a swapped timing_sense, a minimum where a maximum belongs (max_capacitance = the smallest load,
+  dfxtp_1 D's capacitance at CLK high, cell_leakage_power = the largest state for the mean); and,
+  simulated again because the bracket runs sit at the file's value, lsdfxtp_1 D setup doubled,
+  halved, its edges swapped, the hold table in its place, min_pulse_width doubled and halved.
+  Not caught, by construction: a swap of two entries that agree within the tolerance (inv rise and
+  fall capacitance), a factor of 2 on a constraint under 5 ps.
 - Which Liberty files are committed (issue 32): lib/ holds the four CI-corner files (tt 27C 1.80 V
   and ss 125C 1.62 V, each at VDDL 2/3 and 1/2 of VDDH) and nothing else, because those are the
   files `make test` regenerates: every file in lib/ must equal its regeneration in build/lib-ci
@@ -357,7 +385,15 @@ corners` into build/lib-corners (issue 32: only what `make test` regenerates is 
 (CLK slew x pin slew) on D, SCD, SCE and DE for both data edges with the sign as measured
 (criterion: 10% clk->Q push-out; DE going inactive must leave Q within 20% of its swing),
 min_pulse_width (50%-50% for both the high and the low pulse), internal power on CLK, every data
-pin and Q, leakage per input state, test_cell on the scan flops. The load axis of every output
+pin and Q, leakage per input state, test_cell on the scan flops. Internal energy is drawn from
+VPWR, VPB and VDDL: the n-well's charge counts (issue 35; VPWR alone read sdfxtp_1 D fall_power
+0.0148 pJ at tt where the cell draws 0.0173, inv_1 A->Y fall -0.0016 where it is -0.0009). Input
+capacitance is the charge into the pin from the start of its edge until the cell has settled,
+over the pin's own swing: on every non-clock input of a flip-flop with CLK held low and held high,
+the larger written (rise, fall and their mean each the worst state; alder/char/seq.py); on a clock
+the larger of the two data values with the data idle. Over the ramp alone it was short: extracted
+dfxtp_1 D at tt, CLK low, 3.8 fF over a 0.083 ns ramp against 5.72 fF settled, 1.53 fF with CLK
+high (bench/flop_pin_cap.py); lsdcvs_1 A fall 4.97 against 6.44 fF. The load axis of every output
 runs to its max_capacitance, 0.19 pF per um of the output's weaker-side drive width (read
 through the extraction's resistors: Magic names device terminals `Y.t1`): inv_1 0.185, inv_4
 0.741, dfxtp_1 0.185 pF against the kit's tt 0.181 / 0.563 / 0.162. Every cell with a VDDL pin

@@ -34,7 +34,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 1.81 fF.
+Input capacitance: A 1.99 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Leakage (nW): cell 0.6893; !A: 1.145, A: 0.2334.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 1.78 fF.
+Input capacitance: A 1.97 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -38,7 +38,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 2.38 fF.
+Input capacitance: A 2.66 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Leakage (nW): cell 1.432; !A: 2.291, A: 0.5735.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 2.36 fF.
+Input capacitance: A 2.65 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -51,7 +51,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.78 fF, D 3.75 fF.
+Input capacitance: CLK 1.96 fF, D 5.71 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Leakage (nW): cell 0.7319; !CLK&!D: 0.826, !CLK&D: 0.638, CLK&!D: 0.8433, CLK&D:
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.75 fF, D 2.81 fF.
+Input capacitance: CLK 1.94 fF, D 5.82 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

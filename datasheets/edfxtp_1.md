@@ -58,7 +58,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.78 fF, D 4.24 fF, DE 3.04 fF.
+Input capacitance: CLK 1.96 fF, D 9.41 fF, DE 3.03 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Leakage (nW): cell 0.7532; !CLK&!D&!DE: 0.6643, !CLK&!D&DE: 0.8563, !CLK&D&!DE: 
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.75 fF, D 3.54 fF, DE 3.05 fF.
+Input capacitance: CLK 1.94 fF, D 9.71 fF, DE 2.99 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -30,7 +30,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 2.62 fF.
+Input capacitance: A 2.77 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Leakage (nW): cell 0.2864; !A: 0.0002398, A: 0.5726.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 2.52 fF.
+Input capacitance: A 2.75 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

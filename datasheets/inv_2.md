@@ -32,7 +32,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.11 fF.
+Input capacitance: A 5.31 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Leakage (nW): cell 0.5728; !A: 0.0004779, A: 1.145.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 4.94 fF.
+Input capacitance: A 5.28 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

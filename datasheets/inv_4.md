@@ -36,7 +36,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 9.90 fF.
+Input capacitance: A 10.40 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Leakage (nW): cell 1.146; !A: 0.0009329, A: 2.29.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 9.59 fF.
+Input capacitance: A 10.33 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

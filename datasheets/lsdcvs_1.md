@@ -50,7 +50,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.41 fF.
+Input capacitance: A 6.44 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Leakage (nW): cell 0.0272; !A: 0.006076, A: 0.04831.
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.34 fF.
+Input capacitance: A 6.43 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

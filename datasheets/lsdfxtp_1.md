@@ -61,7 +61,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.77 fF, D 6.53 fF.
+Input capacitance: CLK 1.96 fF, D 7.28 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Leakage (nW): cell 1.022; !CLK&!D: 1.074, !CLK&D: 0.9697, CLK&!D: 1.092, CLK&D: 
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.75 fF, D 6.42 fF.
+Input capacitance: CLK 1.94 fF, D 7.20 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -57,7 +57,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.74 fF, B 6.25 fF.
+Input capacitance: A 6.81 fF, B 6.82 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Leakage (nW): cell 0.1477; !A&!B: 0.002158, !A&B: 0.004175, A&!B: 0.003867, A&B:
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.59 fF, B 6.07 fF.
+Input capacitance: A 6.70 fF, B 6.72 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -58,7 +58,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: A 5.60 fF, B 5.77 fF.
+Input capacitance: A 6.36 fF, B 6.53 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Leakage (nW): cell 0.4359; !A&!B: 0.004006, !A&B: 0.5793, A&!B: 0.58, A&B: 0.580
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: A 5.51 fF, B 5.68 fF.
+Input capacitance: A 6.28 fF, B 6.45 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -69,7 +69,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.77 fF, D 6.54 fF, SCD 4.37 fF, SCE 3.44 fF.
+Input capacitance: CLK 1.96 fF, D 7.29 fF, SCD 9.20 fF, SCE 3.73 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Leakage (nW): cell 1.043; !CLK&!D&!SCD&!SCE: 1.078, !CLK&!D&!SCD&SCE: 1.105, !CL
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.75 fF, D 6.43 fF, SCD 3.69 fF, SCE 3.35 fF.
+Input capacitance: CLK 1.94 fF, D 7.21 fF, SCD 9.52 fF, SCE 3.69 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -59,7 +59,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.94 fF, D 4.09 fF, SCD 4.60 fF, SCE 3.69 fF.
+Input capacitance: CLK 2.12 fF, D 9.12 fF, SCD 9.54 fF, SCE 3.97 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Leakage (nW): cell 0.7471; !CLK&!D&!SCD&!SCE: 0.8302, !CLK&!D&!SCD&SCE: 0.8562, 
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.59 fF.
+Input capacitance: CLK 2.10 fF, D 9.40 fF, SCD 9.86 fF, SCE 3.92 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

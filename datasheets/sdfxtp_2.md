@@ -61,7 +61,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.94 fF, D 4.08 fF, SCD 4.60 fF, SCE 3.69 fF.
+Input capacitance: CLK 2.12 fF, D 9.13 fF, SCD 9.54 fF, SCE 3.97 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Leakage (nW): cell 1.034; !CLK&!D&!SCD&!SCE: 1.403, !CLK&!D&!SCD&SCE: 1.429, !CL
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.91 fF, D 3.39 fF, SCD 3.96 fF, SCE 3.59 fF.
+Input capacitance: CLK 2.09 fF, D 9.40 fF, SCD 9.86 fF, SCE 3.92 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

@@ -66,7 +66,7 @@ From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.
 
 ### tt_027C_1v80_lv1v20
 
-Input capacitance: CLK 1.95 fF, D 4.33 fF, DE 2.93 fF, SCD 4.63 fF, SCE 3.63 fF.
+Input capacitance: CLK 2.13 fF, D 12.94 fF, DE 2.90 fF, SCD 9.88 fF, SCE 3.93 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Leakage (nW): cell 0.7799; !CLK&!D&!DE&!SCD&!SCE: 0.8343, !CLK&!D&!DE&!SCD&SCE: 
 
 ### ss_125C_1v62_lv1v08
 
-Input capacitance: CLK 1.92 fF, D 3.57 fF, DE 2.94 fF, SCD 3.97 fF, SCE 3.53 fF.
+Input capacitance: CLK 2.11 fF, D 13.33 fF, DE 2.86 fF, SCD 10.20 fF, SCE 3.88 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|

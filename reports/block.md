@@ -21,18 +21,18 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 
 ## Physical
 - Die 83.52 x 59.94 um = 5006 um^2; core 67.20 x 39.96 um = 2685 um^2, 12 rows.
-- Utilization (all cells but fillers / core): 58.2 %.
-- Instances: 301 (35 in the VDDL rows).
-- Wirelength: global route 2995.0 um, detailed route 1766.0 um.
-- Detailed-route violations: 0 (per iteration [36, 3, 4, 0]), unrouted nets 0. Flow run time 25.8 s at 2 threads.
+- Utilization (all cells but fillers / core): 58.5 %.
+- Instances: 298 (35 in the VDDL rows).
+- Wirelength: global route 3052.0 um, detailed route 1890.0 um.
+- Detailed-route violations: 0 (per iteration [44, 8, 15, 0]), unrouted nets 0. Flow run time 32.7 s at 2 threads.
 
 Cell counts (all 21 laid-out cells; missing: none):
 
 | cell | count | cell | count | cell | count |
 |---|---|---|---|---|---|
-| buf_2 | 1 | buf_4 | 2 | conb_1 | 1 |
-| dfxtp_1 | 16 | edfxtp_1 | 1 | fill_1 | 30 |
-| fill_2 | 24 | fill_4 | 156 | inv_1 | 1 |
+| buf_2 | 2 | buf_4 | 2 | conb_1 | 1 |
+| dfxtp_1 | 16 | edfxtp_1 | 1 | fill_1 | 29 |
+| fill_2 | 20 | fill_4 | 157 | inv_1 | 1 |
 | inv_2 | 1 | inv_4 | 2 | lsdcvs_1 | 4 |
 | lsdcvs_2 | 4 | lsdfxtp_1 | 1 | lsnand2_1 | 4 |
 | lsnor2_1 | 3 | lssdfxtp_1 | 3 | sdfxtp_1 | 5 |
@@ -48,19 +48,19 @@ Cell counts (all 21 laid-out cells; missing: none):
 - Magic drc(full) on the merged GDS: 0 ({}); KLayout sky130A_mr (feol, beol, offgrid): 0 ({}).
 - netgen LVS, Magic extraction vs the flow's netlist with power pins (VDDL included): match.
 
-STA (OpenROAD's OpenSTA) per CI corner, each on OpenRCX parasitics of the routed block with the kit's rules of the corner's RC corner (rules.openrcx.sky130A.<rc>.calibre); every chain cell from the committed lib/ file of the corner; the VDDL register's cells (dfxtp_1, inv_4) at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN, `make block-lib`), bound under an alias name. Constraints: flow/block/block.sdc, held to flow/block/spec.toml (clocks clk, lclk 20 ns; uncertainty 0.2 ns setup, 0.05 ns hold; derate 0.95 early / 1.05 late; max_transition 1.5 ns; max_capacitance from the Liberty).
+STA (OpenROAD's OpenSTA) per CI corner, each on OpenRCX parasitics of the routed block with the kit's rules of the corner's RC corner (rules.openrcx.sky130A.<rc>.calibre); every chain cell from the committed lib/ file of the corner; the VDDL register's cells (buf_2, dfxtp_1, inv_4) at VPWR = VDDL (grid 3, tech/corners.py VDDL_DOMAIN, `make block-lib`), bound under an alias name. Constraints: flow/block/block.sdc, held to flow/block/spec.toml (clocks clk, lclk 20 ns; uncertainty 0.2 ns setup, 0.05 ns hold; derate 0.95 early / 1.05 late; max_transition 1.5 ns; max_capacitance from the Liberty).
 
 | corner | RC | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS | max slew / cap violations |
 |---|---|---|---|---|---|---|---|
-| alder_sc__tt_027C_1v80_lv1v20 | nom | alder_sc__tt_027C_1v20_lv1v20 | 7.0998 | 0.0 | 0.199 | 0.0 | 0 / 0 |
-| alder_sc__tt_027C_1v80_lv0v90 | nom | alder_sc__tt_027C_0v90_lv0v90 | 6.5876 | 0.0 | 0.1987 | 0.0 | 0 / 0 |
-| alder_sc__ss_125C_1v62_lv1v08 | max | alder_sc__ss_125C_1v08_lv1v08 | 6.849 | 0.0 | 0.3153 | 0.0 | 0 / 0 |
-| alder_sc__ss_125C_1v62_lv0v81 | max | alder_sc__ss_125C_0v81_lv0v81 | 5.7945 | 0.0 | 0.3153 | 0.0 | 0 / 0 |
+| alder_sc__tt_027C_1v80_lv1v20 | nom | alder_sc__tt_027C_1v20_lv1v20 | 7.0432 | 0.0 | 0.22 | 0.0 | 0 / 0 |
+| alder_sc__tt_027C_1v80_lv0v90 | nom | alder_sc__tt_027C_0v90_lv0v90 | 6.4947 | 0.0 | 0.2198 | 0.0 | 0 / 0 |
+| alder_sc__ss_125C_1v62_lv1v08 | max | alder_sc__ss_125C_1v08_lv1v08 | 6.7596 | 0.0 | 0.3558 | 0.0 | 0 / 0 |
+| alder_sc__ss_125C_1v62_lv0v81 | max | alder_sc__ss_125C_0v81_lv0v81 | 5.6067 | 0.0 | 0.3558 | 0.0 | 0 / 0 |
 
 The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register
-loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at alder_sc__tt_027C_1v80_lv1v20 / RC nom: hold WNS -0.617 ns, TNS -6.6613 ns.
+loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at alder_sc__tt_027C_1v80_lv1v20 / RC nom: hold WNS -0.5963 ns, TNS -6.1982 ns.
 
-Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 52.7 uW (internal 41.7, switching 11.0, leakage 26.6 nW).
+Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 55.4 uW (internal 41.7, switching 13.7, leakage 26.7 nW).
 
 Gate-level simulation (Icarus, routed netlist, SDF of alder_sc__tt_027C_1v80_lv1v20 with IOPATH and INTERCONNECT annotated; 2 SDF errors on the VOLTAGE/TEMPERATURE header triplets, 0 others): 52 checks, 0 errors; zero-delay 52 checks, 0 errors. Sequence: load 0xA5C3 into the VDDL register, capture, load 0x5A3C and clock 3x with en low (hold), shift 16 bits out on so/so_r with en low for 2 clocks mid-shift, shift 0x9E61 in and back out.
 
@@ -80,7 +80,7 @@ flow/block/spec.toml (tests/test_block_spec.py).
 ## Notes
 - pdngen draws follow-pin rails on every row, so the VDDL pair's shared rail first comes out as VPWR; the
   flow removes it and its via stacks before drawing the VDDL rail. pdngen's VPWR/VGND via stacks are
-  drawn before placement; 7 landed on or beside a converter's VDDL met2 pin and were removed
+  drawn before placement; 2 landed on or beside a converter's VDDL met2 pin and were removed
   (first run: VDDL shorted to VPWR and VGND in LVS; psm checks each net alone and did not see it).
 - The library LEF carries every cell's mcon cuts in OBS (as the kit's does): without them the router once put
   an mcon closer than 0.19 um (mcon.2) to a cell's mcon (lsnand2_1, Magic mcon.2 / KLayout ct.2).

@@ -90,8 +90,8 @@ kit cell. Hold (issue 21): <= 0 on both D edges at every CI corner.
 | flop-hold-sdfxtp_1 | hold <= 0 on both D edges | +0.012 ns tt, +0.006 ns ss 125C | sdfxtp_1 extracted, seq_compare bench | reports/sequentials.md |
 | flop-hold-sdfxtp_2 | hold <= 0 on both D edges | +0.008 ns tt, +0.005 ns ss 125C | sdfxtp_2 extracted, seq_compare bench | reports/sequentials.md |
 | flop-hold-edfxtp_1 | hold <= 0 on both D edges | +0.014 ns tt, +0.007 ns ss 125C | edfxtp_1 extracted, seq_compare bench | reports/sequentials.md |
-| flop-dcap-dfxtp_1 | D pin capacitance within 20 % between CLK states | 5.5 fF CLK low vs 1.5 fF CLK high; the D driver pays +8.7 fJ/cycle | dfxtp_1, issue-21 bench | issue 21; issue 18 |
-| flop-dcap-sedfxtp_1 | D pin capacitance within 20 % between CLK states | 12.7 fF CLK low vs 8.4 fF CLK high | sedfxtp_1, issue-21 bench | issue 21; issue 18 |
+| flop-dcap-dfxtp_1 | D pin capacitance within 20 % between CLK states | 5.72 fF CLK low vs 1.53 fF CLK high (settled charge; the Liberty holds the CLK-low value since issue 35); the issue-21 bench gave 5.5 vs 1.5 fF and +8.7 fJ/cycle for the D driver | build/pex/alder_sc__dfxtp_1.spice (Magic R+C), bench/flop_pin_cap.py, tt 27C 1.8 V | issue 21; issue 18; issue 35 |
+| flop-dcap-sedfxtp_1 | D pin capacitance within 20 % between CLK states | 12.98 fF CLK low vs 8.73 fF CLK high (settled charge); the issue-21 bench gave 12.7 vs 8.4 fF | build/pex/alder_sc__sedfxtp_1.spice (Magic R+C), bench/flop_pin_cap.py, tt 27C 1.8 V | issue 21; issue 18; issue 35 |
 
 ## Threshold policy (brief; issues 21, 24)
 
@@ -108,7 +108,8 @@ table).
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
 | lib-side-condition | worst-case side condition for single-sense pins (or one when-arc per condition) | an a21oi-type B1 rise 26 % optimistic (A1=A2=0 chosen; worst is A1=1, A2=0) | alder.char arc selection, independent ngspice decks | issue 18 |
-| lib-flop-dpin-cap | flop data-pin capacitance at the worst CLK state (or per state with when) | one value, 0.33-0.68x the worst (dfxtp_1 D 3.75 fF vs 5.5 fF CLK low; sedfxtp_1 D 4.33 fF vs 12.7 fF) | lib/alder_sc__tt_027C_1v80_lv1v20.lib vs issue-21 bench | issue 18; lib tt file |
+| lib-max-cap-slew | max_capacitance no larger than the load at which the worst output transition reaches the library's max_transition (1.5 ns, as the kit: hd inv_1 1.498 ns at its 0.1813 pF, tt) | every output exceeds it at its max_capacitance with a 1.5 ns input (the table's slowest point), simulated by alder.libcheck: tt 27C / VDDL 1.2 V 1.68 ns (dfxtp_1) to 2.15 ns (lsdcvs_2), inv_1 1.70; ss 125C / VDDL 0.81 V 2.02 ns (dfxtp_1) to 2.76 ns (lsdcvs_2); the load axis ends at 0.19 pF per um of drive width (alder/char/common.py LOAD_PER_UM), set from the kit's ratio, not from the slew | build/pex (Magic R+C), alder/libcheck decks, lib/alder_sc__tt_027C_1v80_lv1v20.lib and lib/alder_sc__ss_125C_1v62_lv0v81.lib | issue 35; reports/lib_check.md |
+| lib-flop-pin-condition | every setup, hold and capacitance entry of a flip-flop pin holds the worst of the side conditions it covers (or one when-group per condition) | SCE and DE entries hold one condition, the characterizer's first side; the other condition needs more. Boundaries at the (0.01 ns, 0.01 ns) point by bench/constraint_conditions.py (the file's own condition found again within 2 ps): tt 27C / VDDL 1.2 V: sdfxtp_1 SCE setup rise 0.0955 ns written, 0.1447 with SCD=1 and Q rising; SCE hold rise -0.0457 written, -0.0287 with SCD=1 and Q falling; edfxtp_1 DE setup fall 0.1406 written, 0.1916 with D=0 and Q=1; DE hold rise -0.1227 written, -0.0635; DE hold fall -0.1326 written, -0.0851. ss 125C / VDDL 0.81 V: sdfxtp_1 SCE setup rise 0.1526 written, 0.2464; hold rise -0.0697, -0.0468; edfxtp_1 DE setup fall 0.2164, 0.2949; DE hold fall -0.1927, -0.1259. The same SCE entries of sdfxtp_2, lssdfxtp_1, sedfxtp_1 and DE entries of sedfxtp_1 fail alder.libcheck's bracket (no capture at the file's value + 5 ps). DE capacitance: edfxtp_1 3.03 fF written (D=1, IQ=0) where D=0, IQ=1 gives 3.73 fF at tt (sedfxtp_1 2.91 vs 3.60; ss 2.99 vs 3.68 and 2.86 vs 3.55), both CLK states alike. D and SCD entries hold under every condition | build/pex (Magic R+C), alder/libcheck decks and bracket runs, bench/constraint_conditions.py | issue 35; reports/lib_check.md |
 | lib-min-pulse-width | min_pulse_width as the cell's own limit | equals slew/0.6, the input ramp: dfxtp_1 0.834 / 2.500 ns at 0.5 / 1.5 ns CLK slew | lib/alder_sc__tt_027C_1v80_lv1v20.lib | issue 18; reports/char_validation.md notes |
 | lib-cell-footprint | cell_footprint per family (as the kit gives) | 0 cell_footprint attributes in the 4 lib/ files (and in the 16 committed until c17da4e) | lib/*.lib | issue 18; lib/*.lib |
 | lib-transition-dip | clk->Q output transition non-decreasing with load | fall_transition dips up to 0.9 ps between the two smallest loads on the 1.5 ns CLK-slew row (e.g. 35.4 -> 34.7 ps) at ff 125C, ff -40C and tt -40C | flop clk->Q tables of the full-corner lib/ files as committed until c17da4e (built by `make corners` since issue 32) | stop 9 (full-corner findings) |
@@ -127,7 +128,7 @@ table).
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | hold WNS -0.617 ns, TNS -6.661 ns at tt 27C / 1.8 V / VDDL 1.2 V, RC nom, with the derate and uncertainty of flow/block/spec.toml (block.sdc declares the crossing 2-cycle with no same-edge hold check instead) | flow/block routed block, OpenSTA on OpenRCX (kit nom rules) parasitics, committed lib/ and build/block/lib_lv | reports/block.md; alder.block.signoff sta.json same_edge_hold; stop 9 (issue 6) |
+| block-hold-lclk-clk | same-edge hold met on the lclk -> clk crossing | hold WNS -0.596 ns, TNS -6.198 ns (-0.617 / -6.661 before issue 35 changed the Liberty input capacitances and added lv_lqbuf) at tt 27C / 1.8 V / VDDL 1.2 V, RC nom, with the derate and uncertainty of flow/block/spec.toml (block.sdc declares the crossing 2-cycle with no same-edge hold check instead) | flow/block routed block, OpenSTA on OpenRCX (kit nom rules) parasitics, committed lib/ and build/block/lib_lv | reports/block.md; alder.block.signoff sta.json same_edge_hold; stop 9 (issue 6) |
 | block-converter-types | every converter type of the customer's list in the block | 4 of 9 types present (PG, STR1, STR5, STR6 x1, STR6 x2 missing) | flow/block/block.v | reports/block.md; stop 9 (issue 6 blocked) |
 
 ## CI contract (issue 19)
