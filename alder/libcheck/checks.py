@@ -12,11 +12,15 @@ Definitions (this module's own, from the Liberty reference, not from the charact
 - internal energy of an edge: the energy all powered supplies deliver from the edge until the cell
   has settled, less the settled static current times the window, less C*V^2 on a rising output;
 - pin capacitance: the charge into the pin from the start of its edge until the cell has settled,
-  over the pin's swing (the worst clock state for a flip-flop's data pin);
+  over the pin's swing (a flip-flop's data pin: the largest over CLK low / high and the side
+  conditions under which the pin changes the next state; a clock: the larger data value);
+- a flip-flop input's internal power (a when-less entry): with CLK low, within the range the side
+  conditions give;
 - leakage: the power the supplies deliver with the inputs at the `when` state (a flip-flop: after a
   clock pulse has written both latches, 1 ms later); cell_leakage_power = the mean of the states;
 - setup, hold, min_pulse_width: bracket runs at the file's value +- a margin: the flip-flop must
-  capture at the value + margin and fail at the value - margin.  Capture: Q crosses 50 % towards the
+  capture at the value + margin and fail at the value - margin (setup and hold: every side
+  condition the entry covers must capture at +, at least one must fail at -).  Capture: Q crosses 50 % towards the
   new value no later than 10 % after the reference clk->Q (same run with generous timing) and ends
   beyond 80 % of it; a pin edge that must leave the state unchanged passes while Q stays within 20 %
   of its swing.

@@ -354,7 +354,10 @@ clk exceptions, a flat derate (0.95 early / 1.05 late), max_transition 1.5 ns (t
 Liberty slew axis; max_capacitance from the Liberty), the sign-off's slack and violation limits,
 and the corner/RC pairs. With these limits inv_1 could no longer drive the VDDL control ctl_n
 (2.22 ns transition at tt / 0.9 V, 2.40 ns at ss 125C / 0.81 V into 29 fF): the VDDL register
-drives it with inv_4.
+drives it with inv_4. Since issue 35 (input capacitances now the settled charge) the register bit
+r[5], which feeds its converter and lq_ff (lsdfxtp_1), reached 1.68 ns at ss 125C / 0.81 V with
+dfxtp_1 driving both (3 max-slew violations): a VDDL buf_2 (lv_lqbuf) drives lq_ff, and the block
+signs off again (reports/block.md).
 
 `make test` (issue 30) signs the block off as `make block` does, in its own run folders
 (tests/test_block.py: flow to the end, then every sign-off step but the picture; all must pass,
