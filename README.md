@@ -32,6 +32,12 @@ What they cost, measured:
   way: **62 min 26 s** (3746 s), exit 0, 465 passed in 723 s (the c-03 copies 47 s of it),
   characterization 2786 s, block-lib 198 s, the unmet list printed; HOME stayed empty, git status
   clean. Still over.
+  At af34da4 (issue 35: the independent Liberty check, lib/ regenerated with settled input charges
+  and VPB energy), the same way: **61 min 45 s** (3705 s), exit 0, 494 passed in 1076 s (the
+  check of the two files 333 s of it; the damaged copies' shared simulation 12.9 s; each of its
+  other tests under 4.8 s, below the 40 slowest durations pytest lists),
+  characterization 2394 s, block-lib 197 s, the unmet list printed (60 rows); HOME stayed empty,
+  git status clean. Still over.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
@@ -204,7 +210,9 @@ Versions and what CI installs by itself: "What CI needs" below.
   simulated + abs): cell_rise/cell_fall (3 % + 2 ps) and rise/fall_transition (5 % + 2 ps) of every
   combinational arc and every clk->Q arc at two table points (the middle (3, 4) and the slowest
   input at max_capacitance (7, 7), 1-based), timing_sense, internal power of outputs, of the clock
-  and of every data pin (10 % + 0.3 fJ), rise/fall/capacitance of every input (10 % + 0.05 fF;
+  and of every data pin (10 % + 0.3 fJ, plus 0.1 % of the load's C*V^2 on an output: at (7, 7)
+  that is up to 1.9 fJ, wider than the inverters' fall energies there, -1.3 to +0.2 fJ, which a
+  factor of 2 does not leave; the middle point holds them), rise/fall/capacitance of every input (10 % + 0.05 fF;
   a flip-flop's data pin at the worse of CLK low and high), leakage per `when` state and
   cell_leakage_power as their mean (5 % + 1 pW), max_capacitance (the tables' largest load, and the
   worst transition there within default_max_transition), max_transition, and setup, hold and
@@ -223,7 +231,11 @@ Versions and what CI installs by itself: "What CI needs" below.
   simulated again because the bracket runs sit at the file's value, lsdfxtp_1 D setup doubled,
   halved, its edges swapped, the hold table in its place, min_pulse_width doubled and halved.
   Not caught, by construction: a swap of two entries that agree within the tolerance (inv rise and
-  fall capacitance), a factor of 2 on a constraint under 5 ps.
+  fall capacitance), a factor of 2 on a constraint under 5 ps. Not re-simulated: the other two
+  committed files (tt VDDL 0.9 V, ss VDDL 1.08 V; held only by the regenerated-versus-committed
+  comparison), table points other than the two above, setup/hold at other slews than (0.01 ns,
+  0.01 ns), min_pulse_width at other clock slews (row lib-min-pulse-width). Cost: the two files'
+  check 333 s in the 2-core CI run (af34da4, below); `make libcheck` 2 min 13 s at -j 8 here.
 - Which Liberty files are committed (issue 32): lib/ holds the four CI-corner files (tt 27C 1.80 V
   and ss 125C 1.62 V, each at VDDL 2/3 and 1/2 of VDDH) and nothing else, because those are the
   files `make test` regenerates: every file in lib/ must equal its regeneration in build/lib-ci
