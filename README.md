@@ -37,7 +37,11 @@ What they cost, measured:
   check of the two files 333 s of it; the damaged copies' shared simulation 12.9 s; each of its
   other tests under 4.8 s, below the 40 slowest durations pytest lists),
   characterization 2394 s, block-lib 197 s, the unmet list printed (60 rows); HOME stayed empty,
-  git status clean. Still over.
+  git status clean. Still over. Again at 4ce6796 (README and unmet list only after af34da4), the
+  same way: **55 min 44 s** (3344 s), exit 0, 494 passed in 951 s (the Liberty check 296 s),
+  characterization 2178 s, block-lib 182 s; HOME stayed empty, git status clean. Within 60 min
+  this time, over it the run before on the same code: the characterization alone moved by 216 s
+  between the two, so row ci-time-2core stays.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
