@@ -41,11 +41,43 @@ def apply(dest: Path, patch: Path) -> str | None:
     return None if r.returncode == 0 else (r.stderr.strip().splitlines() or ["git apply failed"])[0]
 
 
-def project_copy(dest: Path, patches: list[Path]) -> Path:
-    """The whole work tree copied, then the patches; a patch that does not apply is an error."""
+def base_files(patch: Path) -> dict[str, str]:
+    """{path: blob} of the files a patch was written against (its `index <blob>..` lines)."""
+    out, path = {}, None
+    for line in patch.read_text().splitlines():
+        if line.startswith("diff --git a/"):
+            path = line.split(" b/", 1)[0][len("diff --git a/"):]
+        elif line.startswith("index ") and path:
+            out[path] = line.split()[1].split("..")[0]
+    return out
+
+
+def at_base(dest: Path, patch: Path) -> list[str]:
+    """Write into the copy, from the project's git history, the version of each file the patch was
+    written against; the paths written.  A blob the history does not hold is an error."""
+    written = []
+    for rel, blob in base_files(patch).items():
+        r = subprocess.run(["git", "cat-file", "blob", blob], cwd=ROOT, capture_output=True)
+        if r.returncode != 0:
+            raise RuntimeError(f"{patch}: {rel} at {blob}, the version it was written against, is not in "
+                               f"this repository's history")
+        (dest / rel).write_bytes(r.stdout)
+        written.append(rel)
+    return written
+
+
+def project_copy(dest: Path, patches: list[Path], base: bool = False) -> Path:
+    """The whole work tree copied, then the patches; a patch that does not apply is an error.
+    base=True: a patch that does not apply to the work tree is applied to the files it was
+    written against (at_base), each named in dest/BASE_FILES."""
     copy_tree(dest)
     for p in patches:
         err = apply(dest, p)
+        if err is not None and base:
+            written = at_base(dest, p)
+            with (dest / "BASE_FILES").open("a") as f:
+                f.writelines(f"{rel} {base_files(p)[rel]} {p}\n" for rel in written)
+            err = apply(dest, p)
         if err is not None:
             raise RuntimeError(f"{p}: does not apply to this checkout: {err}")
     return dest

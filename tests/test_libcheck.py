@@ -93,15 +93,47 @@ def _arc_check(copy_root: Path, log: Path) -> tuple[int, str]:
     return rc, log.read_text()
 
 
-def test_c04_swapped_edge_fails_and_undamaged_passes(tmp_path):
-    case = casecopy.case("c-04-arc-per-cell")
-    bad = casecopy.project_copy(tmp_path / "bad", [case / "damage.patch"])
-    rc, out = _arc_check(bad, tmp_path / "bad.log")
-    assert rc == 1, out
+def _swap_tables(lib_file: Path, cell: str, a: str, b: str) -> None:
+    """Exchange the values of the first `a` and `b` tables of a cell in a Liberty file's text."""
+    text = lib_file.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    body = text[start:end]
+    spans = []
+    for kind in (a, b):
+        k = body.index(f"  {kind} (")
+        v0 = body.index("values (", k)
+        spans.append((v0, body.index(");", v0) + 2))
+    (a0, a1), (b0, b1) = sorted(spans)
+    body = body[:a0] + body[b0:b1] + body[a1:b0] + body[a0:a1] + body[b1:]
+    lib_file.write_text(text[:start] + body + text[end:])
+
+
+def _c04_fails(out: str) -> list[str]:
     fails = [l for l in out.splitlines() if " FAIL " in l]
     assert fails and all("alder_sc__lsdcvs_1 X/A " in l for l in fails), out
     assert any("cell_rise" in l for l in fails) and any("cell_fall" in l for l in fails), out
-    assert any("Liberty 0.398624, simulated 0.19" in l for l in fails), out    # the point the case names
+    return fails
+
+
+def test_c04_swapped_edge_fails_and_undamaged_passes(tmp_path):
+    """The case's patch was written against the tt file of bc30999 (its index line, blob 5d538bf);
+    since issue 35's second stop lsdcvs_1's cell_fall moved (up to 0.9 ps, points run again
+    with a settled window) and the patch no longer applies to lib/: it is applied to the file it
+    was written against (casecopy base=True), the rest of the copy as committed.  The same
+    exchange made on the committed file fails the same way, and the undamaged copy passes."""
+    case = casecopy.case("c-04-arc-per-cell")
+    bad = casecopy.project_copy(tmp_path / "bad", [case / "damage.patch"], base=True)
+    rc, out = _arc_check(bad, tmp_path / "bad.log")
+    assert rc == 1, out
+    _c04_fails(out)
+    assert any("Liberty 0.398624, simulated 0.19" in l for l in out.splitlines()), out   # the case's point
+    now = casecopy.project_copy(tmp_path / "now", [])
+    _swap_tables(now / "lib" / TT.name, "alder_sc__lsdcvs_1", "cell_rise", "cell_fall")
+    rc, out = _arc_check(now, tmp_path / "now.log")
+    assert rc == 1, out
+    _c04_fails(out)
     good = casecopy.project_copy(tmp_path / "good", [])
     rc, out = _arc_check(good, tmp_path / "good.log")
     assert rc == 0 and " FAIL " not in out, out
@@ -272,6 +304,42 @@ def test_each_bracket_fails_on_a_damaged_copy(tmp_path, case):
     found = run.evaluate(probes, res)
     bad = {f.entry for f in found if not f.ok}
     assert want in bad, "\n".join(f.line() for f in found)
+
+
+def test_energy_with_the_leakage_before_the_edge_fails(tmp_path):
+    """The fault the check found in the characterizer (issue 35): internal energy less the static
+    current of the state *before* the edge over a window that is mostly after it.  inv_4 at ss
+    125C, slowest input and max load: the file held -0.00127843 pJ (lib/ at 639a1e4; leakage
+    0.078 nW before the edge, 34.9 nW after, 32 ns window); the mended characterizer and the
+    check give about -0.0024 pJ.  Written back into the file, that value must fail."""
+    lib = libread.read(SS)
+    name = "alder_sc__inv_4"
+    cell = lib.cells[name]
+    i, j = checks.COMB_POINTS[-1]
+    tab = cell.pins["Y"].power[0].tables["fall_power"]
+    probes, res = run.simulate(lib, cell, runs=tmp_path, only={"fall_power"})
+    entry = "Y/A internal_power fall_power"
+    assert {f.entry for f in run.evaluate(probes, res) if not f.ok} == set()
+    assert tab.at(i, j) < -0.002, tab.at(i, j)
+    tab.values[i][j] = -0.00127843
+    bad = [f for f in run.evaluate(probes, res) if not f.ok]
+    assert [f.entry for f in bad] == [entry] and "load 0.741 pF" in bad[0].where, [f.line() for f in bad]
+
+
+def test_energy_from_an_unsettled_window_fails(tmp_path):
+    """The check's window follows the file's delays (6x the table's largest at the point): a file
+    claiming delays 10x too short ends lsnor2_1's windows while its supplies still draw current;
+    the energy is then not compared but fails as unsettled (against the DC operating point of the
+    state the edge leaves).  The undamaged file's windows settle (test above: nothing fails)."""
+    lib = libread.read(TT)
+    cell = lib.cells["alder_sc__lsnor2_1"]
+    for t in cell.pins["X"].timing:
+        for tab in t.tables.values():
+            tab.values[:] = [[v * 0.1 for v in row] for row in tab.values]
+    probes, res = run.simulate(lib, cell, runs=tmp_path, only={"rise_power", "fall_power"})
+    bad = [f for f in run.evaluate(probes, res) if not f.ok]
+    assert bad and all("supply currents reached their DC values" in f.note for f in bad), [f.line() for f in bad]
+    assert {f.entry for f in bad} >= {"X/A internal_power rise_power", "X/B internal_power fall_power"}
 
 
 def test_bad_input_gives_one_line_naming_the_file(tmp_path):

@@ -16,6 +16,11 @@ from .common import (DELAY_TH, ENERGY_SUPPLIES, SLEW_HI, SLEW_LO, SLEW_SPAN, Poi
 from .spec import BoolFunc, CellSpec
 
 
+# a window has settled when the supply current at its end, off its DC value, times the window is
+# within SETTLE_REL of the edge's internal energy plus SETTLE_ABS (check(); else a 4x window)
+SETTLE_REL, SETTLE_ABS = 0.02, 0.05e-15
+
+
 @dataclass
 class CombArc:
     pin: str
@@ -115,6 +120,14 @@ def arc_control(cell: CellSpec, corner: Corner, pt: Point) -> list[str]:
     C = [f"echo \"@P {pt.pid}\""]
     for pin, val in pt.side.items():
         C.append(dc_source(cell, corner, pin, val))
+    # the static supply currents of the state each edge leaves (edge 1: the pin high, edge 2: low),
+    # at the DC operating point: check() holds the current at the end of each window to them
+    for e, v in ((1, vin), (2, 0.0)):
+        C += [f"alter @VIN_{pt.pin}[pulse] = [ {fmt(v)} {fmt(v)} 0 1p 1p 1 2 ]", "op"]
+        for s in sv:
+            if s in ENERGY_SUPPLIES:
+                C.append(f"let j{s}{e} = vs_{s.lower()}#branch")
+        C += echo(pt.pid, [f"j{s}{e}" for s in sv if s in ENERGY_SUPPLIES])
     C.append(f"alter @VIN_{pt.pin}[pulse] = [ 0 {fmt(vin)} {fmt(td)} {fmt(tr)} {fmt(tr)} {fmt(th)} 1 ]")
     for o in cell.outputs:
         C.append(f"alter CL_{o.name} = {fmt(pt.load * 1e-12 if o.name == pt.out else 1e-18)}")
@@ -135,8 +148,12 @@ def arc_control(cell: CellSpec, corner: Corner, pt: Point) -> list[str]:
         ]
         for s in sv:
             if s in ENERGY_SUPPLIES:
+                # the static current the edge leaves (settled at t1), not the one before it: the
+                # window is mostly after the edge, and a cell's leakage can differ 400x between
+                # the two states (inv_4 ss 125C: 0.078 and 34.9 nW; over a 32 ns window the
+                # state before the edge made fall_power 1.1 fJ too large)
                 C += [f"meas tran q{s}{e} integ i(VS_{s}) from={fmt(t0)} to={fmt(t1)}",
-                      f"meas tran i{s}{e} find i(VS_{s}) at={fmt(t0 * 0.999 if e == 2 else t0 * 0.5)}"]
+                      f"meas tran i{s}{e} find i(VS_{s}) at={fmt(t1 * 0.9999)}"]
     names = [f"{k}{e}" for e in (1, 2) for k in ("dl", "sl", "qi", "vf")]
     names += [f"{k}{s}{e}" for e in (1, 2) for s in sv if s in ENERGY_SUPPLIES for k in ("q", "i")]
     C += echo(pt.pid, names)
@@ -173,6 +190,28 @@ def check(cell: CellSpec, corner: Corner, p: Point, r: dict) -> str | None:
             return f"output not settled at end of edge {e} window (v={v:.3f} V)"
     if r["sl1"] <= 0 or r["sl2"] <= 0:
         return "non-positive transition"
+    # the supplies must have settled too, not the output alone: a window that ends while internal
+    # nodes still switch leaves their current in the static current the energy subtracts
+    # (lsnor2_1 B rise at tt / VDDL 1.2 V, slew 0.01 ns: output within 2 % at 1.84 ns, VPWR still
+    # 4.7 uA, 26 nA at 4 ns).  The current of a node that a transistor in subthreshold pulls
+    # decays as 1/t (lsnor2_1: the excess current times the time stays near 0.4 fJ from 8 ns to
+    # 2 us), so the bound is relative: SETTLE_REL of the edge's internal energy plus SETTLE_ABS.
+    sv = supply_voltages(cell, corner)
+    tr, th, t2, tstop = r["window"]
+    for e, win in ((1, t2 - 20e-12), (2, tstop - t2)):
+        off = energy = 0.0
+        for s in sv:
+            if s in ENERGY_SUPPLIES:
+                q, i, j = r.get(f"q{s}{e}"), r.get(f"i{s}{e}"), r.get(f"j{s}{e}")
+                if q is None or i is None or j is None:
+                    return f"supply {s}: no charge or current of edge {e} or no DC current"
+                off += abs(sv[s] * (i - j)) * win
+                energy += -sv[s] * (q - i * win)
+        if (e == 1) == hi1:                       # the output rises on this edge: less the load's C V^2
+            energy -= p.load * 1e-12 * vo * vo
+        if off > SETTLE_REL * abs(energy) + SETTLE_ABS:
+            return (f"supply current not settled at end of edge {e} window ({off * 1e15:.3g} fJ over "
+                    f"the window from the DC static current, internal energy {energy * 1e15:.3g} fJ)")
     return None
 
 
@@ -218,7 +257,8 @@ def assemble(cell: CellSpec, corner: Corner, info: dict, res: dict, out: dict) -
                 T["cell_fall"][i][j] = r[f"dl{fall_e}"] * 1e9
                 T["rise_transition"][i][j] = r[f"sl{rise_e}"] * 1e9
                 T["fall_transition"][i][j] = r[f"sl{fall_e}"] * 1e9
-                # internal energy (pJ): supply energy minus the energy delivered to the load
+                # internal energy (pJ): supply energy above the settled static current of the
+                # state the edge leaves (as seq.py), minus the energy delivered to the load
                 # (C V^2 on the rising output edge); the tool adds 1/2 C V^2 per toggle.
                 P["rise_power"][i][j] = (e_of[rise_e] - c * 1e-12 * vo * vo) * 1e12
                 P["fall_power"][i][j] = e_of[fall_e] * 1e12

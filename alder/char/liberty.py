@@ -19,7 +19,8 @@ HEADER_COMMENT = """/*
  * Thresholds: delay 50% in -> 50% out (of each pin's own supply swing);
  *             slew (index and transition tables) 20% - 80%.
  * Units: time ns, capacitance pF, voltage V, current mA, leakage nW, energy pJ.
- * internal_power: supply energy per event minus C*V^2 on rising outputs.
+ * internal_power: supply energy per event above the settled static current of the state the
+ *   event leaves, over a window in which the supply currents settle, minus C*V^2 on rising outputs.
  * internal_power energy: from VPWR, VPB and VDDL (the n-well's charge counts).
  * Input capacitance: charge into the pin from the start of its edge until the cell has settled,
  *   over the pin's own swing.  Flip-flop data pins (every non-clock input): the larger of CLK

@@ -81,11 +81,6 @@ class Finding:
         return f"{verdict:4} {self.cell} {self.entry} [{self.where}]: Liberty {f(self.lib)}, simulated {f(self.sim)}{n}"
 
 
-ENERGY_LOAD_FRAC = 1e-3                 # energy: + this fraction of C*V^2 of the load (the supply charge
-                                        # integrals carry the load's charge; inv_4 ss 125C, 0.741 pF, 1.5 ns
-                                        # input: fall_power -0.0013 file vs -0.0024 pJ here, of 1.94 pJ C*V^2)
-
-
 def tolerance(kind: str, sim: float, extra: float = 0.0) -> float:
     rel, ab = TOL[kind]
     return rel * abs(sim) + ab + extra
@@ -173,6 +168,18 @@ def _energy(r: dict, tag: str, d: Deck, t0: float, t1: float) -> float | None:
     return e * 1e12
 
 
+def _unsettled(x: dict, tag: str, dc: dict, d: Deck, win: float) -> float | None:
+    """pJ: how far the powered supplies' currents at the end of an edge's window are from the DC
+    operating point of the state the edge leaves, times the window (None: a value missing)."""
+    off = 0.0
+    for s in d.powered():
+        i, i_dc = x.get(f"{tag}i{s}"), dc.get(f"i_{s}")
+        if i is None or i_dc is None:
+            return None
+        off += abs(d.lib.voltages[s] * (i - i_dc)) * win
+    return off * 1e12
+
+
 # ---- combinational cells -----------------------------------------------------------------------
 def _sensitizing(cell: Cell, out: Pin, pin: str, when: str | None) -> list[tuple[dict, str]]:
     """(side assignment, sense) for every assignment of the function's other inputs under which
@@ -218,6 +225,10 @@ def plan_comb(d: Deck, only: set[str] | None) -> list[Probe]:
                     meas = (_edge_meas("a", pin, out.name, vin, vo, t1, r, t2, d.powered())
                             + _edge_meas("b", pin, out.name, vin, vo, t2, r, t3, d.powered()))
                     d.tran(tag, waves, {out.name: load * 1e-12}, t3, min(max(r / 20, 1e-12), 10e-12), meas)
+                    # the DC state each edge leaves: its end-of-window current must have reached it
+                    levels = {p: v * d.swing(p) for p, v in side.items()}
+                    d.op(f"{tag}_dca", {**levels, pin: vin})
+                    d.op(f"{tag}_dcb", {**levels, pin: 0.0})
                     tags.append((tag, side))
                 where = f"slew {slew:g} ns, load {load:g} pF"
                 pw = powers.get((pin, t.when))
@@ -242,6 +253,9 @@ def plan_comb(d: Deck, only: set[str] | None) -> list[Probe]:
                             en = _energy(x, e, d, a, b)
                             if en is not None:
                                 s[f"{edge}_power"] = en - (load * 1e-12 * vo * vo * 1e12 if up else 0.0)
+                                off = _unsettled(x, e, res.get(f"{tag}_dc{e}") or {}, d, b - a)
+                                if off is None or off > tolerance("energy", s[f"{edge}_power"]) / 4:
+                                    s[f"{edge}_power_unsettled"] = off
                             if e == "a":
                                 s["sense"] = "positive_unate" if up else "negative_unate"
                                 s["settled"] = abs(vf - (vo if up else 0)) <= 0.02 * vo
@@ -266,8 +280,13 @@ def plan_comb(d: Deck, only: set[str] | None) -> list[Probe]:
                             vals = [s.get(k) for _, s in sims]
                             sim = max(vals) if vals and None not in vals else None
                             lib_v = pw.tables[k].at(i, j) if k in pw.tables else None
-                            compare(F, cell.name, f"{ent} internal_power {k}", where, "energy", lib_v, sim,
-                                    ENERGY_LOAD_FRAC * load * vo * vo)
+                            loose = [s[f"{k}_unsettled"] for _, s in sims if f"{k}_unsettled" in s]
+                            if loose:
+                                F.append(Finding(cell.name, f"{ent} internal_power {k}", where, lib_v, sim, False,
+                                                 "the window ended before the supply currents reached their DC "
+                                                 f"values ({loose[0] if loose[0] is None else round(loose[0] * 1e3, 4)} fJ)"))
+                                continue
+                            compare(F, cell.name, f"{ent} internal_power {k}", where, "energy", lib_v, sim)
                     if want("max_capacitance") and (i, j) == COMB_POINTS[-1]:
                         F += _max_cap(cell, out, t, sims, lib)
                     return F
@@ -591,8 +610,7 @@ def plan_seq(d: Deck, only: set[str] | None) -> list[Probe]:
                         if want(k) and e is not None:
                             v = e - er - (load * 1e-12 * vq * vq * 1e12 if edge == "rise" else 0.0)
                             compare(F, cell.name, f"{fl.q}/{fl.clk} internal_power {k}", where, "energy",
-                                    qpow.tables[k].at(i, j) if k in qpow.tables else None, v,
-                                    ENERGY_LOAD_FRAC * load * vq * vq)
+                                    qpow.tables[k].at(i, j) if k in qpow.tables else None, v)
             if qc_r and None not in qc_r + qc_f and (only is None or only & {"capacitance", "rise_capacitance",
                                                                                "fall_capacitance"}):
                 F += _cap_findings(cell.name, clk_pin, max(qc_r), max(qc_f),

@@ -214,11 +214,13 @@ Versions and what CI installs by itself: "What CI needs" below.
   simulated + abs): cell_rise/cell_fall (3 % + 2 ps) and rise/fall_transition (5 % + 2 ps) of every
   combinational arc and every clk->Q arc at two table points (the middle (3, 4) and the slowest
   input at max_capacitance (7, 7), 1-based), timing_sense, internal power of outputs, of the clock
-  and of every data pin (10 % + 0.3 fJ, plus 0.1 % of the load's C*V^2 on an output: at (7, 7)
-  that is up to 1.9 fJ, wider than the inverters' fall energies there, -1.3 to +0.2 fJ, which a
-  factor of 2 does not leave; the middle point holds them. This term was chosen after the first
-  run showed file and decks apart there, inv_4 ss fall_power -0.0013 against -0.0024 pJ, cause not
-  found: to be replaced by a listed miss), rise/fall/capacitance of every input (10 % + 0.05 fF;
+  and of every data pin (10 % + 0.3 fJ; the first run found the inverters' fall energies at the
+  slowest input and max load apart, inv_4 ss 125C -0.0013 pJ in the file against -0.0024 pJ
+  simulated: the characterizer took the static current of the state before the edge over a
+  32 ns window that is mostly after it, while inv_4's leakage is 0.078 nW before and 34.9 nW
+  after; since this stop alder/char/comb.py takes the settled current the edge leaves, as
+  alder/char/seq.py and the check do, and the tables were written again: -0.0024 pJ, within
+  0.7 %), rise/fall/capacitance of every input (10 % + 0.05 fF;
   a flip-flop's data pin at the worse of CLK low and high), leakage per `when` state and
   cell_leakage_power as their mean (5 % + 1 pW), max_capacitance (the tables' largest load, and the
   worst transition there within default_max_transition), max_transition, and setup, hold and
@@ -228,7 +230,12 @@ Versions and what CI installs by itself: "What CI needs" below.
   misses lib-max-cap-slew and lib-flop-pin-condition of reports/unmet.md, and each still
   fails. ../shared/cases/c-04-arc-per-cell (lsdcvs_1's A->X cell_rise and cell_fall exchanged in
   the tt file) runs in a project copy: the arc check exits 1 on exactly lsdcvs_1 (file 0.398624 ns,
-  simulated 0.1995 ns at the case's point) and passes the undamaged copy. Each comparison is shown
+  simulated 0.1995 ns at the case's point) and passes the undamaged copy. The case's patch was
+  written against the tt file of bc30999 (its index line, blob 5d538bf); since the settled-window
+  check below, lsdcvs_1's cell_fall there differs by up to 0.9 ps and git apply refuses the patch on
+  lib/, so the test applies it to the file it was written against, taken from the history
+  (tests/casecopy.py base=True, the rest of the copy as committed), and makes the same exchange on
+  the committed file too: both fail on exactly lsdcvs_1. Each comparison is shown
   failing on a damaged copy: a factor of 2 (a delay, a transition, internal power of an output and
   of the clock, a capacitance, a leakage state, cell_leakage_power, a clk->Q delay), half a
   delay, swapped edges (cell_rise/cell_fall, the transitions, rise/fall power, two leakage states),
@@ -408,7 +415,18 @@ corners` into build/lib-corners (issue 32: only what `make test` regenerates is 
 min_pulse_width (50%-50% for both the high and the low pulse), internal power on CLK, every data
 pin and Q, leakage per input state, test_cell on the scan flops. Internal energy is drawn from
 VPWR, VPB and VDDL: the n-well's charge counts (issue 35; VPWR alone read sdfxtp_1 D fall_power
-0.0148 pJ at tt where the cell draws 0.0173, inv_1 A->Y fall -0.0016 where it is -0.0009). Input
+0.0148 pJ at tt where the cell draws 0.0173, inv_1 A->Y fall -0.0016 where it is -0.0009), less
+the static current of the state the edge leaves times the window (since issue 35's second stop:
+combinational cells took the state before the edge, 1.1 fJ off on inv_4 ss fall at max load).
+A combinational point's window must have settled, its output within 2 % of the swing and each
+supply's current at the window's end within 2 % of the edge's internal energy plus 0.05 fJ (that
+current off its DC operating point, times the window), or the point runs again with a 4x window
+(alder/char/comb.py check). Before, the output alone was checked: lsnor2_1 B rise at tt / VDDL
+1.2 V, slew 0.01 ns, had its output settled at 1.84 ns while VPWR still drew 4.7 uA, so its
+rise_power was 10.3 fJ (16 %) low and the next edge started from the unsettled state (cell_rise
+12.4 ps, 2.2 %, short); lsnand2_1 the same (7.6 fJ, 5.1 ps). A node that a transistor in
+subthreshold pulls leaves a current decaying as 1/t (lsnor2_1: about 0.26 fJ more per doubling of
+the window, from 8 ns to 2 us), which no window ends: the energy is the window's. Input
 capacitance is the charge into the pin from the start of its edge until the cell has settled,
 over the pin's own swing: on every non-clock input of a flip-flop with CLK held low and held high,
 the larger written (rise, fall and their mean each the worst state; alder/char/seq.py); on a clock

@@ -61,11 +61,11 @@ Input capacitance: A 6.81 fF, B 6.82 fF.
 
 | arc | type | input slew (ns) | load (fF) | rise (ps) | fall (ps) | rise tr. (ps) | fall tr. (ps) |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.122 | 0.50 | 630.4 | 1037.3 | 56.0 | 107.8 |
-| A -> X | combinational | 0.122 | 9.75 | 713.7 | 1147.9 | 130.8 | 169.9 |
+| A -> X | combinational | 0.122 | 0.50 | 632.0 | 1037.3 | 56.2 | 107.8 |
+| A -> X | combinational | 0.122 | 9.75 | 714.0 | 1147.9 | 130.8 | 169.9 |
 | A -> X | combinational | 0.122 | 190.00 | 1848.0 | 1859.2 | 1775.9 | 809.5 |
-| B -> X | combinational | 0.122 | 0.50 | 624.7 | 1073.2 | 53.7 | 107.8 |
-| B -> X | combinational | 0.122 | 9.75 | 706.5 | 1183.7 | 128.5 | 169.9 |
+| B -> X | combinational | 0.122 | 0.50 | 626.3 | 1073.2 | 53.5 | 107.8 |
+| B -> X | combinational | 0.122 | 9.75 | 706.9 | 1183.7 | 128.6 | 169.9 |
 | B -> X | combinational | 0.122 | 190.00 | 1840.1 | 1895.2 | 1777.9 | 809.5 |
 
 Leakage (nW): cell 0.1477; !A&!B: 0.002158, !A&B: 0.004175, A&!B: 0.003867, A&B: 0.5804.

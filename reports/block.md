@@ -24,7 +24,7 @@ edits between stages. Netlist: `flow/block/block.v`, structural, written by
 - Utilization (all cells but fillers / core): 58.5 %.
 - Instances: 298 (35 in the VDDL rows).
 - Wirelength: global route 3052.0 um, detailed route 1890.0 um.
-- Detailed-route violations: 0 (per iteration [44, 8, 15, 0]), unrouted nets 0. Flow run time 32.7 s at 2 threads.
+- Detailed-route violations: 0 (per iteration [44, 8, 15, 0]), unrouted nets 0. Flow run time 22.3 s at 2 threads.
 
 Cell counts (all 21 laid-out cells; missing: none):
 
@@ -52,13 +52,13 @@ STA (OpenROAD's OpenSTA) per CI corner, each on OpenRCX parasitics of the routed
 
 | corner | RC | VDDL-cell Liberty | setup WNS (ns) | setup TNS | hold WNS (ns) | hold TNS | max slew / cap violations |
 |---|---|---|---|---|---|---|---|
-| alder_sc__tt_027C_1v80_lv1v20 | nom | alder_sc__tt_027C_1v20_lv1v20 | 7.0432 | 0.0 | 0.22 | 0.0 | 0 / 0 |
+| alder_sc__tt_027C_1v80_lv1v20 | nom | alder_sc__tt_027C_1v20_lv1v20 | 7.0431 | 0.0 | 0.22 | 0.0 | 0 / 0 |
 | alder_sc__tt_027C_1v80_lv0v90 | nom | alder_sc__tt_027C_0v90_lv0v90 | 6.4947 | 0.0 | 0.2198 | 0.0 | 0 / 0 |
 | alder_sc__ss_125C_1v62_lv1v08 | max | alder_sc__ss_125C_1v08_lv1v08 | 6.7596 | 0.0 | 0.3558 | 0.0 | 0 / 0 |
 | alder_sc__ss_125C_1v62_lv0v81 | max | alder_sc__ss_125C_0v81_lv0v81 | 5.6067 | 0.0 | 0.3558 | 0.0 | 0 / 0 |
 
 The lclk -> clk crossing has a 2-cycle setup and no same-edge hold check (block.sdc: the register
-loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at alder_sc__tt_027C_1v80_lv1v20 / RC nom: hold WNS -0.5963 ns, TNS -6.1982 ns.
+loads while the chain clock is idle). Checked on the same edge (both exceptions removed) at alder_sc__tt_027C_1v80_lv1v20 / RC nom: hold WNS -0.5963 ns, TNS -6.1979 ns.
 
 Power at alder_sc__tt_027C_1v80_lv1v20 (report_power, default activity): total 55.4 uW (internal 41.7, switching 13.7, leakage 26.7 nW).
 

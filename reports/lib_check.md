@@ -9,7 +9,7 @@ Netlists: pex/ (Magic R+C extraction). Decks: alder/libcheck/bench.py, not the c
 | capacitance | 35 | 2 | 19.40 % | 1.70 |
 | cell_fall | 22 | 0 | 0.70 % | 0.10 |
 | cell_leakage_power | 33 | 0 | 63.00 % | 0.01 |
-| cell_rise | 22 | 0 | 1.27 % | 0.38 |
+| cell_rise | 22 | 0 | 0.39 % | 0.07 |
 | clk->Q cell_fall | 14 | 0 | 0.29 % | 0.08 |
 | clk->Q cell_rise | 14 | 0 | 0.78 % | 0.21 |
 | clk->Q fall_transition | 14 | 0 | 3.08 % | 0.42 |
@@ -19,9 +19,9 @@ Netlists: pex/ (Magic R+C extraction). Decks: alder/libcheck/bench.py, not the c
 | hold_rising fall_constraint | 17 | 2 | - | - |
 | hold_rising rise_constraint | 17 | 6 | - | - |
 | internal_power fall_power (input) | 24 | 0 | 4.67 % | 0.30 |
-| internal_power fall_power (output) | 29 | 0 | 3.66 % | 0.12 |
+| internal_power fall_power (output) | 29 | 0 | 1.43 % | 0.13 |
 | internal_power rise_power (input) | 24 | 0 | 2.03 % | 0.13 |
-| internal_power rise_power (output) | 29 | 0 | 2.94 % | 0.28 |
+| internal_power rise_power (output) | 29 | 0 | 1.94 % | 0.16 |
 | leakage_power | 118 | 0 | 1.45 % | 0.01 |
 | max_capacitance | 18 | 0 | 0.00 % | - |
 | max_transition | 18 | 0 | 0.00 % | - |
@@ -51,9 +51,9 @@ Netlists: pex/ (Magic R+C extraction). Decks: alder/libcheck/bench.py, not the c
 | hold_rising fall_constraint | 17 | 2 | - | - |
 | hold_rising rise_constraint | 17 | 6 | - | - |
 | internal_power fall_power (input) | 24 | 0 | 3.57 % | 0.21 |
-| internal_power fall_power (output) | 29 | 0 | 307.69 % | 0.46 |
+| internal_power fall_power (output) | 29 | 0 | 1.46 % | 0.06 |
 | internal_power rise_power (input) | 24 | 0 | 2.78 % | 0.18 |
-| internal_power rise_power (output) | 29 | 0 | 3.59 % | 0.20 |
+| internal_power rise_power (output) | 29 | 0 | 1.61 % | 0.13 |
 | leakage_power | 118 | 0 | 0.01 % | 0.00 |
 | max_capacitance | 18 | 0 | 0.00 % | - |
 | max_transition | 18 | 0 | 0.00 % | - |
