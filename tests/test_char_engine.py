@@ -263,3 +263,37 @@ def test_ngspice_stderr_cannot_cut_a_result_line(tmp_path):
     assert all(res[f"n{i}"] == float(i) for i in range(2000))
     head, _, tail = log.partition("\n* ngspice stderr:\n")
     assert "Starting dynamic gmin stepping" in tail and "Starting dynamic gmin" not in head
+
+
+def test_comb_window_must_settle_its_supply_currents():
+    """alder/char/comb.py check(): a point's window has settled when each supply's current at its
+    end, off the DC operating point of the state the edge leaves, times the window is within
+    SETTLE_REL of the edge's internal energy plus SETTLE_ABS; just past that the point fails
+    (and runs again with a 4x window), just inside it passes."""
+    from alder.char import comb
+    from alder.char.common import Point, supply_voltages
+    from alder.char.spec import load_cell
+    from tech.corners import select
+    cell = load_cell("inv_1")
+    corner = next(c for c in select("ci") if c.proc == "tt")
+    vdd = supply_voltages(cell, corner)["VPWR"]
+    p = Point("comb", "A0_0_0", pin="A", out="Y", out_first="fall", slew=0.1, load=0.001)
+    win1 = 2e-9
+    t2 = 20e-12 + win1
+    r = {"dl1": 1e-11, "sl1": 1e-11, "dl2": 1e-11, "sl2": 1e-11, "qi1": -1e-15, "qi2": 1e-15,
+         "vf1": 0.0, "vf2": vdd, "window": [1e-10, 1.9e-9, t2, t2 + win1]}
+    for s in supply_voltages(cell, corner):
+        for e in (1, 2):
+            r.update({f"q{s}{e}": 0.0, f"i{s}{e}": 0.0, f"j{s}{e}": 0.0})
+    r["qVPWR1"] = -10e-15 / vdd                # 10 fJ drawn on edge 1 (output falls)
+    assert comb.check(cell, corner, p, r) is None
+    limit = comb.SETTLE_REL * 10e-15 + comb.SETTLE_ABS     # J, with the end current ~ 0
+    for k, want_ok in ((0.97, True), (1.03, False)):
+        di = k * limit / (vdd * win1)
+        r["iVPWR1"] = -di
+        # the internal energy includes -V*(-i*win): keep it at 10 fJ so the limit stays put
+        r["qVPWR1"] = -10e-15 / vdd - di * win1
+        why = comb.check(cell, corner, p, r)
+        assert (why is None) == want_ok, (k, why)
+        if not want_ok:
+            assert "not settled at end of edge 1" in why, why
