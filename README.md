@@ -219,8 +219,8 @@ Versions and what CI installs by itself: "What CI needs" below.
   simulated: the characterizer took the static current of the state before the edge over a
   32 ns window that is mostly after it, while inv_4's leakage is 0.078 nW before and 34.9 nW
   after; since this stop alder/char/comb.py takes the settled current the edge leaves, as
-  alder/char/seq.py and the check do, and the tables were written again: -0.0024 pJ, within
-  0.7 %), rise/fall/capacitance of every input (10 % + 0.05 fF;
+  alder/char/seq.py and the check do, and the tables were written again: -0.00242 pJ against
+  -0.00243 simulated), rise/fall/capacitance of every input (10 % + 0.05 fF;
   a flip-flop's data pin at the worse of CLK low and high), leakage per `when` state and
   cell_leakage_power as their mean (5 % + 1 pW), max_capacitance (the tables' largest load, and the
   worst transition there within default_max_transition), max_transition, and setup, hold and
@@ -242,7 +242,13 @@ Versions and what CI installs by itself: "What CI needs" below.
   a swapped timing_sense, a minimum where a maximum belongs (max_capacitance = the smallest load,
   dfxtp_1 D's capacitance at CLK high, cell_leakage_power = the largest state for the mean); and,
   simulated again because the bracket runs sit at the file's value, lsdfxtp_1 D setup doubled,
-  halved, its edges swapped, the hold table in its place, min_pulse_width doubled and halved.
+  halved, its edges swapped, the hold table in its place, min_pulse_width doubled and halved. The
+  pre-mend inv_4 ss fall_power (-0.00127843 pJ) written back fails. The check's own windows (the
+  ramp plus 6x the file's largest delay or transition at the point, at least 2 ns) must settle: an energy is
+  compared only when each powered supply's current at the end of the window, off the DC operating
+  point of the state the edge leaves, times the window is within a quarter of the energy
+  tolerance, else it fails as unsettled; lsnor2_1 with its delay tables cut to a tenth in the file
+  (shorter windows) fails so on five of its eight energies.
   Not caught, by construction: a swap of two entries that agree within the tolerance (inv rise and
   fall capacitance), a factor of 2 on a constraint under 5 ps. Not re-simulated: the other two
   committed files (tt VDDL 0.9 V, ss VDDL 1.08 V; held only by the regenerated-versus-committed
