@@ -194,7 +194,7 @@ def check(cell: CellSpec, corner: Corner, p: Point, r: dict) -> str | None:
     # nodes still switch leaves their current in the static current the energy subtracts
     # (lsnor2_1 B rise at tt / VDDL 1.2 V, slew 0.01 ns: output within 2 % at 1.84 ns, VPWR still
     # 4.7 uA, 26 nA at 4 ns).  The current of a node that a transistor in subthreshold pulls
-    # decays as 1/t (lsnor2_1: the excess current times the time stays near 0.4 fJ from 8 ns to
+    # decays as 1/t (lsnor2_1: excess current x time x VPWR stays at 0.3-0.4 fJ from 16 ns to
     # 2 us), so the bound is relative: SETTLE_REL of the edge's internal energy plus SETTLE_ABS.
     sv = supply_voltages(cell, corner)
     tr, th, t2, tstop = r["window"]
