@@ -42,6 +42,11 @@ What they cost, measured:
   characterization 2178 s, block-lib 182 s; HOME stayed empty, git status clean. Within 60 min
   this time, over it the run before on the same code: the characterization alone moved by 216 s
   between the two, so row ci-time-2core stays.
+  At 75dcc7f (issue 35, second stop: combinational energy less the static current of the state an
+  edge leaves, the settled-window gate, lib/ regenerated), the same way, nothing else running:
+  **53 min 45 s** (3225 s), exit 0, 497 passed in 1042 s (the Liberty check 311 s),
+  characterization 1991 s, block-lib 157 s, the unmet list printed (60 rows); HOME stayed empty,
+  git status clean. Within 60 min; row ci-time-2core stays for the runs above that were over.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
