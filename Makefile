@@ -12,9 +12,9 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
+.PHONY: all setup gds drc kitxor lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
 
-all: gds drc lvs lef lib views reports
+all: gds drc kitxor lvs lef lib views reports
 
 setup: $(VENV)
 
@@ -33,6 +33,11 @@ gds: $(VENV)
 # sign-off DRC: Magic drc(full) in tap context, KLayout sky130A_mr, abutment array
 drc: gds
 	$(PY) -m alder.drc -j $(JOBS)
+
+# no cell equal to a kit cell (issue 36): KLayout XOR of diff, poly and met1 of every cell against
+# every hd (PDK) and hs (ORFS sky130hs) cell of its width, read in place; writes reports/kit_xor.md
+kitxor: gds
+	$(PY) -m alder.kitxor --quiet --report reports/kit_xor.md
 
 # LVS: Magic extraction vs the cell CDL with netgen, by name and by position, and the CDLs' port order
 lvs: gds

@@ -15,6 +15,7 @@ cd "$(dirname "$0")/.."
 DRY=${ALDER_CI_DRYRUN:-0}
 BIN=${ALDER_CI_BIN:-$PWD/build/ci-bin}
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}    # the same default as alder/tools.py and tech/corners.py
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}   # the same default as alder/kitxor.py (ORFS: the hs kit GDS)
 
 # command : Debian 13 package that provides it ("-": none; that tool must come with the image)
 TOOLS=(
@@ -63,6 +64,9 @@ for f in sky130A/libs.tech/magic/sky130A.magicrc sky130A/libs.tech/klayout/drc/s
          sky130A/libs.ref/sky130_fd_sc_hd; do
   [ -e "$PDK_ROOT/$f" ] || { missing+=("PDK_ROOT=$PDK_ROOT (no $f)"); break; }
 done
+# the kit cells the XOR check reads in place (alder/kitxor.py): hd above, hs from ORFS
+[ -f "$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds" ] ||
+  missing+=("FLOW_HOME=$FLOW_HOME (no platforms/sky130hs/gds/sky130_fd_sc_hs.gds)")
 if [ ${#missing[@]} -gt 0 ]; then
   echo "install.sh: ERROR: missing and not installable from Debian 13: ${missing[*]}" >&2
   exit 1
@@ -106,3 +110,4 @@ for cmd in ${cmds[@]+"${cmds[@]}"}; do
   else say "$cmd" "installed: $path"; fi
 done
 say PDK_ROOT "$PDK_ROOT (sky130A)"
+say FLOW_HOME "$FLOW_HOME (sky130hs GDS, read by alder.kitxor)"

@@ -152,6 +152,37 @@ Versions and what CI installs by itself: "What CI needs" below.
   exit 1 with exactly sdfxtp_1 (D and SCD exchanged) or exactly lsnand2_1 (A and B) failing, by
   port order and by position, while netgen by name still says "match uniquely"; a copy with both
   patches and inv_1's A and Y exchanged fails exactly those three cells; an undamaged copy passes.
+- No cell equal to a kit cell (issue 36; the check issue 1 names; alder/kitxor.py, `make kitxor`,
+  tests/test_kitxor.py, reports/kit_xor.md). A KLayout XOR of diff 65/20, poly 66/20 and met1
+  68/20: every cell of the library GDS, flattened, against every cell of sky130_fd_sc_hd (the
+  PDK's GDS, 446 cells) and sky130_fd_sc_hs (the ORFS sky130hs platform's GDS, 390 cells), read in
+  place, that has the cell's width (placement boundary) or whose devices' bounding box has the size
+  of the cell's; the kit cell in R0, MX, MY and R180, moved onto ours by the lower-left corner of
+  the bounding box of the three layers, and again of the devices (diff and poly).
+  d = area(xor) / area(or) over the three layers, d_dev over diff and poly. A cell with diff or
+  poly is equal to a kit cell when d or d_dev is 0.10 or less: above the kit's own distinct cells
+  drawn over the same devices (hs inv_4 / nand2_2 0.035, a21oi_1 / nor3_1 0.070) and half the
+  library's nearest cell. Measured on the library: every device cell 0.2012 or more from the
+  nearest kit cell (inv_4 from hs inv_4; d_dev 0.2440 or more). Rail-only cells (no diff, no
+  poly): on these three layers every rail-only cell of a row is alike (hs fill_1, tap_1 and
+  tapvpwrvgnd_1 are 0 from each other; our fill_1/2/4 and tap_1 0.0204 from hs fill_1/2/4, rails
+  0.48 against hs's 0.49), so d is reported and not judged. What is judged instead: the cell's
+  diff, tap, poly, licon, li1, mcon and met1 outside its two rail bands, with the same measure and
+  limit (tap_1: 0.6586 from the nearest, hs tapvpwrvgnd_1); a cell with nothing outside its rails
+  (fill_1/2/4) passes only on the library's template (whole sites, one 3.33 um row, met1 exactly
+  template.py's 0.48 um rails), else it is judged by d like a device cell. hd's 0.46 um site meets
+  ours only at 11.04 um, so of our cells only lsdfxtp_1 is compared with hd cells (9); a copied hd
+  cell keeps its width. The case ../shared/cases/c-05-xor-kit-copy, built in the test as its README
+  says (hs nand2_1 copied as alder_sc__nand2_1 and hd inv_1 as alder_sc__inv_hd, beside the
+  library's cells): the check exits 1 naming exactly those two, each equal to its source at
+  d = 0.0000; the library alone exits 0. Damaged copies on each side: d and d_dev at 0.97 and 1.03
+  times the limit (diff, then poly removed from hs dfxtp_1; the second with a met1 plate so that
+  d is far over), the same outside the rails (li1 removed from hs tap_1); a kit copy turned MX,
+  MY, R180 and moved; instanced rather than copied, at a 0.5 nm database unit; hd inv_1 moved into
+  a wider frame of ours with our rails; hs tap_1, hs fill_1 and hd fill_2 copied; our fill_1 with
+  its top rail 5 nm taller (equal to hs fill_1 at 0.02). A missing or unreadable GDS, a GDS with no
+  alder_sc__ cell, a missing kit GDS: one line naming the file, exit 2. The library run must check
+  every laid-out cell and read every kit cell.
 - The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
   tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
   simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
@@ -313,7 +344,7 @@ three things and exits with the status of the second:
 
 | command | used for | version on the image (tested) | if missing, .ci/run |
 | --- | --- | --- | --- |
-| `python3.11` | .venv (pytest, gdstk, liberty-parser, ...) | 3.11.7 (pyenv) | stops: no Debian 13 package |
+| `python3.11` | .venv (pytest, gdstk, klayout, liberty-parser, ...) | 3.11.7 (pyenv) | stops: no Debian 13 package |
 | `make` | the Makefile | GNU Make 4.4.1 | installs `make` |
 | `magic` | layout, DRC, extraction | Magic 8.3.629 | stops: no Debian 13 package |
 | `netgen` | LVS | Netgen 1.5.321 | installs `netgen-lvs` 1.5.133, shim `build/ci-bin/netgen` |
@@ -327,6 +358,7 @@ three things and exits with the status of the second:
 | `setarch` | Magic R+C extraction with a fixed address layout (alder.pex) | util-linux 2.41.5 | installs `util-linux` |
 | `git` | tests: nothing tracked is written (`git ls-files`) | git 2.47.3 | installs `git` |
 | `$PDK_ROOT/sky130A` | rule decks, models, setup files, sky130_fd_sc_hd | sky130A in /opt/pdk | stops |
+| `$FLOW_HOME` | platforms/sky130hs/gds/sky130_fd_sc_hs.gds, read by the XOR check | ORFS in /opt/orfs/flow (the default) | stops |
 
 The tests are run and measured with the image's versions; the older Debian fallbacks are a way to
 get a run going, not a tested configuration (ngspice 44 may move characterized numbers).
@@ -338,7 +370,7 @@ build/ci-home, and uses that folder as HOME only when HOME is unset or not writa
 user passes git's ownership check and no git config file is written.
 
 ## Other targets
-`make gds | drc | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
+`make gds | drc | kitxor | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
 smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
@@ -348,7 +380,8 @@ its four CI-corner files with lib/ (see "Characterization cost"); `lib-seq`: an 
 library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of cells abutted
 between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
 converter bench of issue 12 (below); `funcsim`: the extracted cells against their Verilog models
-(issue 33, above), cache off. `.venv/bin/python bench/char_equiv.py` re-measures the
+(issue 33, above), cache off. `kitxor`: the XOR against the kit's cells (issue 36, above),
+writes reports/kit_xor.md. `.venv/bin/python bench/char_equiv.py` re-measures the
 agreement with the engine before issue 13 (reports/char_equivalence.md).
 `python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
 re-characterizes some cells and puts them into the existing corner files (every other cell's lines
@@ -569,7 +602,7 @@ tests/test_library_liberty.py, which also shows a damaged copy failing just past
   `tech/lclayout/` — our lclayout SKY130 technology; `tech/corners.py` — characterization corners.
 - `cells/<name>/` — one folder per cell: `cell.toml` (pins, function, generator), the CDL netlist
   (sizing), the Magic Tcl source and the lclayout input.
-- `alder/` — the flow (gds, drc, lvs, lef, views, reports, smoke, char).
+- `alder/` — the flow (gds, drc, kitxor, lvs, lef, views, reports, smoke, char).
 - `design/` — design explorations and sizing studies with their findings (design/README.md names
   each study's reports): `design/lsdesign/` sized the level converters v1 (moved from
   `alder/lsdesign/` in issue 12), `design/dcvs_v2/` the issue-12 DCVS cells.
