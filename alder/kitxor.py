@@ -156,14 +156,19 @@ def _region(ly: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
     return r
 
 
-def _frame(ly: db.Layout, cell: db.Cell, met1: db.Region) -> db.Box | None:
-    """The placement boundary in nm; without one, the met1 rails' extent (x) and centre lines (y)."""
+def _frame(ly: db.Layout, cell: db.Cell, layers: dict[str, db.Region]) -> db.Box | None:
+    """The placement boundary in nm; without one, the met1 rails' extent (x) and centre lines (y);
+    without met1, the bounding box of the other layers; None for a cell with none of them."""
     for layer in BOUNDARY:
         r = _region(ly, cell, layer)
         if not r.is_empty():
             return r.bbox()
+    met1 = layers["met1"]
     if met1.is_empty():
-        return None
+        b = db.Box()
+        for r in layers.values():
+            b += r.bbox()
+        return None if b.empty() else b
     b = met1.bbox()
     full = [p.bbox() for p in met1.each() if p.bbox().left == b.left and p.bbox().right == b.right]
     if len(full) < 2:
@@ -187,9 +192,10 @@ def rail_bands(met1: db.Region, frame: db.Box) -> db.Region:
 
 def geometry(ly: db.Layout, cell: db.Cell, source: str, where: Path) -> Geometry:
     layers = {n: _region(ly, cell, l) for n, l in LAYERS.items()}
-    frame = _frame(ly, cell, layers["met1"])
+    frame = _frame(ly, cell, layers)
     if frame is None:
-        raise KitXorError(f"{where}: cell {cell.name} has no boundary (235/4, 236/0) and no met1")
+        raise KitXorError(f"{where}: cell {cell.name} has nothing on diff, poly or met1 and no boundary "
+                          "(235/4, 236/0)")
     bands = rail_bands(layers["met1"], frame)
     core = {n: _region(ly, cell, l) - bands for n, l in CORE.items()}
     return Geometry(cell.name, source, frame, layers, core)

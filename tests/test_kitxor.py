@@ -192,6 +192,17 @@ def test_instanced_copy_at_another_database_unit_fails(tmp_path):
     assert r.equal_to.orientation == "MY" and r.width_um == 4.32
 
 
+def test_copy_stripped_to_its_devices_fails(tmp_path):
+    """hs nand2_1 with only diff and poly kept (no boundary, no met1): still equal, by d_dev."""
+    def strip(c, ly):
+        for li in ly.layer_indexes():
+            if ly.get_info(li).layer not in (65, 66) or ly.get_info(li).datatype != 20:
+                c.shapes(li).clear()
+    gds = _plant(tmp_path / "s.gds", [(HS, f"{HS}__nand2_1", "alder_sc__s")], edit=strip)
+    (r,), _ = K.check([gds])
+    assert r.equal_to is not None and r.equal_to.kit_cell == f"{HS}__nand2_1" and r.nearest_dev.d == 0
+
+
 def test_copy_in_a_wider_frame_fails(tmp_path):
     """hd inv_1 moved one site into a frame of our grid (5 sites, 2.40 wide, 3.33 high, our
     template's rails): no kit cell of its width, found by its devices' bounding box."""
@@ -357,6 +368,13 @@ def test_bad_input_is_one_line_naming_the_file(tmp_path):
     p = _run(str(other))
     assert p.returncode == 2 and p.stderr.strip() == (
         f"alder.kitxor: {other}: no cell named alder_sc__* in it (0 cells to check)")
+    empty = db.Layout()
+    empty.create_cell("alder_sc__empty")
+    empty.write(str(tmp_path / "empty.gds"))
+    p = _run(str(tmp_path / "empty.gds"))
+    assert p.returncode == 2 and p.stderr.strip() == (
+        f"alder.kitxor: {tmp_path / 'empty.gds'}: cell alder_sc__empty has nothing on diff, poly or "
+        "met1 and no boundary (235/4, 236/0)")
 
 
 def test_missing_kit_gds_is_an_error(tmp_path):

@@ -182,7 +182,11 @@ Versions and what CI installs by itself: "What CI needs" below.
   a wider frame of ours with our rails; hs tap_1, hs fill_1 and hd fill_2 copied; our fill_1 with
   its top rail 5 nm taller (equal to hs fill_1 at 0.02). A missing or unreadable GDS, a GDS with no
   alder_sc__ cell, a missing kit GDS: one line naming the file, exit 2. The library run must check
-  every laid-out cell and read every kit cell.
+  every laid-out cell and read every kit cell. What the XOR does not catch (measured on kit cells
+  grown on every edge): a copy grown or shrunk by 20 nm or more (hs nand2_1 +20 nm: d 0.114,
+  dfxtp_1 0.118; at 15 nm both are caught, 0.088 and 0.091); a kit cell placed beside other devices
+  in a wider cell (no window search); a layout traced with its shapes moved. It finds copies and
+  renamed cells, and cannot prove a cell was not traced.
 - The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
   tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
   simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
