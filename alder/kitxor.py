@@ -62,7 +62,6 @@ KITS: dict[str, Path] = {
     "sky130_fd_sc_hs": FLOW_HOME / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds",
 }
 LIBRARY_GDS = C.BUILD / "gds" / f"{T.LIB_NAME}.gds"
-REPORT = C.ROOT / "reports" / "kit_xor.md"
 
 LIMIT = 0.10                       # d or d_dev at or below: equal to a kit cell
 LAYERS = {"diff": T.GDS["diff"], "poly": T.GDS["poly"], "met1": T.GDS["met1"]}
@@ -91,19 +90,13 @@ class Geometry:
     def width(self) -> int:
         return self.frame.width()
 
-    def bbox(self, names) -> db.Box:
-        b = db.Box()
-        for n in names:
-            b += self.layers[n].bbox()
-        return b
-
     @property
     def has_devices(self) -> bool:
         return any(not self.layers[n].is_empty() for n in DEVICE)
 
     @property
     def device_size(self) -> tuple[int, int] | None:
-        b = self.bbox(DEVICE)
+        b = _bbox(self.layers, DEVICE)
         return None if b.empty() else (b.width(), b.height())
 
     @property
