@@ -47,6 +47,10 @@ What they cost, measured:
   **53 min 45 s** (3225 s), exit 0, 497 passed in 1042 s (the Liberty check 311 s),
   characterization 1991 s, block-lib 157 s, the unmet list printed (60 rows); HOME stayed empty,
   git status clean. Within 60 min; row ci-time-2core stays for the runs above that were over.
+  At bed006e (issue 36: the XOR against the kit's cells, tests/test_kitxor.py), the same way,
+  nothing else running: **46 min 47 s** (2807 s), exit 0, 520 passed in 854 s (the c-05 case 6.9 s,
+  each other XOR test under 5.3 s), characterization 1762 s, block-lib 164 s, the unmet list printed
+  (59 rows); HOME stayed empty, git status clean.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
