@@ -35,7 +35,8 @@ drc: gds
 	$(PY) -m alder.drc -j $(JOBS)
 
 # no cell equal to a kit cell (issue 36): KLayout XOR of diff, poly and met1 of every cell against
-# every hd (PDK) and hs (ORFS sky130hs) cell of its width, read in place; writes reports/kit_xor.md
+# every hd (PDK) and hs (ORFS sky130hs) cell of its width or of its devices' box size, read in place;
+# writes reports/kit_xor.md
 kitxor: gds
 	$(PY) -m alder.kitxor --quiet --report reports/kit_xor.md
 
