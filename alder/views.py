@@ -135,10 +135,24 @@ def _json(path):
     return json.loads(path.read_text()) if path.is_file() else {}
 
 
-def datasheet(cell: C.Cell) -> str:
+def md_cell(text: str) -> str:
+    """Text for a Markdown table cell: '|' (a Liberty OR) escaped, else it would end the cell."""
+    return text.replace("|", "\\|")
+
+
+def build_signoff() -> tuple[dict, dict]:
+    """{cell: DRC result} and {cell: LVS result} of the last `make drc` and `make lvs`
+    (build/drc/results.json, build/lvs/results.json); empty when not run."""
+    return (_json(C.BUILD / "drc" / "results.json").get("cells", {}),
+            _json(C.BUILD / "lvs" / "results.json"))
+
+
+def datasheet(cell: C.Cell, drc_res: dict, lvs_res: dict) -> str:
+    """datasheets/<cell>.md from the cell's sources, the committed Liberty and unmet list, and the
+    sign-off results given ({cell: result} of alder.drc.check_cell and alder.lvs.check_cell)."""
     W = round(cell.sites * T.SITE_WIDTH, 3)
-    drc = _json(C.BUILD / "drc" / "results.json").get("cells", {}).get(cell.name, {})
-    lvs = _json(C.BUILD / "lvs" / "results.json").get(cell.name, {})
+    drc = drc_res.get(cell.name) or {}
+    lvs = lvs_res.get(cell.name) or {}
     L = [f"# {cell.full}", "", cell.description + ".", "",
          f"- Size: {W:.2f} x {T.ROW_HEIGHT:.2f} um ({cell.sites} sites of {T.SITE_WIDTH} um), "
          f"area {W * T.ROW_HEIGHT:.4f} um^2",
@@ -146,7 +160,7 @@ def datasheet(cell: C.Cell) -> str:
          f"- Supplies: {', '.join(cell.supplies)}", ""]
     if cell.pins:
         L += ["| pin | direction | function |", "|---|---|---|"]
-        L += [f"| {p.name} | {p.direction} | {p.function or '-'} |" for p in cell.pins]
+        L += [f"| {p.name} | {p.direction} | {md_cell(p.function or '-')} |" for p in cell.pins]
         L.append("")
     devs = [l.split() for l in cell.cdl.read_text().splitlines() if l[:1] in ("X", "x")]
     if devs:
@@ -287,15 +301,53 @@ def timing_summary(cell: C.Cell) -> list[str]:
     return ["From the committed Liberty (lib/alder_sc__<corner>.lib), extracted netlists.", ""] + out
 
 
+def stale_datasheets(cell_list: list[C.Cell], drc_res: dict, lvs_res: dict, ds_dir=DS_DIR) -> list[str]:
+    """One line per datasheet that is not what this writer gives now: missing, different (its
+    first differing line named), or a file for no laid-out cell."""
+    out = []
+    for c in cell_list:
+        f = ds_dir / f"{c.name}.md"
+        want = datasheet(c, drc_res, lvs_res)
+        if not f.is_file():
+            out.append(f"datasheets/{f.name}: missing")
+            continue
+        have = f.read_text()
+        if have != want:
+            a, b = have.splitlines(), want.splitlines()
+            n = next((k for k, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+            out.append(f"datasheets/{f.name}:{n + 1}: stale: committed "
+                       f"'{a[n] if n < len(a) else '(end of file)'}', regenerated "
+                       f"'{b[n] if n < len(b) else '(end of file)'}'")
+    names = {c.name for c in cell_list}
+    out += [f"datasheets/{f.name}: not a laid-out cell of the library"
+            for f in sorted(ds_dir.glob("*.md")) if f.stem not in names]
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Write CDL, Verilog and datasheet views.")
-    ap.parse_args(argv)
+    ap.add_argument("--check", action="store_true",
+                    help="write nothing; exit 1 naming each datasheet that is not what this writer "
+                         "gives from the committed files and build/drc, build/lvs")
+    a = ap.parse_args(argv)
     try:
         cl = C.layout_cells()
+        drc_res, lvs_res = build_signoff()
+        if a.check:
+            lost = [c.name for c in cl if c.name not in drc_res or c.name not in lvs_res]
+            if lost:
+                print(f"error: build/drc/results.json, build/lvs/results.json: no sign-off result for "
+                      f"{', '.join(lost)} (run make drc lvs)", file=sys.stderr)
+                return 2
+            bad = stale_datasheets(cl, drc_res, lvs_res)
+            for b in bad:
+                print(f"alder.views: {b}")
+            print(f"alder.views --check: {len(cl)} datasheets, {len(bad)} not current")
+            return 1 if bad else 0
         write_atomic(CDL_OUT, library_cdl(cl))
         write_atomic(V_OUT, library_verilog(cl))
         for c in cl:
-            write_atomic(DS_DIR / f"{c.name}.md", datasheet(c))
+            write_atomic(DS_DIR / f"{c.name}.md", datasheet(c, drc_res, lvs_res))
     except C.CellError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

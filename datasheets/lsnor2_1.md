@@ -10,7 +10,7 @@ Level-converting NOR2, inputs at VDDL, X = !(A|B) at VDDH.
 |---|---|---|
 | A | input | - |
 | B | input | - |
-| X | output | !(A|B) |
+| X | output | !(A\|B) |
 
 ## Devices
 
