@@ -12,9 +12,9 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc kitxor lvs lef views reports abut-all pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
+.PHONY: all setup gds drc kitxor lvs lef views reports abut-all datasheet-check pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
 
-all: gds drc kitxor lvs lef lib views reports
+all: gds drc kitxor lvs lef lib views datasheet-check reports
 
 setup: $(VENV)
 
@@ -51,8 +51,14 @@ abut-all: gds
 lef: lvs
 	$(PY) -m alder.lef
 
-views: $(VENV)
+# CDL, Verilog and datasheets; a datasheet's sign-off lines come from build/drc and build/lvs
+views: drc lvs
 	$(PY) -m alder.views
+
+# datasheets (issue 45): every figure against the committed Liberty, LEF, CDL and unmet list it
+# quotes, read by the check's own reader (not the writer's)
+datasheet-check: views
+	$(PY) -m alder.datasheet_check
 
 reports: $(VENV)
 	$(PY) -m alder.reports

@@ -1,6 +1,6 @@
 """Every figure of datasheets/<cell>.md held to the committed file it quotes (issue 45).
 
-    python -m alder.datasheet_check [--root DIR] [--quiet]
+    python -m alder.datasheet_check [--root DIR]
 
 What is checked, per datasheet (every datasheets/*.md, and a datasheet for every cell the committed
 Liberty files hold):
@@ -665,7 +665,6 @@ def check(root: Path = ROOT) -> Check:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="Hold every datasheet figure to the committed file it quotes.")
     ap.add_argument("--root", type=Path, default=ROOT, help="project folder (default: this one)")
-    ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
     try:
         c = check(a.root)

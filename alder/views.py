@@ -333,12 +333,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         cl = C.layout_cells()
         drc_res, lvs_res = build_signoff()
+        lost = [c.name for c in cl if c.name not in drc_res or c.name not in lvs_res]
+        if lost:     # the datasheets' sign-off lines would say "not run": nothing is written
+            print(f"error: build/drc/results.json, build/lvs/results.json: no sign-off result for "
+                  f"{', '.join(lost)} (run make drc lvs)", file=sys.stderr)
+            return 2
         if a.check:
-            lost = [c.name for c in cl if c.name not in drc_res or c.name not in lvs_res]
-            if lost:
-                print(f"error: build/drc/results.json, build/lvs/results.json: no sign-off result for "
-                      f"{', '.join(lost)} (run make drc lvs)", file=sys.stderr)
-                return 2
             bad = stale_datasheets(cl, drc_res, lvs_res)
             for b in bad:
                 print(f"alder.views: {b}")

@@ -191,6 +191,42 @@ Versions and what CI installs by itself: "What CI needs" below.
   dfxtp_1 0.118; at 15 nm both are caught, 0.088 and 0.091); a kit cell placed beside other devices
   in a wider cell (no window search); a layout traced with its shapes moved. It finds copies and
   renamed cells, and cannot prove a cell was not traced.
+- Datasheets (issue 45; tests/test_datasheets.py, `make datasheet-check`). Every datasheets/<cell>.md
+  must equal what alder/views.py writes now from the committed Liberty, cell sources and unmet list
+  and this test session's own DRC and LVS runs (alder.views.stale_datasheets; `python -m
+  alder.views --check` does the same against build/drc and build/lvs), and every figure in it must
+  agree with the file it quotes, by alder/datasheet_check.py, which reads those files with a
+  Liberty reader of its own (not the liberty-parser package the writer uses, and nothing of the
+  writer): a timing row is looked up at the one table point whose input slew and load print as the
+  row's (the axes by the template's variable names), and its rise, fall, rise tr. and fall tr.
+  must be that point's cell_rise, cell_fall, rise_transition and fall_transition; input
+  capacitances the pin's capacitance; setup and hold at the CLK and pin slews the heading prints;
+  min pulse width high/low the rise/fall_constraint; leakage per state and cell; size (LEF SIZE,
+  SITE, Liberty area), pins, supplies, devices (the cell's CDL), a converter's voltage ranges and
+  quoted unmet rows. A figure agrees when it is the file's value rounded to its printed digits;
+  every timing group, input pin and leakage state of the cell must appear. Measured on the
+  committed files: 21 datasheets, 108 timing rows, 1957 figures, 0 disagree. The first run found
+  lsnor2_1's pin table split by the '|' of its function !(A|B); the writer now escapes it.
+  Damaged copies: rise and fall exchanged in one row (2 figures named), the transitions exchanged;
+  a row's figures from another load, the same figures labelled another slew, a slew that is no
+  table point, the tt row given the ss figures, a section renamed to another committed corner or
+  to a file that is not committed; a Liberty table 10 % slower under unchanged datasheets (stale);
+  a Liberty value 0.048 ps inside the printed 52.5 ps's rounding passes and 0.052 ps past it fails,
+  above and below; a capacitance from another pin, setup edges exchanged, hold in setup's place,
+  the constraint heading at another slew, min pulse width high and low exchanged, two leakage
+  states exchanged, cell leakage halved; an arc's rows, a pin's capacitance or a leakage state
+  removed, a datasheet deleted; width, a device's model, a pin's direction, a converter's range and
+  a quoted unmet figure changed; the file's time or capacitance unit or the template's axis names
+  changed under the same numbers; an unreadable Liberty or no datasheets/ is one line, exit 2. The
+  regeneration fails naming a changed figure, a missing or extra datasheet, and a sign-off line
+  when the session's LVS or DRC gives another result. ../shared/cases/c-07-datasheets runs as CI
+  runs it: in a copy of the project with the patch applied, `python -m alder.datasheet_check`
+  exits 1 with exactly 432 figures named (all four figures of all 108 timing rows, in the 16
+  datasheets with arcs; inv_1 tt A -> Y at 0.122 ns, 0.50 fF: rise 36.0 ps against cell_rise
+  52.45 ps), while `python -m alder.views --check` passes it, since the damaged writer gives what the
+  damaged copy commits; an undamaged copy passes both. Not held: the sign-off lines by the
+  independent check (they need a DRC and LVS run, which the regeneration test has), and the
+  converter section's prose and thresholds beyond the regeneration.
 - The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
   tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
   simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
@@ -378,7 +414,7 @@ build/ci-home, and uses that folder as HOME only when HOME is unset or not writa
 user passes git's ownership check and no git config file is written.
 
 ## Other targets
-`make gds | drc | kitxor | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | reports | abut-all |
+`make gds | drc | kitxor | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | datasheet-check | reports | abut-all |
 smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
@@ -389,7 +425,9 @@ library at one corner, cache off, -j nproc); `abut-all`: every ordered pair of c
 between taps; `lclayout`: re-run the lclayout attempts in their own venv; `bench-converters`: the
 converter bench of issue 12 (below); `funcsim`: the extracted cells against their Verilog models
 (issue 33, above), cache off. `kitxor`: the XOR against the kit's cells (issue 36, above),
-writes reports/kit_xor.md. `.venv/bin/python bench/char_equiv.py` re-measures the
+writes reports/kit_xor.md. `views` (after drc and lvs, whose results the datasheets' sign-off
+lines quote) writes CDL, Verilog and datasheets; `datasheet-check` holds the datasheets to what they
+quote (issue 45, above). `.venv/bin/python bench/char_equiv.py` re-measures the
 agreement with the engine before issue 13 (reports/char_equivalence.md).
 `python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
 re-characterizes some cells and puts them into the existing corner files (every other cell's lines
