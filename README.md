@@ -51,6 +51,11 @@ What they cost, measured:
   nothing else running: **46 min 47 s** (2807 s), exit 0, 520 passed in 854 s (the c-05 case 6.9 s,
   each other XOR test under 5.3 s), characterization 1762 s, block-lib 164 s, the unmet list printed
   (59 rows); HOME stayed empty, git status clean.
+  At f8622b5 (issue 45: the datasheet checks, tests/test_datasheets.py), the same way, nothing
+  else running: **46 min 28 s** (2788 s), exit 0, 540 passed in 818 s (test_datasheets.py's first
+  test carries the session's DRC fixture, 85.5 s, which test_signoff.py paid before; each of its
+  other tests under 3.3 s), characterization 1786 s, block-lib 144 s, the unmet list printed (59
+  rows); HOME stayed empty, git status clean.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
