@@ -12,9 +12,9 @@ export TMPDIR ?= /tmp
 
 # block (issue 6): see the block targets at the end
 .PHONY: block block-lib block-ci
-.PHONY: all setup gds drc kitxor lvs lef views reports abut-all datasheet-check pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
+.PHONY: all setup gds drc kitxor lvs lef views reports abut-all datasheet-check specify-check pex funcsim lib lib-ci lib-seq libcheck corners smoke test bench bench-converters clean lclayout
 
-all: gds drc kitxor lvs lef lib views datasheet-check reports
+all: gds drc kitxor lvs lef lib views datasheet-check specify-check reports
 
 setup: $(VENV)
 
@@ -59,6 +59,11 @@ views: drc lvs
 # quotes, read by the check's own reader (not the writer's)
 datasheet-check: views
 	$(PY) -m alder.datasheet_check
+
+# Verilog timing (issue 46): every specify entry of verilog/alder_sc.v (both variants) against the
+# committed Liberty timing groups one for one, and against the SDF OpenSTA writes from each lib file
+specify-check: views
+	$(PY) -m alder.specify_check
 
 reports: $(VENV)
 	$(PY) -m alder.reports

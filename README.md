@@ -232,6 +232,48 @@ Versions and what CI installs by itself: "What CI needs" below.
   damaged copy commits; an undamaged copy passes both. Not held: the sign-off lines by the
   independent check (they need a DRC and LVS run, which the regeneration test has), and the
   converter section's prose and thresholds beyond the regeneration.
+- The Verilog models' timing entries (issue 46; alder/specify_check.py, `make specify-check`,
+  tests/test_specify.py). A gate-level simulation gets its delays and limits by annotating an SDF
+  written from the Liberty onto the models' specify entries, so every specify block of
+  verilog/alder_sc.v, in both variants (functional, and USE_POWER_PINS defined; each preprocessed by
+  Icarus `iverilog -E`), must match the timing groups of every committed lib/*.lib one for one:
+  combinational arcs as paths (R => P), rising_edge as (posedge R => P), setup_rising and
+  hold_rising as $setuphold (or $setup/$hold) on that pin against posedge CLK, one data edge per
+  rise_constraint and fall_constraint, min_pulse_width as $width(posedge) for its rise_constraint
+  and $width(negedge) for its fall_constraint; no entry may lack its group, in any file that holds
+  the cell. Also held: a path's polarity against timing_sense; every `&&&` condition, read through
+  the module's wires down to its inputs, must be on wherever the Liberty's ff next_state depends on
+  the checked pin (a condition on a $width or a clock path is a finding); every named pin is a port;
+  every cell has a module. A second route, through the tool a user annotates with: OpenSTA
+  `write_sdf` from each lib file for one instance of every cell, and every SDF entry must land on a
+  specify entry (IEEE 1364 matching: a port without an edge matches either edge) and every specify
+  relation must be reached by one. Liberty files are read by alder/libread.py (the checks' own
+  reader, shared with the datasheet check) and functions by alder/libcheck/logic.py; nothing of the
+  writer is imported (a test finds alder.views absent). Measured on the committed files: 66 specify
+  entries in each variant against 236 timing groups (17 cells, 4 files) and 400 SDF entries, 0
+  disagree. Damaged copies, each failing with the cell, variant and relation named: the model
+  without a combinational path, its clock-to-Q path, the low $width, one edge of a $setuphold; with
+  an extra (CLK => Q) path and a $period; a check moved to the wrong pin (SCE to SCD, A to B, a pin
+  the module lacks); a check or path on the wrong edge (negedge CLK in a $setuphold, a falling
+  clock-to-Q, $width of the wrong edge, an edge on a combinational path); a check left out of one
+  variant only (named alone); polarity +=> against negative_unate (-=> passes); a scan or enable
+  condition inverted, a condition reading the state, a conditioned $width; on the Liberty side a
+  hold_rising group removed from one file (that file named), setup_rising made setup_falling, the
+  related_pin changed, the min_pulse_width fall_constraint removed, an unknown timing_type; a cell
+  without its module. An unedged data event counts as both edges and a wider condition passes. The
+  SDF route fails on its own on a missing $width, an extra $period, a check on the wrong pin and a
+  group one file lacks; it cannot see a clock-to-Q path's edge (SDF's IOPATH CLK Q has none), which
+  the Liberty route names. Bad input (no model, an unterminated `ifdef, a Liberty syntax error, no
+  Liberty file, no `sta` on PATH) is one line, exit 2. ../shared/cases/c-08-verilog-timing-checks
+  runs as CI runs it: in a copy of the project with the patch applied, `python -m
+  alder.specify_check` exits 1 with 64 findings, all on SCE of sdfxtp_1, sdfxtp_2, sedfxtp_1 and
+  lssdfxtp_1 and no other cell (setup and hold at each SCE edge, both variants, every lib file: 32
+  by the Liberty route, 32 SDF SETUP/HOLD entries with no target), while the regeneration of
+  verilog/alder_sc.v passes it (the damaged writer gives what the copy commits); an undamaged copy
+  passes. Not held: that a timing check fires in simulation. Neither simulator on this machine applies one: a
+  flop with $setuphold limits of 1 ns and its data 0.5 ns before the clock never toggles its
+  notifier in Icarus 13 ("Timing checks are not supported") nor in Verilator 5.046 (--binary
+  --timing). The limits themselves reach a simulation only through the SDF.
 - The extracted cells against their Verilog models (issue 33; alder/funcsim.py, `make funcsim`,
   tests/test_funcsim.py). Every cell with logic (the 17 characterized cells, conb_1 included) is
   simulated in ngspice from its Magic R+C extraction (build/pex) at tt 27C / 1.80 V and ss 125C /
@@ -419,7 +461,7 @@ build/ci-home, and uses that folder as HOME only when HOME is unset or not writa
 user passes git's ownership check and no git config file is written.
 
 ## Other targets
-`make gds | drc | kitxor | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | datasheet-check | reports | abut-all |
+`make gds | drc | kitxor | lvs | pex | funcsim | lib | lib-ci | lib-seq | corners | lef | views | datasheet-check | specify-check | reports | abut-all |
 smoke | lclayout | bench | block | block-lib | block-ci | clean` — `lib`: Liberty for the CI corner set (tt 27C 1.80 V and ss 125C
 1.62 V, each at VDDL 2/3 and 1/2 of VDDH), every characterizable cell including the seven
 flip-flops; `lib-ci`: the same into build/lib-ci with the cache off (what `make test` compares);
@@ -432,7 +474,8 @@ converter bench of issue 12 (below); `funcsim`: the extracted cells against thei
 (issue 33, above), cache off. `kitxor`: the XOR against the kit's cells (issue 36, above),
 writes reports/kit_xor.md. `views` (after drc and lvs, whose results the datasheets' sign-off
 lines quote) writes CDL, Verilog and datasheets; `datasheet-check` holds the datasheets to what they
-quote (issue 45, above). `.venv/bin/python bench/char_equiv.py` re-measures the
+quote (issue 45, above); `specify-check` holds the Verilog models' specify blocks to the Liberty
+timing groups and to OpenSTA's SDF of each lib file (issue 46, above). `.venv/bin/python bench/char_equiv.py` re-measures the
 agreement with the engine before issue 13 (reports/char_equivalence.md).
 `python -m alder.char --cells <c> --corners <set> --netlist-dir build/pex --out lib --merge`
 re-characterizes some cells and puts them into the existing corner files (every other cell's lines
