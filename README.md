@@ -56,6 +56,11 @@ What they cost, measured:
   test carries the session's DRC fixture, 85.5 s, which test_signoff.py paid before; each of its
   other tests under 3.3 s), characterization 1786 s, block-lib 144 s, the unmet list printed (59
   rows); HOME stayed empty, git status clean.
+  At d56cc2e (issue 46: the specify check, tests/test_specify.py), the same way (one 53 s `make
+  specify-check` ran on cores 4-7 in its first minute, nothing else): **41 min 55 s** (2515 s),
+  exit 0, 584 passed in 746 s (each of test_specify.py's 44 tests, the c-08 copies included, under
+  the 3.2 s of the 40 slowest pytest lists), characterization 1602 s, block-lib 142 s, the unmet
+  list printed (59 rows); HOME stayed empty, git status clean.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list
