@@ -10,7 +10,7 @@ the numbers, do not depend on how many threads the machine offers.
 
 The deck text ngspice receives is not touched here (the characterization cache key is
 the deck text).  This module imports nothing from alder.char (a leaf: alder.char.runner,
-design.lsdesign, alder.seqdesign, bench/ and tests/ import it).
+design.lsdesign, design.seqdesign, bench/ and tests/ import it).
 """
 from __future__ import annotations
 

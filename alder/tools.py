@@ -24,7 +24,7 @@ REQUIRED_TOOLS: dict[str, str] = {
     "magic": "layout generation, DRC, extraction (alder.gds, alder.drc, alder.lvs, alder.pex)",
     "netgen": "LVS (alder.lvs, alder.block.signoff)",
     "klayout": "KLayout DRC sky130A_mr (alder.drc, alder.block.signoff)",
-    "ngspice": "simulation (alder.char, alder.seqdesign, alder.spice, design.lsdesign)",
+    "ngspice": "simulation (alder.char, design.seqdesign, alder.spice, design.lsdesign)",
     "openroad": "place and route, LEF read, scan_replace (alder.smoke, alder.block, tests)",
     "sta": "OpenSTA Liberty read and SDF (tests/test_char.py, tests/test_library_liberty.py, alder.specify_check)",
     "yosys": "Liberty read (tests/test_char.py, tests/test_library_liberty.py)",

@@ -1,4 +1,4 @@
-"""Wall time of the flip-flop comparison benches (alder.seqdesign): one full bench job
+"""Wall time of the flip-flop comparison benches (design.seqdesign): one full bench job
 (clk->Q, setup/hold on D, energy, leakage) per netlist kind for dfxtp_1 at tt.
 
     .venv/bin/python bench/seq_bench.py [--corner tt]
@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from alder.seqdesign import bench as b  # noqa: E402
+from design.seqdesign import bench as b  # noqa: E402
 import seq_compare as sq  # noqa: E402  (bench/seq_compare.py, beside this script)
 
 

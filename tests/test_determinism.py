@@ -4,7 +4,7 @@
   walks up /proc from its own pid to the ngspice process and prints its thread count. Through
   the shared init file (alder/spice.py) it must print 1; with the PDK's plain spinit (the same
   deck, OMP_NUM_THREADS=1 in the environment) it prints more, which shows the probe sees them.
-  Every launch path of the project (alder.char.runner, design.lsdesign.bench, alder.seqdesign.bench)
+  Every launch path of the project (alder.char.runner, design.lsdesign.bench, design.seqdesign.bench)
   is run with the probe, and no file may start ngspice any other way.
 - Workers from the cores this process may use (alder.tools.cores, the affinity mask).
 - A missing tool fails with one line naming it (alder.tools.require); every command the
@@ -132,7 +132,7 @@ def _via_lsdesign(deck: str, rundir: Path, monkeypatch) -> Path:
 
 
 def _via_seqdesign(deck: str, rundir: Path, monkeypatch) -> Path:
-    from alder.seqdesign import bench
+    from design.seqdesign import bench
     from tech.corners import CI
     monkeypatch.setattr(bench.sim, "deck", lambda *a: deck)
     tag = "test/thread_probe"
@@ -141,7 +141,7 @@ def _via_seqdesign(deck: str, rundir: Path, monkeypatch) -> Path:
 
 
 @pytest.mark.parametrize("launch", [_via_char_runner, _via_lsdesign, _via_seqdesign],
-                         ids=["alder.char.runner", "design.lsdesign.bench", "alder.seqdesign.bench"])
+                         ids=["alder.char.runner", "design.lsdesign.bench", "design.seqdesign.bench"])
 def test_every_ngspice_launch_path_runs_one_thread(launch, tmp_path, probe, monkeypatch):
     log = launch(probe_deck(probe), tmp_path / "run", monkeypatch)
     assert threads_in(log) == 1

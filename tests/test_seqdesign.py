@@ -1,4 +1,4 @@
-"""alder.seqdesign: the flip-flop netlists simulated at tt (real ngspice runs, < 3 min on 2 cores).
+"""design.seqdesign: the flip-flop netlists simulated at tt (real ngspice runs, < 3 min on 2 cores).
 
 Functional capture (both D values), scan mux, data enable hold, the level-converting
 flops with a VDDL-swing D at VDDL 0.9 V, and measured clk->Q / D-to-Q of dfxtp_1
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alder.char.spec import read_subckt  # noqa: E402
-from alder.seqdesign import bench as b, netlists as nl  # noqa: E402
+from design.seqdesign import bench as b, netlists as nl  # noqa: E402
 from alder.tools import require  # noqa: E402
 
 CELLS = list(nl.SIZES)

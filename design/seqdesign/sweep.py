@@ -1,4 +1,4 @@
-"""Sizing experiments: python -m alder.seqdesign.sweep CELL CORNER 'k=v,k=v' ['k=v' ...]
+"""Sizing experiments: python -m design.seqdesign.sweep CELL CORNER 'k=v,k=v' ['k=v' ...]
 Each argument is one variant (changes on top of the current SIZES); timing only."""
 from __future__ import annotations
 

@@ -44,9 +44,9 @@ Measured above at both VDDL points (and their ss counterparts):
 ## Commands
 
 ```
-.venv/bin/python -c "from alder.seqdesign import netlists as n; n.write_all(); n.write_tomls()"   # CDL + cell.toml
-.venv/bin/python -m alder.seqdesign.sweep dfxtp_1 tt "" "tsp=0.64,mfp=0.8"   # sizing experiments
-.venv/bin/python -m alder.seqdesign.report            # all benches (~25 min at 3 ngspice), writes this file
-.venv/bin/python -m alder.seqdesign.report --render   # re-render from build/seqdesign/results.json
+.venv/bin/python -c "from design.seqdesign import netlists as n; n.write_all(); n.write_tomls()"   # CDL + cell.toml
+.venv/bin/python -m design.seqdesign.sweep dfxtp_1 tt "" "tsp=0.64,mfp=0.8"   # sizing experiments
+.venv/bin/python -m design.seqdesign.report            # all benches (~25 min at 3 ngspice), writes this file
+.venv/bin/python -m design.seqdesign.report --render   # re-render from build/seqdesign/results.json
 .venv/bin/python -m pytest -q tests/test_seqdesign.py
 ```
