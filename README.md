@@ -60,7 +60,10 @@ What they cost, measured:
   specify-check` ran on cores 4-7 in its first minute, nothing else): **41 min 55 s** (2515 s),
   exit 0, 584 passed in 746 s (each of test_specify.py's 44 tests, the c-08 copies included, under
   the 3.2 s of the 40 slowest pytest lists), characterization 1602 s, block-lib 142 s, the unmet
-  list printed (59 rows); HOME stayed empty, git status clean.
+  list printed (59 rows); HOME stayed empty, git status clean. Again at 8a80d62 (the flip-flop
+  studies moved to design/seqdesign), the same way, nothing else running: **42 min 54 s** (2574 s),
+  exit 0, 584 passed in 800 s, characterization 1603 s, block-lib 145 s, 59 rows printed; HOME
+  stayed empty, git status clean.
 - At 661cc7b (issue 32: only the four CI-corner Liberty files committed, ngspice's KLU solver in
   the characterizer, the benches of the tests on flat model sections), the same way, nothing else
   running on the machine: **57 min 56 s** wall (3476 s), exit 0, 415 tests passed in 655 s, the unmet list

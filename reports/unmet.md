@@ -135,4 +135,4 @@ table).
 
 | id | target | measured | netlist / bench | source |
 |---|---|---|---|---|
-| ci-time-2core | `.ci/run` (make test) within 60 min on 2 cores | not reliably: 41 min 55 s (2515 s) at d56cc2e (issue 46: the specify check; characterization 1602 s, block-lib 142 s, 584 tests 746 s); 46 min 28 s (2788 s) at f8622b5 (issue 45: the datasheet checks; characterization 1786 s, block-lib 144 s, 540 tests 818 s); 46 min 47 s (2807 s) at bed006e (issue 36: the kit XOR; characterization 1762 s, block-lib 164 s, 520 tests 854 s); 53 min 45 s (3225 s) at 75dcc7f (issue 35, second stop: the settled-window gate, lib/ regenerated; characterization 1991 s, block-lib 157 s, 497 tests 1042 s, the Liberty check's fixture 311 s); 55 min 44 s (3344 s) at 4ce6796 (README and this list only after af34da4; characterization 2178 s, block-lib 182 s, 494 tests 951 s, the Liberty check's fixture 296 s) and 61 min 45 s (3705 s) at af34da4 (issue 35; characterization 2394 s, block-lib 197 s, 494 tests 1076 s of which the independent Liberty check's fixture 333 s); 62 min 26 s (3746 s) at ae7890c (issue 34; characterization 2786 s, block-lib 198 s, 465 tests 723 s); 62 min 51 s (3771 s) at 705b1ed (characterization 2731 s, block-lib 201 s, 436 tests 782 s); 62 min 37 s (3757 s) at d125473 (issue 33; characterization 2646 s, block-lib 252 s, 430 tests 814 s) and 65 min 14 s (3914 s) at 5545e68 (the same code), nothing else running; at 5545e68: characterization at the four CI corners 2843 s (5672 process-seconds, both cores busy but 4 s), block-lib 216 s, 430 tests 817 s (the new extracted-vs-Verilog check 54 s of it); the same characterization took 2586 s at 661cc7b the day before (57 min 56 s in all): this machine ran 10 % slower, and the check's 54 s are on top; the project's own CI took 1294 s for e453fac (stop 39 in `issues stops`) | clean clone, taskset -c 0,1, empty HOME | README (Two commands); issue 32, 33 and 34 runs |
+| ci-time-2core | `.ci/run` (make test) within 60 min on 2 cores | not reliably: 42 min 54 s (2574 s) at 8a80d62 (flip-flop studies moved to design/; characterization 1603 s, block-lib 145 s, 584 tests 800 s); 41 min 55 s (2515 s) at d56cc2e (issue 46: the specify check; characterization 1602 s, block-lib 142 s, 584 tests 746 s); 46 min 28 s (2788 s) at f8622b5 (issue 45: the datasheet checks; characterization 1786 s, block-lib 144 s, 540 tests 818 s); 46 min 47 s (2807 s) at bed006e (issue 36: the kit XOR; characterization 1762 s, block-lib 164 s, 520 tests 854 s); 53 min 45 s (3225 s) at 75dcc7f (issue 35, second stop: the settled-window gate, lib/ regenerated; characterization 1991 s, block-lib 157 s, 497 tests 1042 s, the Liberty check's fixture 311 s); 55 min 44 s (3344 s) at 4ce6796 (README and this list only after af34da4; characterization 2178 s, block-lib 182 s, 494 tests 951 s, the Liberty check's fixture 296 s) and 61 min 45 s (3705 s) at af34da4 (issue 35; characterization 2394 s, block-lib 197 s, 494 tests 1076 s of which the independent Liberty check's fixture 333 s); 62 min 26 s (3746 s) at ae7890c (issue 34; characterization 2786 s, block-lib 198 s, 465 tests 723 s); 62 min 51 s (3771 s) at 705b1ed (characterization 2731 s, block-lib 201 s, 436 tests 782 s); 62 min 37 s (3757 s) at d125473 (issue 33; characterization 2646 s, block-lib 252 s, 430 tests 814 s) and 65 min 14 s (3914 s) at 5545e68 (the same code), nothing else running; at 5545e68: characterization at the four CI corners 2843 s (5672 process-seconds, both cores busy but 4 s), block-lib 216 s, 430 tests 817 s (the new extracted-vs-Verilog check 54 s of it); the same characterization took 2586 s at 661cc7b the day before (57 min 56 s in all): this machine ran 10 % slower, and the check's 54 s are on top; the project's own CI took 1294 s for e453fac (stop 39 in `issues stops`) | clean clone, taskset -c 0,1, empty HOME | README (Two commands); issue 32, 33 and 34 runs |
